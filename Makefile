@@ -1,0 +1,57 @@
+# =============================================================================
+# Makefile                 dll_x4 netlists, benches, tests and runs
+# =============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+PYTHON    ?= python3
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG    := signoff/dll.toml
+CORNER    ?= tt
+BENCH     ?= vcdl
+
+CELLS     := inbuf vcdl_stage tapbuf rbias pdcp loopcap combiner outbuf div2 phsamp vwin
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist sim run test signoff dev clean
+all: netlist
+
+# ----------------------------------------------------------------------------- netlists
+netlist: $(NETLISTS)
+
+# xschem comments out its top cell's .subckt lines; they are restored so that
+# plain ngspice decks can include the file. The undo setting avoids failed
+# netlists when many xschem processes start together.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
+
+# ----------------------------------------------------------------------------- benches
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The closed loop at typical, its figures and the plots of its run
+run: netlist
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m dllx4.plots build/signoff/dll.sim.loop/spec/loop/tt --label tt
+
+# A development deck on behavioural stand-ins, outside sign-off
+dev:
+	@mkdir -p build/dev
+	cd build/dev && ngspice -b ../../benches/dev/loop_behavioural.sp >loop_behavioural.log
+	$(PYTHON) benches/dev/loop_behavioural.py build/dev/loop_behavioural.txt
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------- tests
+# A FAIL of signoff fails the target, after the pending list is printed.
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---------------- signoff/pending"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------- clean
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+# =============================================================================
+# combiner_post.py         spur and duty from the combiner bench's edges
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dllx4 import measure  # noqa: E402
+
+EDGE_FILE = "combiner_edges.txt"
+MEASURED_PERIODS = 4
+TAPS = 9
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def column(columns, net):
+    for name, values in columns.items():
+        if str(name).lower() == f"v({net})":
+            return values
+    raise PostError(f"{EDGE_FILE} has no column v({net})")
+
+
+def wavefronts(time, taps, vdd):
+    """Crossing times of each reference rising edge at t0..t8, one row a period.
+
+    inbuf inverts, so even taps fall and odd taps rise on that edge. Each tap's
+    crossing is the first one after the previous tap's, which follows the
+    wavefront whatever the line delay.
+    """
+    crossings = [measure.crossings(time, taps[k], vdd / 2, "fall" if k % 2 == 0 else "rise")
+                 for k in range(TAPS)]
+    rows = []
+    for start in crossings[0]:
+        row = [start]
+        for k in range(1, TAPS):
+            later = crossings[k][crossings[k] > row[-1]]
+            if not later.size:
+                return np.array(rows)
+            row.append(later[0])
+        rows.append(row)
+    return np.array(rows)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set (run through signoff)")
+    time, columns = measure.read_wrdata(Path(folder) / EDGE_FILE)
+    taps = [column(columns, f"t{k}") for k in range(TAPS)]
+    load = column(columns, "clk_out")
+    vdd = float(np.max(taps[0]))
+
+    # line wavefronts of the measured periods
+    fronts = wavefronts(time, taps, vdd)
+    if len(fronts) < MEASURED_PERIODS + 2:
+        raise PostError(f"only {len(fronts)} complete wavefronts through the line")
+    period = float(np.mean(np.diff(fronts[:, 0])))
+    fronts = fronts[-(MEASURED_PERIODS + 1):-1]
+
+    # output edges set by taps 0, 2, 4 and 6, scaled to a locked line
+    rising = measure.rising_edges(time, load, vdd / 2)
+    falling = measure.falling_edges(time, load, vdd / 2)
+    train, delays = [], []
+    for number, front in enumerate(fronts):
+        outputs = []
+        for tap in (0, 2, 4, 6):
+            later = rising[rising > front[tap]]
+            if not later.size:
+                raise PostError(f"no rising output edge after tap {tap} at {front[tap]:.4e} s")
+            outputs.append(later[0])
+        outputs = np.array(outputs)
+        if np.any(np.diff(outputs) <= 0):
+            raise PostError(f"output edges of the period from {front[0]:.4e} s are not distinct")
+        delay = front[-1] - front[0]
+        train.extend(number * period + (outputs - outputs[0]) * period / delay)
+        delays.append(delay)
+
+    worst, sidebands = measure.spur_dbc(np.array(train), 1 / period)
+
+    # duty of a locked line
+    # A pulse lasts one stage delay plus fixed skews, so it is widened by
+    # (T - D)/8 to stand for D = T.
+    inside = (rising >= fronts[0][0]) & (rising <= fronts[-1][0] + period)
+    duty = measure.duty_pct(rising[inside], falling[falling >= fronts[0][0]])
+    duty += 50 * (period - np.mean(delays)) / period
+
+    pattern = (np.array(train[:4]) - np.arange(4) * period / 4) * 1e12
+    print(f"edge errors at D = T, ps: {' '.join(f'{value:.2f}' for value in pattern)}")
+    print(f"line_delay_ns = {np.mean(delays) * 1e9:.4f}")
+    for k, value in sorted(sidebands.items()):
+        print(f"spur_k{k}_dbc = {value:.2f}")
+    print(f"duty_pct = {duty:.2f}")
+    print(f"spur_dbc = {worst:.2f}")
+
+
+if __name__ == "__main__":
+    # A line that loses edges gives no spur figure, and the row reports it as
+    # not measured. The run itself stays valid, so that its cycles_per_ref,
+    # which shows the fault, still counts.
+    try:
+        main()
+    except (PostError, measure.MeasurementError) as error:
+        print(f"combiner_post: no spur figure: {error}")

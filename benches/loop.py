@@ -1,0 +1,364 @@
+# =============================================================================
+# loop.py                  closed-loop transistor run of dll_core
+# =============================================================================
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dllx4 import measure  # noqa: E402
+
+# ----------------------------------------------------------------------------- run plan
+FREF = 150e6
+PERIOD = 1 / FREF
+STEP = 100e-12                 # growth of the reference period at the step
+START_ERROR = 120e-12          # line made this much too fast at the start
+SETTLE_CYCLES = 55
+HOLD_CYCLES = 32
+AFTER_CYCLES = 50
+POINTS_PER_OUTPUT_CYCLE = 80
+CLOAD_OUT = "0.5p"
+CLOAD_DIV = "0.1p"
+PIN_LOAD = "2f"
+CLOCK_ROOT_LOAD = "20f"
+EN_AFTER_T0 = 1.0e-9           # en rises this long after a t0 edge
+EN_WAIT_CYCLES = 3             # of steady running before en rises
+LINE_STEP = 10e-12
+LINE_CYCLES = 12               # the line settles to 2 ps within about ten periods
+SECANT_STEPS = 2
+WINDOW_MARGIN = 0.05           # vwin hysteresis and offset allowance, V
+PROGRESS_SECONDS = 120
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)} (run through signoff)")
+    return {name: os.environ[name] for name in names}
+
+
+def say(text):
+    print(f"loop: {text}", flush=True)
+
+
+# ----------------------------------------------------------------------------- ngspice
+def run_ngspice(folder, name, text, raw=None, length=None):
+    """Run a deck in batch mode. With raw, the run writes that file as it goes, and its progress is told."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    started = last_report = time.monotonic()
+    command = ["ngspice", "-b", *(["-r", str(raw)] if raw else []), str(deck)]
+    with open(log, "w") as out:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            time.sleep(2)
+            if raw and length and time.monotonic() - last_report > PROGRESS_SECONDS:
+                last_report = time.monotonic()
+                say(f"{name}: {simulated(raw) * 1e9:.0f} of {length * 1e9:.0f} ns after {last_report - started:.0f} s")
+    text = log.read_text()
+    failed = [line for line in text.splitlines()
+              if line.lstrip().lower().startswith("error") or "Timestep too small" in line or "aborted" in line]
+    if process.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed in {name} (exit {process.returncode}): {failed[:2]}; see {log}")
+    return time.monotonic() - started
+
+
+def simulated(raw):
+    try:
+        return measure.read_raw(raw)[0][-1]
+    except measure.MeasurementError:
+        return 0.0
+
+
+def common_lines(env):
+    return [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'vcdl.sp'}",
+        f".include {ROOT / 'spice' / 'dll_core.sp'}",
+        ".option method=trap",
+    ]
+
+
+def bench_lines(vdd, band, preset_source, en_source, ref_source, vctrl_source=None):
+    """dll_core in its bench: kit drivers on every input, real loads on every output."""
+    bits = [(band >> 0) & 1, (band >> 1) & 1]
+    lines = [
+        f"vip vdd_ip 0 {vdd}",
+        f"vtb vdd_tb 0 {vdd}",
+        ref_source,
+        "xrefbuf refsrc 0 0 vdd_tb vdd_tb ref_in sky130_fd_sc_hd__clkbuf_4",
+        f"vb0 b0src 0 {bits[0] * vdd}",
+        f"vb1 b1src 0 {bits[1] * vdd}",
+        "xb0buf b0src 0 0 vdd_tb vdd_tb b0 sky130_fd_sc_hd__buf_2",
+        "xb1buf b1src 0 0 vdd_tb vdd_tb b1 sky130_fd_sc_hd__buf_2",
+        preset_source,
+        en_source,
+        "xprebuf presetsrc 0 0 vdd_tb vdd_tb preset sky130_fd_sc_hd__buf_2",
+        "xenbuf ensrc 0 0 vdd_tb vdd_tb en sky130_fd_sc_hd__buf_2",
+        "xdut ref_in b0 b1 preset en clk_out clk_div2 lclk early late hm2 hm3 vc_lo vc_hi vctrl vdd_ip 0 dll_core",
+        f"cload clk_out 0 {CLOAD_OUT}",
+        f"cdiv clk_div2 0 {CLOAD_DIV}",
+    ]
+    # Each logic input is one synchroniser flip-flop's D pin, and lclk one clock-tree buffer.
+    for pin in ("early", "late", "hm2", "hm3", "vc_lo", "vc_hi"):
+        lines.append(f"cld_{pin} {pin} 0 {PIN_LOAD}")
+    lines.append(f"cld_lclk lclk 0 {CLOCK_ROOT_LOAD}")
+    if vctrl_source:
+        lines.append(vctrl_source)
+    return lines
+
+
+# ----------------------------------------------------------------------------- line measurement
+def window(vdd):
+    return 0.3 * vdd + WINDOW_MARGIN, 0.7 * vdd - WINDOW_MARGIN
+
+
+def line_deck(env, vdd, band, volts, name):
+    """The line with every tap load (stage, combiner input, tap buffer, wire) at a fixed vctrl.
+
+    The blocks behind the tap buffers do not load the taps and are left out,
+    which halves the cost of the run.
+    """
+    stop = LINE_CYCLES * PERIOD
+    lines = ["* dll_x4 line measurement",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'spice' / 'vcdl.sp'}",
+             ".option method=trap",
+             f"vip vdd_ip 0 {vdd}",
+             f"vtb vdd_tb 0 {vdd}",
+             f"vref refsrc 0 pulse(0 {vdd} 1n 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
+             "xrefbuf refsrc 0 0 vdd_tb vdd_tb ref_in sky130_fd_sc_hd__clkbuf_4",
+             f"vb0 b0 0 {(band & 1) * vdd}",
+             f"vb1 b1 0 {(band >> 1) * vdd}",
+             f"vvc vctrl 0 {volts}",
+             "xinbuf ref_in t0 vbp vbn b0 b1 vdd_ip 0 inbuf",
+             "xline t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn b0 b1 vdd_ip 0 vcdl",
+             "xbias vctrl vbp vbn pb nb vdd_ip 0 rbias",
+             "xcomb t0 t1 t2 t3 t4 t5 t6 t7 comb vdd_ip 0 combiner",
+             "ccomb comb 0 20f",
+             f".tran {LINE_STEP} {stop} 0 {LINE_STEP}",
+             ".control", "run", f"wrdata {name}.txt v(t0) v(t8)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def steady_delay(env, folder, vdd, band, volts, least):
+    """D in steady running at the reference period, taken as the one candidate in [least, least + T)."""
+    name = f"line_b{band}_{volts:.3f}".replace(".", "p")
+    run_ngspice(folder, name, line_deck(env, vdd, band, volts, name))
+    time_, columns = measure.read_wrdata(folder / f"{name}.txt")
+    t0 = measure.rising_edges(time_, columns[0], vdd / 2)
+    t8 = measure.rising_edges(time_, columns[1], vdd / 2)
+    if len(t0) < 3 or len(t8) < 1:
+        raise BenchError(f"{name}: {len(t0)} t0 and {len(t8)} t8 edges")
+    candidates = t8[-1] - t0[t0 < t8[-1]]
+    found = candidates[(candidates >= least) & (candidates < least + PERIOD)]
+    if len(found) != 1:
+        raise BenchError(f"{name}: no single line delay in [{least * 1e9:.2f}, {(least + PERIOD) * 1e9:.2f}) ns")
+    say(f"band {band}, vctrl {volts:.3f} V: D = {found[0] * 1e9:.3f} ns")
+    return float(found[0]), float(t0[0])
+
+
+def measure_line(env, folder, vdd):
+    """Find the fastest band that reaches D = T inside the window, then the lock voltage in it.
+
+    Bands are tried from the fastest. Band 0 at the top of the window is the shortest delay
+    there is, which lies between T/2 and T when the reference is in range; every later
+    point is unwrapped from one with a shorter delay, because D grows by less than T from it.
+    D is not linear in vctrl, so the lock voltage is found by false-position steps on measured points.
+    """
+    low, high = window(vdd)
+    fastest, _ = steady_delay(env, folder, vdd, 0, high, PERIOD / 2)
+    if fastest > PERIOD:
+        raise BenchError(f"the line's shortest delay {fastest * 1e9:.3f} ns exceeds the period")
+    table, top = [(0, high, fastest)], fastest
+    for band in range(4):
+        if band:
+            top, _ = steady_delay(env, folder, vdd, band, high, top)
+            table.append((band, high, top))
+        bottom, first_t0 = steady_delay(env, folder, vdd, band, low, top)
+        table.append((band, low, bottom))
+        if top <= PERIOD <= bottom:
+            break
+    else:
+        raise BenchError(f"no band reaches D = {PERIOD * 1e9:.3f} ns inside the window")
+
+    # false-position steps on 1/D, keeping D = T bracketed
+    slow, fast = (low, bottom), (high, top)
+    for _ in range(SECANT_STEPS):
+        (v1, d1), (v2, d2) = slow, fast
+        volts = v1 + (1 / PERIOD - 1 / d1) * (v2 - v1) / (1 / d2 - 1 / d1)
+        delay, first_t0 = steady_delay(env, folder, vdd, band, volts, top)
+        table.append((band, volts, delay))
+        if delay >= PERIOD:
+            slow = (volts, delay)
+        else:
+            fast = (volts, delay)
+    np.savetxt(folder / "line.csv", np.array(table), delimiter=",", header="band,vctrl_v,delay_s",
+               comments="", fmt="%.6g")
+    (v1, d1), (v2, d2) = slow, fast
+    slope = (d2 - d1) / (v2 - v1)
+    vlock = v1 + (PERIOD - d1) / slope
+    return band, vlock, slope, first_t0
+
+
+# ----------------------------------------------------------------------------- closed loop
+def reference_edges(count):
+    edges = [0.0]
+    for cycle in range(1, count + 1):
+        edges.append(edges[-1] + PERIOD + (STEP if cycle > SETTLE_CYCLES + HOLD_CYCLES else 0))
+    return np.array(edges)
+
+
+def pwl_clock(name, node, edges, vdd, edge_time=100e-12, start=1e-9):
+    points = [(0.0, 0.0)]
+    for index in range(len(edges) - 1):
+        rise = start + edges[index]
+        high = (edges[index + 1] - edges[index]) / 2
+        points += [(rise, 0.0), (rise + edge_time, vdd), (rise + high, vdd), (rise + high + edge_time, 0.0)]
+    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def run_loop(env, folder, vdd, band, vstart, first_t0):
+    cycles = SETTLE_CYCLES + HOLD_CYCLES + AFTER_CYCLES
+    edges = reference_edges(cycles)
+    stop = 1e-9 + edges[-1]
+    step = PERIOD / 4 / POINTS_PER_OUTPUT_CYCLE
+    # en rises just after a t0 edge once the line runs steadily, so the comparator's first
+    # event is a t8 edge. The reference source starts as in the line measurement.
+    rise = first_t0 + EN_WAIT_CYCLES * PERIOD + EN_AFTER_T0
+    en = f"ven ensrc 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {vdd})"
+    lines = ["* dll_x4 closed loop", *common_lines(env)]
+    lines += bench_lines(vdd, band, "vpre presetsrc 0 0", en, pwl_clock("vref", "refsrc", edges, vdd))
+    lines += [f".ic v(vctrl)={vstart:.5f}",
+              ".save v(xdut.t0) v(xdut.t8) v(xdut.p0) v(xdut.p8) v(clk_out) v(clk_div2) v(vctrl)"
+              " v(early) v(late) v(hm2) v(hm3) v(vc_lo) v(vc_hi) i(vip)",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".end"]
+    seconds = run_ngspice(folder, "loop", "\n".join(lines) + "\n", raw=folder / "loop.raw", length=stop)
+    return seconds, edges
+
+
+# ----------------------------------------------------------------------------- figures
+def figures(folder, vdd):
+    vectors = {"t0": "v(xdut.t0)", "t8": "v(xdut.t8)", "p0": "v(xdut.p0)", "p8": "v(xdut.p8)", "out": "v(clk_out)",
+               "div": "v(clk_div2)", "vctrl": "v(vctrl)", "early": "v(early)", "late": "v(late)", "hm2": "v(hm2)",
+               "hm3": "v(hm3)", "vc_lo": "v(vc_lo)", "vc_hi": "v(vc_hi)", "i_vdd": "i(vip)"}
+    time_, found = measure.read_raw(folder / "loop.raw")
+    found = {key.lower(): value for key, value in found.items()}
+    missing = [vector for vector in vectors.values() if vector not in found]
+    if missing:
+        raise BenchError(f"loop.raw lacks {', '.join(missing)}; it has {', '.join(list(found)[:20])}")
+    wave = {name: found[vector] for name, vector in vectors.items()}
+    half = vdd / 2
+
+    # comparator cycles, indexed by reference edge
+    t0 = measure.rising_edges(time_, wave["t0"], half)
+    t8 = measure.rising_edges(time_, wave["t8"], half)
+    u = measure.static_error(t0, t8, PERIOD)
+    first = first_paired(t0, t8)
+    step = SETTLE_CYCLES + HOLD_CYCLES + 1 - first
+    if step - HOLD_CYCLES < 0 or len(u) < step + AFTER_CYCLES // 2:
+        raise BenchError(f"only {len(u)} comparator cycles in the run, from reference edge {first}")
+    hold = u[step - HOLD_CYCLES:step]
+    tail = u[-16:]
+    p0 = measure.rising_edges(time_, wave["p0"], half)
+    pins = measure.static_error(p0, measure.rising_edges(time_, wave["p8"], half), PERIOD)
+    pins_step = SETTLE_CYCLES + HOLD_CYCLES + 1 - first_paired(p0, measure.rising_edges(time_, wave["p8"], half))
+
+    # output edges in the hold window
+    start, stop = t0[first + step - HOLD_CYCLES], t0[first + step]
+    rise = measure.rising_edges(time_, wave["out"], half)
+    fall = measure.falling_edges(time_, wave["out"], half)
+    held_rise = rise[(rise >= start) & (rise < stop)]
+    if len(held_rise) < 8:
+        raise BenchError(f"{len(held_rise)} output edges in the hold window")
+    held_fall = fall[(fall > held_rise[0]) & (fall < stop)]
+    div = measure.rising_edges(time_, wave["div"], half)
+    output_cycles = len(held_rise) / HOLD_CYCLES
+    worst, per_k = measure.spur_dbc(held_rise, FREF) if len(held_rise) == 4 * HOLD_CYCLES else (0.0, {})
+
+    # samplers and window, read just before each t0 edge of the hold window
+    flags = {}
+    for name in ("early", "late", "hm2", "hm3", "vc_lo", "vc_hi"):
+        at = np.interp(t0[first + step - HOLD_CYCLES:first + step] - 0.2e-9, time_, wave[name])
+        flags[name] = int(np.sum(at > half))
+    clean = all(count == 0 for count in flags.values())
+
+    result = {
+        "locked": int(measure.lock_check(hold) and output_cycles == 4 and clean),
+        "static_error_ps": abs(np.mean(hold[-16:])) * 1e12,
+        "static_error_hold_ps": float(np.mean(hold[-16:])) * 1e12,
+        "static_error_end_ps": float(np.mean(tail)) * 1e12,
+        "static_error_pins_ps": float(np.mean(pins[pins_step - 16:pins_step])) * 1e12,
+        "spur_dbc": worst,
+        "duty_pct": measure.duty_pct(held_rise, held_fall),
+        "power_mw": measure.power_mw(time_, wave["i_vdd"], vdd, start, stop),
+        "output_cycles_per_ref": output_cycles,
+        "div2_cycles_per_ref": len(div[(div >= start) & (div < stop)]) / HOLD_CYCLES,
+        "settle_cycles": measure.settling_cycles(u[step:] - np.mean(hold[-16:]), 0),
+        "start_error_ps": float(u[EN_WAIT_CYCLES + 2 - first]) * 1e12,
+        "vctrl_lock_v": float(np.interp(stop, time_, wave["vctrl"])),
+    }
+    for k, value in per_k.items():
+        result[f"spur_k{k}_dbc"] = value
+    for name, count in flags.items():
+        result[f"{name}_set_cycles"] = count
+    cycle = np.arange(first, first + len(u))
+    np.savetxt(folder / "cycles.csv", np.column_stack([cycle, u * 1e12, np.interp(t0[cycle], time_, wave["vctrl"])]),
+               delimiter=",", header="cycle,error_ps,vctrl_v", comments="", fmt="%.6g")
+    return result
+
+
+def first_paired(t0, t8):
+    """Index of the first t0 edge that has a t8 edge within half a period."""
+    for index, edge in enumerate(t0):
+        if np.min(np.abs(t8 - edge)) < PERIOD / 2:
+            return index
+    raise BenchError("no t0 edge has a t8 edge within half a period")
+
+
+# ----------------------------------------------------------------------------- main
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    started = time.monotonic()
+
+    say(f"corner {env['SIGNOFF_CORNER']}: measuring the delay line")
+    band, vlock, slope, first_t0 = measure_line(env, folder, vdd)
+    vstart = vlock + START_ERROR / abs(slope)
+    say(f"band {band}, lock near {vlock:.3f} V, Kv = {slope * 1e9:.3f} ns/V, start at {vstart:.3f} V")
+
+    say("closed loop")
+    seconds, _ = run_loop(env, folder, vdd, band, vstart, first_t0)
+    say(f"closed loop took {seconds:.0f} s")
+
+    result = figures(folder, vdd)
+    result["band"] = band
+    result["kv_ns_per_v"] = slope * 1e9
+    result["run_minutes"] = (time.monotonic() - started) / 60
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,288 @@
+vcdl testbench: delay-line range, bands and overlap
+* =============================================================================
+* vcdl.sp                  delay-line range, band and overlap testbench
+* =============================================================================
+
+.include ../build/netlist/inbuf.spice
+.include ../build/netlist/vcdl_stage.spice
+.include ../build/netlist/tapbuf.spice
+.include ../build/netlist/rbias.spice
+.include ../build/netlist/combiner.spice
+.include ../spice/vcdl.sp
+
+* ----------------------------------------------------------------------------- parameters
+.param bit0   = 0
+.param bit1   = 0
+.param float0 = {(1 - bit0)*(vdd - 0.5)}
+.param float1 = {(1 - bit1)*(vdd - 0.5)}
+
+* ----------------------------------------------------------------------------- supplies and control
+vdd   vdd    0 {vdd}
+vss   vss    0 0
+vctl  vctrl  0 {0.5*vdd}
+vb0   b0s    0 {bit0*vdd}
+vb1   b1s    0 {bit1*vdd}
+rb0   b0s    b0 1k
+rb1   b1s    b1 1k
+
+* ----------------------------------------------------------------------------- reference
+vref  refs   0 pwl(0 0 0.5n 0 0.6n {vdd})
+xref  refs vss vss vdd vdd ref_in sky130_fd_sc_hd__clkbuf_4
+
+* ----------------------------------------------------------------------------- delay line and bias
+xinbuf ref_in t0 vbp vbn b0 b1 vdd vss inbuf
+xline  t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn b0 b1 vdd vss vcdl
+xbias  vctrl vbp vbn pb nb vdd vss rbias
+
+* Pump unit copies stand in for the pdcp load on pb and nb
+xpbl  pbd pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.145 nrs=0.145
+xnbl  nbd nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 nrd=0.29 nrs=0.29
+vpbl  pbd vss 0.9
+vnbl  nbd vss 0.9
+
+* Logic clock driver on p0 and its twin on p8
+xfan0 p0 vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_2
+xfan8 p8 vss vss vdd vdd fan8 sky130_fd_sc_hd__clkbuf_2
+
+* ----------------------------------------------------------------------------- combiner
+xcomb t0 t1 t2 t3 t4 t5 t6 t7 comb vdd vss combiner
+cw_comb comb vss 5f
+
+* Dummy combiner input on t8: the combiner's input inverter (LVT PMOS
+* 7.5/0.5, NMOS 6/0.4) into the gate pair it drives there. vcdl.sp leaves
+* this load to dll_core, so the bench supplies it.
+.subckt combin a vdd vss
+xp  y a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387
+xn  y a vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483
+xlp z y vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116
+xln z y vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+.ends combin
+xcl8 t8 vdd vss combin
+
+* ----------------------------------------------------------------------------- wires
+* 0.1 fF per um of estimated route, 2 fF at least
+cw_ref    ref_in vss 5f
+cw_vctrl  vctrl  vss 10f
+cw_vbp    vbp    vss 20f
+cw_vbn    vbn    vss 20f
+cw_pb     pb     vss 5f
+cw_nb     nb     vss 5f
+cw_b0     b0     vss 20f
+cw_b1     b1     vss 20f
+cw_lclk   lclk   vss 10f
+cw_fan8   fan8   vss 10f
+
+* ----------------------------------------------------------------------------- floating plates
+* Off band capacitors float on their bottom plates. From a DC start, those
+* under taps that sit high would clamp on their first fall and slow that edge
+* by up to 0.5 ns a stage, so they start at their periodic level instead.
+* The band therefore changes through alterparam and reset.
+.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1}
+.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1}
+.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1}
+.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1}
+.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1}
+
+.option method=trap
+
+* ----------------------------------------------------------------------------- sweep
+* Each run holds vctrl and the band and times the third reference rising edge
+* from t0 to t8 (both fall on it, since inbuf inverts). Two edges go first so
+* that the bias has absorbed the line's switching charge, and each tap is
+* timed from half a period before its expected crossing. The last period
+* equals the expected delay, so one period is in flight as in lock, and the
+* step limit is D/800, 200 points an output cycle. The delay at vctrl = vdd
+* (preset) is timed first.
+.control
+save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)
+* Results of each analysis are copied into the const plot, which keeps them
+* across runs, and the analysis plot is then dropped.
+setplot const
+let vsup  = 0
+let dd    = 0
+let edge  = vector(9)*0
+op
+let const.vsup[0] = v(vdd)
+destroy $curplot
+setplot const
+
+let vlo   = 0.3*vsup + 0.05
+let vhi   = 0.7*vsup - 0.05
+let vh    = 0.5*vsup
+let npt   = 5
+let nrun  = 4*npt + 1
+let dline = vector(4*npt)*0
+let duty  = vector(4*npt)*0
+let sprd  = vector(4*npt)*0
+let vset  = vector(npt)*0
+let k = 0
+while k < npt
+  let vset[k] = vhi - k*(vhi - vlo)/(npt - 1)
+  let k = k + 1
+end
+
+let run  = 0
+let redo = 0
+let dest = 3n
+let dtop = vector(4)*0
+while run < nrun
+  if run = 0
+    let band  = 0
+    let point = 0
+    let vcv   = vsup
+  else
+    let band  = floor((run - 1)/npt)
+    let point = run - 1 - band*npt
+    let vcv   = vset[point]
+  end
+  let b0v = band - 2*floor(band/2)
+  let b1v = floor(band/2)
+  if point = 0
+    if redo = 0
+      alterparam bit0 = $&b0v
+      alterparam bit1 = $&b1v
+      reset
+    end
+  end
+
+  let w0  = 0.5n
+  let w2  = w0 + 0.4*dest
+  let w4  = w0 + 0.8*dest
+  let w6  = w4 + 0.5*dest
+  let w8  = w4 + dest
+  let w10 = w8 + 0.5*dest
+  let w1  = w0 + 100p
+  let w3  = w2 + 100p
+  let w5  = w4 + 100p
+  let w7  = w6 + 100p
+  let w9  = w8 + 100p
+  let w11 = w10 + 100p
+  let tstopv = w8 + 0.5n + 1.3*dest
+  let tmaxv  = dest/800
+  alter vctl dc = $&vcv
+  alter @vref[pwl] = [ 0 0 $&w0 0 $&w1 $&vsup $&w2 $&vsup $&w3 0 $&w4 0 $&w5 $&vsup $&w6 $&vsup $&w7 0 $&w8 0 $&w9 $&vsup $&w10 $&vsup $&w11 0 ]
+
+  tran $&tmaxv $&tstopv 0 $&tmaxv
+  let td0 = w8 + 0*dest/8 - 0.5*dest
+  let td1 = w8 + 1*dest/8 - 0.5*dest
+  let td2 = w8 + 2*dest/8 - 0.5*dest
+  let td3 = w8 + 3*dest/8 - 0.5*dest
+  let td4 = w8 + 4*dest/8 - 0.5*dest
+  let td5 = w8 + 5*dest/8 - 0.5*dest
+  let td6 = w8 + 6*dest/8 - 0.5*dest
+  let td7 = w8 + 7*dest/8 - 0.5*dest
+  let td8 = w8 + 8*dest/8 - 0.5*dest
+  meas tran e0 when v(t0)=$&const.vh fall=1 td=$&td0
+  meas tran e1 when v(t1)=$&const.vh rise=1 td=$&td1
+  meas tran e2 when v(t2)=$&const.vh fall=1 td=$&td2
+  meas tran e3 when v(t3)=$&const.vh rise=1 td=$&td3
+  meas tran e4 when v(t4)=$&const.vh fall=1 td=$&td4
+  meas tran e5 when v(t5)=$&const.vh rise=1 td=$&td5
+  meas tran e6 when v(t6)=$&const.vh fall=1 td=$&td6
+  meas tran e7 when v(t7)=$&const.vh rise=1 td=$&td7
+  meas tran e8 when v(t8)=$&const.vh fall=1 td=$&td8
+  let dd = e8 - e0
+  let const.dd[0]   = dd
+  let const.edge[0] = e0
+  let const.edge[1] = e1
+  let const.edge[2] = e2
+  let const.edge[3] = e3
+  let const.edge[4] = e4
+  let const.edge[5] = e5
+  let const.edge[6] = e6
+  let const.edge[7] = e7
+  let const.edge[8] = e8
+  destroy $curplot
+  setplot const
+  echo "run $&run band $&band vctrl $&vcv delay $&dd period $&dest"
+
+* A band's first point runs again when its period missed the delay by 8 %
+  let miss = abs(dd/dest - 1)
+  if run > 0 & point = 0 & redo = 0 & miss > 0.08
+    let redo = 1
+    let dest = dd
+  else
+    let redo = 0
+    if run = 0
+      let dmin = dd
+      let dest = 2.8*dd
+    else
+      let slot    = run - 1
+      let step    = edge[1,8] - edge[0,7]
+      let rising  = step[0] + step[2] + step[4] + step[6]
+      let falling = step[1] + step[3] + step[5] + step[7]
+      let dline[slot] = dd
+      let duty[slot]  = 100*rising/(rising + falling)
+      let sprd[slot]  = 100*(vecmax(step) - vecmin(step))/mean(step)
+      if point = 0
+        let dtop[band] = dd
+        let dest = 1.1*dd
+      else
+        let dest = dd*dd/dline[slot - 1]
+      end
+      if point = npt - 1
+        if band = 0
+          let dest = 1.35*dtop[0]
+        else
+          let dest = 0.95*dtop[band]*dtop[band]/dtop[band - 1]
+        end
+      end
+    end
+    let run = run + 1
+  end
+end
+
+* band ranges in output frequency, 4/D
+let fmin = vector(4)*0
+let fmax = vector(4)*0
+let kv   = vector(4)*0
+let band = 0
+while band < 4
+  let first = band*npt
+  let last  = first + npt - 1
+  let dband = dline[first,last]
+  let fmin[band] = 4/vecmax(dband)/1e6
+  let fmax[band] = 4/vecmin(dband)/1e6
+  let kv[band]   = (dline[last] - dline[first])/(vset[0] - vset[npt - 1])/1e-9
+  let band = band + 1
+end
+
+* overlap of neighbouring bands, share of the narrower range
+let ovl  = vector(3)*0
+let band = 0
+while band < 3
+  let narrow = fmax[band] - fmin[band]
+  let other  = fmax[band + 1] - fmin[band + 1]
+  if other < narrow
+    let narrow = other
+  end
+  let ovl[band] = 100*(fmax[band + 1] - fmin[band])/narrow
+  let band = band + 1
+end
+
+let fout_low_mhz       = fmin[3]
+let fout_high_mhz      = fmax[0]
+let overlap_min_pct    = vecmin(ovl)
+let min_delay_ns       = dmin/1e-9
+let band0_fmin_mhz     = fmin[0]
+let band0_fmax_mhz     = fmax[0]
+let band1_fmin_mhz     = fmin[1]
+let band1_fmax_mhz     = fmax[1]
+let band2_fmin_mhz     = fmin[2]
+let band2_fmax_mhz     = fmax[2]
+let band3_fmin_mhz     = fmin[3]
+let band3_fmax_mhz     = fmax[3]
+let kv_band0_ns_per_v  = kv[0]
+let kv_band1_ns_per_v  = kv[1]
+let kv_band2_ns_per_v  = kv[2]
+let kv_band3_ns_per_v  = kv[3]
+let tap_duty_min_pct   = vecmin(duty)
+let tap_duty_max_pct   = vecmax(duty)
+let tap_spread_max_pct = vecmax(sprd)
+print fout_low_mhz fout_high_mhz overlap_min_pct min_delay_ns
+print band0_fmin_mhz band0_fmax_mhz band1_fmin_mhz band1_fmax_mhz
+print band2_fmin_mhz band2_fmax_mhz band3_fmin_mhz band3_fmax_mhz
+print kv_band0_ns_per_v kv_band1_ns_per_v kv_band2_ns_per_v kv_band3_ns_per_v
+print tap_duty_min_pct tap_duty_max_pct tap_spread_max_pct
+.endc
+.end

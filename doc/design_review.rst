@@ -1,0 +1,125 @@
+.. ============================================================================
+.. design_review.rst       findings against the dll_x4 plan and their fixes
+.. ============================================================================
+
+=======================
+dll_x4 design review
+=======================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit existed, with only the requirements and the plan at hand. Each finding
+below came with a failing case worked through the plan. The plan was changed for every one of them before design
+started, and no limit was eased. The table lists the failing case, its severity, the fix and the run or test that
+must show the fault gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Extra comparator and sampler pins on t8 slow stage 8 by about 14 %; the loop forces D = T, so the rising
+       output edges form a sawtooth (about -22 dBc) while the static error reads zero.
+     - blocks spur, duty
+     - Every tap t0 to t8 carries one stage input, one combiner input, one tap buffer and the same wire. The
+       comparator, samplers and logic clock hang only on tap-buffer outputs, with equal loads on those of t0 and t8.
+     - Loop bench spur_dbc (k = 1, 2, 3) and duty_pct; measurement tests with a sawtooth and a [0, a, 0, a] edge train.
+   * - R2
+     - At 75 MHz the preset delay is below T/2, so level samplers read "late" in both orders and the search
+       reports too_fast.
+     - blocks lock time, logic
+     - Acquisition decides from the window comparator and time-outs only.
+     - Comes with the logic and the model (not built yet).
+   * - R3
+     - A 100 ps phase step stays above the 80 ps sampler threshold for five cycles, so a short loss-of-lock rule
+       relocks during the model-agreement run.
+     - blocks model agreement
+     - Loss of lock needs early or late in 32 consecutive cycles.
+     - Comes with the logic and the model (not built yet).
+   * - R4
+     - Harmonic check from t2 and t6 levels depends on the reference duty and reads a 2T lock as locked.
+     - degrades recovery
+     - A latch set by edge 0 and cleared by edge 2, sampled by edges 3 and 5.
+     - phsamp bench (duty 25, 50, 75 %; D = T, 2T, 3T).
+   * - R5
+     - A toggle of t0 sampled by pclk aliases when pclk is a fraction of the reference, and ref_lost fires again
+       and again.
+     - blocks lock
+     - Request and acknowledge handshake; pclk range 10 to 100 MHz.
+     - Comes with the logic (not built yet).
+   * - R6
+     - After a loss of reference the pump sinks until en falls, and a restart from a low vctrl ends in too_slow.
+     - degrades relock
+     - Acquisition always restarts from the full preset and keeps only the band.
+     - Comes with the logic and the model (not built yet).
+   * - R7
+     - Slow tap edges into minimum flip-flop clock pins give 88 ps (3 sigma) of comparator error at 75 MHz.
+     - blocks comparator error
+     - Identical squaring tap buffers of about 7 um2 a device on both comparator inputs and on every tap.
+     - pdcp bench, 30 mismatch samples.
+   * - R8
+     - A plain NMOS V-to-I has a third of its gain at 0.3 vdd at ss, so K drops to 0.013.
+     - blocks loop gain, lock time
+     - rbias forces vctrl across a kit resistor with an amplifier: I = I_floor + vctrl/R.
+     - Loop bench Kv per band; model rows when the model is built.
+   * - R9
+     - Random stage and combiner mismatch of 7 ps (1 sigma) gives a median spur of -35 dBc.
+     - blocks spur on silicon
+     - Stages, tap buffers and combiner inputs sized for about 2 ps (1 sigma).
+     - combiner bench, 30 mismatch samples, tap pattern scaled to D = T.
+
+2. Second review
+================
+
+A second reading of the plan and the specification found the cases below. Each was checked with the shortest
+simulation that shows it, or is carried by a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - rbias and vwin had an en port. Tied to the sequencer's en, reset would stop the bias, so the line and t0
+       (the logic's own clock) stop and the part never starts.
+     - blocks start-up
+     - rbias and vwin have no en. The bias runs whenever the supply is there; only the comparator is gated.
+     - The delay-line bench and the loop bench run the line with en low.
+   * - R11
+     - Static error measured at the comparator pins hides the offset of the two tap buffers.
+     - blocks static error
+     - The comparator bench sets its offset at the tap-buffer inputs, and the loop bench measures at the taps.
+     - pdcp bench; loop bench static_error_ps (static_error_pins_ps is printed beside it).
+   * - R12
+     - A sampler flip-flop whose setup time exceeds the sampling margin reads late in perfect lock, so lock is
+       never declared, while every row passes.
+     - blocks lock
+     - phsamp margins include the flip-flop setup time; loop.locked also needs early, late, hm2, hm3, vc_lo and
+       vc_hi low through the hold window.
+     - phsamp bench; loop bench.
+   * - R13
+     - A relock that starts in the kept band can fail in that band and the next, and report too_slow.
+     - degrades relock
+     - After a failed try in a kept band the search restarts from band 0; too_slow only after a search from band 0.
+     - Comes with the logic (not built yet).
+   * - R14
+     - Comparator error measured only at mid-window; the replica amplifier may cut off at 0.2 vdd.
+     - blocks static error
+     - The pump amplifiers have a wide input range; the pdcp bench measures at 0.2, 0.5 and 0.8 vdd.
+     - pdcp bench static_error_low_ps and static_error_high_ps.
+   * - R15
+     - Range rows used the nominal window, while vwin's hysteresis and offset make the usable window smaller.
+     - blocks range
+     - The delay-line bench sweeps vctrl only over the worst-case usable window, 0.3 vdd + 50 mV to
+       0.7 vdd - 50 mV.
+     - vcdl bench; vwin bench.

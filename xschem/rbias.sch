@@ -1,0 +1,207 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=vctrl}
+C {devices/opin.sym} -600 -380 0 0 {name=p2 lab=vbp}
+C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=vbn}
+C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=pb}
+C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=nb}
+C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -600 -280 0 0 {name=p7 lab=vss}
+T {rbias: I = I_floor + vctrl/R, replica bias for the line and the pump} -600 -520 0 0 0.4 0.4 {}
+T {nb and pb units each carry I/4. The replica draws 4 I on each side so that vbp and vbn settle in a few ns after the line switches.} -600 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l1 sel=true lab=pref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sel=true lab=pref}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 sel=true lab=vdd}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sel=true lab=vdd}
+T {reference diode} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 250 0 0 {name=RB L=72 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 220 2 0 {name=l5 sel=true lab=pref}
+C {devices/lab_pin.sym} 0 280 2 0 {name=l6 sel=true lab=vss}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l7 sel=true lab=vss}
+T {Iref = (vdd - Vsg)/RB, about 2 uA; I_floor = 2 Iref} 60 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPR W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 30 2 0 {name=l8 sel=true lab=nref}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l9 sel=true lab=pref}
+C {devices/lab_pin.sym} 420 -30 2 0 {name=l10 sel=true lab=vdd}
+C {devices/lab_pin.sym} 420 0 2 0 {name=l11 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MNR W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 220 2 0 {name=l12 sel=true lab=nref}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l13 sel=true lab=nref}
+C {devices/lab_pin.sym} 420 280 2 0 {name=l14 sel=true lab=vss}
+C {devices/lab_pin.sym} 420 250 2 0 {name=l15 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNC W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 220 2 0 {name=l16 sel=true lab=pcas}
+C {devices/lab_pin.sym} 780 250 0 0 {name=l17 sel=true lab=nref}
+C {devices/lab_pin.sym} 820 280 2 0 {name=l18 sel=true lab=vss}
+C {devices/lab_pin.sym} 820 250 2 0 {name=l19 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPC W=1 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 2 0 {name=l20 sel=true lab=pcas}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l21 sel=true lab=pcas}
+C {devices/lab_pin.sym} 820 -30 2 0 {name=l22 sel=true lab=vdd}
+C {devices/lab_pin.sym} 820 0 2 0 {name=l23 sel=true lab=vdd}
+T {cascode bias, keeps the folding nodes about 0.3 V below vdd} 860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 500 0 0 {name=MA1 W=5 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 2 0 {name=l24 sel=true lab=f1}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l25 sel=true lab=x}
+C {devices/lab_pin.sym} 1220 530 2 0 {name=l26 sel=true lab=tail}
+C {devices/lab_pin.sym} 1220 500 2 0 {name=l27 sel=true lab=vss}
+T {native pair: Vgs near 0 V, so the tail keeps headroom at 0.2 vdd, and the folded load keeps the drains above vctrl at 0.8 vdd} 1260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 500 0 0 {name=MA2 W=5 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 2 0 {name=l28 sel=true lab=f2}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l29 sel=true lab=vctrl}
+C {devices/lab_pin.sym} 1620 530 2 0 {name=l30 sel=true lab=tail}
+C {devices/lab_pin.sym} 1620 500 2 0 {name=l31 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MAT W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 720 2 0 {name=l32 sel=true lab=tail}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l33 sel=true lab=nref}
+C {devices/lab_pin.sym} 1220 780 2 0 {name=l34 sel=true lab=vss}
+C {devices/lab_pin.sym} 1220 750 2 0 {name=l35 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 30 2 0 {name=l36 sel=true lab=f1}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l37 sel=true lab=pref}
+C {devices/lab_pin.sym} 1220 -30 2 0 {name=l38 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1220 0 2 0 {name=l39 sel=true lab=vdd}
+T {folded branch sources} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 2 0 {name=l40 sel=true lab=f2}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l41 sel=true lab=pref}
+C {devices/lab_pin.sym} 1620 -30 2 0 {name=l42 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1620 0 2 0 {name=l43 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 250 0 0 {name=MC1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 280 2 0 {name=l44 sel=true lab=g1}
+C {devices/lab_pin.sym} 1980 250 0 0 {name=l45 sel=true lab=pcas}
+C {devices/lab_pin.sym} 2020 220 2 0 {name=l46 sel=true lab=f1}
+C {devices/lab_pin.sym} 2020 250 2 0 {name=l47 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 250 0 0 {name=MC2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 280 2 0 {name=l48 sel=true lab=o}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l49 sel=true lab=pcas}
+C {devices/lab_pin.sym} 2420 220 2 0 {name=l50 sel=true lab=f2}
+C {devices/lab_pin.sym} 2420 250 2 0 {name=l51 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=MM1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 720 2 0 {name=l52 sel=true lab=g1}
+C {devices/lab_pin.sym} 1980 750 0 0 {name=l53 sel=true lab=g1}
+C {devices/lab_pin.sym} 2020 780 2 0 {name=l54 sel=true lab=vss}
+C {devices/lab_pin.sym} 2020 750 2 0 {name=l55 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=MM2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 720 2 0 {name=l56 sel=true lab=o}
+C {devices/lab_pin.sym} 2380 750 0 0 {name=l57 sel=true lab=g1}
+C {devices/lab_pin.sym} 2420 780 2 0 {name=l58 sel=true lab=vss}
+C {devices/lab_pin.sym} 2420 750 2 0 {name=l59 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 250 0 0 {name=CC model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 220 0 0 {name=l60 sel=true lab=o}
+C {devices/lab_pin.sym} 2800 280 0 0 {name=l61 sel=true lab=z}
+T {Miller compensation, about 10 MHz unity gain} 2860 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 500 0 0 {name=RZ L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 470 2 0 {name=l62 sel=true lab=z}
+C {devices/lab_pin.sym} 2800 530 2 0 {name=l63 sel=true lab=x}
+C {devices/lab_pin.sym} 2780 500 0 0 {name=l64 sel=true lab=vss}
+T {moves the right-half-plane zero} 2860 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MX W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3220 30 2 0 {name=l65 sel=true lab=x}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l66 sel=true lab=o}
+C {devices/lab_pin.sym} 3220 -30 2 0 {name=l67 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3220 0 2 0 {name=l68 sel=true lab=vdd}
+T {forces vctrl across R. L = 2 keeps the copy within 3 percent up to 0.8 vdd} 3260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3200 250 0 0 {name=R L=13.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 220 2 0 {name=l69 sel=true lab=x}
+C {devices/lab_pin.sym} 3200 280 2 0 {name=l70 sel=true lab=vss}
+C {devices/lab_pin.sym} 3180 250 0 0 {name=l71 sel=true lab=vss}
+T {R, about 98 kOhm with its end resistance, gm = 1/R} 3260 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MXC W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 30 2 0 {name=l72 sel=true lab=nb}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l73 sel=true lab=o}
+C {devices/lab_pin.sym} 3620 -30 2 0 {name=l74 sel=true lab=vdd}
+C {devices/lab_pin.sym} 3620 0 2 0 {name=l75 sel=true lab=vdd}
+T {copy of vctrl/R} 3660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 0 0 0 {name=MPF W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4020 30 2 0 {name=l76 sel=true lab=nb}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l77 sel=true lab=pref}
+C {devices/lab_pin.sym} 4020 -30 2 0 {name=l78 sel=true lab=vdd}
+C {devices/lab_pin.sym} 4020 0 2 0 {name=l79 sel=true lab=vdd}
+T {I_floor = 2 Iref} 4060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=MNB0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 470 2 0 {name=l80 sel=true lab=nb}
+C {devices/lab_pin.sym} 3580 500 0 0 {name=l81 sel=true lab=nb}
+C {devices/lab_pin.sym} 3620 530 2 0 {name=l82 sel=true lab=vss}
+C {devices/lab_pin.sym} 3620 500 2 0 {name=l83 sel=true lab=vss}
+T {nb unit, I/4} 3660 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=MNB1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 470 2 0 {name=l84 sel=true lab=nb}
+C {devices/lab_pin.sym} 3980 500 0 0 {name=l85 sel=true lab=nb}
+C {devices/lab_pin.sym} 4020 530 2 0 {name=l86 sel=true lab=vss}
+C {devices/lab_pin.sym} 4020 500 2 0 {name=l87 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 500 0 0 {name=MNB2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 470 2 0 {name=l88 sel=true lab=nb}
+C {devices/lab_pin.sym} 4380 500 0 0 {name=l89 sel=true lab=nb}
+C {devices/lab_pin.sym} 4420 530 2 0 {name=l90 sel=true lab=vss}
+C {devices/lab_pin.sym} 4420 500 2 0 {name=l91 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 500 0 0 {name=MNB3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 470 2 0 {name=l92 sel=true lab=nb}
+C {devices/lab_pin.sym} 4780 500 0 0 {name=l93 sel=true lab=nb}
+C {devices/lab_pin.sym} 4820 530 2 0 {name=l94 sel=true lab=vss}
+C {devices/lab_pin.sym} 4820 500 2 0 {name=l95 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 500 0 0 {name=MNP0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5220 470 2 0 {name=l96 sel=true lab=pb}
+C {devices/lab_pin.sym} 5180 500 0 0 {name=l97 sel=true lab=nb}
+C {devices/lab_pin.sym} 5220 530 2 0 {name=l98 sel=true lab=vss}
+C {devices/lab_pin.sym} 5220 500 2 0 {name=l99 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=MPP0 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5220 30 2 0 {name=l100 sel=true lab=pb}
+C {devices/lab_pin.sym} 5180 0 0 0 {name=l101 sel=true lab=pb}
+C {devices/lab_pin.sym} 5220 -30 2 0 {name=l102 sel=true lab=vdd}
+C {devices/lab_pin.sym} 5220 0 2 0 {name=l103 sel=true lab=vdd}
+T {pb unit, I/4} 5260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 500 0 0 {name=MNP1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 470 2 0 {name=l104 sel=true lab=pb}
+C {devices/lab_pin.sym} 5580 500 0 0 {name=l105 sel=true lab=nb}
+C {devices/lab_pin.sym} 5620 530 2 0 {name=l106 sel=true lab=vss}
+C {devices/lab_pin.sym} 5620 500 2 0 {name=l107 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=MPP1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 30 2 0 {name=l108 sel=true lab=pb}
+C {devices/lab_pin.sym} 5580 0 0 0 {name=l109 sel=true lab=pb}
+C {devices/lab_pin.sym} 5620 -30 2 0 {name=l110 sel=true lab=vdd}
+C {devices/lab_pin.sym} 5620 0 2 0 {name=l111 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 0 0 0 {name=MPN W=32 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 30 2 0 {name=l112 sel=true lab=vbn}
+C {devices/lab_pin.sym} 5980 0 0 0 {name=l113 sel=true lab=pb}
+C {devices/lab_pin.sym} 6020 -30 2 0 {name=l114 sel=true lab=vdd}
+C {devices/lab_pin.sym} 6020 0 2 0 {name=l115 sel=true lab=vdd}
+T {16 pb units feed the replica} 6060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 500 0 0 {name=MRNI W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 470 2 0 {name=l116 sel=true lab=vbn}
+C {devices/lab_pin.sym} 5980 500 0 0 {name=l117 sel=true lab=vdd}
+C {devices/lab_pin.sym} 6020 530 2 0 {name=l118 sel=true lab=ns}
+C {devices/lab_pin.sym} 6020 500 2 0 {name=l119 sel=true lab=vss}
+T {replica inverter NMOS} 6060 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 750 0 0 {name=MRNS W=7.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 720 2 0 {name=l120 sel=true lab=ns}
+C {devices/lab_pin.sym} 5980 750 0 0 {name=l121 sel=true lab=vbn}
+C {devices/lab_pin.sym} 6020 780 2 0 {name=l122 sel=true lab=vss}
+C {devices/lab_pin.sym} 6020 750 2 0 {name=l123 sel=true lab=vss}
+T {replica starve NMOS} 6060 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 1000 0 0 {name=MRPS W=12 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 1030 2 0 {name=l124 sel=true lab=ps}
+C {devices/lab_pin.sym} 6780 1000 0 0 {name=l125 sel=true lab=vbp}
+C {devices/lab_pin.sym} 6820 970 2 0 {name=l126 sel=true lab=vdd}
+C {devices/lab_pin.sym} 6820 1000 2 0 {name=l127 sel=true lab=vdd}
+T {replica half-stage at 1/3.20 of a delay stage and 4 I. PMOS at 1/1.25 more, so the stage pull-up runs 25 percent above pull-down against the late PMOS threshold} 6860 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 1250 0 0 {name=MRPI W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 1280 2 0 {name=l128 sel=true lab=vbp}
+C {devices/lab_pin.sym} 6780 1250 0 0 {name=l129 sel=true lab=vss}
+C {devices/lab_pin.sym} 6820 1220 2 0 {name=l130 sel=true lab=ps}
+C {devices/lab_pin.sym} 6820 1250 2 0 {name=l131 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 1500 0 0 {name=MRNI2 W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 1470 2 0 {name=l132 sel=true lab=vbp}
+C {devices/lab_pin.sym} 6780 1500 0 0 {name=l133 sel=true lab=vdd}
+C {devices/lab_pin.sym} 6820 1530 2 0 {name=l134 sel=true lab=ns2}
+C {devices/lab_pin.sym} 6820 1500 2 0 {name=l135 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 1750 0 0 {name=MRNS2 W=7.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 1720 2 0 {name=l136 sel=true lab=ns2}
+C {devices/lab_pin.sym} 6780 1750 0 0 {name=l137 sel=true lab=vbn}
+C {devices/lab_pin.sym} 6820 1780 2 0 {name=l138 sel=true lab=vss}
+C {devices/lab_pin.sym} 6820 1750 2 0 {name=l139 sel=true lab=vss}

@@ -1,0 +1,93 @@
+# dll_x4
+
+dll_x4 is a DLL-based ×4 clock multiplier, delivered as hard IP in SKY130 (sky130A, 1.8 V devices) for the fabric
+clock of a network-on-chip switch die. A 75 to 150 MHz reference is delayed by a voltage-controlled delay line of
+eight current-starved stages, and the loop makes the line's delay equal to one reference period. An edge combiner
+turns the eight tap transitions that carry the reference's rising edge into four output cycles a period, so a
+300 to 600 MHz clock leaves into a 0.5 pF fabric load, whatever the reference duty. A TSPC divider gives the
+divide-by-two logic clock. Supply is 1.8 V ±5 % and the temperature range is −40 to 105 °C.
+
+The loop is set apart by its symmetric charge-pump phase comparator (pdcp). Its UP and DN paths have the same gates
+and loads, its two inputs come through identical squaring tap buffers, and the pump steers currents that always
+flow, either to vctrl or to an idle node held at vctrl by a buffer, with a replica amplifier that equalises the
+sourced and sunk currents. The in-lock error, which sets the reference spur of a DLL synthesizer, then stays small
+without trim.
+
+## 1. Block diagram
+
+```
+ ref_in -> inbuf -t0-> st1 -t1-> st2 -t2-> ... -> st8 -t8-> dummy stage + dummy combiner
+                  |      |         |                 |
+                tapbuf tapbuf    tapbuf   ...      tapbuf        (one tapbuf on every tap t0..t8)
+                  |                                  |
+                  +-> pdcp ref        pdcp fb <------+            vctrl -> rbias -> vbp, vbn, pb, nb
+                  |   en -> pump -> vctrl -+-- loopcap (MIM, preset to vdd)
+                  |                        +-- vwin -> vc_lo, vc_hi
+                  +-> fanout buffer -> lclk (logic clock; a dummy buffer on t8's tapbuf)
+   t0..t7 -> combiner -> outbuf -> clk_out (0.5 pF);  combiner -> div2 -> clk_div2
+   tapbuf(t0, t2, t3, t5, t8) -> phsamp -> early, late, hm2, hm3
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Ports
+
+The analog core `dll_core` (spice/dll_core.sp) has the ports below. The logic (dll_ctrl) that drives band, preset and
+en is not written yet; the benches drive those pins through kit buffer cells.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_in | in | Reference clock, 75 to 150 MHz |
+| b0, b1 | in | Band code, 0 is the fastest band |
+| preset | in | High holds vctrl at vdd (minimum delay) |
+| en | in | Comparator enable; low holds both comparator flip-flops reset |
+| clk_out | out | 300 to 600 MHz output into 0.5 pF |
+| clk_div2 | out | Divide-by-two logic clock into 0.1 pF |
+| lclk | out | Logic clock from t0's tap buffer |
+| early, late | out | t8 leads or lags t0 by more than about 80 ps |
+| hm2, hm3 | out | Harmonic-lock flags, (0, 0) in a true lock |
+| vc_lo, vc_hi | out | vctrl below 0.3·vdd or above 0.7·vdd |
+| vctrl | analog | Control voltage, brought out for observation |
+| vdd, vss | supply | 1.8 V ±5 % |
+
+## 4. Sign-off
+
+The project is signed off by `signoff`, a tool that the project needs and that this machine provides (`signoff help`).
+It runs the benches of `signoff/dll.toml` at the typical, slow and fast corners, with fixed-seed mismatch where a row
+asks for it, and holds each figure to the specification's limits in `signoff/dll.limits.toml`, a copy of the locked
+file. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending`, with its reason, and the part is not released while a row stands there.
+
+## 5. Use
+
+Both commands set up what they need on a fresh machine of this kind when run through `.ci/run`, which installs the
+Debian and Python packages, builds every netlist from its xschem schematic and calls `make test`.
+
+| Command | What it does |
+|---|---|
+| `make run` | The closed loop on transistors at typical, its figures, and the plots `doc/plots/tuning_tt.png` and `doc/plots/lock_transient_tt.png` |
+| `make test` | pytest on the measurement code, then `signoff run signoff/dll.toml`, whole, then the pending list |
+| `make sim BENCH=vcdl CORNER=ss` | One bench at one corner |
+| `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
+| `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
+
+Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). ngspice 45, xschem, the sky130A
+kit and `signoff` come with the machine.
+
+## 6. Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | One schematic a leaf cell, with the reason for each size beside the device |
+| spice/vcdl.sp, spice/dll_core.sp | Hand-written levels above the leaf cells, with estimated wire loads (cw_*) |
+| benches/ | ngspice decks of the block benches, the loop bench script, and the development deck under dev/ |
+| dllx4/ | Measurement code (edges, static error, spur, duty, power) and plots |
+| tests/ | pytest tests of the measurement code; self-made inputs in tests/cases/ |
+| signoff/ | Sign-off configuration, locked limits, pending list |
+| doc/ | Design review, design failures met on the way, plots |
+
+## 7. Loop bench
+
+LOOP_BENCH_TEXT
