@@ -108,12 +108,11 @@ let edges  = (high[1,npts - 1] - high[0,npts - 2]) gt 0.5 and (late gt first) an
 let cycles_per_ref = mean(edges)*length(edges)/4
 print cycles_per_ref
 
-meas tran icomb avg i(vcomb) from=$&first to=$&last
-meas tran iout  avg i(vout)  from=$&first to=$&last
-meas tran idiv  avg i(vdiv)  from=$&first to=$&last
-let combiner_mw = -icomb*vsup*1e3
-let outbuf_mw   = -iout*vsup*1e3
-let div2_mw     = -idiv*vsup*1e3
+let span   = late gt first and late le last
+let step   = (late - time[0,npts - 2])*span
+let combiner_mw = -vsup*1e3*mean(step*(i(vcomb)[1,npts - 1] + i(vcomb)[0,npts - 2])/2)*length(step)/(last - first)
+let outbuf_mw   = -vsup*1e3*mean(step*(i(vout)[1,npts - 1] + i(vout)[0,npts - 2])/2)*length(step)/(last - first)
+let div2_mw     = -vsup*1e3*mean(step*(i(vdiv)[1,npts - 1] + i(vdiv)[0,npts - 2])/2)*length(step)/(last - first)
 print combiner_mw outbuf_mw div2_mw
 
 wrdata combiner_edges.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(clk_out)

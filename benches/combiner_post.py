@@ -52,19 +52,21 @@ def wavefronts(time, taps, vdd):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set (run through signoff)")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder or not supply:
+        raise PostError("SIGNOFF_DIR or SIGNOFF_VDD is not set (run through signoff)")
+    vdd = float(supply)
     time, columns = measure.read_wrdata(Path(folder) / EDGE_FILE)
     taps = [column(columns, f"t{k}") for k in range(TAPS)]
     load = column(columns, "clk_out")
-    vdd = float(np.max(taps[0]))
 
     # line wavefronts of the measured periods
     fronts = wavefronts(time, taps, vdd)
     if len(fronts) < MEASURED_PERIODS + 2:
         raise PostError(f"only {len(fronts)} complete wavefronts through the line")
+    fronts = fronts[-(MEASURED_PERIODS + 1):]
     period = float(np.mean(np.diff(fronts[:, 0])))
-    fronts = fronts[-(MEASURED_PERIODS + 1):-1]
+    fronts = fronts[1:]
 
     # output edges set by taps 0, 2, 4 and 6, scaled to a locked line
     rising = measure.rising_edges(time, load, vdd / 2)
@@ -94,7 +96,7 @@ def main():
     duty += 50 * (period - np.mean(delays)) / period
 
     pattern = (np.array(train[:4]) - np.arange(4) * period / 4) * 1e12
-    print(f"edge errors at D = T, ps: {' '.join(f'{value:.2f}' for value in pattern)}")
+    print(f"edge errors for a locked line, ps: {' '.join(f'{value:.2f}' for value in pattern)}")
     print(f"line_delay_ns = {np.mean(delays) * 1e9:.4f}")
     for k, value in sorted(sidebands.items()):
         print(f"spur_k{k}_dbc = {value:.2f}")

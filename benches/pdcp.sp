@@ -11,12 +11,11 @@
 .include ../build/netlist/combiner.spice
 .include ../build/netlist/phsamp.spice
 
-.option method=trap reltol=1e-5 vntol=1e-7 abstol=1e-13
+.option klu method=trap reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 * ---------------------------------------------------------------------------- run plan
 .param per=6.6667n edge=100p start=1n
-.param offset=0 vcfrac=0.5
-.param settle=3 cycles=6
+.param offa=-20p offb=20p vcfrac=0.5
 
 * ---------------------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
@@ -31,7 +30,19 @@ vhalf half 0 {vdd/2}
 * One source for each side, so that the fb side can be moved by the offset.
 * A stage copy gives each tap its own slow edge, as t0 and t8 have in the line.
 vref ckr 0 pulse(0 {vdd} {start} {edge} {edge} {per/2-edge} {per})
-vfb  ckf 0 pulse(0 {vdd} {start+offset} {edge} {edge} {per/2-edge} {per})
+vfb  ckf 0 pwl(0 0
++ {1n+0*per+offa} 0 {1n+0*per+offa+edge} {vdd} {1n+0*per+offa+per/2} {vdd} {1n+0*per+offa+per/2+edge} 0
++ {1n+1*per+offa} 0 {1n+1*per+offa+edge} {vdd} {1n+1*per+offa+per/2} {vdd} {1n+1*per+offa+per/2+edge} 0
++ {1n+2*per+offa} 0 {1n+2*per+offa+edge} {vdd} {1n+2*per+offa+per/2} {vdd} {1n+2*per+offa+per/2+edge} 0
++ {1n+3*per+offa} 0 {1n+3*per+offa+edge} {vdd} {1n+3*per+offa+per/2} {vdd} {1n+3*per+offa+per/2+edge} 0
++ {1n+4*per+offa} 0 {1n+4*per+offa+edge} {vdd} {1n+4*per+offa+per/2} {vdd} {1n+4*per+offa+per/2+edge} 0
++ {1n+5*per+offa} 0 {1n+5*per+offa+edge} {vdd} {1n+5*per+offa+per/2} {vdd} {1n+5*per+offa+per/2+edge} 0
++ {1n+6*per+offb} 0 {1n+6*per+offb+edge} {vdd} {1n+6*per+offb+per/2} {vdd} {1n+6*per+offb+per/2+edge} 0
++ {1n+7*per+offb} 0 {1n+7*per+offb+edge} {vdd} {1n+7*per+offb+per/2} {vdd} {1n+7*per+offb+per/2+edge} 0
++ {1n+8*per+offb} 0 {1n+8*per+offb+edge} {vdd} {1n+8*per+offb+per/2} {vdd} {1n+8*per+offb+per/2+edge} 0
++ {1n+9*per+offb} 0 {1n+9*per+offb+edge} {vdd} {1n+9*per+offb+per/2} {vdd} {1n+9*per+offb+per/2+edge} 0
++ {1n+10*per+offb} 0 {1n+10*per+offb+edge} {vdd} {1n+10*per+offb+per/2} {vdd} {1n+10*per+offb+per/2+edge} 0
++ {1n+11*per+offb} 0 {1n+11*per+offb+edge} {vdd} {1n+11*per+offb+per/2} {vdd} {1n+11*per+offb+per/2+edge} 0)
 xdrr ckr vss vss vdd vdd dr_r sky130_fd_sc_hd__clkbuf_4
 xdrf ckf vss vss vdd vdd dr_f sky130_fd_sc_hd__clkbuf_4
 cw_dr_r dr_r vss 5f
@@ -94,78 +105,57 @@ set num_threads=1
 
 * 0.5 vdd
 alterparam vcfrac=0.5
-alterparam offset=-20p
 reset
-tran 5p 62.5n 0 5p
-meas tran va1 find v(vctrl) at=20n
-meas tran vb1 find v(vctrl) at=60n
-meas tran tr1 when v(t0)=v(half) rise=9
-meas tran tf1 when v(t8)=v(half) rise=9
-let dv1 = vb1 - va1
-let dt1 = tf1 - tr1
-
-alterparam offset=20p
-reset
-tran 5p 62.5n 0 5p
-meas tran va2 find v(vctrl) at=20n
-meas tran vb2 find v(vctrl) at=60n
-meas tran tr2 when v(t0)=v(half) rise=9
-meas tran tf2 when v(t8)=v(half) rise=9
-let dv2 = vb2 - va2
-let dt2 = tf2 - tr2
-
-let static_error_ps = 1e12 * (dt1 - dv1 * (dt2 - dt1) / (dv2 - dv1))
-let slope = (dv2 - dv1) / (dt2 - dt1)
+tran 20p 75.834n 0 20p
+meas tran va1 find v(vctrl) at=13.333n
+meas tran vb1 find v(vctrl) at=40n
+meas tran vc1 find v(vctrl) at=46.667n
+meas tran vd1 find v(vctrl) at=73.334n
+meas tran ra1 when v(t0)=v(half) rise=6
+meas tran fa1 when v(t8)=v(half) rise=6
+meas tran rb1 when v(t0)=v(half) rise=11
+meas tran fb1 when v(t8)=v(half) rise=11
+let dva1 = vb1 - va1
+let dvb1 = vd1 - vc1
+let dta1 = fa1 - ra1
+let dtb1 = fb1 - rb1
+let static_error_ps = 1e12 * (dta1 - dva1 * (dtb1 - dta1) / (dvb1 - dva1))
 
 * 0.2 vdd
 alterparam vcfrac=0.2
-alterparam offset=-20p
 reset
-tran 5p 62.5n 0 5p
-meas tran va3 find v(vctrl) at=20n
-meas tran vb3 find v(vctrl) at=60n
-meas tran tr3 when v(t0)=v(half) rise=9
-meas tran tf3 when v(t8)=v(half) rise=9
-let dv3 = vb3 - va3
-let dt3 = tf3 - tr3
-
-alterparam offset=20p
-reset
-tran 5p 62.5n 0 5p
-meas tran va4 find v(vctrl) at=20n
-meas tran vb4 find v(vctrl) at=60n
-meas tran tr4 when v(t0)=v(half) rise=9
-meas tran tf4 when v(t8)=v(half) rise=9
-let dv4 = vb4 - va4
-let dt4 = tf4 - tr4
-
-let static_error_low_ps = 1e12 * (dt3 - dv3 * (dt4 - dt3) / (dv4 - dv3))
-let slope_low = (dv4 - dv3) / (dt4 - dt3)
+tran 20p 75.834n 0 20p
+meas tran va2 find v(vctrl) at=13.333n
+meas tran vb2 find v(vctrl) at=40n
+meas tran vc2 find v(vctrl) at=46.667n
+meas tran vd2 find v(vctrl) at=73.334n
+meas tran ra2 when v(t0)=v(half) rise=6
+meas tran fa2 when v(t8)=v(half) rise=6
+meas tran rb2 when v(t0)=v(half) rise=11
+meas tran fb2 when v(t8)=v(half) rise=11
+let dva2 = vb2 - va2
+let dvb2 = vd2 - vc2
+let dta2 = fa2 - ra2
+let dtb2 = fb2 - rb2
+let static_error_low_ps = 1e12 * (dta2 - dva2 * (dtb2 - dta2) / (dvb2 - dva2))
 
 * 0.8 vdd
 alterparam vcfrac=0.8
-alterparam offset=-20p
 reset
-tran 5p 62.5n 0 5p
-meas tran va5 find v(vctrl) at=20n
-meas tran vb5 find v(vctrl) at=60n
-meas tran tr5 when v(t0)=v(half) rise=9
-meas tran tf5 when v(t8)=v(half) rise=9
-let dv5 = vb5 - va5
-let dt5 = tf5 - tr5
-
-alterparam offset=20p
-reset
-tran 5p 62.5n 0 5p
-meas tran va6 find v(vctrl) at=20n
-meas tran vb6 find v(vctrl) at=60n
-meas tran tr6 when v(t0)=v(half) rise=9
-meas tran tf6 when v(t8)=v(half) rise=9
-let dv6 = vb6 - va6
-let dt6 = tf6 - tr6
-
-let static_error_high_ps = 1e12 * (dt5 - dv5 * (dt6 - dt5) / (dv6 - dv5))
-let slope_high = (dv6 - dv5) / (dt6 - dt5)
+tran 20p 75.834n 0 20p
+meas tran va3 find v(vctrl) at=13.333n
+meas tran vb3 find v(vctrl) at=40n
+meas tran vc3 find v(vctrl) at=46.667n
+meas tran vd3 find v(vctrl) at=73.334n
+meas tran ra3 when v(t0)=v(half) rise=6
+meas tran fa3 when v(t8)=v(half) rise=6
+meas tran rb3 when v(t0)=v(half) rise=11
+meas tran fb3 when v(t8)=v(half) rise=11
+let dva3 = vb3 - va3
+let dvb3 = vd3 - vc3
+let dta3 = fa3 - ra3
+let dtb3 = fb3 - rb3
+let static_error_high_ps = 1e12 * (dta3 - dva3 * (dtb3 - dta3) / (dvb3 - dva3))
 
 print static_error_ps static_error_low_ps static_error_high_ps
 .endc

@@ -90,4 +90,22 @@ kit and `signoff` come with the machine.
 
 ## 7. Loop bench
 
-LOOP_BENCH_TEXT
+The loop bench (`benches/loop.py`, bench `loop`) runs the whole transistor deck of `dll_core` at 150 MHz into
+0.5 pF, with kit buffers on band, preset and en and a kit clock buffer on the reference. It first measures the delay
+line at the corner through the same cell netlist: band 0 at the top of the usable window, then each band at both
+ends until one brackets D = T, then two false-position steps towards the lock voltage. It starts the loop with vctrl
+offset so that the line is at least 100 ps too fast, lets en rise just after a t0 edge once the line runs steadily,
+settles for 55 cycles, holds 32, grows the reference period by 100 ps and runs 50 more cycles.
+
+| Figure | Definition |
+|---|---|
+| locked | 1 when the 32 hold cycles keep \|t8(n−1) − t0(n)\| within 50 ps, drift under 3 ps over 16 cycles, four output cycles a period, and early, late, hm2, hm3, vc_lo and vc_hi all low |
+| static_error_ps | \|mean(t8(n−1) − t0(n))\| over the last 16 hold cycles, at the taps, so the tap buffers are inside the measured path |
+| static_error_pins_ps | The same at the comparator pins, for comparison |
+| spur_dbc | Largest sideband at fout ± k·fref (k = 1, 2, 3) from the rising output edges of the hold window |
+| duty_pct, power_mw | Output duty at the 0.5 pF load, and the core's supply power in the hold window |
+| settle_cycles | 90 % to 10 % settling of the 100 ps step, in reference cycles, for the comparison with the model |
+
+Integration is trap with a largest step of 20.8 ps (80 points an output cycle), and ngspice's error control adds steps
+at every edge. The plan asked for 200 points an output cycle where edges are measured; at that step one corner took
+about an hour on one core, which is over the 30 minutes that a corner may take, so the step was widened.
