@@ -271,14 +271,15 @@ def figures(folder, vdd):
     t8 = measure.rising_edges(time_, wave["t8"], half)
     u = measure.static_error(t0, t8, PERIOD)
     first = first_paired(t0, t8)
-    step = SETTLE_CYCLES + HOLD_CYCLES + 1 - first
+    # inbuf inverts, so t0 rises on the reference's falling edge, which the longer period first moves
+    step = SETTLE_CYCLES + HOLD_CYCLES - first
     if step - HOLD_CYCLES < 0 or len(u) < step + AFTER_CYCLES // 2:
         raise BenchError(f"only {len(u)} comparator cycles in the run, from reference edge {first}")
     hold = u[step - HOLD_CYCLES:step]
     tail = u[-16:]
     p0 = measure.rising_edges(time_, wave["p0"], half)
     pins = measure.static_error(p0, measure.rising_edges(time_, wave["p8"], half), PERIOD)
-    pins_step = SETTLE_CYCLES + HOLD_CYCLES + 1 - first_paired(p0, measure.rising_edges(time_, wave["p8"], half))
+    pins_step = SETTLE_CYCLES + HOLD_CYCLES - first_paired(p0, measure.rising_edges(time_, wave["p8"], half))
 
     # output edges in the hold window
     start, stop = t0[first + step - HOLD_CYCLES], t0[first + step]
@@ -318,8 +319,11 @@ def figures(folder, vdd):
         result[f"spur_k{k}_dbc"] = value
     for name, count in flags.items():
         result[f"{name}_set_cycles"] = count
+    # from the comparator's first event on
     cycle = np.arange(first, first + len(u))
-    np.savetxt(folder / "cycles.csv", np.column_stack([cycle, u * 1e12, np.interp(t0[cycle], time_, wave["vctrl"])]),
+    active = cycle > EN_WAIT_CYCLES
+    cycle, error = cycle[active], u[active]
+    np.savetxt(folder / "cycles.csv", np.column_stack([cycle, error * 1e12, np.interp(t0[cycle], time_, wave["vctrl"])]),
                delimiter=",", header="cycle,error_ps,vctrl_v", comments="", fmt="%.6g")
     return result
 

@@ -9,13 +9,12 @@
 .include ../build/netlist/tapbuf.spice
 .include ../build/netlist/vcdl_stage.spice
 .include ../build/netlist/combiner.spice
-.include ../build/netlist/phsamp.spice
 
-.option klu method=trap reltol=1e-5 vntol=1e-7 abstol=1e-13
+.option klu method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 * ---------------------------------------------------------------------------- run plan
 .param per=6.6667n edge=100p start=1n
-.param offa=-20p offb=20p vcfrac=0.5
+.param offa=-40p offb=40p vcfrac=0.5
 
 * ---------------------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
@@ -36,13 +35,11 @@ vfb  ckf 0 pwl(0 0
 + {1n+2*per+offa} 0 {1n+2*per+offa+edge} {vdd} {1n+2*per+offa+per/2} {vdd} {1n+2*per+offa+per/2+edge} 0
 + {1n+3*per+offa} 0 {1n+3*per+offa+edge} {vdd} {1n+3*per+offa+per/2} {vdd} {1n+3*per+offa+per/2+edge} 0
 + {1n+4*per+offa} 0 {1n+4*per+offa+edge} {vdd} {1n+4*per+offa+per/2} {vdd} {1n+4*per+offa+per/2+edge} 0
-+ {1n+5*per+offa} 0 {1n+5*per+offa+edge} {vdd} {1n+5*per+offa+per/2} {vdd} {1n+5*per+offa+per/2+edge} 0
++ {1n+5*per+offb} 0 {1n+5*per+offb+edge} {vdd} {1n+5*per+offb+per/2} {vdd} {1n+5*per+offb+per/2+edge} 0
 + {1n+6*per+offb} 0 {1n+6*per+offb+edge} {vdd} {1n+6*per+offb+per/2} {vdd} {1n+6*per+offb+per/2+edge} 0
 + {1n+7*per+offb} 0 {1n+7*per+offb+edge} {vdd} {1n+7*per+offb+per/2} {vdd} {1n+7*per+offb+per/2+edge} 0
 + {1n+8*per+offb} 0 {1n+8*per+offb+edge} {vdd} {1n+8*per+offb+per/2} {vdd} {1n+8*per+offb+per/2+edge} 0
-+ {1n+9*per+offb} 0 {1n+9*per+offb+edge} {vdd} {1n+9*per+offb+per/2} {vdd} {1n+9*per+offb+per/2+edge} 0
-+ {1n+10*per+offb} 0 {1n+10*per+offb+edge} {vdd} {1n+10*per+offb+per/2} {vdd} {1n+10*per+offb+per/2+edge} 0
-+ {1n+11*per+offb} 0 {1n+11*per+offb+edge} {vdd} {1n+11*per+offb+per/2} {vdd} {1n+11*per+offb+per/2+edge} 0)
++ {1n+9*per+offb} 0 {1n+9*per+offb+edge} {vdd} {1n+9*per+offb+per/2} {vdd} {1n+9*per+offb+per/2+edge} 0)
 xdrr ckr vss vss vdd vdd dr_r sky130_fd_sc_hd__clkbuf_4
 xdrf ckf vss vss vdd vdd dr_f sky130_fd_sc_hd__clkbuf_4
 cw_dr_r dr_r vss 5f
@@ -68,20 +65,32 @@ cw_t8 t8 vss 5f
 
 * ---------------------------------------------------------------------------- tap buffers and their loads
 * p0 and p8 drive the comparator, the phase samplers and a logic clock
-* buffer (a twin on p8), as in dll_core.
+* buffer (a twin on p8), as in dll_core. The samplers take each of p0 and p8
+* on two kit inverters, modelled here with their own fanout.
 xtb0 t0 p0 vdd vss tapbuf
 xtb8 t8 p8 vdd vss tapbuf
-xsamp p0 vss vss vss p8 early late hm2 hm3 vdd vss phsamp
+xsc0 p0 vss vss vdd vdd sc0 sky130_fd_sc_hd__inv_1
+xsd0 p0 vss vss vdd vdd sd0 sky130_fd_sc_hd__inv_1
+xsc8 p8 vss vss vdd vdd sc8 sky130_fd_sc_hd__inv_1
+xsd8 p8 vss vss vdd vdd sd8 sky130_fd_sc_hd__inv_1
+xlc0 sc0 vss vss vdd vdd lc0 sky130_fd_sc_hd__inv_2
+xld0 sd0 vss vss vdd vdd ld0 sky130_fd_sc_hd__inv_1
+xlc8 sc8 vss vss vdd vdd lc8 sky130_fd_sc_hd__inv_2
+xld8 sd8 vss vss vdd vdd ld8 sky130_fd_sc_hd__inv_1
 xfan0 p0 vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_2
 xfan8 p8 vss vss vdd vdd fan8 sky130_fd_sc_hd__clkbuf_2
 cw_p0 p0 vss 10f
 cw_p8 p8 vss 10f
 cw_lclk lclk vss 10f
 cw_fan8 fan8 vss 10f
-cw_early early vss 2f
-cw_late late vss 2f
-cw_hm2 hm2 vss 2f
-cw_hm3 hm3 vss 2f
+cw_sc0 sc0 vss 2f
+cw_sd0 sd0 vss 2f
+cw_sc8 sc8 vss 2f
+cw_sd8 sd8 vss 2f
+cw_lc0 lc0 vss 2f
+cw_ld0 ld0 vss 2f
+cw_lc8 lc8 vss 2f
+cw_ld8 ld8 vss 2f
 
 * ---------------------------------------------------------------------------- comparator, pump, bias
 xpd p0 p8 en pb nb vctrl vdd vss pdcp
@@ -94,6 +103,7 @@ cw_pb pb vss 5f
 cw_nb nb vss 5f
 
 .ic v(vctrl)={vcfrac*vdd}
+.nodeset v(xbias.x)={vcfrac*vdd}
 
 * ---------------------------------------------------------------------------- runs
 * Each run holds one tap offset for settle + cycles periods. vctrl is read
@@ -106,58 +116,60 @@ set num_threads=1
 * 0.5 vdd
 alterparam vcfrac=0.5
 reset
-tran 20p 75.834n 0 20p
+tran 20p 62.5n 0 20p
 meas tran va1 find v(vctrl) at=13.333n
-meas tran vb1 find v(vctrl) at=40n
-meas tran vc1 find v(vctrl) at=46.667n
-meas tran vd1 find v(vctrl) at=73.334n
-meas tran ra1 when v(t0)=v(half) rise=6
-meas tran fa1 when v(t8)=v(half) rise=6
-meas tran rb1 when v(t0)=v(half) rise=11
-meas tran fb1 when v(t8)=v(half) rise=11
+meas tran vb1 find v(vctrl) at=33.334n
+meas tran vc1 find v(vctrl) at=40n
+meas tran vd1 find v(vctrl) at=60n
+meas tran ra1 when v(t0)=v(half) rise=5
+meas tran fa1 when v(t8)=v(half) rise=5
+meas tran rb1 when v(t0)=v(half) rise=9
+meas tran fb1 when v(t8)=v(half) rise=9
 let dva1 = vb1 - va1
 let dvb1 = vd1 - vc1
 let dta1 = fa1 - ra1
 let dtb1 = fb1 - rb1
 let static_error_ps = 1e12 * (dta1 - dva1 * (dtb1 - dta1) / (dvb1 - dva1))
+print static_error_ps
 
 * 0.2 vdd
 alterparam vcfrac=0.2
 reset
-tran 20p 75.834n 0 20p
+tran 20p 62.5n 0 20p
 meas tran va2 find v(vctrl) at=13.333n
-meas tran vb2 find v(vctrl) at=40n
-meas tran vc2 find v(vctrl) at=46.667n
-meas tran vd2 find v(vctrl) at=73.334n
-meas tran ra2 when v(t0)=v(half) rise=6
-meas tran fa2 when v(t8)=v(half) rise=6
-meas tran rb2 when v(t0)=v(half) rise=11
-meas tran fb2 when v(t8)=v(half) rise=11
+meas tran vb2 find v(vctrl) at=33.334n
+meas tran vc2 find v(vctrl) at=40n
+meas tran vd2 find v(vctrl) at=60n
+meas tran ra2 when v(t0)=v(half) rise=5
+meas tran fa2 when v(t8)=v(half) rise=5
+meas tran rb2 when v(t0)=v(half) rise=9
+meas tran fb2 when v(t8)=v(half) rise=9
 let dva2 = vb2 - va2
 let dvb2 = vd2 - vc2
 let dta2 = fa2 - ra2
 let dtb2 = fb2 - rb2
 let static_error_low_ps = 1e12 * (dta2 - dva2 * (dtb2 - dta2) / (dvb2 - dva2))
+print static_error_low_ps
 
 * 0.8 vdd
 alterparam vcfrac=0.8
 reset
-tran 20p 75.834n 0 20p
+tran 20p 62.5n 0 20p
 meas tran va3 find v(vctrl) at=13.333n
-meas tran vb3 find v(vctrl) at=40n
-meas tran vc3 find v(vctrl) at=46.667n
-meas tran vd3 find v(vctrl) at=73.334n
-meas tran ra3 when v(t0)=v(half) rise=6
-meas tran fa3 when v(t8)=v(half) rise=6
-meas tran rb3 when v(t0)=v(half) rise=11
-meas tran fb3 when v(t8)=v(half) rise=11
+meas tran vb3 find v(vctrl) at=33.334n
+meas tran vc3 find v(vctrl) at=40n
+meas tran vd3 find v(vctrl) at=60n
+meas tran ra3 when v(t0)=v(half) rise=5
+meas tran fa3 when v(t8)=v(half) rise=5
+meas tran rb3 when v(t0)=v(half) rise=9
+meas tran fb3 when v(t8)=v(half) rise=9
 let dva3 = vb3 - va3
 let dvb3 = vd3 - vc3
 let dta3 = fa3 - ra3
 let dtb3 = fb3 - rb3
 let static_error_high_ps = 1e12 * (dta3 - dva3 * (dtb3 - dta3) / (dvb3 - dva3))
+print static_error_high_ps
 
-print static_error_ps static_error_low_ps static_error_high_ps
 .endc
 
 .end
