@@ -33,8 +33,9 @@ sim: netlist
 
 # The closed loop at typical, its figures and the plots of its run
 run: netlist
+	signoff sim $(CONFIG) vcdl --corner tt
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m dllx4.plots build/signoff/dll.sim.loop/spec/loop/tt --label tt
+	$(PYTHON) -m dllx4.plots --vcdl build/signoff/dll.sim.vcdl/spec/vcdl/tt --loop build/signoff/dll.sim.loop/spec/loop/tt
 
 # A development deck on behavioural stand-ins, outside sign-off
 dev:

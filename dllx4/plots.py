@@ -18,19 +18,36 @@ def read_table(path):
     return np.genfromtxt(path, delimiter=",", names=True)
 
 
-def tuning_curves(run, output, label):
-    table = read_table(run / "line.csv")
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for band in np.unique(table["band"]):
-        rows = table[table["band"] == band]
-        axes.plot(rows["vctrl_v"], 4e-6 / rows["delay_s"], "o-", label=f"band {int(band)}")
-    axes.axhline(300, color="grey", linestyle=":")
-    axes.axhline(600, color="grey", linestyle=":")
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("output frequency 4/D (MHz)")
-    axes.set_title(f"Delay-line tuning, schematic, {label}")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+def read_tuning(log):
+    """(band, vctrl, delay) rows from the lines 'run N band B vctrl V delay D period P' of a vcdl bench log."""
+    if not log.is_file():
+        raise SystemExit(f"plots: {log} is missing; run the vcdl bench first")
+    rows = []
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if len(words) == 10 and words[0] == "run" and words[2] == "band":
+            rows.append((int(words[3]), float(words[5]), float(words[7])))
+    if not rows:
+        raise SystemExit(f"plots: {log} has no tuning lines")
+    return np.array(rows)
+
+
+def tuning_curves(logs, output):
+    """Output frequency 4/D against vctrl in every band, one panel a corner."""
+    figure, panels = plt.subplots(1, len(logs), figsize=(3.2 * len(logs), 3.2), dpi=100, sharey=True, squeeze=False)
+    for axes, (label, log) in zip(panels[0], logs.items()):
+        table = read_tuning(log)
+        for band in range(4):
+            rows = table[(table[:, 0] == band) & (table[:, 1] < 1.6)]
+            rows = rows[np.argsort(rows[:, 1])]
+            axes.plot(rows[:, 1], 4e-6 / rows[:, 2], "o-", markersize=3, label=f"band {band}")
+        for limit in (300, 600):
+            axes.axhline(limit, color="grey", linestyle=":")
+        axes.set_title(f"{label}, schematic", fontsize=10)
+        axes.set_xlabel("vctrl (V)")
+        axes.grid(alpha=0.3)
+    panels[0][0].set_ylabel("output frequency 4/D (MHz)")
+    panels[0][0].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -53,14 +70,17 @@ def lock_transient(run, output, label):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="plots from a loop bench run folder")
-    parser.add_argument("run", type=Path)
+    parser = argparse.ArgumentParser(description="plots from bench run folders")
+    parser.add_argument("--loop", type=Path, help="loop bench run folder")
+    parser.add_argument("--vcdl", type=Path, nargs="*", default=[], help="vcdl bench run folders, one a corner")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--label", default="tt")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    tuning_curves(args.run, args.out / f"tuning_{args.label}.png", args.label)
-    lock_transient(args.run, args.out / f"lock_transient_{args.label}.png", args.label)
+    if args.vcdl:
+        tuning_curves({folder.name: folder / "run.log" for folder in args.vcdl}, args.out / "tuning.png")
+    if args.loop:
+        lock_transient(args.loop, args.out / f"lock_transient_{args.label}.png", args.label)
 
 
 if __name__ == "__main__":
