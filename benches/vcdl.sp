@@ -48,16 +48,7 @@ xfan8 p8 vss vss vdd vdd fan8 sky130_fd_sc_hd__clkbuf_2
 xcomb t0 t1 t2 t3 t4 t5 t6 t7 comb vdd vss combiner
 cw_comb comb vss 5f
 
-* Dummy combiner input on t8: the combiner's input inverter (LVT PMOS
-* 7.5/0.5, NMOS 6/0.4) into the gate pair it drives there. vcdl.sp leaves
-* this load to dll_core, so the bench supplies it.
-.subckt combin a vdd vss
-xp  y a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387
-xn  y a vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483
-xlp z y vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116
-xln z y vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-.ends combin
-xcl8 t8 vdd vss combin
+* The dummy combiner on t8 is inside vcdl.
 
 * ----------------------------------------------------------------------------- wires
 * 0.1 fF per um of estimated route, 2 fF at least

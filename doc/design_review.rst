@@ -30,6 +30,8 @@ must show the fault gone.
      - Every tap t0 to t8 carries one stage input, one combiner input, one tap buffer and the same wire. The
        comparator, samplers and logic clock hang only on tap-buffer outputs, with equal loads on those of t0 and t8.
      - Loop bench spur_dbc (k = 1, 2, 3) and duty_pct; measurement tests with a sawtooth and a [0, a, 0, a] edge train.
+       The loads are equal by construction, but stage 8 still runs slow in the loop at tt and the spur is missed
+       (listed as pending).
    * - R2
      - At 75 MHz the preset delay is below T/2, so level samplers read "late" in both orders and the search
        reports too_fast.
@@ -46,7 +48,7 @@ must show the fault gone.
      - Harmonic check from t2 and t6 levels depends on the reference duty and reads a 2T lock as locked.
      - degrades recovery
      - A latch set by edge 0 and cleared by edge 2, sampled by edges 3 and 5.
-     - phsamp bench (duty 25, 50, 75 %; D = T, 2T, 3T).
+     - phsamp bench (duty 25, 50, 75 %; D = T, 2T, 3T), row sampler_errors.
    * - R5
      - A toggle of t0 sampled by pclk aliases when pclk is a fraction of the reference, and ref_lost fires again
        and again.
@@ -62,17 +64,18 @@ must show the fault gone.
      - Slow tap edges into minimum flip-flop clock pins give 88 ps (3 sigma) of comparator error at 75 MHz.
      - blocks comparator error
      - Identical squaring tap buffers of about 7 um2 a device on both comparator inputs and on every tap.
-     - pdcp bench, 30 mismatch samples.
+     - pdcp bench, 30 mismatch samples. The 75 MHz slope case is not run yet.
    * - R8
      - A plain NMOS V-to-I has a third of its gain at 0.3 vdd at ss, so K drops to 0.013.
      - blocks loop gain, lock time
      - rbias forces vctrl across a kit resistor with an amplifier: I = I_floor + vctrl/R.
-     - Loop bench Kv per band; model rows when the model is built.
+     - Loop bench prints Kv at the lock point; the model rows that print K at 0.2 to 0.8 vdd come with the model.
    * - R9
      - Random stage and combiner mismatch of 7 ps (1 sigma) gives a median spur of -35 dBc.
      - blocks spur on silicon
      - Stages, tap buffers and combiner inputs sized for about 2 ps (1 sigma).
-     - combiner bench, 30 mismatch samples, tap pattern scaled to D = T.
+     - combiner bench, 30 mismatch samples, tap pattern scaled to D = T. Missed: stage mismatch is about 5 ps
+       (1 sigma), so the row is listed as pending.
 
 2. Second review
 ================
@@ -94,7 +97,7 @@ simulation that shows it, or is carried by a part that is not built yet.
        (the logic's own clock) stop and the part never starts.
      - blocks start-up
      - rbias and vwin have no en. The bias runs whenever the supply is there; only the comparator is gated.
-     - The delay-line bench and the loop bench run the line with en low.
+     - The delay-line bench and the loop bench's line measurement run the line with en low.
    * - R11
      - Static error measured at the comparator pins hides the offset of the two tap buffers.
      - blocks static error
@@ -106,7 +109,7 @@ simulation that shows it, or is carried by a part that is not built yet.
      - blocks lock
      - phsamp margins include the flip-flop setup time; loop.locked also needs early, late, hm2, hm3, vc_lo and
        vc_hi low through the hold window.
-     - phsamp bench; loop bench.
+     - phsamp bench rows sampler_errors and sampler_threshold_*; loop bench locked.
    * - R13
      - A relock that starts in the kept band can fail in that band and the next, and report too_slow.
      - degrades relock
@@ -122,4 +125,4 @@ simulation that shows it, or is carried by a part that is not built yet.
      - blocks range
      - The delay-line bench sweeps vctrl only over the worst-case usable window, 0.3 vdd + 50 mV to
        0.7 vdd - 50 mV.
-     - vcdl bench; vwin bench.
+     - vcdl bench rows; vwin bench rows window_low_error and window_high_error.

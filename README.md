@@ -30,7 +30,53 @@ without trim.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematic netlists (no layout is drawn yet), through `signoff`, on
+20 December 2026; none comes from the model, which is not built yet. The loop figures come from the loop bench at each
+corner, in a whole `signoff run` on a clean clone; their edge analysis was run again on the same waveforms after the
+hold window was corrected to end before the first cycle that the step moves. The block figures come from the bench
+named before the dot, in the same run or, for the comparator and delay-line benches, in `signoff sim` runs of the
+committed benches. A row that is missed stands in `signoff/pending` with its reason. The model and logic rows are not
+built yet.
+
+| Row | Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 214.2 | 176.5 | 268.5 | met |
+| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 737.8 | 645.8 | 876.2 | met |
+| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 31.1 | 16.8 | 44.1 | met |
+| pdcp_static_error_corners | pdcp.static_error_ps | ±30 ps | 4.1 | 7.6 | −9.5 | met |
+| pdcp_error_low, _high | pdcp.static_error_low_ps, _high_ps (0.2 and 0.8 vdd) | ±30 ps | −3.4, −6.6 | −1.7, −7.2 | 10.4, −5.6 | met |
+| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −23.6 to 23.4 (σ 7.8) | | | met |
+| output_cycles | combiner.cycles_per_ref, duty 25 and 75 % | 4 | 1, 1 | 1, 1 | 2, 1 | missed |
+| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −31.5 (12 of 30 above) | | | missed |
+| divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
+| lock_typical | loop.locked | 1 at tt | 1 | | | met |
+| lock | loop.locked | 1 | 1 | 1 | 1 | met |
+| static_error | loop.static_error_ps | ≤ 20 ps | 20.2 | 15.9 | 17.1 | missed at tt |
+| spur | loop.spur_dbc | ≤ −35 dBc | −26.5 | −28.9 | −26.0 | missed |
+| duty | loop.duty_pct | 45 to 55 % | 50.8 | 52.5 | 49.7 | met |
+| power | loop.power_mw | ≤ 6 mW at tt | 4.05 | (3.70) | (4.48) | met |
+| sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
+| sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 78, 78 | 110, 110 | 62, 62 | met |
+| window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
+
+The stretch rows are missed at tt: static error 20.2 ps against 8 ps, power 4.05 mW against 4 mW. Every loop
+corner locks from a start about 195 ps from lock, with early, late, hm2, hm3, vc_lo and vc_hi low through the hold
+window. The loop runs at ss and ff took 23 and 26 minutes, and tt 25 minutes, on a machine running CI's other
+benches beside them.
+
+At tt the closed loop starts 194 ps from lock (line too fast), comes within 25 ps of its final error in about 15
+cycles, creeps for another 50, and drifts by 1 ps over the 16 cycles before the step. The 100 ps step settles from
+90 % to 10 % in 27.6 cycles. The loop gain
+measured from that settling is about 0.08 a cycle. The comparator pins balance 5.8 ps apart while the taps, where
+the combiner's inputs switch, sit 20.2 ps apart, so most of the static error comes from the unequal edges of t0 and
+t8 through their tap buffers. Stage 8 runs slower than stages 1 to 7, and the loop, forcing D = T, gives the other
+stages a shorter delay; this sawtooth sets the −26.5 dBc spur at k = 1. The loop bench took 38 minutes at tt on one
+core of a machine running about ten other simulations; at the rate seen while the machine was quieter it would take
+about 23 minutes.
+
+![Tuning curves](doc/plots/tuning.png)
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 ## 3. Ports
 
