@@ -291,6 +291,7 @@ def figures(folder, vdd):
     held_fall = fall[(fall > held_rise[0]) & (fall < stop)]
     div = measure.rising_edges(time_, wave["div"], half)
     output_cycles = len(held_rise) / HOLD_CYCLES
+    # A wrong edge count has no sideband pattern; 0 dBc is printed so that the spur row fails.
     worst, per_k = measure.spur_dbc(held_rise, FREF) if len(held_rise) == 4 * HOLD_CYCLES else (0.0, {})
 
     # samplers and window, read just before each t0 edge of the hold window
