@@ -66,13 +66,11 @@ benches beside them.
 
 At tt the closed loop starts 194 ps from lock (line too fast), comes within 25 ps of its final error in about 15
 cycles, creeps for another 50, and drifts by 1 ps over the 16 cycles before the step. The 100 ps step settles from
-90 % to 10 % in 27.6 cycles. The loop gain
-measured from that settling is about 0.08 a cycle. The comparator pins balance 5.8 ps apart while the taps, where
+90 % to 10 % in 27.6 cycles, so the loop gain is about 0.08 a cycle. The comparator pins balance 5.8 ps apart while the taps, where
 the combiner's inputs switch, sit 20.2 ps apart, so most of the static error comes from the unequal edges of t0 and
 t8 through their tap buffers. Stage 8 runs slower than stages 1 to 7, and the loop, forcing D = T, gives the other
-stages a shorter delay; this sawtooth sets the −26.5 dBc spur at k = 1. The loop bench took 38 minutes at tt on one
-core of a machine running about ten other simulations; at the rate seen while the machine was quieter it would take
-about 23 minutes.
+stages a shorter delay; this sawtooth sets the −26.5 dBc spur at k = 1. A separate tt run of the loop bench, on a machine running
+about ten other simulations, took 38 minutes.
 
 ![Tuning curves](doc/plots/tuning.png)
 
