@@ -43,8 +43,8 @@ built yet.
 | fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 214.2 | 176.5 | 268.5 | met |
 | fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 737.8 | 645.8 | 876.2 | met |
 | band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 31.1 | 16.8 | 44.1 | met |
-| pdcp_static_error_corners | pdcp.static_error_ps | ±30 ps | 4.1 | 7.6 | −9.5 | met |
-| pdcp_error_low, _high | pdcp.static_error_low_ps, _high_ps (0.2 and 0.8 vdd) | ±30 ps | −3.4, −6.6 | −1.7, −7.2 | 10.4, −5.6 | met |
+| pdcp_static_error_corners | pdcp.static_error_ps | ±30 ps | 1.1 | 0.7 | −2.6 | met |
+| pdcp_error_low, _high | pdcp.static_error_low_ps, _high_ps (0.2 and 0.8 vdd) | ±30 ps | 0.6, −3.4 | 3.6, −8.9 | −1.5, −3.1 | met |
 | pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −23.6 to 23.4 (σ 7.8) | | | met |
 | output_cycles | combiner.cycles_per_ref, duty 25 and 75 % | 4 | 1, 1 | 1, 1 | 2, 1 | missed |
 | spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −31.5 (12 of 30 above) | | | missed |
