@@ -278,8 +278,9 @@ def figures(folder, vdd):
     hold = u[step - HOLD_CYCLES:step]
     tail = u[-16:]
     p0 = measure.rising_edges(time_, wave["p0"], half)
-    pins = measure.static_error(p0, measure.rising_edges(time_, wave["p8"], half), PERIOD)
-    pins_step = SETTLE_CYCLES + HOLD_CYCLES - first_paired(p0, measure.rising_edges(time_, wave["p8"], half))
+    p8 = measure.rising_edges(time_, wave["p8"], half)
+    pins = measure.static_error(p0, p8, PERIOD)
+    pins_step = SETTLE_CYCLES + HOLD_CYCLES - first_paired(p0, p8)
 
     # output edges in the hold window
     start, stop = t0[first + step - HOLD_CYCLES], t0[first + step]
