@@ -3,17 +3,31 @@
 # =============================================================================
 
 PDK_ROOT  ?= /opt/pdk
-PYTHON    ?= python3
+SYSTEM_PY ?= $(firstword $(wildcard /usr/bin/python3) python3)
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/dll.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 BENCH     ?= vcdl
 
 CELLS     := inbuf vcdl_stage tapbuf rbias pdcp loopcap combiner outbuf div2 phsamp vwin
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim run test signoff dev clean
+.PHONY: all venv netlist sim run test signoff dev clean
 all: netlist
+
+# Benches call python3 by name, so the environment's interpreter goes first on PATH.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+# ----------------------------------------------------------------------------- python
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(SYSTEM_PY) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------- netlists
 netlist: $(NETLISTS)
@@ -28,29 +42,30 @@ build/netlist/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
 
 # ----------------------------------------------------------------------------- benches
-sim: netlist
+sim: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The closed loop at typical, its figures and the plots of its run
-run: netlist
+run: netlist venv
 	signoff sim $(CONFIG) vcdl --corner tt
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m dllx4.plots --vcdl build/signoff/dll.sim.vcdl/spec/vcdl/tt --loop build/signoff/dll.sim.loop/spec/loop/tt
 
 # A development deck on behavioural stand-ins, outside sign-off
-dev:
+dev: venv
 	@mkdir -p build/dev
 	cd build/dev && ngspice -b ../../benches/dev/loop_behavioural.sp >loop_behavioural.log
 	$(PYTHON) benches/dev/loop_behavioural.py build/dev/loop_behavioural.txt
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist venv
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ----------------------------------------------------------------------------- tests
-# A FAIL of signoff fails the target, after the pending list is printed.
-test: netlist
+# Every configuration runs whole; a FAIL of any fails the target, after the
+# pending list is printed.
+test: netlist venv
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---------------- signoff/pending"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------- clean

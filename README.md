@@ -111,7 +111,7 @@ Debian and Python packages, builds every netlist from its xschem schematic and c
 
 | Command | What it does |
 |---|---|
-| `make run` | The closed loop on transistors at typical, its figures, and the plots `doc/plots/tuning_tt.png` and `doc/plots/lock_transient_tt.png` |
+| `make run` | The closed loop on transistors at typical, its figures, and the plots `doc/plots/tuning.png` and `doc/plots/lock_transient_tt.png` |
 | `make test` | pytest on the measurement code, then `signoff run signoff/dll.toml`, whole, then the pending list |
 | `make sim BENCH=vcdl CORNER=ss` | One bench at one corner |
 | `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
@@ -151,5 +151,6 @@ settles for 55 cycles, holds 32, grows the reference period by 100 ps and runs 5
 | settle_cycles | 90 % to 10 % settling of the 100 ps step, in reference cycles, for the comparison with the model |
 
 Integration is trap with a largest step of 20.8 ps (80 points an output cycle), and ngspice's error control adds steps
-at every edge. The plan asked for 200 points an output cycle where edges are measured; at that step one corner took
-about an hour on one core, which is over the 30 minutes that a corner may take, so the step was widened.
+at every edge. Edge timing would normally be integrated at 200 points an output cycle, but at that step one corner took
+about an hour on one core, twice the 30 minutes that a corner may take in CI, so the step was widened and the error
+control left to refine the edges.
