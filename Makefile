@@ -15,7 +15,7 @@ BENCH     ?= vcdl
 CELLS     := inbuf vcdl_stage tapbuf rbias pdcp loopcap combiner outbuf div2 phsamp vwin
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist sim run test signoff dev clean
+.PHONY: all venv netlist sim run test signoff crossings dev clean
 all: netlist
 
 # Benches call python3 by name, so the environment's interpreter goes first on PATH.
@@ -50,6 +50,13 @@ run: netlist venv
 	signoff sim $(CONFIG) vcdl --corner tt
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m dllx4.plots --vcdl build/signoff/dll.sim.vcdl/spec/vcdl/tt --loop build/signoff/dll.sim.loop/spec/loop/tt
+
+# Each block's shortest bench at the corner crossings, outside CI; the table
+# lands in build/crossings/spec/table.md and is recorded in the README.
+CROSSINGS        := ss_cold,ff_hot,tt_rc_high,tt_rc_low
+CROSSING_BENCHES := vcdl pdcp combiner div2 phsamp vwin
+crossings: netlist venv
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 # A development deck on behavioural stand-ins, outside sign-off
 dev: venv
