@@ -1,0 +1,403 @@
+// =============================================================================
+// dll_ctrl.sv              dll_x4 sequencer, band search and registers
+// =============================================================================
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+// ----------------------------------------------------------------------------- synchroniser
+module dll_ctrl_sync #(
+    parameter int WIDTH = 1
+) (
+    input  wire              clk,
+    input  wire              rst_n,
+    input  wire [WIDTH-1:0]  d,
+    output logic [WIDTH-1:0] q
+);
+    logic [WIDTH-1:0] meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= '0;
+            q    <= '0;
+        end else begin
+            meta <= d;
+            q    <= meta;
+        end
+    end
+endmodule
+
+// ----------------------------------------------------------------------------- reset release
+// Asserted at once, released on the second clock edge, so that no flip-flop
+// of the domain leaves reset close to its own clock edge.
+module dll_ctrl_reset (
+    input  wire  clk,
+    input  wire  rst_n,
+    output logic rst_n_sync
+);
+    logic stage;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stage      <= 1'b0;
+            rst_n_sync <= 1'b0;
+        end else begin
+            stage      <= 1'b1;
+            rst_n_sync <= stage;
+        end
+    end
+endmodule
+
+// ----------------------------------------------------------------------------- top
+module dll_ctrl (
+    // line clock and reset
+    input  wire        t0,
+    input  wire        rst_n,
+
+    // samplers and window comparators
+    input  wire        early,
+    input  wire        late,
+    input  wire        hm2,
+    input  wire        hm3,
+    input  wire        vc_lo,
+    input  wire        vc_hi,
+
+    // analog controls and status pins
+    output logic [1:0] band,
+    output logic       preset,
+    output logic       en,
+    output logic       locked,
+    output logic [1:0] fail,
+
+    // APB register port
+    input  wire        pclk,
+    input  wire        presetn,
+    input  wire        psel,
+    input  wire        penable,
+    input  wire        pwrite,
+    input  wire  [3:2] paddr,
+    input  wire  [7:0] pwdata,
+    output logic [7:0] prdata,
+    output logic       pready,
+    output logic       pslverr
+);
+
+    // ========================================================================= constants
+    // Preset and release take 8 cycles a band. Three failed bands then cost
+    // 3 x (8 + 200) cycles, 8.3 us of the 20 us lock time at 75 MHz.
+    localparam int PRESET_CYCLES   = 7;
+    localparam int RELEASE_CYCLES  = 1;
+
+    // A trial must hold settling from the preset error (up to T/2, 6.7 ns at
+    // 75 MHz) to the 80 ps sampler threshold, 145 cycles at K = 0.03, plus the
+    // 32-cycle lock count.
+    localparam int TRIAL_CYCLES    = 200;
+
+    // vc_hi must clear within this in band 0. A lock point 100 mV under the
+    // window top, read with 50 mV of comparator error, is reached from vdd in
+    // 84 cycles at K = 0.03. It must stay under TRIAL_CYCLES, or the time-out
+    // would move band 0 on before too_fast is seen.
+    localparam int TOO_FAST_CYCLES = 128;
+
+    // Four cycles ride out a single sampled glitch of vwin at its threshold.
+    localparam int VC_LO_CYCLES    = 4;
+
+    // Lock needs 32 clean cycles in a row. Loss of lock needs early or late in
+    // 32 cycles in a row, because a 100 ps step stays over the 80 ps sampler
+    // threshold for 8 cycles at K = 0.03 and must not trip it.
+    localparam int LOCK_CYCLES     = 32;
+    localparam int LOSS_CYCLES     = 32;
+
+    // (hm2, hm3) away from (0, 0) this long while locked is a harmonic event
+    localparam int HARMONIC_CYCLES = 8;
+
+    localparam logic [7:0] ID_VALUE = 8'h44;
+
+    localparam logic [1:0] FAIL_NONE     = 2'd0;
+    localparam logic [1:0] FAIL_TOO_FAST = 2'd1;
+    localparam logic [1:0] FAIL_TOO_SLOW = 2'd2;
+
+    localparam logic [1:0] ADDR_CTRL     = 2'd0;
+    localparam logic [1:0] ADDR_STATUS   = 2'd1;
+    localparam logic [1:0] ADDR_LOCKTIME = 2'd2;
+    localparam logic [1:0] ADDR_ID       = 2'd3;
+
+    // CTRL fields: enable, fast relock, band override, override band
+    localparam logic [4:0] CTRL_RESET    = 5'b00001;
+
+    // ========================================================================= resets
+    logic t0_rst_n;
+    logic pclk_rst_n;
+
+    dll_ctrl_reset u_t0_reset   (.clk(t0),   .rst_n(rst_n),   .rst_n_sync(t0_rst_n));
+    dll_ctrl_reset u_pclk_reset (.clk(pclk), .rst_n(presetn), .rst_n_sync(pclk_rst_n));
+
+    // ========================================================================= input synchronisers
+    logic early_s, late_s, hm2_s, hm3_s, vc_lo_s, vc_hi_s;
+
+    dll_ctrl_sync #(.WIDTH(6)) u_input_sync (
+        .clk   (t0),
+        .rst_n (t0_rst_n),
+        .d     ({early,   late,   hm2,   hm3,   vc_lo,   vc_hi}),
+        .q     ({early_s, late_s, hm2_s, hm3_s, vc_lo_s, vc_hi_s})
+    );
+
+    logic in_window, phase_clean, harmonic, clean;
+
+    assign in_window   = !vc_lo_s && !vc_hi_s;
+    assign phase_clean = !early_s && !late_s;
+    assign harmonic    = hm2_s || hm3_s;
+    assign clean       = in_window && phase_clean && !harmonic;
+
+    // ========================================================================= CTRL, pclk to t0
+    // Request/acknowledge handshake, restarted as soon as each one ends. The
+    // word is loaded on the edge that toggles the request and held until the
+    // acknowledge returns, so the t0 side always copies a settled word.
+    logic [4:0] ctrl_pclk;
+    logic [4:0] ctrl_send;
+    logic [4:0] ctrl_t0;
+    logic       ctrl_req, ctrl_req_s, ctrl_req_seen, ctrl_ack_s;
+
+    always_ff @(posedge pclk or negedge pclk_rst_n) begin
+        if (!pclk_rst_n) begin
+            ctrl_send <= CTRL_RESET;
+            ctrl_req  <= 1'b0;
+        end else if (ctrl_ack_s == ctrl_req) begin
+            ctrl_send <= ctrl_pclk;
+            ctrl_req  <= !ctrl_req;
+        end
+    end
+
+    dll_ctrl_sync u_ctrl_req_sync (.clk(t0),   .rst_n(t0_rst_n),   .d(ctrl_req),      .q(ctrl_req_s));
+    dll_ctrl_sync u_ctrl_ack_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(ctrl_req_seen), .q(ctrl_ack_s));
+
+    always_ff @(posedge t0 or negedge t0_rst_n) begin
+        if (!t0_rst_n) begin
+            ctrl_t0       <= CTRL_RESET;
+            ctrl_req_seen <= 1'b0;
+        end else if (ctrl_req_s != ctrl_req_seen) begin
+            ctrl_t0       <= ctrl_send;
+            ctrl_req_seen <= ctrl_req_s;
+        end
+    end
+
+    logic       enable, fast_relock, band_override;
+    logic [1:0] override_band;
+
+    assign enable        = ctrl_t0[0];
+    assign fast_relock   = ctrl_t0[1];
+    assign band_override = ctrl_t0[2];
+    assign override_band = ctrl_t0[4:3];
+
+    // ========================================================================= sequencer
+    typedef enum logic [2:0] {
+        IDLE    = 3'd0,
+        PRESET  = 3'd1,
+        RELEASE = 3'd2,
+        TRACK   = 3'd3,
+        LOCKED  = 3'd4,
+        FAILED  = 3'd5
+    } state_t;
+
+    state_t      state;
+    logic [7:0]  trial_count;
+    logic [2:0]  vc_lo_count;
+    logic [5:0]  clean_count;
+    logic [5:0]  loss_count;
+    logic [3:0]  harmonic_count;
+    logic [11:0] lock_cycles;
+    logic [1:0]  fail_code;
+    logic        retry;
+    logic        out_of_window;
+    logic        harmonic_event;
+
+    logic [1:0]  first_band;
+    logic        last_band;
+    logic        trial_failed;
+
+    assign first_band   = band_override ? override_band : 2'd0;
+    assign last_band    = band_override || band == 2'd3;
+    assign trial_failed = vc_lo_count == VC_LO_CYCLES[2:0] - 3'd1 && vc_lo_s
+                       || trial_count == TRIAL_CYCLES[7:0] - 8'd1;
+
+    always_ff @(posedge t0 or negedge t0_rst_n) begin
+        if (!t0_rst_n) begin
+            state          <= IDLE;
+            band           <= 2'd0;
+            trial_count    <= '0;
+            vc_lo_count    <= '0;
+            clean_count    <= '0;
+            loss_count     <= '0;
+            harmonic_count <= '0;
+            lock_cycles    <= '0;
+            fail_code      <= FAIL_NONE;
+            retry          <= 1'b0;
+            out_of_window  <= 1'b0;
+            harmonic_event <= 1'b0;
+        end else if (!enable) begin
+            state          <= IDLE;
+            fail_code      <= FAIL_NONE;
+            retry          <= 1'b0;
+        end else begin
+            if (state == PRESET || state == RELEASE || state == TRACK)
+                trial_count <= trial_count + 8'd1;
+            if (lock_cycles != '1 && state != LOCKED && state != FAILED)
+                lock_cycles <= lock_cycles + 12'd1;
+
+            case (state)
+                IDLE: begin
+                    state          <= PRESET;
+                    band           <= first_band;
+                    trial_count    <= '0;
+                    lock_cycles    <= '0;
+                    out_of_window  <= 1'b0;
+                    harmonic_event <= 1'b0;
+                end
+
+                PRESET:
+                    if (trial_count == PRESET_CYCLES[7:0] - 8'd1) begin
+                        state       <= RELEASE;
+                        trial_count <= '0;
+                    end
+
+                RELEASE:
+                    if (trial_count == RELEASE_CYCLES[7:0] - 8'd1) begin
+                        state       <= TRACK;
+                        trial_count <= '0;
+                        vc_lo_count <= '0;
+                        clean_count <= '0;
+                    end
+
+                TRACK: begin
+                    vc_lo_count <= vc_lo_s ? vc_lo_count + 3'd1 : 3'd0;
+                    clean_count <= clean ? clean_count + 6'd1 : 6'd0;
+
+                    if (clean && clean_count == LOCK_CYCLES[5:0] - 6'd1) begin
+                        state          <= LOCKED;
+                        retry          <= 1'b0;
+                        loss_count     <= '0;
+                        harmonic_count <= '0;
+                    end else if (band == first_band && !retry && vc_hi_s
+                                 && trial_count == TOO_FAST_CYCLES[7:0] - 8'd1) begin
+                        state     <= FAILED;
+                        fail_code <= FAIL_TOO_FAST;
+                    end else if (trial_failed) begin
+                        trial_count <= '0;
+                        if (retry) begin
+                            state <= PRESET;
+                            band  <= first_band;
+                            retry <= 1'b0;
+                        end else if (last_band) begin
+                            state     <= FAILED;
+                            fail_code <= FAIL_TOO_SLOW;
+                        end else begin
+                            state <= PRESET;
+                            band  <= band + 2'd1;
+                        end
+                    end
+                end
+
+                LOCKED: begin
+                    loss_count     <= early_s || late_s ? loss_count + 6'd1 : 6'd0;
+                    harmonic_count <= !harmonic ? 4'd0
+                                    : harmonic_count == HARMONIC_CYCLES[3:0] ? harmonic_count
+                                    : harmonic_count + 4'd1;
+                    if (!in_window)
+                        out_of_window <= 1'b1;
+                    if (harmonic_count == HARMONIC_CYCLES[3:0] - 4'd1 && harmonic)
+                        harmonic_event <= 1'b1;
+
+                    if ((early_s || late_s) && loss_count == LOSS_CYCLES[5:0] - 6'd1) begin
+                        state          <= PRESET;
+                        trial_count    <= '0;
+                        lock_cycles    <= '0;
+                        out_of_window  <= 1'b0;
+                        harmonic_event <= 1'b0;
+                        retry          <= fast_relock && !band_override;
+                        if (!fast_relock)
+                            band <= first_band;
+                    end
+                end
+
+                FAILED: ;
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    assign preset = state == IDLE || state == PRESET || state == FAILED;
+    assign en     = state == TRACK || state == LOCKED;
+    assign locked = state == LOCKED;
+    assign fail   = fail_code;
+
+    // ========================================================================= STATUS and LOCKTIME, t0 to pclk
+    // Same handshake as CTRL in the other direction. Nothing is sent while t0
+    // is stopped, so the registers then keep their last value.
+    logic [7:0]  status_t0;
+    logic [7:0]  locktime_t0;
+    logic [15:0] report_send;
+    logic [7:0]  status_pclk;
+    logic [7:0]  locktime_pclk;
+    logic        report_req, report_req_s, report_req_seen, report_ack_s;
+
+    assign status_t0   = {harmonic_event, out_of_window, band, 1'b0, fail_code, locked};
+    assign locktime_t0 = lock_cycles[11:4];
+
+    always_ff @(posedge t0 or negedge t0_rst_n) begin
+        if (!t0_rst_n) begin
+            report_send <= '0;
+            report_req  <= 1'b0;
+        end else if (report_ack_s == report_req) begin
+            report_send <= {locktime_t0, status_t0};
+            report_req  <= !report_req;
+        end
+    end
+
+    dll_ctrl_sync u_report_req_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(report_req),      .q(report_req_s));
+    dll_ctrl_sync u_report_ack_sync (.clk(t0),   .rst_n(t0_rst_n),   .d(report_req_seen), .q(report_ack_s));
+
+    always_ff @(posedge pclk or negedge pclk_rst_n) begin
+        if (!pclk_rst_n) begin
+            status_pclk     <= '0;
+            locktime_pclk   <= '0;
+            report_req_seen <= 1'b0;
+        end else if (report_req_s != report_req_seen) begin
+            {locktime_pclk, status_pclk} <= report_send;
+            report_req_seen <= report_req_s;
+        end
+    end
+
+    // ========================================================================= APB
+    // Every address of paddr[3:2] holds a register. A write to STATUS,
+    // LOCKTIME or ID is the unmapped access: it answers pslverr and changes
+    // nothing.
+    logic access, write_error;
+
+    assign access      = psel && penable;
+    assign write_error = pwrite && paddr != ADDR_CTRL;
+
+    always_ff @(posedge pclk or negedge pclk_rst_n) begin
+        if (!pclk_rst_n)
+            ctrl_pclk <= CTRL_RESET;
+        else if (access && pwrite && !write_error)
+            ctrl_pclk <= pwdata[4:0];
+    end
+
+    always_comb begin
+        prdata = 8'h00;
+        if (psel && !pwrite)
+            case (paddr)
+                ADDR_CTRL:     prdata = {3'b000, ctrl_pclk};
+                ADDR_STATUS:   prdata = status_pclk;
+                ADDR_LOCKTIME: prdata = locktime_pclk;
+                ADDR_ID:       prdata = ID_VALUE;
+            endcase
+    end
+
+    assign pready  = 1'b1;
+    assign pslverr = access && write_error;
+
+endmodule
+
+`default_nettype wire
