@@ -1,0 +1,238 @@
+# =============================================================================
+# dll_ctrl_cases.py        self-checking cases of dll_ctrl around the model
+# =============================================================================
+
+import cocotb
+
+from harness import (
+    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, FAIL_NONE, FAIL_TOO_FAST, FAIL_TOO_SLOW,
+    LOSS_CYCLES, Harness, check, log_figure, microseconds,
+)
+
+# ----------------------------------------------------------------------------- stimulus
+K_MIN = 0.03
+K_MAX = 0.2
+SEARCH_LIMIT = 3000             # cycles, 20 us at 150 MHz
+
+# References outside every band at every corner, from the delay-line bench:
+# fout_high at ff is 876 MHz and fout_low at ss is 176 MHz.
+FREF_TOO_FAST = 260e6
+FREF_TOO_SLOW = 36e6
+
+PHASE_STEP = 100e-12
+HOLD_CYCLES = 64
+STEP_CYCLES = 300
+
+ID_VALUE = 0x44
+CTRL_RESET = 0x01
+
+
+# ============================================================================= lock cases
+async def lock_case(dut, fref_hz, gain):
+    bench = Harness(dut, fref_hz, gain=gain)
+    await bench.start()
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    await bench.cycles(HOLD_CYCLES)
+
+    rise = bench.check_lock(bench.reset_cycle, fref_hz)
+    log_figure(dut, "lock_time_us", microseconds(rise - bench.reset_cycle, fref_hz))
+    held = bench.history[rise:]
+    check(all(record["locked"] for record in held), "lock lost with a steady reference")
+    check(abs(held[-1]["error"]) < 50e-12, f"error {held[-1]['error'] * 1e12:.1f} ps after the hold")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def lock_75mhz_kmin(dut):
+    await lock_case(dut, 75e6, K_MIN)
+
+
+@cocotb.test()
+async def lock_75mhz_kmax(dut):
+    await lock_case(dut, 75e6, K_MAX)
+
+
+@cocotb.test()
+async def lock_100mhz_kmin(dut):
+    await lock_case(dut, 100e6, K_MIN)
+
+
+@cocotb.test()
+async def lock_100mhz_kmax(dut):
+    await lock_case(dut, 100e6, K_MAX)
+
+
+@cocotb.test()
+async def lock_150mhz_kmin(dut):
+    await lock_case(dut, 150e6, K_MIN)
+
+
+@cocotb.test()
+async def lock_150mhz_kmax(dut):
+    await lock_case(dut, 150e6, K_MAX)
+
+
+# ============================================================================= references out of range
+async def out_of_range_case(dut, fref_hz, code):
+    bench = Harness(dut, fref_hz)
+    await bench.start()
+    waited = await bench.until(bench.failed, SEARCH_LIMIT)
+    check(waited is not None, "search did not report failure")
+    await bench.cycles(16)
+
+    last = bench.history[-1]
+    check(last["fail"] == code, f"fail = {last['fail']}, expected {code}")
+    check(not any(record["locked"] for record in bench.history), "locked to a reference out of range")
+    check(last["preset"] and not last["en"], "failed search left the loop running")
+    status, _ = await bench.read(ADDR_STATUS)
+    check((status >> 1) & 3 == code, f"STATUS fail field {(status >> 1) & 3}")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def reference_above_every_band(dut):
+    await out_of_range_case(dut, FREF_TOO_FAST, FAIL_TOO_FAST)
+
+
+@cocotb.test()
+async def reference_below_every_band(dut):
+    await out_of_range_case(dut, FREF_TOO_SLOW, FAIL_TOO_SLOW)
+
+
+# ============================================================================= steps in lock
+async def phase_step_case(dut, fref_hz, gain):
+    bench = Harness(dut, fref_hz, gain=gain)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+
+    step_index = bench.cycle
+    bench.set_period(bench.loop.period + PHASE_STEP)
+    await bench.cycles(STEP_CYCLES)
+
+    after = bench.history[step_index:]
+    flagged = max_run(after, lambda record: record["early"] or record["late"])
+    log_figure(dut, "phase_step_flagged_cycles", flagged)
+    check(all(record["locked"] for record in after), "100 ps step tripped loss of lock")
+    check(abs(after[-1]["error"]) < 50e-12, f"error {after[-1]['error'] * 1e12:.1f} ps after the step")
+    bench.check_sequence()
+
+
+def max_run(records, condition):
+    longest = run = 0
+    for record in records:
+        run = run + 1 if condition(record) else 0
+        longest = max(longest, run)
+    return longest
+
+
+@cocotb.test()
+async def phase_step_holds_lock_kmin(dut):
+    await phase_step_case(dut, 150e6, K_MIN)
+
+
+@cocotb.test()
+async def phase_step_holds_lock_kmax(dut):
+    await phase_step_case(dut, 150e6, K_MAX)
+
+
+@cocotb.test()
+async def period_step_loses_lock(dut):
+    """150 to 75 MHz in lock: the band cannot follow, lock is lost and found again."""
+    bench = Harness(dut, 150e6)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+    first_band = bench.history[-1]["band"]
+
+    step_index = bench.cycle
+    bench.set_period(1 / 75e6)
+    lost = await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
+    check(lost is not None, "lock held after the reference halved")
+    check(lost >= LOSS_CYCLES, f"lock lost {lost} cycles after the step")
+
+    restart = bench.cycle
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    await bench.cycles(HOLD_CYCLES)
+    rise = bench.check_lock(restart, 75e6)
+    check(bench.history[rise]["band"] != first_band, "relocked in the band that lost lock")
+    log_figure(dut, "loss_cycles", lost)
+    log_figure(dut, "relock_us", microseconds(rise - step_index, 75e6))
+    bench.check_sequence()
+
+
+# ============================================================================= registers
+@cocotb.test()
+async def registers(dut):
+    """Reset values, CTRL write and read-back, errors on read-only words, LOCKTIME."""
+    bench = Harness(dut, 100e6, pclk_hz=99.3e6)
+    await bench.start()
+
+    value, error = await bench.read(ADDR_ID)
+    check(value == ID_VALUE and not error, f"ID reads {value:#04x}")
+    value, error = await bench.read(ADDR_CTRL)
+    check(value == CTRL_RESET and not error, f"CTRL resets to {value:#04x}")
+
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    rise = bench.check_lock(bench.reset_cycle, 100e6)
+    await bench.cycles(16)
+    status, error = await bench.read(ADDR_STATUS)
+    band = bench.history[-1]["band"]
+    check(not error, "pslverr on a STATUS read")
+    check(status == 0x01 | band << 4, f"STATUS reads {status:#04x} in lock, band {band}")
+    locktime, _ = await bench.read(ADDR_LOCKTIME)
+    expected = (rise - bench.reset_cycle) // 16
+    check(abs(locktime - expected) <= 1, f"LOCKTIME {locktime}, {expected} expected")
+
+    # read-only words: error and no change
+    for address, before in ((ADDR_STATUS, status), (ADDR_LOCKTIME, locktime), (ADDR_ID, ID_VALUE)):
+        error = await bench.write(address, 0xA5)
+        check(error == 1, f"no pslverr on a write to address {address}")
+        value, _ = await bench.read(address)
+        check(value == before, f"write to read-only address {address} changed it to {value:#04x}")
+    value, _ = await bench.read(ADDR_CTRL)
+    check(value == CTRL_RESET, "CTRL moved on a write elsewhere")
+    check(bench.locked(), "lock lost on a write to a read-only word")
+
+    # disable: preset and en follow within a few cycles of both clocks
+    error = await bench.write(ADDR_CTRL, 0x00)
+    check(not error, "pslverr on a CTRL write")
+    await bench.cycles(12)
+    last = bench.history[-1]
+    check(last["preset"] and not last["en"] and not last["locked"], "enable = 0 left the loop running")
+    value, _ = await bench.read(ADDR_CTRL)
+    check(value == 0x00, f"CTRL reads {value:#04x} after a write of 0")
+
+    # band override to the band found by the search: lock without a search
+    error = await bench.write(ADDR_CTRL, 0x01 | 0x04 | band << 3)
+    restart = bench.cycle
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    rise = bench.check_lock(restart, 100e6)
+    bands = {record["band"] for record in bench.history[restart:] if record["en"]}
+    check(bands == {band}, f"override to band {band} ran bands {sorted(bands)}")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def fast_relock_tries_last_band(dut):
+    """A lost lock with fast relock set starts again in the band it had."""
+    bench = Harness(dut, 150e6)
+    await bench.start()
+    await bench.write(ADDR_CTRL, 0x03)
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock")
+    await bench.cycles(HOLD_CYCLES)
+    band = bench.history[-1]["band"]
+
+    bench.set_period(1 / 75e6)
+    await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
+    check(not bench.locked(), "lock held after the reference halved")
+    restart = bench.cycle
+    await bench.until(lambda: bench.history[-1]["en"] == 1, 64)
+    check(bench.history[-1]["band"] == band, "fast relock did not try the last band first")
+
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    bench.check_lock(restart, 75e6)
+    bench.check_sequence()
