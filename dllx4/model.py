@@ -1,0 +1,366 @@
+# =============================================================================
+# model.py                 sampled z-domain model of the dll_x4 loop
+# =============================================================================
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 4
+EDGES_PER_PERIOD = 4          # rising output edges a reference period
+STAGES = 8
+
+
+class ModelError(ValueError):
+    """Parameters or inputs that the model cannot use."""
+
+
+# ----------------------------------------------------------------------------- parameters
+REQUIRED = ("vdd", "loop_cap_f", "tuning", "pump", "window", "sampler")
+
+
+def load_params(path):
+    path = Path(path)
+    try:
+        params = json.loads(path.read_text())
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+    check_params(params)
+    return params
+
+
+def save_params(params, path):
+    check_params(params)
+    Path(path).write_text(json.dumps(params, indent=2) + "\n")
+
+
+def check_params(params):
+    if not isinstance(params, dict):
+        raise ModelError("parameters must be a mapping")
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise ModelError(f"parameters lack {', '.join(missing)}")
+    tuning = params["tuning"]
+    volts = np.asarray(tuning["vctrl_v"], dtype=float)
+    delays = np.asarray(tuning["delay_s"], dtype=float)
+    if delays.shape != (BANDS, volts.size) or volts.size < 2:
+        raise ModelError(f"tuning: delay_s must be {BANDS} rows of {volts.size} delays, got {delays.shape}")
+    if np.any(np.diff(volts) <= 0):
+        raise ModelError("tuning: vctrl_v must increase")
+    if np.any(delays <= 0) or np.any(np.diff(delays, axis=1) >= 0):
+        raise ModelError("tuning: every band's delay must be positive and fall as vctrl rises")
+    pump = params["pump"]
+    error = np.asarray(pump["error_s"], dtype=float)
+    charge = np.asarray(pump["charge_c"], dtype=float)
+    if error.size < 2 or charge.shape != error.shape or np.any(np.diff(error) <= 0):
+        raise ModelError("pump: error_s must increase and charge_c must match it")
+    if np.any(np.diff(charge) >= 0):
+        raise ModelError("pump: the charge must fall as the error grows (u1 > 0 pulls vctrl down)")
+    if params["loop_cap_f"] <= 0:
+        raise ModelError("loop_cap_f must be positive")
+    window = params["window"]
+    if not window["vc_lo_v"] < window["vc_hi_v"]:
+        raise ModelError("window: vc_lo_v must lie below vc_hi_v")
+    for key in ("early_s", "late_s"):
+        if params["sampler"][key] <= 0:
+            raise ModelError(f"sampler: {key} must be positive")
+
+
+# ----------------------------------------------------------------------------- block curves
+def line_delay(params, band, volts):
+    """Line delay D (s) of a band at vctrl, from the measured tuning curve.
+
+    The stage current is a floor plus vctrl/R, so 1/D is close to linear in
+    vctrl; it is interpolated and extrapolated that way.
+    """
+    if band not in range(BANDS):
+        raise ModelError(f"band must be 0 to {BANDS - 1}, got {band!r}")
+    tuning = params["tuning"]
+    grid = np.asarray(tuning["vctrl_v"], dtype=float)
+    rate = 1 / np.asarray(tuning["delay_s"][band], dtype=float)
+    volts = min(max(float(volts), 0.0), float(params["vdd"]))
+    if volts <= grid[0]:
+        slope = (rate[1] - rate[0]) / (grid[1] - grid[0])
+        value = rate[0] + slope * (volts - grid[0])
+    elif volts >= grid[-1]:
+        slope = (rate[-1] - rate[-2]) / (grid[-1] - grid[-2])
+        value = rate[-1] + slope * (volts - grid[-1])
+    else:
+        value = np.interp(volts, grid, rate)
+    # A starved stage keeps a floor current, so the rate never reaches zero.
+    return 1 / max(value, 0.05 * rate.min())
+
+
+def delay_gain(params, band, volts, step=5e-3):
+    """Kv = dD/dvctrl (s/V), negative."""
+    return (line_delay(params, band, volts + step) - line_delay(params, band, volts - step)) / (2 * step)
+
+
+def pump_charge(params, error):
+    """Charge (C) into vctrl for one comparator event of phase error u1 = T - D."""
+    pump = params["pump"]
+    grid = np.asarray(pump["error_s"], dtype=float)
+    charge = np.asarray(pump["charge_c"], dtype=float)
+    if error < grid[0] or error > grid[-1]:
+        end = 0 if error < grid[0] else -1
+        other = 1 if end == 0 else -2
+        slope = (charge[end] - charge[other]) / (grid[end] - grid[other])
+        return float(charge[end] + slope * (error - grid[end]))
+    return float(np.interp(error, grid, charge))
+
+
+def pump_current(params):
+    """Icp (A): charge per second of phase error, taken about zero error."""
+    step = 20e-12
+    return (pump_charge(params, -step) - pump_charge(params, step)) / (2 * step)
+
+
+def pump_offset(params):
+    """Phase error (s) at which the pump delivers no net charge."""
+    pump = params["pump"]
+    grid = np.asarray(pump["error_s"], dtype=float)
+    charge = np.asarray(pump["charge_c"], dtype=float)
+    return float(np.interp(0.0, charge[::-1], grid[::-1]))
+
+
+def loop_gain(params, band, volts, k_scale=1.0):
+    """K = Icp |Kv| / C per reference cycle at an operating point."""
+    return k_scale * pump_current(params) * abs(delay_gain(params, band, volts)) / params["loop_cap_f"]
+
+
+def lock_voltage(params, band, period):
+    """vctrl at which the band's delay equals the period, or None outside the curve's range."""
+    low, high = 0.0, float(params["vdd"])
+    if not line_delay(params, band, high) <= period <= line_delay(params, band, low):
+        return None
+    for _ in range(60):
+        middle = (low + high) / 2
+        if line_delay(params, band, middle) > period:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# ----------------------------------------------------------------------------- loop
+class LoopModel:
+    """One step is one reference period.
+
+    u1(n) = t0(n) - t8(n-1) = T - D(n-1) is positive when the line is too fast.
+    The pump moves vctrl by Q(u1)/C, about -Icp u1 / C, and the line answers with
+    D(n) = D(band, vctrl(n)), so u2(n) = u2(n-1) + K u1(n) with K = Icp |Kv| / C.
+    The comparator pairs t0(n) with the t8 edge launched `harmonic` periods
+    earlier, so a line that starts above T can lock to 2T or 3T.
+    """
+
+    def __init__(self, params, fref_hz, k_scale=1.0):
+        check_params(params)
+        if fref_hz <= 0 or k_scale <= 0:
+            raise ModelError("fref_hz and k_scale must be positive")
+        self.params = params
+        self.k_scale = float(k_scale)
+        self.vdd = float(params["vdd"])
+        self.period = 1 / float(fref_hz)
+        self.band = 0
+        self.vctrl = float(params.get("preset_v", self.vdd))
+        self.effective = self.vctrl
+        self.slow = self.vctrl
+        self.delay = line_delay(params, 0, self.vctrl)
+        self.enabled = False
+        self.harmonic = 0
+        self.pending_shift = 0.0
+        self.cycle = 0
+        self.window_state = {"vc_lo": 0, "vc_hi": 0}
+        self.last_error = 0.0
+        doublet = params.get("doublet")
+        self.doublet = None
+        if doublet:
+            if doublet["pole_hz"] <= 0 or doublet["zero_hz"] <= 0:
+                raise ModelError("doublet: pole_hz and zero_hz must be positive")
+            self.doublet = (doublet["pole_hz"] / doublet["zero_hz"], doublet["pole_hz"])
+
+    # ------------------------------------------------------------------ state
+    @property
+    def error(self):
+        """D - T (s) against the period the comparator locks to."""
+        return self.delay - (self.harmonic + 1) * self.period
+
+    @property
+    def gain(self):
+        return loop_gain(self.params, self.band, self.effective, self.k_scale)
+
+    def set_period(self, seconds):
+        if seconds <= 0:
+            raise ModelError("period must be positive")
+        self.period = float(seconds)
+
+    def shift_phase(self, seconds):
+        """Delay every later reference edge by seconds (one comparator event sees it)."""
+        self.pending_shift += float(seconds)
+
+    # ------------------------------------------------------------------ step
+    def step(self, band, preset, en):
+        band = int(band)
+        if band not in range(BANDS):
+            raise ModelError(f"band must be 0 to {BANDS - 1}, got {band!r}")
+        self.band = band
+        period = self.period
+        shift, self.pending_shift = self.pending_shift, 0.0
+
+        # comparator and pump
+        if preset:
+            self.vctrl = float(self.params.get("preset_v", self.vdd))
+            self.enabled = False
+        elif en:
+            if not self.enabled:
+                # en rises just after a t0 edge, so the first event is the next t8 edge
+                self.harmonic = max(0, math.ceil(self.delay / period) - 1)
+                self.enabled = True
+            lead = (self.harmonic + 1) * period + shift - self.delay
+            # A lead outside one period is a cycle slip: the comparator pairs other edges.
+            if lead > period and self.harmonic > 0:
+                self.harmonic -= 1
+                lead -= period
+            elif lead < -period:
+                self.harmonic += 1
+                lead += period
+            lead = min(max(lead, -period), period)
+            self.last_error = lead
+            charge = self.k_scale * pump_charge(self.params, lead)
+            self.vctrl = min(max(self.vctrl + charge / self.params["loop_cap_f"], 0.0), self.vdd)
+        else:
+            self.enabled = False
+
+        # bias path and line
+        self.effective = self._bias(self.vctrl, period)
+        self.delay = line_delay(self.params, band, self.effective)
+        self.cycle += 1
+        return self.outputs()
+
+    def _bias(self, volts, period):
+        if self.doublet is None:
+            return volts
+        ratio, pole = self.doublet
+        self.slow += (volts - self.slow) * (1 - math.exp(-2 * math.pi * pole * period))
+        return ratio * volts + (1 - ratio) * self.slow
+
+    # ------------------------------------------------------------------ samplers
+    def outputs(self):
+        early, late = sampler_flags(self.delay, self.period, self.params["sampler"])
+        hm2, hm3 = harmonic_flags(self.delay, self.period)
+        return {"early": early, "late": late, "hm2": hm2, "hm3": hm3, **self._window()}
+
+    def _window(self):
+        window = self.params["window"]
+        hysteresis = window.get("hysteresis_v", 0.0)
+        low, high = window["vc_lo_v"], window["vc_hi_v"]
+        state = self.window_state
+        if state["vc_lo"]:
+            state["vc_lo"] = int(self.vctrl < low + hysteresis)
+        else:
+            state["vc_lo"] = int(self.vctrl < low)
+        if state["vc_hi"]:
+            state["vc_hi"] = int(self.vctrl > high - hysteresis)
+        else:
+            state["vc_hi"] = int(self.vctrl > high)
+        return dict(state)
+
+
+def sampler_flags(delay, period, sampler):
+    """early and late from level samplers, with the line carrying half-period pulses.
+
+    early: t8 is sampled early_s before the t0 edge. late: t0 is sampled
+    late_s before the t8 edge. Far from lock both read levels, not phase.
+    """
+    high = period / 2
+    early = int((-sampler["early_s"] - delay) % period < high)
+    late = int((delay - sampler["late_s"]) % period < high)
+    return early, late
+
+
+def harmonic_flags(delay, period):
+    """(hm2, hm3): a latch set by t0 and cleared by t2, sampled by t3 and t5."""
+    clear = 2 * delay / STAGES
+
+    def latch(at):
+        since_set = at % period
+        since_clear = (at - clear) % period
+        return int(since_set < since_clear)
+
+    return latch(3 * delay / STAGES), latch(5 * delay / STAGES)
+
+
+# ----------------------------------------------------------------------------- responses
+def settling_cycles_first_order(gain, high=0.9, low=0.1):
+    """Cycles from high to low of a step: ln(high/low) / -ln(1 - K)."""
+    if not 0 < gain < 1:
+        raise ModelError(f"a monotonic first-order loop needs 0 < K < 1, got {gain}")
+    return math.log(high / low) / -math.log(1 - gain)
+
+
+def step_response(params, fref_hz, band, step_s=100e-12, cycles=200, k_scale=1.0):
+    """D - T after the reference period grows by step_s, from lock in the given band."""
+    loop = LoopModel(params, fref_hz, k_scale)
+    volts = lock_voltage(params, band, 1 / fref_hz)
+    if volts is None:
+        raise ModelError(f"band {band} cannot reach {1e9 / fref_hz:.3f} ns")
+    start_lock(loop, band, volts)
+    for _ in range(50):
+        loop.step(band, 0, 1)
+    loop.set_period(loop.period + step_s)
+    errors = []
+    for _ in range(cycles):
+        loop.step(band, 0, 1)
+        errors.append(loop.error)
+    return np.array(errors)
+
+
+def start_lock(loop, band, volts):
+    """Place the loop at a vctrl with the comparator already running."""
+    loop.band = band
+    loop.vctrl = loop.effective = loop.slow = float(volts)
+    loop.delay = line_delay(loop.params, band, volts)
+    loop.enabled = True
+    loop.harmonic = max(0, round(loop.delay / loop.period) - 1)
+
+
+def static_error(params):
+    """In-lock D - T (s): the error at which the pump's net charge is zero."""
+    return -pump_offset(params)
+
+
+# ----------------------------------------------------------------------------- spur and noise transfer
+def spur_dbc(static_error_s, fref_hz, periods=64):
+    """Worst reference sideband (dBc) of the output when D = T + static error."""
+    from dllx4 import measure
+
+    period = 1 / fref_hz
+    spacing = (period + static_error_s) / STAGES
+    pattern = np.arange(EDGES_PER_PERIOD) * 2 * spacing
+    edges = (np.arange(periods)[:, None] * period + pattern[None, :]).ravel()
+    if static_error_s == 0:
+        return measure.SPUR_FLOOR_DBC
+    worst, _ = measure.spur_dbc(edges, fref_hz)
+    return worst
+
+
+def sideband_dbc(static_error_s, fout_hz):
+    """20 log10(pi fout a1), a1 = fundamental of the m dT / 4 sawtooth."""
+    a1 = math.sqrt(2) / 4 * abs(static_error_s)
+    return 20 * math.log10(math.pi * fout_hz * a1)
+
+
+def reference_transfer(freq_hz, fref_hz, gain):
+    """H_x(z) = (1 + K - z^-1) / (1 - (1 - K) z^-1), reference phase to output."""
+    z = np.exp(2j * np.pi * np.asarray(freq_hz, dtype=float) / fref_hz)
+    return (1 + gain - 1 / z) / (1 - (1 - gain) / z)
+
+
+def line_transfer(freq_hz, fref_hz, gain):
+    """H_N(z) = (1 - z^-1) / (1 - (1 - K) z^-1), line noise at t8 to output."""
+    z = np.exp(2j * np.pi * np.asarray(freq_hz, dtype=float) / fref_hz)
+    return (1 - 1 / z) / (1 - (1 - gain) / z)

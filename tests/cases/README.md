@@ -1,7 +1,7 @@
 # Measurement test cases
 
-Every file here is a synthetic input made for the tests of `dllx4/measure.py`. None is taken from
-elsewhere.
+Every file here is an input made by the project for the tests of `dllx4/measure.py` and
+`dllx4/model.py`. None is taken from elsewhere.
 
 The two waveform files were written by ngspice from `waveforms.sp`, a source-only deck with no
 PDK. It drives a 1 V, 100 MHz sine on `a`, a 0 to 1.8 V pulse on `b` (10 ns period, 100 ps edges,
@@ -17,3 +17,9 @@ maximum step. They are regenerated with `ngspice -b waveforms.sp` in this folder
 The answers that the tests expect follow from the sources. The sine crosses 0.5 V rising at
 T/12 and falling at 5T/12, the pulse crosses 0.9 V at 1.05 ns and 4.05 ns in its first period,
 and the supply delivers 1.8 mA, or 3.24 mW.
+
+`model_params_tt.json` holds the loop model's parameters at tt: the tuning curve of every band
+(line delay against vctrl), the pump charge against phase error, the loop capacitance, the window
+thresholds and the sampler thresholds. It is generated, and its `source` entry names the runs
+that it was made from. The model bench writes a file of the same form into its run folder at
+every corner (`model_params.json`), and this copy is refreshed from the tt run.
