@@ -126,11 +126,14 @@ module dll_ctrl (
     localparam logic [4:0] CTRL_RESET    = 5'b00001;
 
     // ========================================================================= resets
+    // presetn comes from the bus, already released on a pclk edge, and is used
+    // as it is so that the first access after reset is not lost.
     logic t0_rst_n;
     logic pclk_rst_n;
 
-    dll_ctrl_reset u_t0_reset   (.clk(t0),   .rst_n(rst_n),   .rst_n_sync(t0_rst_n));
-    dll_ctrl_reset u_pclk_reset (.clk(pclk), .rst_n(presetn), .rst_n_sync(pclk_rst_n));
+    dll_ctrl_reset u_t0_reset (.clk(t0), .rst_n(rst_n), .rst_n_sync(t0_rst_n));
+
+    assign pclk_rst_n = presetn;
 
     // ========================================================================= input synchronisers
     logic early_s, late_s, hm2_s, hm3_s, vc_lo_s, vc_hi_s;

@@ -19,6 +19,10 @@ SEARCH_LIMIT = 3000             # cycles, 20 us at 150 MHz
 FREF_TOO_FAST = 260e6
 FREF_TOO_SLOW = 36e6
 
+# Below band 1's delay at vctrl = 0 (27.7 ns at tt), so a lock in band 1 at
+# 100 MHz cannot follow it.
+FREF_DROP = 30e6
+
 PHASE_STEP = 100e-12
 HOLD_CYCLES = 64
 STEP_CYCLES = 300
@@ -84,6 +88,7 @@ async def out_of_range_case(dut, fref_hz, code):
     check(last["fail"] == code, f"fail = {last['fail']}, expected {code}")
     check(not any(record["locked"] for record in bench.history), "locked to a reference out of range")
     check(last["preset"] and not last["en"], "failed search left the loop running")
+    await bench.settle()
     status, _ = await bench.read(ADDR_STATUS)
     check((status >> 1) & 3 == code, f"STATUS fail field {(status >> 1) & 3}")
     bench.check_sequence()
@@ -137,29 +142,65 @@ async def phase_step_holds_lock_kmax(dut):
     await phase_step_case(dut, 150e6, K_MAX)
 
 
+async def reference_drop_case(dut, fast_relock):
+    """100 to 30 MHz in lock: band 1 cannot follow, lock is lost, the search fails."""
+    bench = Harness(dut, 100e6)
+    await bench.start()
+    if fast_relock:
+        check(await bench.write(ADDR_CTRL, 0x03) == 0, "pslverr on a CTRL write")
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+    locked_band = bench.history[-1]["band"]
+
+    bench.set_period(1 / FREF_DROP)
+    lost = await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
+    check(lost is not None, "lock held after the reference dropped")
+    check(LOSS_CYCLES <= lost <= LOSS_CYCLES + 8, f"lock lost {lost} cycles after the step")
+    restart = bench.cycle
+    await bench.until(lambda: bench.history[-1]["en"] == 1, 64)
+    first_try = bench.history[-1]["band"]
+    expected = locked_band if fast_relock else 0
+    check(first_try == expected, f"relock tried band {first_try} first, band {expected} expected")
+
+    await bench.until(bench.failed, SEARCH_LIMIT)
+    check(bench.history[-1]["fail"] == FAIL_TOO_SLOW, "search after the drop did not report too_slow")
+    check(not any(record["locked"] for record in bench.history[restart:]), "locked to the dropped reference")
+    log_figure(dut, "loss_cycles", lost)
+    bench.check_sequence()
+
+
 @cocotb.test()
-async def period_step_loses_lock(dut):
-    """150 to 75 MHz in lock: the band cannot follow, lock is lost and found again."""
+async def reference_drop_loses_lock(dut):
+    await reference_drop_case(dut, fast_relock=False)
+
+
+@cocotb.test()
+async def fast_relock_tries_last_band(dut):
+    await reference_drop_case(dut, fast_relock=True)
+
+
+@cocotb.test()
+async def window_exit_holds_lock(dut):
+    """150 to 75 MHz in band 0: the loop follows below the window, only a status bit rises."""
     bench = Harness(dut, 150e6)
     await bench.start()
     await bench.until(bench.locked, SEARCH_LIMIT)
     check(bench.locked(), "no lock before the step")
     await bench.cycles(HOLD_CYCLES)
-    first_band = bench.history[-1]["band"]
+    await bench.settle()
+    status, _ = await bench.read(ADDR_STATUS)
+    check(not status & 0x40, "out of window set before the step")
 
     step_index = bench.cycle
     bench.set_period(1 / 75e6)
-    lost = await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
-    check(lost is not None, "lock held after the reference halved")
-    check(lost >= LOSS_CYCLES, f"lock lost {lost} cycles after the step")
-
-    restart = bench.cycle
-    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
-    await bench.cycles(HOLD_CYCLES)
-    rise = bench.check_lock(restart, 75e6)
-    check(bench.history[rise]["band"] != first_band, "relocked in the band that lost lock")
-    log_figure(dut, "loss_cycles", lost)
-    log_figure(dut, "relock_us", microseconds(rise - step_index, 75e6))
+    await bench.cycles(STEP_CYCLES)
+    after = bench.history[step_index:]
+    check(any(record["vc_lo"] for record in after), "vctrl never left the window")
+    check(all(record["locked"] for record in after), "lock lost on leaving the window")
+    await bench.settle()
+    status, _ = await bench.read(ADDR_STATUS)
+    check(status & 0x41 == 0x41, f"STATUS reads {status:#04x}, locked and out of window expected")
     bench.check_sequence()
 
 
@@ -177,7 +218,7 @@ async def registers(dut):
 
     await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
     rise = bench.check_lock(bench.reset_cycle, 100e6)
-    await bench.cycles(16)
+    await bench.settle()
     status, error = await bench.read(ADDR_STATUS)
     band = bench.history[-1]["band"]
     check(not error, "pslverr on a STATUS read")
@@ -212,27 +253,4 @@ async def registers(dut):
     rise = bench.check_lock(restart, 100e6)
     bands = {record["band"] for record in bench.history[restart:] if record["en"]}
     check(bands == {band}, f"override to band {band} ran bands {sorted(bands)}")
-    bench.check_sequence()
-
-
-@cocotb.test()
-async def fast_relock_tries_last_band(dut):
-    """A lost lock with fast relock set starts again in the band it had."""
-    bench = Harness(dut, 150e6)
-    await bench.start()
-    await bench.write(ADDR_CTRL, 0x03)
-    await bench.until(bench.locked, SEARCH_LIMIT)
-    check(bench.locked(), "no lock")
-    await bench.cycles(HOLD_CYCLES)
-    band = bench.history[-1]["band"]
-
-    bench.set_period(1 / 75e6)
-    await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
-    check(not bench.locked(), "lock held after the reference halved")
-    restart = bench.cycle
-    await bench.until(lambda: bench.history[-1]["en"] == 1, 64)
-    check(bench.history[-1]["band"] == band, "fast relock did not try the last band first")
-
-    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
-    bench.check_lock(restart, 75e6)
     bench.check_sequence()

@@ -41,9 +41,20 @@ def check(condition, message):
 
 
 def gain_scale(params, fref_hz, gain):
-    """k_scale that gives the model a loop gain of `gain` a cycle at fref_hz."""
-    nominal = model.LoopModel(params, fref_hz, k_scale=1.0).gain
-    return gain / nominal
+    """k_scale that sets the loop gain at the lock points inside the window.
+
+    A K_MIN target scales the least of those gains to it and a K_MAX target
+    the largest, so the case holds whichever band the search settles in.
+    """
+    window = params["window"]
+    gains = []
+    for band in range(model.BANDS):
+        volts = model.lock_voltage(params, band, 1 / fref_hz)
+        if volts is not None and window["vc_lo_v"] < volts < window["vc_hi_v"]:
+            gains.append(model.loop_gain(params, band, volts))
+    if not gains:
+        raise BenchFailure(f"no band locks {fref_hz / 1e6:g} MHz inside the window")
+    return gain / (min(gains) if gain <= 0.1 else max(gains))
 
 
 # ============================================================================= harness
@@ -79,6 +90,7 @@ class Harness:
             await RisingEdge(dut.t0)
         await Timer(self.period_ps // 3, unit="ps")
         dut.rst_n.value = 1
+        await FallingEdge(dut.pclk)
         dut.presetn.value = 1
         self.reset_cycle = self.cycle
 
@@ -137,6 +149,12 @@ class Harness:
         return self.history and self.history[-1]["fail"] != FAIL_NONE
 
     # ------------------------------------------------------------------------- APB
+    async def settle(self):
+        """Waits out the STATUS and LOCKTIME crossing: 6 pclk plus 4 t0 cycles at most."""
+        for _ in range(8):
+            await RisingEdge(self.dut.pclk)
+        await self.cycles(8)
+
     async def _transfer(self, address, write, data):
         dut = self.dut
         await FallingEdge(dut.pclk)
