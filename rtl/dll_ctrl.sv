@@ -108,7 +108,7 @@ module dll_ctrl (
     localparam int LOCK_CYCLES     = 32;
     localparam int LOSS_CYCLES     = 32;
 
-    // (hm2, hm3) away from (0, 0) this long while locked is a harmonic event
+    // (hm2, hm3) away from (0, 0) this long while locked is a harmonic lock
     localparam int HARMONIC_CYCLES = 8;
 
     localparam logic [7:0] ID_VALUE = 8'h44;
@@ -302,20 +302,23 @@ module dll_ctrl (
 
                 LOCKED: begin
                     loss_count     <= early_s || late_s ? loss_count + 6'd1 : 6'd0;
-                    harmonic_count <= !harmonic ? 4'd0
-                                    : harmonic_count == HARMONIC_CYCLES[3:0] ? harmonic_count
-                                    : harmonic_count + 4'd1;
+                    harmonic_count <= harmonic ? harmonic_count + 4'd1 : 4'd0;
                     if (!in_window)
                         out_of_window <= 1'b1;
-                    if (harmonic_count == HARMONIC_CYCLES[3:0] - 4'd1 && harmonic)
-                        harmonic_event <= 1'b1;
 
-                    if ((early_s || late_s) && loss_count == LOSS_CYCLES[5:0] - 6'd1) begin
+                    // A lock to 2T or 3T shows no phase error, so the band it
+                    // was found in is no guide and the search starts again.
+                    if (harmonic && harmonic_count == HARMONIC_CYCLES[3:0] - 4'd1) begin
+                        state          <= PRESET;
+                        band           <= first_band;
+                        trial_count    <= '0;
+                        lock_cycles    <= '0;
+                        retry          <= 1'b0;
+                        harmonic_event <= 1'b1;
+                    end else if ((early_s || late_s) && loss_count == LOSS_CYCLES[5:0] - 6'd1) begin
                         state          <= PRESET;
                         trial_count    <= '0;
                         lock_cycles    <= '0;
-                        out_of_window  <= 1'b0;
-                        harmonic_event <= 1'b0;
                         retry          <= fast_relock && !band_override;
                         if (!fast_relock)
                             band <= first_band;

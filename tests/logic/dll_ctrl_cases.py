@@ -23,6 +23,8 @@ FREF_TOO_SLOW = 36e6
 # 100 MHz cannot follow it.
 FREF_DROP = 30e6
 
+HARMONIC_CYCLES = 8
+
 PHASE_STEP = 100e-12
 HOLD_CYCLES = 64
 STEP_CYCLES = 300
@@ -201,6 +203,34 @@ async def window_exit_holds_lock(dut):
     await bench.settle()
     status, _ = await bench.read(ADDR_STATUS)
     check(status & 0x41 == 0x41, f"STATUS reads {status:#04x}, locked and out of window expected")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def harmonic_lock_recovered(dut):
+    """75 to 150 MHz in band 2 leaves D = 2T with no phase error; the search restarts."""
+    bench = Harness(dut, 75e6)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+
+    step_index = bench.cycle
+    bench.set_period(1 / 150e6)
+    lost = await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
+    check(lost is not None, "harmonic lock held")
+    check(lost <= HARMONIC_CYCLES + 4, f"harmonic lock left {lost} cycles after the step")
+    flagged = [record["cycle"] - step_index for record in bench.history[step_index:]
+               if record["early"] or record["late"]]
+    log_figure(dut, "harmonic_flagged_cycles", len(flagged))
+
+    restart = bench.cycle
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    await bench.cycles(HOLD_CYCLES)
+    bench.check_lock(restart, 150e6)
+    await bench.settle()
+    status, _ = await bench.read(ADDR_STATUS)
+    check(status & 0x81 == 0x81, f"STATUS reads {status:#04x}, locked and harmonic event expected")
     bench.check_sequence()
 
 

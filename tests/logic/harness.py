@@ -119,7 +119,7 @@ class Harness:
         record.update(
             cycle=self.cycle, band=band, preset=preset, en=enable,
             locked=int(dut.locked.value), fail=int(dut.fail.value),
-            error=self.loop.error, period=self.loop.period,
+            error=self.loop.error, delay=self.loop.delay, period=self.loop.period,
         )
         record["clean"] = int(not any(record[name] for name in FLAGS))
         self.history.append(record)
@@ -222,8 +222,8 @@ class Harness:
         check(run == LOCK_CYCLES, f"lock declared after {run} clean cycles")
         record = self.history[rise]
         check(record["fail"] == FAIL_NONE, "fail set at lock")
-        check(abs(record["error"]) < 0.25 * record["period"],
-              f"lock {record['error'] * 1e12:.0f} ps away from D = T")
+        offset = record["delay"] - record["period"]
+        check(abs(offset) < 0.25 * record["period"], f"lock {offset * 1e12:.0f} ps away from D = T")
         return rise
 
 
