@@ -83,21 +83,21 @@ module dll_ctrl (
 );
 
     // ========================================================================= constants
-    // Preset and release take 8 cycles a band. Three failed bands then cost
-    // 3 x (8 + 200) cycles, 8.3 us of the 20 us lock time at 75 MHz.
+    // Preset and release take 8 cycles a band
     localparam int PRESET_CYCLES   = 7;
     localparam int RELEASE_CYCLES  = 1;
 
-    // A trial must hold settling from the preset error (up to T/2, 6.7 ns at
-    // 75 MHz) to the 80 ps sampler threshold, 145 cycles at K = 0.03, plus the
-    // 32-cycle lock count.
-    localparam int TRIAL_CYCLES    = 200;
+    // The slowest lock of the loop model at K = 0.03, with the tt line delays
+    // scaled by 0.8 and 1.25, has its first clean cycle 207 cycles after en
+    // (a lock point 25 mV inside a window edge). The lock count and the three
+    // cycles of synchroniser and state make that 242. Three failed bands at
+    // the full time-out and such a lock take 1234 cycles, 16.5 us at 75 MHz.
+    localparam int TRIAL_CYCLES    = 320;
 
-    // vc_hi must clear within this in band 0. A lock point 100 mV under the
-    // window top, read with 50 mV of comparator error, is reached from vdd in
-    // 84 cycles at K = 0.03. It must stay under TRIAL_CYCLES, or the time-out
-    // would move band 0 on before too_fast is seen.
-    localparam int TOO_FAST_CYCLES = 128;
+    // vc_hi is judged at band 0's time-out. With the line scaled by 1.25, a
+    // 150 MHz lock point 25 mV under the window top clears vc_hi only after
+    // 151 cycles at K = 0.03, and a shorter wait would call it too_fast.
+    localparam int TOO_FAST_CYCLES = TRIAL_CYCLES;
 
     // Four cycles ride out a single sampled glitch of vwin at its threshold.
     localparam int VC_LO_CYCLES    = 4;
@@ -203,7 +203,7 @@ module dll_ctrl (
     } state_t;
 
     state_t      state;
-    logic [7:0]  trial_count;
+    logic [8:0]  trial_count;
     logic [2:0]  vc_lo_count;
     logic [5:0]  clean_count;
     logic [5:0]  loss_count;
@@ -221,7 +221,7 @@ module dll_ctrl (
     assign first_band   = band_override ? override_band : 2'd0;
     assign last_band    = band_override || band == 2'd3;
     assign trial_failed = vc_lo_count == VC_LO_CYCLES[2:0] - 3'd1 && vc_lo_s
-                       || trial_count == TRIAL_CYCLES[7:0] - 8'd1;
+                       || trial_count == TRIAL_CYCLES[8:0] - 9'd1;
 
     always_ff @(posedge t0 or negedge t0_rst_n) begin
         if (!t0_rst_n) begin
@@ -243,7 +243,7 @@ module dll_ctrl (
             retry          <= 1'b0;
         end else begin
             if (state == PRESET || state == RELEASE || state == TRACK)
-                trial_count <= trial_count + 8'd1;
+                trial_count <= trial_count + 9'd1;
             if (lock_cycles != '1 && state != LOCKED && state != FAILED)
                 lock_cycles <= lock_cycles + 12'd1;
 
@@ -258,13 +258,13 @@ module dll_ctrl (
                 end
 
                 PRESET:
-                    if (trial_count == PRESET_CYCLES[7:0] - 8'd1) begin
+                    if (trial_count == PRESET_CYCLES[8:0] - 9'd1) begin
                         state       <= RELEASE;
                         trial_count <= '0;
                     end
 
                 RELEASE:
-                    if (trial_count == RELEASE_CYCLES[7:0] - 8'd1) begin
+                    if (trial_count == RELEASE_CYCLES[8:0] - 9'd1) begin
                         state       <= TRACK;
                         trial_count <= '0;
                         vc_lo_count <= '0;
@@ -281,7 +281,7 @@ module dll_ctrl (
                         loss_count     <= '0;
                         harmonic_count <= '0;
                     end else if (band == first_band && !retry && vc_hi_s
-                                 && trial_count == TOO_FAST_CYCLES[7:0] - 8'd1) begin
+                                 && trial_count == TOO_FAST_CYCLES[8:0] - 9'd1) begin
                         state     <= FAILED;
                         fail_code <= FAIL_TOO_FAST;
                     end else if (trial_failed) begin

@@ -2,11 +2,14 @@
 # dll_ctrl_cases.py        self-checking cases of dll_ctrl around the model
 # =============================================================================
 
+import copy
+
 import cocotb
 
+from dllx4 import model
 from harness import (
     ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, FAIL_NONE, FAIL_TOO_FAST, FAIL_TOO_SLOW,
-    LOSS_CYCLES, Harness, check, log_figure, microseconds,
+    LOSS_CYCLES, PARAMS_TT, Harness, check, log_figure, microseconds,
 )
 
 # ----------------------------------------------------------------------------- stimulus
@@ -34,14 +37,15 @@ CTRL_RESET = 0x01
 
 
 # ============================================================================= lock cases
-async def lock_case(dut, fref_hz, gain):
-    bench = Harness(dut, fref_hz, gain=gain)
+async def lock_case(dut, fref_hz, gain, params=None):
+    bench = Harness(dut, fref_hz, gain=gain, params=params)
     await bench.start()
     await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
     await bench.cycles(HOLD_CYCLES)
 
     rise = bench.check_lock(bench.reset_cycle, fref_hz)
     log_figure(dut, "lock_time_us", microseconds(rise - bench.reset_cycle, fref_hz))
+    log_figure(dut, "loop_gain", bench.loop.gain)
     held = bench.history[rise:]
     check(all(record["locked"] for record in held), "lock lost with a steady reference")
     check(abs(held[-1]["error"]) < 50e-12, f"error {held[-1]['error'] * 1e12:.1f} ps after the hold")
@@ -76,6 +80,25 @@ async def lock_150mhz_kmin(dut):
 @cocotb.test()
 async def lock_150mhz_kmax(dut):
     await lock_case(dut, 150e6, K_MAX)
+
+
+# Lock points just inside the window settle slowest and test the time-outs.
+# The tt line delays are scaled to place them there, 25 mV under the top
+# (x1.25, 150 MHz, band 0) and 12 mV over the bottom (x0.8, 80 MHz, band 2).
+def scaled_line(factor):
+    params = copy.deepcopy(model.load_params(PARAMS_TT))
+    params["tuning"]["delay_s"] = [[delay * factor for delay in row] for row in params["tuning"]["delay_s"]]
+    return params
+
+
+@cocotb.test()
+async def lock_near_window_top_kmin(dut):
+    await lock_case(dut, 150e6, K_MIN, params=scaled_line(1.25))
+
+
+@cocotb.test()
+async def lock_near_window_bottom_kmin(dut):
+    await lock_case(dut, 80e6, K_MIN, params=scaled_line(0.8))
 
 
 # ============================================================================= references out of range

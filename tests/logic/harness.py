@@ -41,20 +41,17 @@ def check(condition, message):
 
 
 def gain_scale(params, fref_hz, gain):
-    """k_scale that sets the loop gain at the lock points inside the window.
+    """k_scale that sets the loop gain at the lock point where the search should stop.
 
-    A K_MIN target scales the least of those gains to it and a K_MAX target
-    the largest, so the case holds whichever band the search settles in.
+    That is the fastest band that holds the reference inside the window. If
+    the search stops elsewhere, the case still runs and logs the gain it had.
     """
     window = params["window"]
-    gains = []
     for band in range(model.BANDS):
         volts = model.lock_voltage(params, band, 1 / fref_hz)
         if volts is not None and window["vc_lo_v"] < volts < window["vc_hi_v"]:
-            gains.append(model.loop_gain(params, band, volts))
-    if not gains:
-        raise BenchFailure(f"no band locks {fref_hz / 1e6:g} MHz inside the window")
-    return gain / (min(gains) if gain <= 0.1 else max(gains))
+            return gain / model.loop_gain(params, band, volts)
+    raise BenchFailure(f"no band locks {fref_hz / 1e6:g} MHz inside the window")
 
 
 # ============================================================================= harness
@@ -68,7 +65,6 @@ class Harness:
         self.pclk_ps = round(1e12 / pclk_hz)
         self.cycle = 0
         self.history = []
-        self.t0_edge_ps = 0
 
     # ------------------------------------------------------------------------- clocks and reset
     async def start(self, reset_cycles=4):
