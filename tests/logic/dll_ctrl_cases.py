@@ -8,7 +8,7 @@ import cocotb
 
 from dllx4 import model
 from harness import (
-    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, FAIL_NONE, FAIL_TOO_FAST, FAIL_TOO_SLOW,
+    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, FAIL_TOO_FAST, FAIL_TOO_SLOW,
     LOSS_CYCLES, PARAMS_TT, Harness, check, log_figure, microseconds,
 )
 
