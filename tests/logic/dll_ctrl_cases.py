@@ -258,10 +258,9 @@ async def harmonic_lock_recovered(dut):
 
 
 # ============================================================================= registers
-@cocotb.test()
-async def registers(dut):
+async def registers_case(dut, fref_hz, pclk_hz):
     """Reset values, CTRL write and read-back, errors on read-only words, LOCKTIME."""
-    bench = Harness(dut, 100e6, pclk_hz=99.3e6)
+    bench = Harness(dut, fref_hz, pclk_hz=pclk_hz)
     await bench.start()
 
     value, error = await bench.read(ADDR_ID)
@@ -270,7 +269,7 @@ async def registers(dut):
     check(value == CTRL_RESET and not error, f"CTRL resets to {value:#04x}")
 
     await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
-    rise = bench.check_lock(bench.reset_cycle, 100e6)
+    rise = bench.check_lock(bench.reset_cycle, fref_hz)
     await bench.settle()
     status, error = await bench.read(ADDR_STATUS)
     band = bench.history[-1]["band"]
@@ -293,7 +292,7 @@ async def registers(dut):
     # disable: preset and en follow within a few cycles of both clocks
     error = await bench.write(ADDR_CTRL, 0x00)
     check(not error, "pslverr on a CTRL write")
-    await bench.cycles(12)
+    await bench.settle()
     last = bench.history[-1]
     check(last["preset"] and not last["en"] and not last["locked"], "enable = 0 left the loop running")
     value, _ = await bench.read(ADDR_CTRL)
@@ -303,7 +302,17 @@ async def registers(dut):
     error = await bench.write(ADDR_CTRL, 0x01 | 0x04 | band << 3)
     restart = bench.cycle
     await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
-    rise = bench.check_lock(restart, 100e6)
+    rise = bench.check_lock(restart, fref_hz)
     bands = {record["band"] for record in bench.history[restart:] if record["en"]}
     check(bands == {band}, f"override to band {band} ran bands {sorted(bands)}")
     bench.check_sequence()
+
+
+@cocotb.test()
+async def registers_pclk_near_t0(dut):
+    await registers_case(dut, 100e6, 99.3e6)
+
+
+@cocotb.test()
+async def registers_pclk_10mhz(dut):
+    await registers_case(dut, 150e6, 10.03e6)

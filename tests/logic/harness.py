@@ -62,7 +62,7 @@ class Harness:
         k_scale = 1.0 if gain is None else gain_scale(self.params, fref_hz, gain)
         self.loop = model.LoopModel(self.params, fref_hz, k_scale=k_scale)
         self.period_ps = round(1e12 / fref_hz)
-        self.pclk_ps = round(1e12 / pclk_hz)
+        self.pclk_ps = 2 * round(0.5e12 / pclk_hz)
         self.cycle = 0
         self.history = []
 

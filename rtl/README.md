@@ -97,7 +97,7 @@ reference inside the window is 0.03 or 0.2.
 | fast_relock_tries_last_band | as above with fast_relock | the first trial after the loss uses the band that was locked |
 | window_exit_holds_lock | 150 MHz locked in band 0, then 75 MHz | locked throughout, STATUS.out_of_window set |
 | harmonic_lock_recovered | 75 MHz locked in band 2, then 150 MHz (D = 2T) | lock left within 12 cycles, relock at D = T, STATUS.harmonic set |
-| registers | 100 MHz, pclk 99.3 MHz | reset values, ID, STATUS and LOCKTIME in lock, pslverr and no change on read-only writes, enable low stops the loop, band override locks in the given band without a search |
+| registers_pclk_near_t0, registers_pclk_10mhz | 100 MHz with pclk at 99.3 MHz, 150 MHz with pclk at 10.03 MHz | reset values, ID, STATUS and LOCKTIME in lock, pslverr and no change on read-only writes, enable low stops the loop, band override locks in the given band without a search |
 
 The reset test (tests/logic/dll_ctrl_reset_tb.sv) starts both resets from unknown with the six flags and the bus
 unknown, releases them after 8 cycles and reads every register. It counts the output bits that are unknown on any
