@@ -94,9 +94,9 @@ module dll_ctrl (
     // the full time-out and such a lock take 1234 cycles, 16.5 us at 75 MHz.
     localparam int TRIAL_CYCLES    = 320;
 
-    // vc_hi is judged at band 0's time-out. With the line scaled by 1.25, a
-    // 150 MHz lock point 25 mV under the window top clears vc_hi only after
-    // 151 cycles at K = 0.03, and a shorter wait would call it too_fast.
+    // vc_hi is judged at the first band's time-out. With the line scaled by
+    // 1.25, a 150 MHz lock point 25 mV under the window top clears vc_hi only
+    // after 151 cycles at K = 0.03, and a shorter wait would call it too_fast.
     localparam int TOO_FAST_CYCLES = TRIAL_CYCLES;
 
     // Four cycles ride out a single sampled glitch of vwin at its threshold.
