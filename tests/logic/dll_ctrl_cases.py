@@ -1,0 +1,318 @@
+# =============================================================================
+# dll_ctrl_cases.py        self-checking cases of dll_ctrl around the model
+# =============================================================================
+
+import copy
+
+import cocotb
+
+from dllx4 import model
+from harness import (
+    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, FAIL_TOO_FAST, FAIL_TOO_SLOW,
+    LOSS_CYCLES, PARAMS_TT, Harness, check, log_figure, microseconds,
+)
+
+# ----------------------------------------------------------------------------- stimulus
+K_MIN = 0.03
+K_MAX = 0.2
+SEARCH_LIMIT = 3000             # cycles, 20 us at 150 MHz
+
+# References outside every band at every corner, from the delay-line bench:
+# fout_high at ff is 876 MHz and fout_low at ss is 176 MHz.
+FREF_TOO_FAST = 260e6
+FREF_TOO_SLOW = 36e6
+
+# Below band 1's delay at vctrl = 0 (27.7 ns at tt), so a lock in band 1 at
+# 100 MHz cannot follow it.
+FREF_DROP = 30e6
+
+HARMONIC_CYCLES = 8
+
+PHASE_STEP = 100e-12
+HOLD_CYCLES = 64
+STEP_CYCLES = 300
+
+ID_VALUE = 0x44
+CTRL_RESET = 0x01
+
+
+# ============================================================================= lock cases
+async def lock_case(dut, fref_hz, gain, params=None):
+    bench = Harness(dut, fref_hz, gain=gain, params=params)
+    await bench.start()
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    await bench.cycles(HOLD_CYCLES)
+
+    rise = bench.check_lock(bench.reset_cycle, fref_hz)
+    log_figure(dut, "lock_time_us", microseconds(rise - bench.reset_cycle, fref_hz))
+    log_figure(dut, "loop_gain", bench.loop.gain)
+    held = bench.history[rise:]
+    check(all(record["locked"] for record in held), "lock lost with a steady reference")
+    check(abs(held[-1]["error"]) < 50e-12, f"error {held[-1]['error'] * 1e12:.1f} ps after the hold")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def lock_75mhz_kmin(dut):
+    await lock_case(dut, 75e6, K_MIN)
+
+
+@cocotb.test()
+async def lock_75mhz_kmax(dut):
+    await lock_case(dut, 75e6, K_MAX)
+
+
+@cocotb.test()
+async def lock_100mhz_kmin(dut):
+    await lock_case(dut, 100e6, K_MIN)
+
+
+@cocotb.test()
+async def lock_100mhz_kmax(dut):
+    await lock_case(dut, 100e6, K_MAX)
+
+
+@cocotb.test()
+async def lock_150mhz_kmin(dut):
+    await lock_case(dut, 150e6, K_MIN)
+
+
+@cocotb.test()
+async def lock_150mhz_kmax(dut):
+    await lock_case(dut, 150e6, K_MAX)
+
+
+# Lock points just inside the window settle slowest and test the time-outs.
+# The tt line delays are scaled to place them there, 25 mV under the top
+# (x1.25, 150 MHz, band 0) and 12 mV over the bottom (x0.8, 80 MHz, band 2).
+def scaled_line(factor):
+    params = copy.deepcopy(model.load_params(PARAMS_TT))
+    params["tuning"]["delay_s"] = [[delay * factor for delay in row] for row in params["tuning"]["delay_s"]]
+    return params
+
+
+@cocotb.test()
+async def lock_near_window_top_kmin(dut):
+    await lock_case(dut, 150e6, K_MIN, params=scaled_line(1.25))
+
+
+@cocotb.test()
+async def lock_near_window_bottom_kmin(dut):
+    await lock_case(dut, 80e6, K_MIN, params=scaled_line(0.8))
+
+
+# ============================================================================= references out of range
+async def out_of_range_case(dut, fref_hz, code):
+    bench = Harness(dut, fref_hz)
+    await bench.start()
+    waited = await bench.until(bench.failed, SEARCH_LIMIT)
+    check(waited is not None, "search did not report failure")
+    await bench.cycles(16)
+
+    last = bench.history[-1]
+    check(last["fail"] == code, f"fail = {last['fail']}, expected {code}")
+    check(not any(record["locked"] for record in bench.history), "locked to a reference out of range")
+    check(last["preset"] and not last["en"], "failed search left the loop running")
+    await bench.settle()
+    status, _ = await bench.read(ADDR_STATUS)
+    check((status >> 1) & 3 == code, f"STATUS fail field {(status >> 1) & 3}")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def reference_above_every_band(dut):
+    await out_of_range_case(dut, FREF_TOO_FAST, FAIL_TOO_FAST)
+
+
+@cocotb.test()
+async def reference_below_every_band(dut):
+    await out_of_range_case(dut, FREF_TOO_SLOW, FAIL_TOO_SLOW)
+
+
+# ============================================================================= steps in lock
+async def phase_step_case(dut, fref_hz, gain):
+    bench = Harness(dut, fref_hz, gain=gain)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+
+    step_index = bench.cycle
+    bench.set_period(bench.loop.period + PHASE_STEP)
+    await bench.cycles(STEP_CYCLES)
+
+    after = bench.history[step_index:]
+    flagged = max_run(after, lambda record: record["early"] or record["late"])
+    log_figure(dut, "phase_step_flagged_cycles", flagged)
+    check(all(record["locked"] for record in after), "100 ps step tripped loss of lock")
+    check(abs(after[-1]["error"]) < 50e-12, f"error {after[-1]['error'] * 1e12:.1f} ps after the step")
+    bench.check_sequence()
+
+
+def max_run(records, condition):
+    longest = run = 0
+    for record in records:
+        run = run + 1 if condition(record) else 0
+        longest = max(longest, run)
+    return longest
+
+
+@cocotb.test()
+async def phase_step_holds_lock_kmin(dut):
+    await phase_step_case(dut, 150e6, K_MIN)
+
+
+@cocotb.test()
+async def phase_step_holds_lock_kmax(dut):
+    await phase_step_case(dut, 150e6, K_MAX)
+
+
+async def reference_drop_case(dut, fast_relock):
+    """100 to 30 MHz in lock: band 1 cannot follow, lock is lost, the search fails."""
+    bench = Harness(dut, 100e6)
+    await bench.start()
+    if fast_relock:
+        check(await bench.write(ADDR_CTRL, 0x03) == 0, "pslverr on a CTRL write")
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+    locked_band = bench.history[-1]["band"]
+
+    bench.set_period(1 / FREF_DROP)
+    lost = await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
+    check(lost is not None, "lock held after the reference dropped")
+    check(LOSS_CYCLES <= lost <= LOSS_CYCLES + 8, f"lock lost {lost} cycles after the step")
+    restart = bench.cycle
+    await bench.until(lambda: bench.history[-1]["en"] == 1, 64)
+    first_try = bench.history[-1]["band"]
+    expected = locked_band if fast_relock else 0
+    check(first_try == expected, f"relock tried band {first_try} first, band {expected} expected")
+
+    await bench.until(bench.failed, SEARCH_LIMIT)
+    check(bench.history[-1]["fail"] == FAIL_TOO_SLOW, "search after the drop did not report too_slow")
+    check(not any(record["locked"] for record in bench.history[restart:]), "locked to the dropped reference")
+    log_figure(dut, "loss_cycles", lost)
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def reference_drop_loses_lock(dut):
+    await reference_drop_case(dut, fast_relock=False)
+
+
+@cocotb.test()
+async def fast_relock_tries_last_band(dut):
+    await reference_drop_case(dut, fast_relock=True)
+
+
+@cocotb.test()
+async def window_exit_holds_lock(dut):
+    """150 to 75 MHz in band 0: the loop follows below the window, only a status bit rises."""
+    bench = Harness(dut, 150e6)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+    await bench.settle()
+    status, _ = await bench.read(ADDR_STATUS)
+    check(not status & 0x40, "out of window set before the step")
+
+    step_index = bench.cycle
+    bench.set_period(1 / 75e6)
+    await bench.cycles(STEP_CYCLES)
+    after = bench.history[step_index:]
+    check(any(record["vc_lo"] for record in after), "vctrl never left the window")
+    check(all(record["locked"] for record in after), "lock lost on leaving the window")
+    await bench.settle()
+    status, _ = await bench.read(ADDR_STATUS)
+    check(status & 0x41 == 0x41, f"STATUS reads {status:#04x}, locked and out of window expected")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def harmonic_lock_recovered(dut):
+    """75 to 150 MHz in band 2 leaves D = 2T with no phase error; the search restarts."""
+    bench = Harness(dut, 75e6)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the step")
+    await bench.cycles(HOLD_CYCLES)
+
+    step_index = bench.cycle
+    bench.set_period(1 / 150e6)
+    lost = await bench.until(lambda: not bench.locked(), SEARCH_LIMIT)
+    check(lost is not None, "harmonic lock held")
+    check(lost <= HARMONIC_CYCLES + 4, f"harmonic lock left {lost} cycles after the step")
+    flagged = [record["cycle"] - step_index for record in bench.history[step_index:]
+               if record["early"] or record["late"]]
+    log_figure(dut, "harmonic_flagged_cycles", len(flagged))
+
+    restart = bench.cycle
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    await bench.cycles(HOLD_CYCLES)
+    bench.check_lock(restart, 150e6)
+    await bench.settle()
+    status, _ = await bench.read(ADDR_STATUS)
+    check(status & 0x81 == 0x81, f"STATUS reads {status:#04x}, locked and harmonic event expected")
+    bench.check_sequence()
+
+
+# ============================================================================= registers
+async def registers_case(dut, fref_hz, pclk_hz):
+    """Reset values, CTRL write and read-back, errors on read-only words, LOCKTIME."""
+    bench = Harness(dut, fref_hz, pclk_hz=pclk_hz)
+    await bench.start()
+
+    value, error = await bench.read(ADDR_ID)
+    check(value == ID_VALUE and not error, f"ID reads {value:#04x}")
+    value, error = await bench.read(ADDR_CTRL)
+    check(value == CTRL_RESET and not error, f"CTRL resets to {value:#04x}")
+
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    rise = bench.check_lock(bench.reset_cycle, fref_hz)
+    await bench.settle()
+    status, error = await bench.read(ADDR_STATUS)
+    band = bench.history[-1]["band"]
+    check(not error, "pslverr on a STATUS read")
+    check(status == 0x01 | band << 4, f"STATUS reads {status:#04x} in lock, band {band}")
+    locktime, _ = await bench.read(ADDR_LOCKTIME)
+    expected = (rise - bench.reset_cycle) // 16
+    check(abs(locktime - expected) <= 1, f"LOCKTIME {locktime}, {expected} expected")
+
+    # read-only words: error and no change
+    for address, before in ((ADDR_STATUS, status), (ADDR_LOCKTIME, locktime), (ADDR_ID, ID_VALUE)):
+        error = await bench.write(address, 0xA5)
+        check(error == 1, f"no pslverr on a write to address {address}")
+        value, _ = await bench.read(address)
+        check(value == before, f"write to read-only address {address} changed it to {value:#04x}")
+    value, _ = await bench.read(ADDR_CTRL)
+    check(value == CTRL_RESET, "CTRL moved on a write elsewhere")
+    check(bench.locked(), "lock lost on a write to a read-only word")
+
+    # disable: preset and en follow within a few cycles of both clocks
+    error = await bench.write(ADDR_CTRL, 0x00)
+    check(not error, "pslverr on a CTRL write")
+    await bench.settle()
+    last = bench.history[-1]
+    check(last["preset"] and not last["en"] and not last["locked"], "enable = 0 left the loop running")
+    value, _ = await bench.read(ADDR_CTRL)
+    check(value == 0x00, f"CTRL reads {value:#04x} after a write of 0")
+
+    # band override to the band found by the search: lock without a search
+    error = await bench.write(ADDR_CTRL, 0x01 | 0x04 | band << 3)
+    restart = bench.cycle
+    await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+    rise = bench.check_lock(restart, fref_hz)
+    bands = {record["band"] for record in bench.history[restart:] if record["en"]}
+    check(bands == {band}, f"override to band {band} ran bands {sorted(bands)}")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def registers_pclk_near_t0(dut):
+    await registers_case(dut, 100e6, 99.3e6)
+
+
+@cocotb.test()
+async def registers_pclk_10mhz(dut):
+    await registers_case(dut, 150e6, 10.03e6)
