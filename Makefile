@@ -15,7 +15,7 @@ BENCH     ?= vcdl
 CELLS     := inbuf vcdl_stage tapbuf rbias pdcp loopcap combiner outbuf div2 phsamp vwin
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist sim run test signoff crossings dev clean
+.PHONY: all venv netlist sim run test signoff crossings logic logic-synth dev clean
 all: netlist
 
 # Benches call python3 by name, so the environment's interpreter goes first on PATH.
@@ -57,6 +57,13 @@ CROSSINGS        := ss_cold,ff_hot,tt_rc_high,tt_rc_low
 CROSSING_BENCHES := vcdl pdcp combiner div2 phsamp vwin
 crossings: netlist venv
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+
+# ----------------------------------------------------------------------------- logic
+logic: venv
+	$(PYTHON) benches/logic.py
+
+logic-synth:
+	yosys -q -p "read_slang rtl/dll_ctrl.sv; synth -top dll_ctrl; select -assert-none t:\$$*latch*"
 
 # A development deck on behavioural stand-ins, outside sign-off
 dev: venv

@@ -75,7 +75,7 @@ module dll_ctrl (
     input  wire        psel,
     input  wire        penable,
     input  wire        pwrite,
-    input  wire  [3:2] paddr,
+    input  wire  [4:2] paddr,
     input  wire  [7:0] pwdata,
     output logic [7:0] prdata,
     output logic       pready,
@@ -117,10 +117,10 @@ module dll_ctrl (
     localparam logic [1:0] FAIL_TOO_FAST = 2'd1;
     localparam logic [1:0] FAIL_TOO_SLOW = 2'd2;
 
-    localparam logic [1:0] ADDR_CTRL     = 2'd0;
-    localparam logic [1:0] ADDR_STATUS   = 2'd1;
-    localparam logic [1:0] ADDR_LOCKTIME = 2'd2;
-    localparam logic [1:0] ADDR_ID       = 2'd3;
+    localparam logic [2:0] ADDR_CTRL     = 3'd0;
+    localparam logic [2:0] ADDR_STATUS   = 3'd1;
+    localparam logic [2:0] ADDR_LOCKTIME = 3'd2;
+    localparam logic [2:0] ADDR_ID       = 3'd3;
 
     // CTRL fields: enable, fast relock, band override, override band
     localparam logic [4:0] CTRL_RESET    = 5'b00001;
@@ -375,13 +375,13 @@ module dll_ctrl (
     end
 
     // ========================================================================= APB
-    // Every address of paddr[3:2] holds a register. A write to STATUS,
-    // LOCKTIME or ID is the unmapped access: it answers pslverr and changes
-    // nothing.
-    logic access, write_error;
+    // Words 4 to 7 are unmapped and STATUS, LOCKTIME and ID are read-only:
+    // such an access answers pslverr and changes nothing.
+    logic access, unmapped, write_error;
 
     assign access      = psel && penable;
-    assign write_error = pwrite && paddr != ADDR_CTRL;
+    assign unmapped    = paddr[4];
+    assign write_error = unmapped || (pwrite && paddr != ADDR_CTRL);
 
     always_ff @(posedge pclk or negedge pclk_rst_n) begin
         if (!pclk_rst_n)
@@ -392,7 +392,7 @@ module dll_ctrl (
 
     always_comb begin
         prdata = 8'h00;
-        if (psel && !pwrite)
+        if (psel && !pwrite && !unmapped)
             case (paddr)
                 ADDR_CTRL:     prdata = {3'b000, ctrl_pclk};
                 ADDR_STATUS:   prdata = status_pclk;

@@ -8,7 +8,7 @@ import cocotb
 
 from dllx4 import model
 from harness import (
-    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, FAIL_TOO_FAST, FAIL_TOO_SLOW,
+    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, ADDR_UNMAPPED, FAIL_TOO_FAST, FAIL_TOO_SLOW,
     LOSS_CYCLES, PARAMS_TT, Harness, check, log_figure, microseconds,
 )
 
@@ -285,6 +285,12 @@ async def registers_case(dut, fref_hz, pclk_hz):
         check(error == 1, f"no pslverr on a write to address {address}")
         value, _ = await bench.read(address)
         check(value == before, f"write to read-only address {address} changed it to {value:#04x}")
+    # unmapped words: error on read and write, data 0, no change
+    for address in ADDR_UNMAPPED:
+        error = await bench.write(address, 0x00)
+        check(error == 1, f"no pslverr on a write to unmapped address {address}")
+        value, error = await bench.read(address)
+        check(error == 1 and value == 0, f"unmapped address {address} reads {value:#04x}, pslverr {error}")
     value, _ = await bench.read(ADDR_CTRL)
     check(value == CTRL_RESET, "CTRL moved on a write elsewhere")
     check(bench.locked(), "lock lost on a write to a read-only word")

@@ -20,7 +20,7 @@ module dll_ctrl_reset_tb;
     logic       psel = 1'b0;
     logic       penable = 1'b0;
     logic       pwrite = 1'b0;
-    logic [3:2] paddr;
+    logic [4:2] paddr;
     logic [7:0] pwdata;
 
     wire  [1:0] band;
@@ -57,7 +57,7 @@ module dll_ctrl_reset_tb;
     endfunction
 
     // ========================================================================= sequence
-    task automatic apb_read(input logic [1:0] address);
+    task automatic apb_read(input logic [2:0] address);
         @(posedge pclk) #1;
         psel    = 1'b1;
         pwrite  = 1'b0;
@@ -84,14 +84,14 @@ module dll_ctrl_reset_tb;
         repeat (8) @(posedge t0);
         #1;
         {early, late, hm2, hm3, vc_lo, vc_hi} = 6'b000001;
-        paddr   = 2'd0;
+        paddr   = 3'd0;
         pwdata  = 8'h00;
         rst_n   = 1'b1;
         presetn = 1'b1;
 
         repeat (RUN_CYCLES) @(posedge t0);
-        for (int address = 0; address < 4; address++)
-            apb_read(address[1:0]);
+        for (int address = 0; address < 8; address++)
+            apb_read(address[2:0]);
         repeat (4) @(posedge t0);
 
         count = 0;

@@ -28,6 +28,7 @@ RELEASE_DELAY_PS = 1000
 
 FAIL_NONE, FAIL_TOO_FAST, FAIL_TOO_SLOW = 0, 1, 2
 ADDR_CTRL, ADDR_STATUS, ADDR_LOCKTIME, ADDR_ID = 0, 1, 2, 3
+ADDR_UNMAPPED = (4, 5, 6, 7)
 FLAGS = ("early", "late", "hm2", "hm3", "vc_lo", "vc_hi")
 
 

@@ -48,15 +48,15 @@ register on t0.
 | pclk | in | 1 | Register clock, 10 to 100 MHz, asynchronous to t0 |
 | presetn | in | 1 | APB reset, active low, released by the bus on a pclk edge |
 | psel, penable, pwrite | in | 1 | APB control |
-| paddr | in | [3:2] | Word address |
+| paddr | in | [4:2] | Word address |
 | pwdata, prdata | in, out | 8 | Write and read data |
 | pready | out | 1 | Always high, no wait states |
-| pslverr | out | 1 | High in the access phase of a write to a read-only word |
+| pslverr | out | 1 | High in the access phase of a write to a read-only word or any access to an unmapped word |
 
 ## 3. Registers
 
-The registers are listed below. Every address of paddr[3:2] holds a word, so the unmapped access is a write to
-STATUS, LOCKTIME or ID. It answers pslverr and changes nothing.
+The registers are listed below. Words 0x10 to 0x1C are unmapped: a read or write there answers pslverr, reads 0 and
+changes nothing, and so does a write to STATUS, LOCKTIME or ID.
 
 | Address | Name | Access | Reset | Bits |
 |---|---|---|---|---|
