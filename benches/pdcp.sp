@@ -95,7 +95,7 @@ cw_ld8 ld8 vss 2f
 * ---------------------------------------------------------------------------- comparator, pump, bias
 xpd p0 p8 en pb nb vctrl vdd vss pdcp
 xcap vctrl preset vdd vss loopcap
-xbias vctrl vbp vbn pb nb vdd vss rbias
+xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 cw_vctrl vctrl vss 10f
 cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f

@@ -7,10 +7,14 @@ E {}
 C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=vctrl}
 C {devices/opin.sym} -600 -380 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=vbn}
-C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=pb}
-C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=nb}
-C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -600 -280 0 0 {name=p7 lab=vss}
+C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=vbpi}
+C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=vbni}
+C {devices/opin.sym} -600 -300 0 0 {name=p6 lab=vbpd}
+C {devices/opin.sym} -600 -280 0 0 {name=p7 lab=vbnd}
+C {devices/opin.sym} -600 -260 0 0 {name=p8 lab=pb}
+C {devices/opin.sym} -600 -240 0 0 {name=p9 lab=nb}
+C {devices/iopin.sym} -600 -220 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=vss}
 T {rbias: I = I_floor + vctrl/R, replica bias for the line and the pump} -600 -520 0 0 0.4 0.4 {}
 T {nb and pb units each carry I/4. The replica draws 4 I on each side so that vbp and vbn settle in a few ns after the line switches.} -600 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -171,7 +175,7 @@ C {devices/lab_pin.sym} 6020 30 2 0 {name=l112 sel=true lab=vbn}
 C {devices/lab_pin.sym} 5980 0 0 0 {name=l113 sel=true lab=pb}
 C {devices/lab_pin.sym} 6020 -30 2 0 {name=l114 sel=true lab=vdd}
 C {devices/lab_pin.sym} 6020 0 2 0 {name=l115 sel=true lab=vdd}
-T {16 pb units feed the replica} 6060 -20 0 0 0.2 0.2 {}
+T {16 pb units feed each replica leg} 6060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 500 0 0 {name=MRNI W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6020 470 2 0 {name=l116 sel=true lab=vbn}
 C {devices/lab_pin.sym} 5980 500 0 0 {name=l117 sel=true lab=vdd}
@@ -205,3 +209,73 @@ C {devices/lab_pin.sym} 6820 1720 2 0 {name=l136 sel=true lab=ns2}
 C {devices/lab_pin.sym} 6780 1750 0 0 {name=l137 sel=true lab=vbn}
 C {devices/lab_pin.sym} 6820 1780 2 0 {name=l138 sel=true lab=vss}
 C {devices/lab_pin.sym} 6820 1750 2 0 {name=l139 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 0 0 0 {name=MPNI W=32 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 30 2 0 {name=l140 sel=true lab=vbni}
+C {devices/lab_pin.sym} 7980 0 0 0 {name=l141 sel=true lab=pb}
+C {devices/lab_pin.sym} 8020 -30 2 0 {name=l142 sel=true lab=vdd}
+C {devices/lab_pin.sym} 8020 0 2 0 {name=l143 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 500 0 0 {name=MRNII W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 470 2 0 {name=l144 sel=true lab=vbni}
+C {devices/lab_pin.sym} 7980 500 0 0 {name=l145 sel=true lab=vdd}
+C {devices/lab_pin.sym} 8020 530 2 0 {name=l146 sel=true lab=nsi}
+C {devices/lab_pin.sym} 8020 500 2 0 {name=l147 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 750 0 0 {name=MRNSI W=7.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 720 2 0 {name=l148 sel=true lab=nsi}
+C {devices/lab_pin.sym} 7980 750 0 0 {name=l149 sel=true lab=vbni}
+C {devices/lab_pin.sym} 8020 780 2 0 {name=l150 sel=true lab=vss}
+C {devices/lab_pin.sym} 8020 750 2 0 {name=l151 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 1000 0 0 {name=MRPSI W=12 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1030 2 0 {name=l152 sel=true lab=psi}
+C {devices/lab_pin.sym} 8780 1000 0 0 {name=l153 sel=true lab=vbpi}
+C {devices/lab_pin.sym} 8820 970 2 0 {name=l154 sel=true lab=vdd}
+C {devices/lab_pin.sym} 8820 1000 2 0 {name=l155 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 1250 0 0 {name=MRPII W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1280 2 0 {name=l156 sel=true lab=vbpi}
+C {devices/lab_pin.sym} 8780 1250 0 0 {name=l157 sel=true lab=vss}
+C {devices/lab_pin.sym} 8820 1220 2 0 {name=l158 sel=true lab=psi}
+C {devices/lab_pin.sym} 8820 1250 2 0 {name=l159 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 1500 0 0 {name=MRNI2I W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1470 2 0 {name=l160 sel=true lab=vbpi}
+C {devices/lab_pin.sym} 8780 1500 0 0 {name=l161 sel=true lab=vdd}
+C {devices/lab_pin.sym} 8820 1530 2 0 {name=l162 sel=true lab=ns2i}
+C {devices/lab_pin.sym} 8820 1500 2 0 {name=l163 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 1750 0 0 {name=MRNS2I W=7.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8820 1720 2 0 {name=l164 sel=true lab=ns2i}
+C {devices/lab_pin.sym} 8780 1750 0 0 {name=l165 sel=true lab=vbni}
+C {devices/lab_pin.sym} 8820 1780 2 0 {name=l166 sel=true lab=vss}
+C {devices/lab_pin.sym} 8820 1750 2 0 {name=l167 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 10000 0 0 0 {name=MPND W=32 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 30 2 0 {name=l168 sel=true lab=vbnd}
+C {devices/lab_pin.sym} 9980 0 0 0 {name=l169 sel=true lab=pb}
+C {devices/lab_pin.sym} 10020 -30 2 0 {name=l170 sel=true lab=vdd}
+C {devices/lab_pin.sym} 10020 0 2 0 {name=l171 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 500 0 0 {name=MRNID W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 470 2 0 {name=l172 sel=true lab=vbnd}
+C {devices/lab_pin.sym} 9980 500 0 0 {name=l173 sel=true lab=vdd}
+C {devices/lab_pin.sym} 10020 530 2 0 {name=l174 sel=true lab=nsd}
+C {devices/lab_pin.sym} 10020 500 2 0 {name=l175 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 750 0 0 {name=MRNSD W=7.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 720 2 0 {name=l176 sel=true lab=nsd}
+C {devices/lab_pin.sym} 9980 750 0 0 {name=l177 sel=true lab=vbnd}
+C {devices/lab_pin.sym} 10020 780 2 0 {name=l178 sel=true lab=vss}
+C {devices/lab_pin.sym} 10020 750 2 0 {name=l179 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 10800 1000 0 0 {name=MRPSD W=12 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10820 1030 2 0 {name=l180 sel=true lab=psd}
+C {devices/lab_pin.sym} 10780 1000 0 0 {name=l181 sel=true lab=vbpd}
+C {devices/lab_pin.sym} 10820 970 2 0 {name=l182 sel=true lab=vdd}
+C {devices/lab_pin.sym} 10820 1000 2 0 {name=l183 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 10800 1250 0 0 {name=MRPID W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10820 1280 2 0 {name=l184 sel=true lab=vbpd}
+C {devices/lab_pin.sym} 10780 1250 0 0 {name=l185 sel=true lab=vss}
+C {devices/lab_pin.sym} 10820 1220 2 0 {name=l186 sel=true lab=psd}
+C {devices/lab_pin.sym} 10820 1250 2 0 {name=l187 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 10800 1500 0 0 {name=MRNI2D W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10820 1470 2 0 {name=l188 sel=true lab=vbpd}
+C {devices/lab_pin.sym} 10780 1500 0 0 {name=l189 sel=true lab=vdd}
+C {devices/lab_pin.sym} 10820 1530 2 0 {name=l190 sel=true lab=ns2d}
+C {devices/lab_pin.sym} 10820 1500 2 0 {name=l191 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10800 1750 0 0 {name=MRNS2D W=7.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10820 1720 2 0 {name=l192 sel=true lab=ns2d}
+C {devices/lab_pin.sym} 10780 1750 0 0 {name=l193 sel=true lab=vbnd}
+C {devices/lab_pin.sym} 10820 1780 2 0 {name=l194 sel=true lab=vss}
+C {devices/lab_pin.sym} 10820 1750 2 0 {name=l195 sel=true lab=vss}
