@@ -13,13 +13,12 @@ combiner testbench: output cycles a reference period and edge pattern
 .include ../spice/vcdl.sp
 
 * ----------------------------------------------------------------------------- parameters
-* vctrl puts the band 0 line delay 3 % below one period at tt. Mismatch moves
-* D by up to 8 %, and the post script scales the pattern to D = T. Above
-* 8T/7 the last pulse of a period would merge with the next period's first.
 .param duty   = 0.5
-.param per    = {1/150e6}
 .param tedge  = 100p
-.param vcset  = 0.95
+.param bit0   = 0
+.param bit1   = 0
+.param float0 = {(1 - bit0)*(vdd - 0.5)}
+.param float1 = {(1 - bit1)*(vdd - 0.5)}
 
 * ----------------------------------------------------------------------------- supplies and control
 * The combiner, outbuf and div2 have supplies of their own for their power.
@@ -28,20 +27,21 @@ vcomb vddc   0 {vdd}
 vout  vddo   0 {vdd}
 vdiv  vddd   0 {vdd}
 vss   vss    0 0
-vctl  vctrl  0 {vcset}
-vb0   b0s    0 0
-vb1   b1s    0 0
+vduty dutyn  0 {duty}
+vctl  vctrl  0 {0.5*vdd}
+vb0   b0s    0 {bit0*vdd}
+vb1   b1s    0 {bit1*vdd}
 xbb0  b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
 xbb1  b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------- reference
-vref  refs   0 pulse(0 {vdd} 1n {tedge} {tedge} {duty*per - tedge} {per})
+vref  refs   0 pulse(0 {vdd} 1n {tedge} {tedge} {duty/150e6 - tedge} {1/150e6})
 xref  refs vss vss vdd vdd ref_in sky130_fd_sc_hd__clkbuf_4
 
 * ----------------------------------------------------------------------------- delay line and bias
-xinbuf ref_in t0 vbp vbn b0 b1 vdd vss inbuf
-xline  t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn b0 b1 vdd vss vcdl
-xbias  vctrl vbp vbn pb nb vdd vss rbias
+xinbuf ref_in p2 t0 vbpi vbni b0 b1 vdd vss inbuf
+xline  t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn vbpd vbnd b0 b1 vdd vss vcdl
+xbias  vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 
 * Pump unit copies stand in for the pdcp load on pb and nb
 xpbl  pbd pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.145 nrs=0.145
@@ -66,6 +66,10 @@ cw_ref    ref_in vss 5f
 cw_vctrl  vctrl  vss 10f
 cw_vbp    vbp    vss 20f
 cw_vbn    vbn    vss 20f
+cw_vbpi   vbpi   vss 5f
+cw_vbni   vbni   vss 5f
+cw_vbpd   vbpd   vss 5f
+cw_vbnd   vbnd   vss 5f
 cw_pb     pb     vss 5f
 cw_nb     nb     vss 5f
 cw_b0     b0     vss 20f
@@ -74,47 +78,176 @@ cw_lclk   lclk   vss 10f
 cw_fan8   fan8   vss 10f
 cw_comb   comb   vss 5f
 
-.option method=trap
-.tran 8p {1n + 9.5*per}
+* ----------------------------------------------------------------------------- floating plates
+* Off band capacitors start at their periodic level, as in the delay-line
+* testbench, so the band changes through alterparam and reset.
+.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1}
+.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1}
+.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1}
+.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1}
+.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1}
+.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1}
+.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1}
+.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1}
+.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1}
+.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1}
 
-* ----------------------------------------------------------------------------- figures
-* Five periods settle the bias and the floating band plates. Output edges are
-* counted from the first t0 edge after that to the fourth t0 edge after it,
-* so that the count does not depend on where the edges sit in the reference
-* period (a line that stops counts over periods 5 to 9). Edges are found on the samples, so that no measure can fail. The
-* taps and the load go to the run folder for the post script, which times the
-* pattern and the line delay.
+.option method=trap
+
+* ----------------------------------------------------------------------------- runs
+* Each reference frequency, 150 MHz and then 75 MHz, gets its own band and
+* vctrl. Two short runs at 0.4 and 0.6 vdd time the second wavefront from t0
+* to t8, and vctrl for D = T follows from 1/D, which is linear in the stage
+* current. The first band whose lock voltage lies inside the usable window
+* is taken (0 or 1 at 150 MHz, 2 or 3 at 75 MHz). The long run then holds
+* that vctrl for 9.5 periods with 200 points an output cycle.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-run
-let vsup   = v(vdd)[0]
-let tref   = (time[length(time) - 1] - 1n)/9.5
-let npts   = length(time)
-let late   = time[1,npts - 1]
-let tap    = v(t0) gt vsup/2
-let falls  = (tap[0,npts - 2] - tap[1,npts - 1]) gt 0.5
-let hits   = falls and (late gt 1n + 5*tref)
-let first  = vecmin(late*hits + 1*(1 - hits))
-let hits   = falls and (late gt first + 3.5*tref)
-let last   = vecmin(late*hits + 1*(1 - hits))
-if last gt time[npts - 1]
-  let first = 1n + 5*tref
-  let last  = 1n + 9*tref
+save v(vdd) v(dutyn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(clk_out)
+save i(vcomb) i(vout) i(vdiv)
+
+setplot const
+let vsup   = 0
+let dfrac  = 0
+let vh     = 0
+op
+let const.vsup[0]  = v(vdd)
+let const.dfrac[0] = v(dutyn)
+destroy $curplot
+setplot const
+let vh     = vsup/2
+
+let vlo    = 0.3*vsup + 0.05
+let vhi    = 0.7*vsup - 0.05
+let vtry   = vector(2)
+let vtry[0] = 0.4*vsup
+let vtry[1] = 0.6*vsup
+let dtry   = vector(2)*0
+let dnow   = 0
+let fref   = vector(2)
+let fref[0] = 150e6
+let fref[1] = 75e6
+let cycles = vector(2)*0
+let power  = vector(3)*0
+let vlock  = vector(2)*0
+let bandat = vector(2)*0
+
+let run = 0
+while run < 2
+  let per   = 1/fref[run]
+  let hi    = dfrac*per - 100p
+  let first = 2*run
+  let band  = first
+  let found = 0
+  while band < first + 2 & found = 0
+    let b0v = band - 2*floor(band/2)
+    let b1v = floor(band/2)
+    alterparam bit0 = $&b0v
+    alterparam bit1 = $&b1v
+    reset
+    alter @vref[pulse] = [ 0 $&vsup 1n 100p 100p $&hi $&per ]
+    let tstopv = 1n + 4.5*per
+    let tmaxv  = per/200
+    let point  = 0
+    while point < 2
+      let vcv = vtry[point]
+      alter vctl dc = $&vcv
+      tran $&tmaxv $&tstopv 0 $&tmaxv
+      meas tran a2 when v(t0)=$&const.vh rise=2
+      meas tran b2 when v(t8)=$&const.vh rise=2
+      let const.dnow[0] = b2 - a2
+      destroy $curplot
+      setplot const
+      let dtry[point] = dnow
+      let point = point + 1
+    end
+    let slope = (1/dtry[1] - 1/dtry[0])/(vtry[1] - vtry[0])
+    let vcv   = vtry[0] + (1/per - 1/dtry[0])/slope
+    let fnow = fref[run]
+    let d0   = dtry[0]
+    let d1   = dtry[1]
+    echo "fref $&fnow band $&band delay $&d0 $&d1 vctrl for D = T $&vcv"
+    if vcv > vlo & vcv < vhi
+      let found = 1
+    else
+      let band = band + 1
+    end
+  end
+  if found = 0
+    let band = band - 1
+    if vcv < vlo
+      let vcv = vlo
+    end
+    if vcv > vhi
+      let vcv = vhi
+    end
+  end
+  let vlock[run]  = vcv
+  let bandat[run] = band
+
+* long run
+  alter vctl dc = $&vcv
+  let tstopv = 1n + 9.5*per
+  let tmaxv  = per/833
+  tran $&tmaxv $&tstopv 0 $&tmaxv
+
+* Five periods settle the bias and the floating band plates. Output edges
+* are counted from the first t0 edge after that to the fourth t0 edge after
+* it, so that the count does not depend on where the edges sit in the
+* reference period (a line that stops counts over periods 5 to 9). Edges are
+* found on the samples, so that no measure can fail.
+  let npts   = length(time)
+  let late   = time[1,npts - 1]
+  let tap    = v(t0) gt const.vsup/2
+  let rises  = (tap[1,npts - 1] - tap[0,npts - 2]) gt 0.5
+  let hits   = rises and (late gt 1n + 5*const.per)
+  let start  = vecmin(late*hits + 1*(1 - hits))
+  let hits   = rises and (late gt start + 3.5*const.per)
+  let stop   = vecmin(late*hits + 1*(1 - hits))
+  if stop gt time[npts - 1]
+    let start = 1n + 5*const.per
+    let stop  = 1n + 9*const.per
+  end
+  let high   = v(clk_out) gt const.vsup/2
+  let edges  = (high[1,npts - 1] - high[0,npts - 2]) gt 0.5 and (late gt start) and (late le stop)
+  let const.cycles[const.run] = mean(edges)*length(edges)/4
+
+* supply power of the output blocks at 150 MHz in, 600 MHz out
+  if const.run = 0
+    let span = late gt start and late le stop
+    let step = (late - time[0,npts - 2])*span
+    define blockmw(cur) -const.vsup*1e3*mean(step*(cur[1,npts - 1] + cur[0,npts - 2])/2)*length(step)/(stop - start)
+    let const.power[0] = blockmw(i(vcomb))
+    let const.power[1] = blockmw(i(vout))
+    let const.power[2] = blockmw(i(vdiv))
+  end
+
+* The taps and the load go to the run folder for the post script, which
+* times the pattern and the line delay.
+  if const.run = 0
+    wrdata combiner_edges_150.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(clk_out)
+  else
+    wrdata combiner_edges_75.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(clk_out)
+  end
+  destroy $curplot
+  setplot const
+  let run = run + 1
 end
-let high   = v(clk_out) gt vsup/2
-let edges  = (high[1,npts - 1] - high[0,npts - 2]) gt 0.5 and (late gt first) and (late le last)
-let cycles_per_ref = mean(edges)*length(edges)/4
-print cycles_per_ref
 
-let span   = late gt first and late le last
-let step   = (late - time[0,npts - 2])*span
-let combiner_mw = -vsup*1e3*mean(step*(i(vcomb)[1,npts - 1] + i(vcomb)[0,npts - 2])/2)*length(step)/(last - first)
-let outbuf_mw   = -vsup*1e3*mean(step*(i(vout)[1,npts - 1] + i(vout)[0,npts - 2])/2)*length(step)/(last - first)
-let div2_mw     = -vsup*1e3*mean(step*(i(vdiv)[1,npts - 1] + i(vdiv)[0,npts - 2])/2)*length(step)/(last - first)
+let cycles_per_ref  = vecmin(cycles)
+let cycles_150      = cycles[0]
+let cycles_75       = cycles[1]
+let band_150        = bandat[0]
+let band_75         = bandat[1]
+let vctrl_150       = vlock[0]
+let vctrl_75        = vlock[1]
+let combiner_mw     = power[0]
+let outbuf_mw       = power[1]
+let div2_mw         = power[2]
+print cycles_per_ref cycles_150 cycles_75
+print band_150 vctrl_150 band_75 vctrl_75
 print combiner_mw outbuf_mw div2_mw
-
-wrdata combiner_edges.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(clk_out)
 .endc
 .end

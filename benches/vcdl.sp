@@ -30,9 +30,9 @@ vref  refs   0 pwl(0 0 0.5n 0 0.6n {vdd})
 xref  refs vss vss vdd vdd ref_in sky130_fd_sc_hd__clkbuf_4
 
 * ----------------------------------------------------------------------------- delay line and bias
-xinbuf ref_in t0 vbp vbn b0 b1 vdd vss inbuf
-xline  t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn b0 b1 vdd vss vcdl
-xbias  vctrl vbp vbn pb nb vdd vss rbias
+xinbuf ref_in p2 t0 vbpi vbni b0 b1 vdd vss inbuf
+xline  t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn vbpd vbnd b0 b1 vdd vss vcdl
+xbias  vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 
 * Pump unit copies stand in for the pdcp load on pb and nb
 xpbl  pbd pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.145 nrs=0.145
@@ -56,6 +56,10 @@ cw_ref    ref_in vss 5f
 cw_vctrl  vctrl  vss 10f
 cw_vbp    vbp    vss 20f
 cw_vbn    vbn    vss 20f
+cw_vbpi   vbpi   vss 5f
+cw_vbni   vbni   vss 5f
+cw_vbpd   vbpd   vss 5f
+cw_vbnd   vbnd   vss 5f
 cw_pb     pb     vss 5f
 cw_nb     nb     vss 5f
 cw_b0     b0     vss 20f
@@ -64,22 +68,28 @@ cw_lclk   lclk   vss 10f
 cw_fan8   fan8   vss 10f
 
 * ----------------------------------------------------------------------------- floating plates
-* Off band capacitors float on their bottom plates. From a DC start, those
-* under taps that sit high would clamp on their first fall and slow that edge
-* by up to 0.5 ns a stage, so they start at their periodic level instead.
-* The band therefore changes through alterparam and reset.
+* Off band capacitors float on their bottom plates. From a DC start every
+* ramp node sits high, and a plate left at its DC level would clamp on the
+* first fall and slow that edge by up to 0.5 ns a stage, so every plate
+* starts at its periodic level instead. The band therefore changes through
+* alterparam and reset.
 .ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1}
+.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1}
 .ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1}
+.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1}
 .ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1}
+.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1}
 .ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1}
+.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1}
 .ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1}
+.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1}
 
 .option method=trap
 
 * ----------------------------------------------------------------------------- sweep
 * Each run holds vctrl and the band and times the third reference rising edge
-* from t0 to t8 (both fall on it, since inbuf inverts). Two edges go first so
-* that the bias has absorbed the line's switching charge, and each tap is
+* from t0 to t8, and the pulse's trailing edge after it. Two edges go first
+* so that the bias has absorbed the line's switching charge, and each tap is
 * timed from half a period before its expected crossing. The last period
 * equals the expected delay, so one period is in flight as in lock, and the
 * step limit is D/800, 200 points an output cycle. The delay at vctrl = vdd
@@ -92,6 +102,7 @@ setplot const
 let vsup  = 0
 let dd    = 0
 let edge  = vector(9)*0
+let trail = vector(9)*0
 op
 let const.vsup[0] = v(vdd)
 destroy $curplot
@@ -105,6 +116,8 @@ let nrun  = 4*npt + 1
 let dline = vector(4*npt)*0
 let duty  = vector(4*npt)*0
 let sprd  = vector(4*npt)*0
+let split = vector(4*npt)*0
+let spur  = vector(4*npt)*0
 let vset  = vector(npt)*0
 let k = 0
 while k < npt
@@ -114,7 +127,7 @@ end
 
 let run  = 0
 let redo = 0
-let dest = 3n
+let dest = 4n
 let dtop = vector(4)*0
 while run < nrun
   if run = 0
@@ -148,7 +161,7 @@ while run < nrun
   let w7  = w6 + 100p
   let w9  = w8 + 100p
   let w11 = w10 + 100p
-  let tstopv = w8 + 0.5n + 1.3*dest
+  let tstopv = w8 + 0.5n + 1.9*dest
   let tmaxv  = dest/800
   alter vctl dc = $&vcv
   alter @vref[pwl] = [ 0 0 $&w0 0 $&w1 $&vsup $&w2 $&vsup $&w3 0 $&w4 0 $&w5 $&vsup $&w6 $&vsup $&w7 0 $&w8 0 $&w9 $&vsup $&w10 $&vsup $&w11 0 ]
@@ -163,15 +176,24 @@ while run < nrun
   let td6 = w8 + 6*dest/8 - 0.5*dest
   let td7 = w8 + 7*dest/8 - 0.5*dest
   let td8 = w8 + 8*dest/8 - 0.5*dest
-  meas tran e0 when v(t0)=$&const.vh fall=1 td=$&td0
+  meas tran e0 when v(t0)=$&const.vh rise=1 td=$&td0
   meas tran e1 when v(t1)=$&const.vh rise=1 td=$&td1
-  meas tran e2 when v(t2)=$&const.vh fall=1 td=$&td2
+  meas tran e2 when v(t2)=$&const.vh rise=1 td=$&td2
   meas tran e3 when v(t3)=$&const.vh rise=1 td=$&td3
-  meas tran e4 when v(t4)=$&const.vh fall=1 td=$&td4
+  meas tran e4 when v(t4)=$&const.vh rise=1 td=$&td4
   meas tran e5 when v(t5)=$&const.vh rise=1 td=$&td5
-  meas tran e6 when v(t6)=$&const.vh fall=1 td=$&td6
+  meas tran e6 when v(t6)=$&const.vh rise=1 td=$&td6
   meas tran e7 when v(t7)=$&const.vh rise=1 td=$&td7
-  meas tran e8 when v(t8)=$&const.vh fall=1 td=$&td8
+  meas tran e8 when v(t8)=$&const.vh rise=1 td=$&td8
+  meas tran f0 when v(t0)=$&const.vh fall=1 td=$&e0
+  meas tran f1 when v(t1)=$&const.vh fall=1 td=$&e1
+  meas tran f2 when v(t2)=$&const.vh fall=1 td=$&e2
+  meas tran f3 when v(t3)=$&const.vh fall=1 td=$&e3
+  meas tran f4 when v(t4)=$&const.vh fall=1 td=$&e4
+  meas tran f5 when v(t5)=$&const.vh fall=1 td=$&e5
+  meas tran f6 when v(t6)=$&const.vh fall=1 td=$&e6
+  meas tran f7 when v(t7)=$&const.vh fall=1 td=$&e7
+  meas tran f8 when v(t8)=$&const.vh fall=1 td=$&e8
   let dd = e8 - e0
   let const.dd[0]   = dd
   let const.edge[0] = e0
@@ -183,6 +205,15 @@ while run < nrun
   let const.edge[6] = e6
   let const.edge[7] = e7
   let const.edge[8] = e8
+  let const.trail[0] = f0
+  let const.trail[1] = f1
+  let const.trail[2] = f2
+  let const.trail[3] = f3
+  let const.trail[4] = f4
+  let const.trail[5] = f5
+  let const.trail[6] = f6
+  let const.trail[7] = f7
+  let const.trail[8] = f8
   destroy $curplot
   setplot const
   echo "run $&run band $&band vctrl $&vcv delay $&dd period $&dest"
@@ -196,7 +227,7 @@ while run < nrun
     let redo = 0
     if run = 0
       let dmin = dd
-      let dest = 2.8*dd
+      let dest = 1.8*dd
     else
       let slot    = run - 1
       let step    = edge[1,8] - edge[0,7]
@@ -205,6 +236,21 @@ while run < nrun
       let dline[slot] = dd
       let duty[slot]  = 100*rising/(rising + falling)
       let sprd[slot]  = 100*(vecmax(step) - vecmin(step))/mean(step)
+      let split[slot] = 100*(trail[8] - trail[0] - dd)/dd
+
+* rising output edges at taps 0, 2, 4 and 6 of a line locked to D = T,
+* their error pattern's first two harmonics and the sideband in dBc
+      let x0 = 0
+      let x1 = edge[2] - edge[0] - dd/4
+      let x2 = edge[4] - edge[0] - dd/2
+      let x3 = edge[6] - edge[0] - 3*dd/4
+      let amp1 = sqrt((x0 - x2)^2 + (x3 - x1)^2)/2 + 1e-18
+      let amp2 = abs(x0 - x1 + x2 - x3)/4 + 1e-18
+      let amp = amp1
+      if amp2 > amp1
+        let amp = amp2
+      end
+      let spur[slot] = 20*log10(pi*4*amp/dd)
       if point = 0
         let dtop[band] = dd
         let dest = 1.1*dd
@@ -270,10 +316,14 @@ let kv_band3_ns_per_v  = kv[3]
 let tap_duty_min_pct   = vecmin(duty)
 let tap_duty_max_pct   = vecmax(duty)
 let tap_spread_max_pct = vecmax(sprd)
+let split_min_pct      = vecmin(split)
+let split_max_pct      = vecmax(split)
+let pattern_spur_dbc   = vecmax(spur)
 print fout_low_mhz fout_high_mhz overlap_min_pct min_delay_ns
 print band0_fmin_mhz band0_fmax_mhz band1_fmin_mhz band1_fmax_mhz
 print band2_fmin_mhz band2_fmax_mhz band3_fmin_mhz band3_fmax_mhz
 print kv_band0_ns_per_v kv_band1_ns_per_v kv_band2_ns_per_v kv_band3_ns_per_v
 print tap_duty_min_pct tap_duty_max_pct tap_spread_max_pct
+print split_min_pct split_max_pct pattern_spur_dbc
 .endc
 .end

@@ -4,7 +4,7 @@
 * Leaf cells (vcdl_stage, tapbuf, combiner) are included by the deck that uses
 * this file.
 
-.subckt vcdl t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn b0 b1 vdd vss
+.subckt vcdl t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn vbpd vbnd b0 b1 vdd vss
 
 * ---------------------------------------------------------------------------- stages
 xst1 t0 t1 vbp vbn b0 b1 vdd vss vcdl_stage
@@ -29,13 +29,15 @@ xtb8 t8 p8 vdd vss tapbuf
 
 * ---------------------------------------------------------------------------- t8 dummies
 * The dummy stage's output is loaded like a tap so that its input sees the
-* same Miller charge as every other stage input.
-xdst t8 t9 vbp vbn b0 b1 vdd vss vcdl_stage
+* same Miller charge as every other stage input. It runs on its own bias leg,
+* so that its switching, which coincides with stage 1's in lock, does not
+* reach vbp and vbn.
+xdst t8 t9 vbpd vbnd b0 b1 vdd vss vcdl_stage
 xdtb t9 p9 vdd vss tapbuf
 cw_t9 t9 vss 5f
 
-* Dummy combiner on t8. Each combiner input is one inverter whatever the
-* other inputs do, so only its first input is used.
+* Dummy combiner on t8. A tap sees one combiner inverter whatever the other
+* inputs do, so only its first input is used.
 xdcb t8 vss vss vss vss vss vss vss dcb vdd vss combiner
 cw_dcb dcb vss 2f
 
