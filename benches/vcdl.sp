@@ -231,11 +231,15 @@ while run < nrun
     else
       let slot    = run - 1
       let step    = edge[1,8] - edge[0,7]
-      let rising  = step[0] + step[2] + step[4] + step[6]
-      let falling = step[1] + step[3] + step[5] + step[7]
+      let high    = step[0] + step[2] + step[4] + step[6]
+      let low     = step[1] + step[3] + step[5] + step[7]
       let dline[slot] = dd
-      let duty[slot]  = 100*rising/(rising + falling)
+      let duty[slot]  = 100*high/(high + low)
       let sprd[slot]  = 100*(vecmax(step) - vecmin(step))/mean(step)
+
+* The split is the trailing edge's time through the line against the leading
+* edge's, negative when it is faster. It narrows or widens the pulse but
+* moves no rising tap edge.
       let split[slot] = 100*(trail[8] - trail[0] - dd)/dd
 
 * rising output edges at taps 0, 2, 4 and 6 of a line locked to D = T,
