@@ -11,5 +11,6 @@ and pull-down delays (295 and 239 ps at vctrl = vdd would have given 55 %).
 Each stage drives its tap through a restoring inverter behind the starved node, so every stage input, inbuf's copy
 included, is driven by a restored edge and every tap, t0 and t8 included, carries the same edge and load. The stage
 no longer inverts, so the NMOS starve device times every rising tap edge. The combiner sets and clears each output
-pulse from rising tap edges only, and the tap duty read by the delay-line bench stays within 49.97 to 50.12 % while
-the pulse's trailing edge runs 1 to 4 % faster than its leading edge.
+pulse from rising tap edges only. The tap duty read by the delay-line bench stays within 49.94 to 50.08 % at tt, ss
+and ff while the pulse's trailing edge runs 0.9 to 4.2 % faster than its leading edge. The closed loop at tt now reads
+10.2 ps of static error at the taps, with the comparator pins 4.6 ps apart.
