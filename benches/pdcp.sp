@@ -1,4 +1,4 @@
-* pdcp static error: two tap buffers, comparator and pump, loop capacitor
+pdcp static error: two tap buffers, comparator and pump, loop capacitor
 * =============================================================================
 * pdcp.sp                  comparator and pump static error, tap to vctrl
 * =============================================================================
@@ -9,58 +9,76 @@
 .include ../build/netlist/tapbuf.spice
 .include ../build/netlist/vcdl_stage.spice
 .include ../build/netlist/combiner.spice
+.include ../build/netlist/inbuf.spice
 
 .option klu method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 * ---------------------------------------------------------------------------- run plan
-.param per=6.6667n edge=100p start=1n
-.param offa=-40p offb=40p vcfrac=0.5
+.param per=6.6667n edge=100p start=3n
+.param offa=-40p offb=40p vcfrac=0.5 skew=0 enable=1
 
 * ---------------------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
-ven en 0 {vdd}
+ven en 0 pwl(0 0 {start+5.5*per} 0 {start+5.5*per+edge} {enable*vdd})
 vpre preset 0 0
 vb0 b0 0 0
 vb1 b1 0 0
 vhalf half 0 {vdd/2}
 
-* ---------------------------------------------------------------------------- reference
-* One source for each side, so that the fb side can be moved by the offset.
-* A stage copy gives each tap its own slow edge, as t0 and t8 have in the line.
-vref ckr 0 pulse(0 {vdd} {start} {edge} {edge} {per/2-edge} {per})
+* ---------------------------------------------------------------------------- reference and feedback
+* t0 comes from inbuf, whose copy stage takes a sharp edge. t8 comes from a
+* stage driven by a stage, as in the line. skew moves every fb edge so that
+* t8 meets t0 when the offset is zero; the calibration run sets it. The two
+* paths drift apart by up to 200 ps while the bias settles over the first
+* cycles at 0.2 vdd, and they hold one and two starved stages, so vctrl must
+* not move meanwhile. The pump is therefore enabled only after six cycles.
+vref ckr 0 pulse({vdd} 0 {start} {edge} {edge} {per/2-edge} {per})
 vfb  ckf 0 pwl(0 0
-+ {1n+0*per+offa} 0 {1n+0*per+offa+edge} {vdd} {1n+0*per+offa+per/2} {vdd} {1n+0*per+offa+per/2+edge} 0
-+ {1n+1*per+offa} 0 {1n+1*per+offa+edge} {vdd} {1n+1*per+offa+per/2} {vdd} {1n+1*per+offa+per/2+edge} 0
-+ {1n+2*per+offa} 0 {1n+2*per+offa+edge} {vdd} {1n+2*per+offa+per/2} {vdd} {1n+2*per+offa+per/2+edge} 0
-+ {1n+3*per+offa} 0 {1n+3*per+offa+edge} {vdd} {1n+3*per+offa+per/2} {vdd} {1n+3*per+offa+per/2+edge} 0
-+ {1n+4*per+offa} 0 {1n+4*per+offa+edge} {vdd} {1n+4*per+offa+per/2} {vdd} {1n+4*per+offa+per/2+edge} 0
-+ {1n+5*per+offb} 0 {1n+5*per+offb+edge} {vdd} {1n+5*per+offb+per/2} {vdd} {1n+5*per+offb+per/2+edge} 0
-+ {1n+6*per+offb} 0 {1n+6*per+offb+edge} {vdd} {1n+6*per+offb+per/2} {vdd} {1n+6*per+offb+per/2+edge} 0
-+ {1n+7*per+offb} 0 {1n+7*per+offb+edge} {vdd} {1n+7*per+offb+per/2} {vdd} {1n+7*per+offb+per/2+edge} 0
-+ {1n+8*per+offb} 0 {1n+8*per+offb+edge} {vdd} {1n+8*per+offb+per/2} {vdd} {1n+8*per+offb+per/2+edge} 0
-+ {1n+9*per+offb} 0 {1n+9*per+offb+edge} {vdd} {1n+9*per+offb+per/2} {vdd} {1n+9*per+offb+per/2+edge} 0)
++ {start+0*per-skew} 0 {start+0*per-skew+edge} {vdd} {start+0*per-skew+per/2} {vdd} {start+0*per-skew+per/2+edge} 0
++ {start+1*per-skew} 0 {start+1*per-skew+edge} {vdd} {start+1*per-skew+per/2} {vdd} {start+1*per-skew+per/2+edge} 0
++ {start+2*per-skew} 0 {start+2*per-skew+edge} {vdd} {start+2*per-skew+per/2} {vdd} {start+2*per-skew+per/2+edge} 0
++ {start+3*per-skew} 0 {start+3*per-skew+edge} {vdd} {start+3*per-skew+per/2} {vdd} {start+3*per-skew+per/2+edge} 0
++ {start+4*per-skew} 0 {start+4*per-skew+edge} {vdd} {start+4*per-skew+per/2} {vdd} {start+4*per-skew+per/2+edge} 0
++ {start+5*per-skew} 0 {start+5*per-skew+edge} {vdd} {start+5*per-skew+per/2} {vdd} {start+5*per-skew+per/2+edge} 0
++ {start+6*per+offa-skew} 0 {start+6*per+offa-skew+edge} {vdd} {start+6*per+offa-skew+per/2} {vdd} {start+6*per+offa-skew+per/2+edge} 0
++ {start+7*per+offa-skew} 0 {start+7*per+offa-skew+edge} {vdd} {start+7*per+offa-skew+per/2} {vdd} {start+7*per+offa-skew+per/2+edge} 0
++ {start+8*per+offa-skew} 0 {start+8*per+offa-skew+edge} {vdd} {start+8*per+offa-skew+per/2} {vdd} {start+8*per+offa-skew+per/2+edge} 0
++ {start+9*per+offa-skew} 0 {start+9*per+offa-skew+edge} {vdd} {start+9*per+offa-skew+per/2} {vdd} {start+9*per+offa-skew+per/2+edge} 0
++ {start+10*per+offa-skew} 0 {start+10*per+offa-skew+edge} {vdd} {start+10*per+offa-skew+per/2} {vdd} {start+10*per+offa-skew+per/2+edge} 0
++ {start+11*per+offb-skew} 0 {start+11*per+offb-skew+edge} {vdd} {start+11*per+offb-skew+per/2} {vdd} {start+11*per+offb-skew+per/2+edge} 0
++ {start+12*per+offb-skew} 0 {start+12*per+offb-skew+edge} {vdd} {start+12*per+offb-skew+per/2} {vdd} {start+12*per+offb-skew+per/2+edge} 0
++ {start+13*per+offb-skew} 0 {start+13*per+offb-skew+edge} {vdd} {start+13*per+offb-skew+per/2} {vdd} {start+13*per+offb-skew+per/2+edge} 0
++ {start+14*per+offb-skew} 0 {start+14*per+offb-skew+edge} {vdd} {start+14*per+offb-skew+per/2} {vdd} {start+14*per+offb-skew+per/2+edge} 0
++ {start+15*per+offb-skew} 0 {start+15*per+offb-skew+edge} {vdd} {start+15*per+offb-skew+per/2} {vdd} {start+15*per+offb-skew+per/2+edge} 0)
 xdrr ckr vss vss vdd vdd dr_r sky130_fd_sc_hd__clkbuf_4
 xdrf ckf vss vss vdd vdd dr_f sky130_fd_sc_hd__clkbuf_4
 cw_dr_r dr_r vss 5f
 cw_dr_f dr_f vss 5f
-xstr dr_r t0 vbp vbn b0 b1 vdd vss vcdl_stage
-xstf dr_f t8 vbp vbn b0 b1 vdd vss vcdl_stage
+xin  dr_r t0 vbpi vbni b0 b1 vdd vss inbuf
+xst7 dr_f t7 vbp vbn b0 b1 vdd vss vcdl_stage
+xst8 t7 t8 vbp vbn b0 b1 vdd vss vcdl_stage
 
 * ---------------------------------------------------------------------------- tap loads
 * Each tap carries what every tap of the line carries: a stage input whose
 * output is loaded like a tap, a combiner input, its tap buffer and a wire.
+* t0 drives stage 1, t8 the dummy on its own bias leg, and t7 drives t8.
 xdsr t0 t0n vbp vbn b0 b1 vdd vss vcdl_stage
-xdsf t8 t8n vbp vbn b0 b1 vdd vss vcdl_stage
+xdsf t8 t8n vbpd vbnd b0 b1 vdd vss vcdl_stage
 xdtr t0n q0n vdd vss tapbuf
 xdtf t8n q8n vdd vss tapbuf
 cw_t0n t0n vss 5f
 cw_t8n t8n vss 5f
 xdcr t0 vss vss vss vss vss vss vss dcr vdd vss combiner
 xdcf t8 vss vss vss vss vss vss vss dcf vdd vss combiner
+xdc7 t7 vss vss vss vss vss vss vss dc7 vdd vss combiner
+xtb7 t7 p7 vdd vss tapbuf
 cw_dcr dcr vss 2f
 cw_dcf dcf vss 2f
+cw_dc7 dc7 vss 2f
+cw_p7 p7 vss 10f
 cw_t0 t0 vss 5f
+cw_t7 t7 vss 5f
 cw_t8 t8 vss 5f
 
 * ---------------------------------------------------------------------------- tap buffers and their loads
@@ -99,32 +117,48 @@ xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 cw_vctrl vctrl vss 10f
 cw_vbp vbp vss 20f
 cw_vbn vbn vss 20f
+cw_vbpi vbpi vss 5f
+cw_vbni vbni vss 5f
+cw_vbpd vbpd vss 5f
+cw_vbnd vbnd vss 5f
 cw_pb pb vss 5f
 cw_nb nb vss 5f
 
 .ic v(vctrl)={vcfrac*vdd}
-.nodeset v(xbias.x)={vcfrac*vdd}
 
 * ---------------------------------------------------------------------------- runs
-* Each run holds one tap offset for settle + cycles periods. vctrl is read
-* once a period, well away from the pump pulse, and its change over the
-* last cycles periods gives the net pump charge. The offset is measured at
-* the tap buffer inputs, where the line's taps are.
+* A run at zero offset through the settling cycles first finds the skew
+* between the two paths.
+* Each run holds one tap offset for five periods. vctrl is read once a
+* period, well away from the pump pulse, and its change over the last three
+* periods of each offset gives the net pump charge. The offset is measured
+* at the tap buffer inputs, where the line's taps are.
 .control
 set num_threads=1
 
 * 0.5 vdd
 alterparam vcfrac=0.5
+alterparam offa=0
+alterparam offb=0
+alterparam skew=0
 reset
-tran 20p 62.5n 0 20p
-meas tran va1 find v(vctrl) at=13.333n
-meas tran vb1 find v(vctrl) at=33.334n
-meas tran vc1 find v(vctrl) at=40n
-meas tran vd1 find v(vctrl) at=60n
-meas tran ra1 when v(t0)=v(half) rise=5
-meas tran fa1 when v(t8)=v(half) rise=5
-meas tran rb1 when v(t0)=v(half) rise=9
-meas tran fb1 when v(t8)=v(half) rise=9
+tran 20p 45n 0 20p
+meas tran rs1 when v(t0)=v(half) rise=6
+meas tran fs1 when v(t8)=v(half) rise=6
+let sk1 = fs1 - rs1
+alterparam skew=$&sk1
+alterparam offa=-40p
+alterparam offb=40p
+reset
+tran 20p 101n 0 20p
+meas tran va1 find v(vctrl) at=53.667n
+meas tran vb1 find v(vctrl) at=73.667n
+meas tran vc1 find v(vctrl) at=80.333n
+meas tran vd1 find v(vctrl) at=100.333n
+meas tran ra1 when v(t0)=v(half) rise=11
+meas tran fa1 when v(t8)=v(half) rise=11
+meas tran rb1 when v(t0)=v(half) rise=15
+meas tran fb1 when v(t8)=v(half) rise=15
 let dva1 = vb1 - va1
 let dvb1 = vd1 - vc1
 let dta1 = fa1 - ra1
@@ -134,16 +168,27 @@ print static_error_ps
 
 * 0.2 vdd
 alterparam vcfrac=0.2
+alterparam offa=0
+alterparam offb=0
+alterparam skew=0
 reset
-tran 20p 62.5n 0 20p
-meas tran va2 find v(vctrl) at=13.333n
-meas tran vb2 find v(vctrl) at=33.334n
-meas tran vc2 find v(vctrl) at=40n
-meas tran vd2 find v(vctrl) at=60n
-meas tran ra2 when v(t0)=v(half) rise=5
-meas tran fa2 when v(t8)=v(half) rise=5
-meas tran rb2 when v(t0)=v(half) rise=9
-meas tran fb2 when v(t8)=v(half) rise=9
+tran 20p 45n 0 20p
+meas tran rs2 when v(t0)=v(half) rise=6
+meas tran fs2 when v(t8)=v(half) rise=6
+let sk2 = fs2 - rs2
+alterparam skew=$&sk2
+alterparam offa=-40p
+alterparam offb=40p
+reset
+tran 20p 101n 0 20p
+meas tran va2 find v(vctrl) at=53.667n
+meas tran vb2 find v(vctrl) at=73.667n
+meas tran vc2 find v(vctrl) at=80.333n
+meas tran vd2 find v(vctrl) at=100.333n
+meas tran ra2 when v(t0)=v(half) rise=11
+meas tran fa2 when v(t8)=v(half) rise=11
+meas tran rb2 when v(t0)=v(half) rise=15
+meas tran fb2 when v(t8)=v(half) rise=15
 let dva2 = vb2 - va2
 let dvb2 = vd2 - vc2
 let dta2 = fa2 - ra2
@@ -153,16 +198,27 @@ print static_error_low_ps
 
 * 0.8 vdd
 alterparam vcfrac=0.8
+alterparam offa=0
+alterparam offb=0
+alterparam skew=0
 reset
-tran 20p 62.5n 0 20p
-meas tran va3 find v(vctrl) at=13.333n
-meas tran vb3 find v(vctrl) at=33.334n
-meas tran vc3 find v(vctrl) at=40n
-meas tran vd3 find v(vctrl) at=60n
-meas tran ra3 when v(t0)=v(half) rise=5
-meas tran fa3 when v(t8)=v(half) rise=5
-meas tran rb3 when v(t0)=v(half) rise=9
-meas tran fb3 when v(t8)=v(half) rise=9
+tran 20p 45n 0 20p
+meas tran rs3 when v(t0)=v(half) rise=6
+meas tran fs3 when v(t8)=v(half) rise=6
+let sk3 = fs3 - rs3
+alterparam skew=$&sk3
+alterparam offa=-40p
+alterparam offb=40p
+reset
+tran 20p 101n 0 20p
+meas tran va3 find v(vctrl) at=53.667n
+meas tran vb3 find v(vctrl) at=73.667n
+meas tran vc3 find v(vctrl) at=80.333n
+meas tran vd3 find v(vctrl) at=100.333n
+meas tran ra3 when v(t0)=v(half) rise=11
+meas tran fa3 when v(t8)=v(half) rise=11
+meas tran rb3 when v(t0)=v(half) rise=15
+meas tran fb3 when v(t8)=v(half) rise=15
 let dva3 = vb3 - va3
 let dvb3 = vd3 - vc3
 let dta3 = fa3 - ra3

@@ -16,7 +16,7 @@ C {devices/opin.sym} -600 -240 0 0 {name=p9 lab=nb}
 C {devices/iopin.sym} -600 -220 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=vss}
 T {rbias: I = I_floor + vctrl/R, replica bias for the line and the pump} -600 -520 0 0 0.4 0.4 {}
-T {nb and pb units each carry I/4. The replica draws 4 I on each side so that vbp and vbn settle in a few ns after the line switches.} -600 -480 0 0 0.3 0.3 {}
+T {nb and pb units each carry I/4. Every leg runs at 4 I so that vbp and vbn settle in a few ns after the line switches} -600 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l1 sel=true lab=pref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sel=true lab=pref}
@@ -60,18 +60,18 @@ C {devices/lab_pin.sym} 1620 470 2 0 {name=l28 sel=true lab=f2}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l29 sel=true lab=vctrl}
 C {devices/lab_pin.sym} 1620 530 2 0 {name=l30 sel=true lab=tail}
 C {devices/lab_pin.sym} 1620 500 2 0 {name=l31 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MAT W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MAT W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 2 0 {name=l32 sel=true lab=tail}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l33 sel=true lab=nref}
 C {devices/lab_pin.sym} 1220 780 2 0 {name=l34 sel=true lab=vss}
 C {devices/lab_pin.sym} 1220 750 2 0 {name=l35 sel=true lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP1 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l36 sel=true lab=f1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l37 sel=true lab=pref}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l38 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l39 sel=true lab=vdd}
 T {folded branch sources} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP2 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 2 0 {name=l40 sel=true lab=f2}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l41 sel=true lab=pref}
 C {devices/lab_pin.sym} 1620 -30 2 0 {name=l42 sel=true lab=vdd}
@@ -96,26 +96,17 @@ C {devices/lab_pin.sym} 2420 720 2 0 {name=l56 sel=true lab=o}
 C {devices/lab_pin.sym} 2380 750 0 0 {name=l57 sel=true lab=g1}
 C {devices/lab_pin.sym} 2420 780 2 0 {name=l58 sel=true lab=vss}
 C {devices/lab_pin.sym} 2420 750 2 0 {name=l59 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 250 0 0 {name=CC model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 220 0 0 {name=l60 sel=true lab=o}
-C {devices/lab_pin.sym} 2800 280 0 0 {name=l61 sel=true lab=z}
-T {Miller compensation, about 10 MHz unity gain} 2860 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 500 0 0 {name=RZ L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 470 2 0 {name=l62 sel=true lab=z}
-C {devices/lab_pin.sym} 2800 530 2 0 {name=l63 sel=true lab=x}
-C {devices/lab_pin.sym} 2780 500 0 0 {name=l64 sel=true lab=vss}
-T {moves the right-half-plane zero} 2860 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MX W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 30 2 0 {name=l65 sel=true lab=x}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l66 sel=true lab=o}
 C {devices/lab_pin.sym} 3220 -30 2 0 {name=l67 sel=true lab=vdd}
 C {devices/lab_pin.sym} 3220 0 2 0 {name=l68 sel=true lab=vdd}
 T {forces vctrl across R. L = 2 keeps the copy within 3 percent up to 0.8 vdd} 3260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3200 250 0 0 {name=R L=13.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 250 0 0 {name=R L=101 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 220 2 0 {name=l69 sel=true lab=x}
 C {devices/lab_pin.sym} 3200 280 2 0 {name=l70 sel=true lab=vss}
 C {devices/lab_pin.sym} 3180 250 0 0 {name=l71 sel=true lab=vss}
-T {R, about 98 kOhm with its end resistance, gm = 1/R} 3260 230 0 0 0.2 0.2 {}
+T {R, about 101 kOhm, gm = 1/R. res_high_po: the voltage coefficient of res_xhigh_po gave a second DC solution with x near -400 V} 3260 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MXC W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 30 2 0 {name=l72 sel=true lab=nb}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l73 sel=true lab=o}
@@ -170,12 +161,17 @@ C {devices/lab_pin.sym} 5620 30 2 0 {name=l108 sel=true lab=pb}
 C {devices/lab_pin.sym} 5580 0 0 0 {name=l109 sel=true lab=pb}
 C {devices/lab_pin.sym} 5620 -30 2 0 {name=l110 sel=true lab=vdd}
 C {devices/lab_pin.sym} 5620 0 2 0 {name=l111 sel=true lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 0 0 0 {name=MPN W=32 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 0 0 0 {name=MPV W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6200 0 0 0 {name=MPFL W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6220 30 2 0 {name=l228 sel=true lab=vbn}
+C {devices/lab_pin.sym} 6180 0 0 0 {name=l229 sel=true lab=pref}
+C {devices/lab_pin.sym} 6220 -30 2 0 {name=l230 sel=true lab=vdd}
+C {devices/lab_pin.sym} 6220 0 2 0 {name=l231 sel=true lab=vdd}
 C {devices/lab_pin.sym} 6020 30 2 0 {name=l112 sel=true lab=vbn}
-C {devices/lab_pin.sym} 5980 0 0 0 {name=l113 sel=true lab=pb}
+C {devices/lab_pin.sym} 5980 0 0 0 {name=l113 sel=true lab=o}
 C {devices/lab_pin.sym} 6020 -30 2 0 {name=l114 sel=true lab=vdd}
 C {devices/lab_pin.sym} 6020 0 2 0 {name=l115 sel=true lab=vdd}
-T {16 pb units feed each replica leg} 6060 -20 0 0 0.2 0.2 {}
+T {each leg copies four MX and four MPF for 4 I, straight from o, so the stage currents follow vctrl through one pole. Their gates on o compensate the amplifier} 6060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6000 500 0 0 {name=MRNI W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6020 470 2 0 {name=l116 sel=true lab=vbn}
 C {devices/lab_pin.sym} 5980 500 0 0 {name=l117 sel=true lab=vdd}
@@ -209,9 +205,14 @@ C {devices/lab_pin.sym} 6820 1720 2 0 {name=l136 sel=true lab=ns2}
 C {devices/lab_pin.sym} 6780 1750 0 0 {name=l137 sel=true lab=vbn}
 C {devices/lab_pin.sym} 6820 1780 2 0 {name=l138 sel=true lab=vss}
 C {devices/lab_pin.sym} 6820 1750 2 0 {name=l139 sel=true lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 8000 0 0 0 {name=MPNI W=32 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 0 0 0 {name=MPVI W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8200 0 0 0 {name=MPFLI W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 8220 30 2 0 {name=l232 sel=true lab=vbni}
+C {devices/lab_pin.sym} 8180 0 0 0 {name=l233 sel=true lab=pref}
+C {devices/lab_pin.sym} 8220 -30 2 0 {name=l234 sel=true lab=vdd}
+C {devices/lab_pin.sym} 8220 0 2 0 {name=l235 sel=true lab=vdd}
 C {devices/lab_pin.sym} 8020 30 2 0 {name=l140 sel=true lab=vbni}
-C {devices/lab_pin.sym} 7980 0 0 0 {name=l141 sel=true lab=pb}
+C {devices/lab_pin.sym} 7980 0 0 0 {name=l141 sel=true lab=o}
 C {devices/lab_pin.sym} 8020 -30 2 0 {name=l142 sel=true lab=vdd}
 C {devices/lab_pin.sym} 8020 0 2 0 {name=l143 sel=true lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 500 0 0 {name=MRNII W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -244,9 +245,14 @@ C {devices/lab_pin.sym} 8820 1720 2 0 {name=l164 sel=true lab=ns2i}
 C {devices/lab_pin.sym} 8780 1750 0 0 {name=l165 sel=true lab=vbni}
 C {devices/lab_pin.sym} 8820 1780 2 0 {name=l166 sel=true lab=vss}
 C {devices/lab_pin.sym} 8820 1750 2 0 {name=l167 sel=true lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 10000 0 0 0 {name=MPND W=32 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10000 0 0 0 {name=MPVD W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10200 0 0 0 {name=MPFLD W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 10220 30 2 0 {name=l236 sel=true lab=vbnd}
+C {devices/lab_pin.sym} 10180 0 0 0 {name=l237 sel=true lab=pref}
+C {devices/lab_pin.sym} 10220 -30 2 0 {name=l238 sel=true lab=vdd}
+C {devices/lab_pin.sym} 10220 0 2 0 {name=l239 sel=true lab=vdd}
 C {devices/lab_pin.sym} 10020 30 2 0 {name=l168 sel=true lab=vbnd}
-C {devices/lab_pin.sym} 9980 0 0 0 {name=l169 sel=true lab=pb}
+C {devices/lab_pin.sym} 9980 0 0 0 {name=l169 sel=true lab=o}
 C {devices/lab_pin.sym} 10020 -30 2 0 {name=l170 sel=true lab=vdd}
 C {devices/lab_pin.sym} 10020 0 2 0 {name=l171 sel=true lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 10000 500 0 0 {name=MRNID W=2.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -279,3 +285,43 @@ C {devices/lab_pin.sym} 10820 1720 2 0 {name=l192 sel=true lab=ns2d}
 C {devices/lab_pin.sym} 10780 1750 0 0 {name=l193 sel=true lab=vbnd}
 C {devices/lab_pin.sym} 10820 1780 2 0 {name=l194 sel=true lab=vss}
 C {devices/lab_pin.sym} 10820 1750 2 0 {name=l195 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 13000 250 0 0 {name=CDN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 13000 220 0 0 {name=l212 sel=true lab=vbn}
+C {devices/lab_pin.sym} 13000 280 0 0 {name=l213 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 13400 250 0 0 {name=CDP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 13400 220 0 0 {name=l214 sel=true lab=vbp}
+C {devices/lab_pin.sym} 13400 280 0 0 {name=l215 sel=true lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 15400 250 0 0 {name=CDB model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 15400 220 0 0 {name=l224 sel=true lab=nb}
+C {devices/lab_pin.sym} 15400 280 0 0 {name=l225 sel=true lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 15800 250 0 0 {name=CDPB model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 15800 220 0 0 {name=l226 sel=true lab=pb}
+C {devices/lab_pin.sym} 15800 280 0 0 {name=l227 sel=true lab=vdd}
+T {decoupling, each bias node to the rail its devices take as source} 13000 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 15000 500 0 0 {name=MCNI W=40 L=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 15020 470 2 0 {name=l240 sel=true lab=vss}
+C {devices/lab_pin.sym} 14980 500 0 0 {name=l241 sel=true lab=vbni}
+C {devices/lab_pin.sym} 15020 530 2 0 {name=l242 sel=true lab=vss}
+C {devices/lab_pin.sym} 15020 500 2 0 {name=l243 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 15400 500 0 0 {name=MCPI W=56 L=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 15420 530 2 0 {name=l244 sel=true lab=vdd}
+C {devices/lab_pin.sym} 15380 500 0 0 {name=l245 sel=true lab=vbpi}
+C {devices/lab_pin.sym} 15420 470 2 0 {name=l246 sel=true lab=vdd}
+C {devices/lab_pin.sym} 15420 500 2 0 {name=l247 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 15800 500 0 0 {name=MCND W=40 L=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 15820 470 2 0 {name=l248 sel=true lab=vss}
+C {devices/lab_pin.sym} 15780 500 0 0 {name=l249 sel=true lab=vbnd}
+C {devices/lab_pin.sym} 15820 530 2 0 {name=l250 sel=true lab=vss}
+C {devices/lab_pin.sym} 15820 500 2 0 {name=l251 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 16200 500 0 0 {name=MCPD W=56 L=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 16220 530 2 0 {name=l252 sel=true lab=vdd}
+C {devices/lab_pin.sym} 16180 500 0 0 {name=l253 sel=true lab=vbpd}
+C {devices/lab_pin.sym} 16220 470 2 0 {name=l254 sel=true lab=vdd}
+C {devices/lab_pin.sym} 16220 500 2 0 {name=l255 sel=true lab=vdd}
+T {MOS decoupling of the single-stage legs, sized so that the own edge of the input buffer copy and of the dummy moves its bias about as much as a stage moves the shared vbp and vbn} 15000 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 500 0 0 {name=MK W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 470 2 0 {name=l256 sel=true lab=x}
+C {devices/lab_pin.sym} 3180 500 0 0 {name=l257 sel=true lab=x}
+C {devices/lab_pin.sym} 3220 530 2 0 {name=l258 sel=true lab=o}
+C {devices/lab_pin.sym} 3220 500 2 0 {name=l259 sel=true lab=vss}
+T {clamp: holds o about one threshold below x once vctrl is above the range (preset), so MX stays near saturation and o starts near its working level on release. Off by 0.5 V at 0.8 vdd} 3260 480 0 0 0.2 0.2 {}
