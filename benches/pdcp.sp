@@ -135,14 +135,23 @@ cw_nb nb vss 5f
 * at the tap buffer inputs, where the line's taps are.
 .control
 set num_threads=1
+let period = 0
+let stop = 0
+let ta = 0
+let tb = 0
+let tc = 0
+let td = 0
 
 * 0.5 vdd
 alterparam vcfrac=0.5
+alterparam per=6.6667n
 alterparam offa=0
 alterparam offb=0
 alterparam skew=0
 reset
-tran 20p 45n 0 20p
+let period = 6.6667n
+let stop = 8n + 6 * period
+tran 20p $&stop 0 20p
 meas tran rs1 when v(t0)=v(half) rise=6
 meas tran fs1 when v(t8)=v(half) rise=6
 let sk1 = fs1 - rs1
@@ -150,11 +159,17 @@ alterparam skew=$&sk1
 alterparam offa=-40p
 alterparam offb=40p
 reset
-tran 20p 101n 0 20p
-meas tran va1 find v(vctrl) at=53.667n
-meas tran vb1 find v(vctrl) at=73.667n
-meas tran vc1 find v(vctrl) at=80.333n
-meas tran vd1 find v(vctrl) at=100.333n
+let period = 6.6667n
+let stop = 5n + 14.5 * period
+let ta = 4n + 7.5 * period
+let tb = 4n + 10.5 * period
+let tc = 4n + 11.5 * period
+let td = 4n + 14.5 * period
+tran 20p $&stop 0 20p
+meas tran va1 find v(vctrl) at=$&ta
+meas tran vb1 find v(vctrl) at=$&tb
+meas tran vc1 find v(vctrl) at=$&tc
+meas tran vd1 find v(vctrl) at=$&td
 meas tran ra1 when v(t0)=v(half) rise=11
 meas tran fa1 when v(t8)=v(half) rise=11
 meas tran rb1 when v(t0)=v(half) rise=15
@@ -168,11 +183,14 @@ print static_error_ps
 
 * 0.2 vdd
 alterparam vcfrac=0.2
+alterparam per=13.3333n
 alterparam offa=0
 alterparam offb=0
 alterparam skew=0
 reset
-tran 20p 45n 0 20p
+let period = 13.3333n
+let stop = 8n + 6 * period
+tran 20p $&stop 0 20p
 meas tran rs2 when v(t0)=v(half) rise=6
 meas tran fs2 when v(t8)=v(half) rise=6
 let sk2 = fs2 - rs2
@@ -180,11 +198,17 @@ alterparam skew=$&sk2
 alterparam offa=-40p
 alterparam offb=40p
 reset
-tran 20p 101n 0 20p
-meas tran va2 find v(vctrl) at=53.667n
-meas tran vb2 find v(vctrl) at=73.667n
-meas tran vc2 find v(vctrl) at=80.333n
-meas tran vd2 find v(vctrl) at=100.333n
+let period = 13.3333n
+let stop = 5n + 14.5 * period
+let ta = 4n + 7.5 * period
+let tb = 4n + 10.5 * period
+let tc = 4n + 11.5 * period
+let td = 4n + 14.5 * period
+tran 20p $&stop 0 20p
+meas tran va2 find v(vctrl) at=$&ta
+meas tran vb2 find v(vctrl) at=$&tb
+meas tran vc2 find v(vctrl) at=$&tc
+meas tran vd2 find v(vctrl) at=$&td
 meas tran ra2 when v(t0)=v(half) rise=11
 meas tran fa2 when v(t8)=v(half) rise=11
 meas tran rb2 when v(t0)=v(half) rise=15
@@ -198,11 +222,14 @@ print static_error_low_ps
 
 * 0.8 vdd
 alterparam vcfrac=0.8
+alterparam per=6.6667n
 alterparam offa=0
 alterparam offb=0
 alterparam skew=0
 reset
-tran 20p 45n 0 20p
+let period = 6.6667n
+let stop = 8n + 6 * period
+tran 20p $&stop 0 20p
 meas tran rs3 when v(t0)=v(half) rise=6
 meas tran fs3 when v(t8)=v(half) rise=6
 let sk3 = fs3 - rs3
@@ -210,11 +237,17 @@ alterparam skew=$&sk3
 alterparam offa=-40p
 alterparam offb=40p
 reset
-tran 20p 101n 0 20p
-meas tran va3 find v(vctrl) at=53.667n
-meas tran vb3 find v(vctrl) at=73.667n
-meas tran vc3 find v(vctrl) at=80.333n
-meas tran vd3 find v(vctrl) at=100.333n
+let period = 6.6667n
+let stop = 5n + 14.5 * period
+let ta = 4n + 7.5 * period
+let tb = 4n + 10.5 * period
+let tc = 4n + 11.5 * period
+let td = 4n + 14.5 * period
+tran 20p $&stop 0 20p
+meas tran va3 find v(vctrl) at=$&ta
+meas tran vb3 find v(vctrl) at=$&tb
+meas tran vc3 find v(vctrl) at=$&tc
+meas tran vd3 find v(vctrl) at=$&td
 meas tran ra3 when v(t0)=v(half) rise=11
 meas tran fa3 when v(t8)=v(half) rise=11
 meas tran rb3 when v(t0)=v(half) rise=15
