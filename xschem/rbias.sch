@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1220 30 2 0 {name=l36 sel=true lab=f1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l37 sel=true lab=pref}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l38 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l39 sel=true lab=vdd}
-T {folded branch sources} 1260 -20 0 0 0.2 0.2 {}
+T {folded branch sources and tail at 4 Iref, so the amplifier keeps its unity gain with the leg gates on o} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP2 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 2 0 {name=l40 sel=true lab=f2}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l41 sel=true lab=pref}
@@ -106,7 +106,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 3200 250 0 0 {name=R L=101 model=res_high_
 C {devices/lab_pin.sym} 3200 220 2 0 {name=l69 sel=true lab=x}
 C {devices/lab_pin.sym} 3200 280 2 0 {name=l70 sel=true lab=vss}
 C {devices/lab_pin.sym} 3180 250 0 0 {name=l71 sel=true lab=vss}
-T {R, about 101 kOhm, gm = 1/R. res_high_po: the voltage coefficient of res_xhigh_po gave a second DC solution with x near -400 V} 3260 230 0 0 0.2 0.2 {}
+T {R, about 101 kOhm, gm = 1/R. res_high_po, because the voltage coefficient of res_xhigh_po allowed a DC solution with x near -400 V} 3260 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MXC W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 30 2 0 {name=l72 sel=true lab=nb}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l73 sel=true lab=o}
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 16220 530 2 0 {name=l252 sel=true lab=vdd}
 C {devices/lab_pin.sym} 16180 500 0 0 {name=l253 sel=true lab=vbpd}
 C {devices/lab_pin.sym} 16220 470 2 0 {name=l254 sel=true lab=vdd}
 C {devices/lab_pin.sym} 16220 500 2 0 {name=l255 sel=true lab=vdd}
-T {MOS decoupling of the single-stage legs, sized so that the own edge of the input buffer copy and of the dummy moves its bias about as much as a stage moves the shared vbp and vbn} 15000 420 0 0 0.2 0.2 {}
+T {MOS decoupling of the single-stage legs, sized so that the edge of the input buffer copy or of the dummy moves its bias about as much as a stage moves the shared vbp and vbn} 15000 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 500 0 0 {name=MK W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 470 2 0 {name=l256 sel=true lab=x}
 C {devices/lab_pin.sym} 3180 500 0 0 {name=l257 sel=true lab=x}
