@@ -25,8 +25,7 @@ vlow  low   0 0
 * ---------------------------------------------------------------------------- loads
 * inbuf, eight stages and the t8 dummy as in the line, each tap with a tap
 * buffer. Both comparator inputs take p0, so the pump fires as in lock. The
-* reference is held low and the
-* comparator disabled until the ripple run.
+* reference is held low and the comparator disabled until the ripple run.
 vref ref 0 pulse(0 {clock*vdd} 1n 100p 100p {per/2-100p} {per})
 ven  en  0 {clock*vdd}
 xin  ref t0 vbpi vbni low low vdd vss inbuf
