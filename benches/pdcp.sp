@@ -55,7 +55,7 @@ xdrr ckr vss vss vdd vdd dr_r sky130_fd_sc_hd__clkbuf_4
 xdrf ckf vss vss vdd vdd dr_f sky130_fd_sc_hd__clkbuf_4
 cw_dr_r dr_r vss 5f
 cw_dr_f dr_f vss 5f
-xin  dr_r t0 vbpi vbni b0 b1 vdd vss inbuf
+xin  dr_r clr t0 vbpi vbni b0 b1 vdd vss inbuf
 xst7 dr_f t7 vbp vbn b0 b1 vdd vss vcdl_stage
 xst8 t7 t8 vbp vbn b0 b1 vdd vss vcdl_stage
 
@@ -78,6 +78,12 @@ cw_dcf dcf vss 2f
 cw_dc7 dc7 vss 2f
 cw_p7 p7 vss 10f
 cw_t0 t0 vss 5f
+
+* inbuf's clear comes from t2's tap buffer, two stages on, as in the line
+xc2  t0n t2c vbp vbn b0 b1 vdd vss vcdl_stage
+xtc2 t2c clr vdd vss tapbuf
+cw_t2c t2c vss 5f
+cw_clr clr vss 10f
 cw_t7 t7 vss 5f
 cw_t8 t8 vss 5f
 
@@ -128,7 +134,8 @@ cw_nb nb vss 5f
 
 * ---------------------------------------------------------------------------- runs
 * A run at zero offset through the settling cycles first finds the skew
-* between the two paths.
+* between the two paths. Edges are picked by time and not by count, because
+* inbuf's pulse former may drop its first pulse while the bias starts.
 * Each run holds one tap offset for five periods. vctrl is read once a
 * period, well away from the pump pulse, and its change over the last three
 * periods of each offset gives the net pump charge. The offset is measured
@@ -141,6 +148,8 @@ let ta = 0
 let tb = 0
 let tc = 0
 let td = 0
+let tx = 0
+let ty = 0
 
 * 0.5 vdd
 alterparam vcfrac=0.5
@@ -150,17 +159,19 @@ alterparam offb=0
 alterparam skew=0
 reset
 let period = 6.6667n
-let stop = 8n + 6 * period
+let stop = 8n + 7 * period
+let tx = 3n + 5.5 * period
+let ty = 3n + 5 * period
 tran 20p $&stop 0 20p
-meas tran rs1 when v(t0)=v(half) rise=6
-meas tran fs1 when v(t8)=v(half) rise=6
+meas tran rs1 when v(t0)=v(half) rise=1 td=$&tx
+meas tran fs1 when v(t8)=v(half) rise=1 td=$&ty
 let sk1 = fs1 - rs1
 alterparam skew=$&sk1
 alterparam offa=-40p
 alterparam offb=40p
 reset
 let period = 6.6667n
-let stop = 5n + 14.5 * period
+let stop = 5n + 15.5 * period
 let ta = 4n + 7.5 * period
 let tb = 4n + 10.5 * period
 let tc = 4n + 11.5 * period
@@ -170,10 +181,14 @@ meas tran va1 find v(vctrl) at=$&ta
 meas tran vb1 find v(vctrl) at=$&tb
 meas tran vc1 find v(vctrl) at=$&tc
 meas tran vd1 find v(vctrl) at=$&td
-meas tran ra1 when v(t0)=v(half) rise=11
-meas tran fa1 when v(t8)=v(half) rise=11
-meas tran rb1 when v(t0)=v(half) rise=15
-meas tran fb1 when v(t8)=v(half) rise=15
+let tx = 3n + 10.5 * period
+meas tran ra1 when v(t0)=v(half) rise=1 td=$&tx
+let ty = ra1 - period / 2
+meas tran fa1 when v(t8)=v(half) rise=1 td=$&ty
+let tx = 3n + 14.5 * period
+meas tran rb1 when v(t0)=v(half) rise=1 td=$&tx
+let ty = rb1 - period / 2
+meas tran fb1 when v(t8)=v(half) rise=1 td=$&ty
 let dva1 = vb1 - va1
 let dvb1 = vd1 - vc1
 let dta1 = fa1 - ra1
@@ -189,17 +204,19 @@ alterparam offb=0
 alterparam skew=0
 reset
 let period = 13.3333n
-let stop = 8n + 6 * period
+let stop = 8n + 7 * period
+let tx = 3n + 5.5 * period
+let ty = 3n + 5 * period
 tran 20p $&stop 0 20p
-meas tran rs2 when v(t0)=v(half) rise=6
-meas tran fs2 when v(t8)=v(half) rise=6
+meas tran rs2 when v(t0)=v(half) rise=1 td=$&tx
+meas tran fs2 when v(t8)=v(half) rise=1 td=$&ty
 let sk2 = fs2 - rs2
 alterparam skew=$&sk2
 alterparam offa=-40p
 alterparam offb=40p
 reset
 let period = 13.3333n
-let stop = 5n + 14.5 * period
+let stop = 5n + 15.5 * period
 let ta = 4n + 7.5 * period
 let tb = 4n + 10.5 * period
 let tc = 4n + 11.5 * period
@@ -209,10 +226,14 @@ meas tran va2 find v(vctrl) at=$&ta
 meas tran vb2 find v(vctrl) at=$&tb
 meas tran vc2 find v(vctrl) at=$&tc
 meas tran vd2 find v(vctrl) at=$&td
-meas tran ra2 when v(t0)=v(half) rise=11
-meas tran fa2 when v(t8)=v(half) rise=11
-meas tran rb2 when v(t0)=v(half) rise=15
-meas tran fb2 when v(t8)=v(half) rise=15
+let tx = 3n + 10.5 * period
+meas tran ra2 when v(t0)=v(half) rise=1 td=$&tx
+let ty = ra2 - period / 2
+meas tran fa2 when v(t8)=v(half) rise=1 td=$&ty
+let tx = 3n + 14.5 * period
+meas tran rb2 when v(t0)=v(half) rise=1 td=$&tx
+let ty = rb2 - period / 2
+meas tran fb2 when v(t8)=v(half) rise=1 td=$&ty
 let dva2 = vb2 - va2
 let dvb2 = vd2 - vc2
 let dta2 = fa2 - ra2
@@ -228,17 +249,19 @@ alterparam offb=0
 alterparam skew=0
 reset
 let period = 6.6667n
-let stop = 8n + 6 * period
+let stop = 8n + 7 * period
+let tx = 3n + 5.5 * period
+let ty = 3n + 5 * period
 tran 20p $&stop 0 20p
-meas tran rs3 when v(t0)=v(half) rise=6
-meas tran fs3 when v(t8)=v(half) rise=6
+meas tran rs3 when v(t0)=v(half) rise=1 td=$&tx
+meas tran fs3 when v(t8)=v(half) rise=1 td=$&ty
 let sk3 = fs3 - rs3
 alterparam skew=$&sk3
 alterparam offa=-40p
 alterparam offb=40p
 reset
 let period = 6.6667n
-let stop = 5n + 14.5 * period
+let stop = 5n + 15.5 * period
 let ta = 4n + 7.5 * period
 let tb = 4n + 10.5 * period
 let tc = 4n + 11.5 * period
@@ -248,10 +271,14 @@ meas tran va3 find v(vctrl) at=$&ta
 meas tran vb3 find v(vctrl) at=$&tb
 meas tran vc3 find v(vctrl) at=$&tc
 meas tran vd3 find v(vctrl) at=$&td
-meas tran ra3 when v(t0)=v(half) rise=11
-meas tran fa3 when v(t8)=v(half) rise=11
-meas tran rb3 when v(t0)=v(half) rise=15
-meas tran fb3 when v(t8)=v(half) rise=15
+let tx = 3n + 10.5 * period
+meas tran ra3 when v(t0)=v(half) rise=1 td=$&tx
+let ty = ra3 - period / 2
+meas tran fa3 when v(t8)=v(half) rise=1 td=$&ty
+let tx = 3n + 14.5 * period
+meas tran rb3 when v(t0)=v(half) rise=1 td=$&tx
+let ty = rb3 - period / 2
+meas tran fb3 when v(t8)=v(half) rise=1 td=$&ty
 let dva3 = vb3 - va3
 let dvb3 = vd3 - vc3
 let dta3 = fa3 - ra3

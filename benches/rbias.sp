@@ -28,7 +28,7 @@ vlow  low   0 0
 * reference is held low and the comparator disabled until the ripple run.
 vref ref 0 pulse(0 {clock*vdd} 1n 100p 100p {per/2-100p} {per})
 ven  en  0 {clock*vdd}
-xin  ref t0 vbpi vbni low low vdd vss inbuf
+xin  ref q2 t0 vbpi vbni low low vdd vss inbuf
 xst1 t0 t1 vbp vbn low low vdd vss vcdl_stage
 xst2 t1 t2 vbp vbn low low vdd vss vcdl_stage
 xst3 t2 t3 vbp vbn low low vdd vss vcdl_stage
