@@ -206,8 +206,11 @@ def detrended(times):
 
 
 # ----------------------------------------------------------------------------- phase error
-def static_error(t0_edges, t8_edges, period):
-    """u(n) = t8(n-1) - t0(n) in s, positive when the line is too slow."""
+def paired_errors(t0_edges, t8_edges, period):
+    """Index of the first t0 edge with a t8 edge within half a period, and u(n) from there on.
+
+    u(n) = t8(n-1) - t0(n) in s, positive when the line is too slow.
+    """
     reference = _times(t0_edges, "t0 edges", minimum=1)
     delayed = _times(t8_edges, "t8 edges", minimum=1)
     period = _number(period, "period", positive=True)
@@ -229,7 +232,12 @@ def static_error(t0_edges, t8_edges, period):
     if missing.size:
         raise MeasurementError(f"t0 edge at {reference[missing[0]]:.9g} s has no t8 edge "
                                f"within half a period")
-    return error[inside]
+    return int(paired[0]), error[inside]
+
+
+def static_error(t0_edges, t8_edges, period):
+    """u(n) = t8(n-1) - t0(n) in s over the paired edges, positive when the line is too slow."""
+    return paired_errors(t0_edges, t8_edges, period)[1]
 
 
 def static_error_ps(t0_edges, t8_edges, period, last=16):

@@ -51,8 +51,8 @@ def check_params(params):
         raise ModelError(f"tuning: delay_s must be {BANDS} rows of {volts.size} delays, got {delays.shape}")
     if np.any(np.diff(volts) <= 0):
         raise ModelError("tuning: vctrl_v must increase")
-    if np.any(delays <= 0) or np.any(np.diff(delays, axis=1) >= 0):
-        raise ModelError("tuning: every band's delay must be positive and fall as vctrl rises")
+    if np.any(delays <= 0):
+        raise ModelError("tuning: every delay must be positive")
     pump = params["pump"]
     error = np.asarray(pump["error_s"], dtype=float)
     charge = np.asarray(pump["charge_c"], dtype=float)
@@ -65,6 +65,10 @@ def check_params(params):
     window = params["window"]
     if not window["vc_lo_v"] < window["vc_hi_v"]:
         raise ModelError("window: vc_lo_v must lie below vc_hi_v")
+    if window.get("vc_lo_clear_v", window["vc_lo_v"]) < window["vc_lo_v"]:
+        raise ModelError("window: vc_lo must clear at or above the voltage that sets it")
+    if window.get("vc_hi_clear_v", window["vc_hi_v"]) > window["vc_hi_v"]:
+        raise ModelError("window: vc_hi must clear at or below the voltage that sets it")
     for key in ("early_s", "late_s"):
         if params["sampler"][key] <= 0:
             raise ModelError(f"sampler: {key} must be positive")
@@ -133,17 +137,24 @@ def loop_gain(params, band, volts, k_scale=1.0):
 
 
 def lock_voltage(params, band, period):
-    """vctrl at which the band's delay equals the period, or None outside the curve's range."""
-    low, high = 0.0, float(params["vdd"])
-    if not line_delay(params, band, high) <= period <= line_delay(params, band, low):
-        return None
-    for _ in range(60):
-        middle = (low + high) / 2
-        if line_delay(params, band, middle) > period:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    """Highest vctrl at which the band's delay equals the period while falling with vctrl, or None.
+
+    Above about 0.75 vdd the bias saturates and the delay can rise again, so the
+    curve is searched from the top for the first stable crossing.
+    """
+    grid = np.linspace(float(params["vdd"]), 0.0, 361)
+    delays = np.array([line_delay(params, band, volts) for volts in grid])
+    for index in range(len(grid) - 1):
+        if delays[index] < period <= delays[index + 1]:
+            high, low = grid[index], grid[index + 1]
+            for _ in range(50):
+                middle = (low + high) / 2
+                if line_delay(params, band, middle) > period:
+                    low = middle
+                else:
+                    high = middle
+            return (low + high) / 2
+    return None
 
 
 # ----------------------------------------------------------------------------- loop
@@ -256,17 +267,12 @@ class LoopModel:
 
     def _window(self):
         window = self.params["window"]
-        hysteresis = window.get("hysteresis_v", 0.0)
         low, high = window["vc_lo_v"], window["vc_hi_v"]
+        low_clear = window.get("vc_lo_clear_v", low)
+        high_clear = window.get("vc_hi_clear_v", high)
         state = self.window_state
-        if state["vc_lo"]:
-            state["vc_lo"] = int(self.vctrl < low + hysteresis)
-        else:
-            state["vc_lo"] = int(self.vctrl < low)
-        if state["vc_hi"]:
-            state["vc_hi"] = int(self.vctrl > high - hysteresis)
-        else:
-            state["vc_hi"] = int(self.vctrl > high)
+        state["vc_lo"] = int(self.vctrl < (low_clear if state["vc_lo"] else low))
+        state["vc_hi"] = int(self.vctrl > (high_clear if state["vc_hi"] else high))
         return dict(state)
 
 

@@ -11,7 +11,7 @@ import pytest
 from dllx4.measure import (
     MeasurementError, SPUR_FLOOR_DBC, crossings, duty_pct, falling_edges, lock_check, power_mw,
     read_raw, read_wrdata, rising_edges, rms, rms_jitter_ps, settling_cycles, spur_dbc, static_error,
-    static_error_ps, worst, worst_of,
+    static_error_ps, worst, worst_of, paired_errors,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -195,6 +195,16 @@ def test_static_error_mean_of_last_pairs():
     settle = np.concatenate((np.full(24, 40e-12), np.full(16, 5e-12)))
     delayed = reference[:-1] + PERIOD + settle
     assert static_error_ps(reference, delayed, PERIOD) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_paired_errors_first_index():
+    # the line delivers its first edge only before the fourth reference edge
+    reference = np.arange(20) * PERIOD
+    delayed = reference[2:-1] + PERIOD + 3e-12
+    first, error = paired_errors(reference, delayed, PERIOD)
+    assert first == 3
+    assert error.size == 17
+    np.testing.assert_allclose(error, 3e-12, rtol=0, atol=1e-18)
 
 
 def test_static_error_lost_edge():

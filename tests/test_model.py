@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dllx4 import model
+from dllx4 import jitter, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREF = 150e6
@@ -213,3 +213,40 @@ def test_pump_of_wrong_sign_fails():
     params["pump"]["charge_c"] = params["pump"]["charge_c"][::-1]
     with pytest.raises(model.ModelError):
         model.LoopModel(params, FREF)
+
+
+# ----------------------------------------------------------------------------- jitter estimate
+def test_sensitivity_of_a_box():
+    taus = np.linspace(-100e-12, 100e-12, 11)
+    shifts = np.full(taus.size, 2e-12)
+    area, square = jitter.sensitivity(taus[::-1], shifts[::-1], 1e-15)
+    assert area == pytest.approx(2e-12 / 1e-15 * 200e-12, rel=1e-9)
+    assert square == pytest.approx((2e-12 / 1e-15) ** 2 * 200e-12, rel=1e-9)
+
+
+def test_white_noise_gives_known_rms():
+    # S = 1e-22 A^2/Hz on a box of 2 ps/fC over 200 ps gives sigma^2 = S/2 * (2e3)^2 * 200e-12 an edge.
+    freq = np.logspace(3, 10, 50)
+    source = jitter.split_noise(freq, np.full(freq.size, 1e-11))
+    gamma = 2e-12 / 1e-15
+    area, square = gamma * 200e-12, gamma ** 2 * 200e-12
+    spectrum = jitter.edge_spectrum(jitter.band_grid(), source, area, square, FREF)
+    expected = math.sqrt(1e-22 / 2 * square * (jitter.BAND_HIGH_HZ - jitter.BAND_LOW_HZ) / (FREF / 2))
+    assert jitter.integrate(jitter.band_grid(), spectrum) == pytest.approx(expected, rel=1e-3)
+
+
+def test_flicker_scales_with_sensitivity_area():
+    freq = np.logspace(3, 10, 71)
+    density = np.sqrt(1e-24 + 1e-19 * 1e3 / freq)
+    source = jitter.split_noise(freq, density)
+    one = jitter.edge_spectrum(np.array([1e5]), source, 1e-6, 0.0, FREF)
+    two = jitter.edge_spectrum(np.array([1e5]), source, 2e-6, 0.0, FREF)
+    assert two[0] == pytest.approx(4 * one[0], rel=1e-9)
+    assert one[0] == pytest.approx(1e-19 * 1e3 / 1e5 * 1e-12, rel=0.02)
+
+
+def test_missing_source_fails():
+    freq = np.logspace(3, 10, 50)
+    source = (jitter.split_noise(freq, np.full(freq.size, 1e-12)), 1e-6, 1e-3)
+    with pytest.raises(jitter.JitterError):
+        jitter.estimate({"stage": source}, FREF, 0.05)
