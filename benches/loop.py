@@ -42,12 +42,15 @@ WORKERS = 2
 PROGRESS_SECONDS = 120
 
 # line measurement
-LINE_FRACTIONS = (1.0, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2)
+LINE_FRACTIONS = (1.0, 0.8, 0.7, 0.6, 0.45, 0.3, 0.2)
 LINE_STEPS_PER_DELAY = 400
 LINE_CYCLES = (10, 30)         # a short run, then a long one when D is still moving
 LINE_SETTLED = 1e-12           # successive D closer than this count as settled
 LINE_PRESET_GUESS = 2.2e-9     # band 0 delay at vctrl = vdd, only to size the first period
 LINE_BAND_RATIO = 1.4          # rough delay ratio of neighbouring bands
+LINE_FIXED_POINT = 0.02        # D within this share of the period counts as one period in flight
+LINE_FIXED_POINT_RUNS = 3
+LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
 PUMP_OFFSETS = (-200e-12, -100e-12, -40e-12, 0.0, 40e-12, 100e-12, 200e-12)
@@ -134,19 +137,21 @@ def wrdata(folder, name):
 
 
 # ----------------------------------------------------------------------------- line
-def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False):
+def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False, marker=None):
     """inbuf, the line with every tap load, and rbias at a fixed vctrl, in open loop.
 
     The blocks behind the tap buffers do not load the taps and are left out,
-    except the output chain when its edges are wanted.
+    except the output chain when its edges are wanted. With marker, that
+    reference pulse is left out, so that the gap names the t8 edge of each launch.
     """
     step = period / (LINE_STEPS_PER_DELAY if not output else 4 * 200)
-    stop = REF_START + cycles * period
-    high = period / 2 - REF_EDGE
+    stop = REF_START + (cycles + (2 if marker is not None else 0)) * period
+    skipped = () if marker is None else (marker,)
+    edges = [REF_START + cycle * period for cycle in range(cycles) if cycle not in skipped]
     lines = ["* dll_x4 line at a fixed vctrl", *includes(env),
              f"vip vdd_ip 0 {vdd}",
              f"vtb vdd_tb 0 {vdd}",
-             f"vref refsrc 0 pulse(0 {vdd} {REF_START} {REF_EDGE} {REF_EDGE} {high:.6e} {period:.6e})",
+             pwl_pulses("vref", "refsrc", edges, period / 2, vdd),
              "xrefbuf refsrc 0 0 vdd_tb vdd_tb ref_in sky130_fd_sc_hd__clkbuf_4",
              "cw_ref ref_in 0 5f",
              *band_bits(band, vdd),
@@ -170,15 +175,36 @@ def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=Fals
     return "\n".join(lines) + "\n"
 
 
-def line_delays(time_, t0_wave, t8_wave, vdd):
-    """D of every launch. The line starts empty, so the n-th t8 edge after the first t0 edge is launched by the n-th t0 edge."""
+def pwl_pulses(name, node, rises, high, vdd):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + high, vdd), (rise + high + REF_EDGE, 0.0)]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def last_gap(edges, period):
+    """Index of the first edge after the last interval longer than 1.5 periods."""
+    gaps = np.flatnonzero(np.diff(edges) > 1.5 * period)
+    if not len(gaps):
+        raise BenchError("the marker gap is missing from an edge train")
+    return int(gaps[-1]) + 1
+
+
+def line_delays(time_, t0_wave, t8_wave, vdd, period):
+    """D of every launch before the marker gap.
+
+    The line may drop its first launches while the bias starts, so edges are
+    paired by the gap that the missing reference pulse leaves in t0 and t8.
+    """
     t0 = measure.rising_edges(time_, t0_wave, vdd / 2)
     t8 = measure.rising_edges(time_, t8_wave, vdd / 2)
-    if not len(t0):
-        raise BenchError("no t0 edge")
-    t8 = t8[t8 > t0[0]]
-    count = min(len(t0), len(t8))
-    return t8[:count] - t0[:count], t0
+    if len(t0) < 4 or len(t8) < 2:
+        return np.array([]), t0
+    after0, after8 = last_gap(t0, period), last_gap(t8, period)
+    shift = after8 - after0
+    # The launch just before the gap has no edge behind it in the line, which moves its t8 edge.
+    launches = [index for index in range(after0 - 1) if 0 <= index + shift < len(t8)]
+    return np.array([t8[index + shift] - t0[index] for index in launches]), t0
 
 
 def settled_delay(env, folder, vdd, band, volts, period):
@@ -191,10 +217,14 @@ def settled_delay(env, folder, vdd, band, volts, period):
     delays = np.array([])
     for cycles in LINE_CYCLES:
         for _ in range(3):
-            run_ngspice(folder, name, line_deck(env, vdd, band, volts, period, cycles, name))
+            deck = line_deck(env, vdd, band, volts, period, cycles, name, marker=cycles - 2)
+            run_ngspice(folder, name, deck)
             time_, columns = wrdata(folder, name)
-            delays, t0 = line_delays(time_, columns[0], columns[1], vdd)
-            if len(delays) >= min(cycles // 2, 5):
+            try:
+                delays, t0 = line_delays(time_, columns[0], columns[1], vdd, period)
+            except BenchError:
+                delays = np.array([])
+            if len(delays) >= 3:
                 break
             period *= 2
         if len(delays) >= 3 and np.all(np.abs(np.diff(delays[-3:])) < LINE_SETTLED):
@@ -220,9 +250,13 @@ def measure_band(env, folder, vdd, band):
             rate = 1 / d2 + (1 / d2 - 1 / d1) * (volts - v2) / (v2 - v1)
             period = max(1 / rate if rate > 0 else 1.5 * d2, 1.2 * d2)
         delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
-        if index > 0 and not 0.75 < delay / period < 1.25:
-            # one period in flight, as in lock
-            delay, _, period = settled_delay(env, folder, vdd, band, volts, delay)
+        # D moves with the period (edges in flight couple through the bias), so the
+        # point is taken where D equals the period, as in lock.
+        # Half steps converge even where D falls as fast as the period grows.
+        for _ in range(LINE_FIXED_POINT_RUNS if index and LOCK_RANGE[0] < delay < LOCK_RANGE[1] else 0):
+            if abs(delay / period - 1) < LINE_FIXED_POINT:
+                break
+            delay, _, period = settled_delay(env, folder, vdd, band, volts, (delay + period) / 2)
         rows.append((volts, delay))
         say(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns")
     return band, rows
@@ -384,9 +418,28 @@ def measure_blocks(env, folder, vdd):
         "sampler": {"early_s": SAMPLER_THRESHOLD, "late_s": SAMPLER_THRESHOLD},
         "doublet": None,
     }
+    params["period_sensitivity"] = measure_period_sensitivity(env, folder, vdd, params)
     model.save_params(params, folder / "model_params.json")
     say(f"blocks measured in {time.monotonic() - started:.0f} s")
     return params
+
+
+def measure_period_sensitivity(env, folder, vdd, params):
+    """dD/dT at the 150 MHz lock point, from runs at the period and 4 % above it."""
+    band, volts = lock_point(params, PERIOD)
+    longer = 1.04 * PERIOD
+    for index in range(2):
+        (folder / f"period_{index}").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(settled_delay, env, folder / f"period_{index}", vdd, band, volts, period)
+                for index, period in enumerate((PERIOD, longer))]
+        (near, _, first), (far, _, second) = (run.result() for run in runs)
+    if first != PERIOD or second != longer:
+        raise BenchError("the line dropped pulses at the lock point")
+    sensitivity = (far - near) / (longer - PERIOD)
+    say(f"band {band}, vctrl {volts:.3f} V: D = {near * 1e9:.3f} ns at T, {far * 1e9:.3f} ns at 1.04 T, "
+        f"dD/dT = {sensitivity:.2f}")
+    return sensitivity
 
 
 def gain_range(params):

@@ -60,6 +60,8 @@ def check_params(params):
         raise ModelError("pump: error_s must increase and charge_c must match it")
     if np.any(np.diff(charge) >= 0):
         raise ModelError("pump: the charge must fall as the error grows (u1 > 0 pulls vctrl down)")
+    if not -2 < params.get("period_sensitivity", 0.0) < 1:
+        raise ModelError("period_sensitivity must lie between -2 and 1")
     if params["loop_cap_f"] <= 0:
         raise ModelError("loop_cap_f must be positive")
     window = params["window"]
@@ -75,11 +77,14 @@ def check_params(params):
 
 
 # ----------------------------------------------------------------------------- block curves
-def line_delay(params, band, volts):
+def line_delay(params, band, volts, period=None):
     """Line delay D (s) of a band at vctrl, from the measured tuning curve.
 
+    The curve is taken where D equals the period, as in lock. Given a period,
+    D moves by period_sensitivity times the period's distance from the curve,
+    a correction held to 10 % of D because it is measured at the lock point only.
     The stage current is a floor plus vctrl/R, so 1/D is close to linear in
-    vctrl; it is interpolated and extrapolated that way.
+    vctrl, and it is interpolated and extrapolated that way.
     """
     if band not in range(BANDS):
         raise ModelError(f"band must be 0 to {BANDS - 1}, got {band!r}")
@@ -96,12 +101,17 @@ def line_delay(params, band, volts):
     else:
         value = np.interp(volts, grid, rate)
     # A starved stage keeps a floor current, so the rate never reaches zero.
-    return 1 / max(value, 0.05 * rate.min())
+    delay = 1 / max(value, 0.05 * rate.min())
+    sensitivity = params.get("period_sensitivity", 0.0)
+    if period is None or not sensitivity:
+        return delay
+    return delay + sensitivity * min(max(period - delay, -0.1 * delay), 0.1 * delay)
 
 
 def delay_gain(params, band, volts, step=5e-3):
-    """Kv = dD/dvctrl (s/V), negative."""
-    return (line_delay(params, band, volts + step) - line_delay(params, band, volts - step)) / (2 * step)
+    """Kv = dD/dvctrl (s/V) at a fixed period, negative where the band can lock."""
+    curve = (line_delay(params, band, volts + step) - line_delay(params, band, volts - step)) / (2 * step)
+    return curve * (1 - params.get("period_sensitivity", 0.0))
 
 
 def pump_charge(params, error):
@@ -180,7 +190,7 @@ class LoopModel:
         self.vctrl = float(params.get("preset_v", self.vdd))
         self.effective = self.vctrl
         self.slow = self.vctrl
-        self.delay = line_delay(params, 0, self.vctrl)
+        self.delay = line_delay(params, 0, self.vctrl, self.period)
         self.enabled = False
         self.harmonic = 0
         self.pending_shift = 0.0
@@ -248,7 +258,7 @@ class LoopModel:
 
         # bias path and line
         self.effective = self._bias(self.vctrl, period)
-        self.delay = line_delay(self.params, band, self.effective)
+        self.delay = line_delay(self.params, band, self.effective, period)
         self.cycle += 1
         return self.outputs()
 
@@ -329,7 +339,7 @@ def start_lock(loop, band, volts):
     """Place the loop at a vctrl with the comparator already running."""
     loop.band = band
     loop.vctrl = loop.effective = loop.slow = float(volts)
-    loop.delay = line_delay(loop.params, band, volts)
+    loop.delay = line_delay(loop.params, band, volts, loop.period)
     loop.enabled = True
     loop.harmonic = max(0, round(loop.delay / loop.period) - 1)
 

@@ -67,6 +67,15 @@ def test_line_too_fast_lowers_vctrl():
     assert loop.vctrl < before
 
 
+def test_period_sensitivity_scales_gain():
+    params = linear_params(icp=20e-6, cap=2.5e-12, kv=-5e-9)
+    plain = model.loop_gain(params, 0, 0.9)
+    params["period_sensitivity"] = -1.0
+    assert model.loop_gain(params, 0, 0.9) == pytest.approx(2 * plain, rel=1e-9)
+    errors = model.step_response(params, FREF, 0, cycles=30)
+    assert errors[10] / errors[9] == pytest.approx(1 - 2 * plain, abs=0.005)
+
+
 # ----------------------------------------------------------------------------- settling
 @pytest.mark.parametrize("gain", [0.03, 0.05, 0.2])
 def test_first_order_settling(gain):
