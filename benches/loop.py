@@ -42,14 +42,14 @@ WORKERS = 2
 PROGRESS_SECONDS = 120
 
 # line measurement
-LINE_FRACTIONS = (1.0, 0.8, 0.7, 0.6, 0.45, 0.3, 0.2)
-LINE_STEPS_PER_DELAY = 400
-LINE_CYCLES = (10, 30)         # a short run, then a long one when D is still moving
+LINE_FRACTIONS = (1.0, 0.8, 0.7, 0.55, 0.4, 0.2)
+LINE_STEPS_PER_DELAY = 300
+LINE_CYCLES = (24, 48)         # a run, then a longer one when D is still moving
 LINE_SETTLED = 1e-12           # successive D closer than this count as settled
 LINE_PRESET_GUESS = 2.2e-9     # band 0 delay at vctrl = vdd, only to size the first period
 LINE_BAND_RATIO = 1.4          # rough delay ratio of neighbouring bands
-LINE_FIXED_POINT = 0.02        # D within this share of the period counts as one period in flight
-LINE_FIXED_POINT_RUNS = 3
+LINE_FIXED_POINT = 0.03        # D within this share of the period counts as one period in flight
+LINE_FIXED_POINT_RUNS = 1
 LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
@@ -418,7 +418,6 @@ def measure_blocks(env, folder, vdd):
         "sampler": {"early_s": SAMPLER_THRESHOLD, "late_s": SAMPLER_THRESHOLD},
         "doublet": None,
     }
-    params["period_sensitivity"] = measure_period_sensitivity(env, folder, vdd, params)
     model.save_params(params, folder / "model_params.json")
     say(f"blocks measured in {time.monotonic() - started:.0f} s")
     return params
@@ -807,7 +806,10 @@ def model_figures(env, folder, vdd, params):
     (k_min, band_min, volts_min, _), (k_max, band_max, volts_max, _) = gain_range(params)
     band, volts = lock_point(params, PERIOD)
     static = model.static_error(params)
+    # Printed, not applied: off the fixed point D = T the slope was seen to change sign.
+    sensitivity = measure_period_sensitivity(env, folder, vdd, params)
     result = {
+        "line_period_sensitivity": sensitivity,
         "k_min": k_min, "k_min_band": band_min, "k_min_vctrl_v": volts_min,
         "k_max": k_max, "k_max_band": band_max, "k_max_vctrl_v": volts_max,
         "lock_band": band, "lock_vctrl_v": volts, "k_lock": model.loop_gain(params, band, volts),
