@@ -492,7 +492,7 @@ def noise_deck(env, vdd, cell, band, volts, name):
     lines = [f"* dll_x4 {cell} noise at its switching point", *includes(env),
              f"vip vdd_ip 0 {vdd}", f"vin in 0 {vdd / 2}", f"iinj 0 {node} dc 0 ac 1", *body,
              ".control",
-             f"dc vin 0 {vdd} 1m",
+             f"dc vin 0 {vdd} 5m",
              f"meas dc vswitch find v(in) when v({node})={vdd / 2}",
              "let vset = vswitch",
              "alter vin dc = $&vset",
