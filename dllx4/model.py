@@ -51,8 +51,8 @@ def check_params(params):
         raise ModelError(f"tuning: delay_s must be {BANDS} rows of {volts.size} delays, got {delays.shape}")
     if np.any(np.diff(volts) <= 0):
         raise ModelError("tuning: vctrl_v must increase")
-    if np.any(delays <= 0) or np.any(np.diff(delays, axis=1) >= 0):
-        raise ModelError("tuning: every band's delay must be positive and fall as vctrl rises")
+    if np.any(delays <= 0):
+        raise ModelError("tuning: every delay must be positive")
     pump = params["pump"]
     error = np.asarray(pump["error_s"], dtype=float)
     charge = np.asarray(pump["charge_c"], dtype=float)
@@ -60,22 +60,31 @@ def check_params(params):
         raise ModelError("pump: error_s must increase and charge_c must match it")
     if np.any(np.diff(charge) >= 0):
         raise ModelError("pump: the charge must fall as the error grows (u1 > 0 pulls vctrl down)")
+    if not -2 < params.get("period_sensitivity", 0.0) < 1:
+        raise ModelError("period_sensitivity must lie between -2 and 1")
     if params["loop_cap_f"] <= 0:
         raise ModelError("loop_cap_f must be positive")
     window = params["window"]
     if not window["vc_lo_v"] < window["vc_hi_v"]:
         raise ModelError("window: vc_lo_v must lie below vc_hi_v")
+    if window.get("vc_lo_clear_v", window["vc_lo_v"]) < window["vc_lo_v"]:
+        raise ModelError("window: vc_lo must clear at or above the voltage that sets it")
+    if window.get("vc_hi_clear_v", window["vc_hi_v"]) > window["vc_hi_v"]:
+        raise ModelError("window: vc_hi must clear at or below the voltage that sets it")
     for key in ("early_s", "late_s"):
         if params["sampler"][key] <= 0:
             raise ModelError(f"sampler: {key} must be positive")
 
 
 # ----------------------------------------------------------------------------- block curves
-def line_delay(params, band, volts):
+def line_delay(params, band, volts, period=None):
     """Line delay D (s) of a band at vctrl, from the measured tuning curve.
 
+    The curve is taken where D equals the period, as in lock. Given a period,
+    D moves by period_sensitivity times the period's distance from the curve,
+    a correction held to 10 % of D because it is measured at the lock point only.
     The stage current is a floor plus vctrl/R, so 1/D is close to linear in
-    vctrl; it is interpolated and extrapolated that way.
+    vctrl, and it is interpolated and extrapolated that way.
     """
     if band not in range(BANDS):
         raise ModelError(f"band must be 0 to {BANDS - 1}, got {band!r}")
@@ -92,12 +101,17 @@ def line_delay(params, band, volts):
     else:
         value = np.interp(volts, grid, rate)
     # A starved stage keeps a floor current, so the rate never reaches zero.
-    return 1 / max(value, 0.05 * rate.min())
+    delay = 1 / max(value, 0.05 * rate.min())
+    sensitivity = params.get("period_sensitivity", 0.0)
+    if period is None or not sensitivity:
+        return delay
+    return delay + sensitivity * min(max(period - delay, -0.1 * delay), 0.1 * delay)
 
 
 def delay_gain(params, band, volts, step=5e-3):
-    """Kv = dD/dvctrl (s/V), negative."""
-    return (line_delay(params, band, volts + step) - line_delay(params, band, volts - step)) / (2 * step)
+    """Kv = dD/dvctrl (s/V) at a fixed period, negative where the band can lock."""
+    curve = (line_delay(params, band, volts + step) - line_delay(params, band, volts - step)) / (2 * step)
+    return curve * (1 - params.get("period_sensitivity", 0.0))
 
 
 def pump_charge(params, error):
@@ -133,17 +147,24 @@ def loop_gain(params, band, volts, k_scale=1.0):
 
 
 def lock_voltage(params, band, period):
-    """vctrl at which the band's delay equals the period, or None outside the curve's range."""
-    low, high = 0.0, float(params["vdd"])
-    if not line_delay(params, band, high) <= period <= line_delay(params, band, low):
-        return None
-    for _ in range(60):
-        middle = (low + high) / 2
-        if line_delay(params, band, middle) > period:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    """Highest vctrl at which the band's delay equals the period while falling with vctrl, or None.
+
+    Above about 0.75 vdd the bias saturates and the delay can rise again, so the
+    curve is searched from the top for the first stable crossing.
+    """
+    grid = np.linspace(float(params["vdd"]), 0.0, 361)
+    delays = np.array([line_delay(params, band, volts) for volts in grid])
+    for index in range(len(grid) - 1):
+        if delays[index] < period <= delays[index + 1]:
+            high, low = grid[index], grid[index + 1]
+            for _ in range(50):
+                middle = (low + high) / 2
+                if line_delay(params, band, middle) > period:
+                    low = middle
+                else:
+                    high = middle
+            return (low + high) / 2
+    return None
 
 
 # ----------------------------------------------------------------------------- loop
@@ -169,7 +190,7 @@ class LoopModel:
         self.vctrl = float(params.get("preset_v", self.vdd))
         self.effective = self.vctrl
         self.slow = self.vctrl
-        self.delay = line_delay(params, 0, self.vctrl)
+        self.delay = line_delay(params, 0, self.vctrl, self.period)
         self.enabled = False
         self.harmonic = 0
         self.pending_shift = 0.0
@@ -237,7 +258,7 @@ class LoopModel:
 
         # bias path and line
         self.effective = self._bias(self.vctrl, period)
-        self.delay = line_delay(self.params, band, self.effective)
+        self.delay = line_delay(self.params, band, self.effective, period)
         self.cycle += 1
         return self.outputs()
 
@@ -256,17 +277,12 @@ class LoopModel:
 
     def _window(self):
         window = self.params["window"]
-        hysteresis = window.get("hysteresis_v", 0.0)
         low, high = window["vc_lo_v"], window["vc_hi_v"]
+        low_clear = window.get("vc_lo_clear_v", low)
+        high_clear = window.get("vc_hi_clear_v", high)
         state = self.window_state
-        if state["vc_lo"]:
-            state["vc_lo"] = int(self.vctrl < low + hysteresis)
-        else:
-            state["vc_lo"] = int(self.vctrl < low)
-        if state["vc_hi"]:
-            state["vc_hi"] = int(self.vctrl > high - hysteresis)
-        else:
-            state["vc_hi"] = int(self.vctrl > high)
+        state["vc_lo"] = int(self.vctrl < (low_clear if state["vc_lo"] else low))
+        state["vc_hi"] = int(self.vctrl > (high_clear if state["vc_hi"] else high))
         return dict(state)
 
 
@@ -323,7 +339,7 @@ def start_lock(loop, band, volts):
     """Place the loop at a vctrl with the comparator already running."""
     loop.band = band
     loop.vctrl = loop.effective = loop.slow = float(volts)
-    loop.delay = line_delay(loop.params, band, volts)
+    loop.delay = line_delay(loop.params, band, volts, loop.period)
     loop.enabled = True
     loop.harmonic = max(0, round(loop.delay / loop.period) - 1)
 
