@@ -126,3 +126,101 @@ simulation that shows it, or is carried by a part that is not built yet.
      - The delay-line bench sweeps vctrl only over the worst-case usable window, 0.3 vdd + 50 mV to
        0.7 vdd - 50 mV.
      - vcdl bench rows; vwin bench rows window_low_error and window_high_error.
+
+3. Review of the first loop
+===========================
+
+The first closed loop was run whole from a clean clone and its waveforms were read again. The cases below came from
+those runs and from a reading of the changed plan against the measured facts. Each was fixed at its cause, and no
+limit was eased. Where a row is still missed it stands in the pending list with its best figure and attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - At 25 % and 75 % reference duty the combiner bench gave one output cycle a period at tt and ss. A 25 %
+       pulse lasts two stage delays in lock, the full swing time of a starved node, so it does not survive
+       eight stages.
+     - blocks output_cycles
+     - inbuf forms the line's input pulse. The reference's rising edge sets a kit flip-flop and t2's tap buffer
+       clears it, and a missing clear is taken by the next reference edge. The clear comes from t2 and not t4,
+       because inbuf's copy stage already puts one stage delay before t0, and from t2 the clear still comes
+       before the next set at D = 2T. The line carries about 3D/8 at any duty.
+     - combiner bench cycles_per_ref at duty 25 and 75 %, each at 75 and 150 MHz with D = T, every corner
+       (row output_cycles).
+   * - R17
+     - Loop spur of −26.5 dBc at tt. The rising output edges deviated by up to 22 ps with a pattern that moved
+       with the corner. vbp and vbn carried every stage's ramp, with inbuf's copy and the t8 dummy switching
+       at the same instants as stages 8 and 1, and the pump kicking pb and nb at the t0 instant.
+     - blocks spur
+     - inbuf's copy, the t8 dummy and the pump take their own mirror legs of rbias. vbp, vbn, pb and nb are
+       decoupled with kit MIM capacitors, and the copy and dummy legs with kit MOS capacitors. The delay-line
+       bench prints the sideband that its open-loop tap pattern would give once scaled to D = T.
+     - delay-line bench row line_pattern_spur; rbias bench ripple_mv; loop bench row spur.
+   * - R18
+     - The comparator pins balanced 5.8 ps apart while the taps sat 20.2 ps apart. t0 came from inbuf's copy
+       driven by a sharp edge and t8 from stage 8 driven by a starved one. The comparator bench drove both
+       taps alike and could not see it.
+     - blocks static_error
+     - Every stage ends in a restoring inverter, so every stage input, t0's included, is driven by a sharp
+       edge. The comparator bench drives t0 through inbuf and t8 through a stage driven by a stage, as the
+       line does, and picks its edges by time.
+     - loop bench row static_error; comparator bench rows pdcp_*.
+   * - R19
+     - 12 of 30 mismatch samples gave a spur above −35 dBc (worst −31.5 dBc). The stage delay spread by about
+       5 ps (1σ) against the 2 ps sized for.
+     - blocks spur_mismatch
+     - The restoring inverter's inputs sense the starved node and are sized for about 2 mV (1σ). The starve
+       device's current mismatch is now the larger part and is not fixed yet.
+     - combiner bench with 30 samples (row spur_mismatch), listed as missed.
+   * - R20
+     - rbias reached a false DC point at ss and tt, hidden by a .nodeset in the comparator bench, and the
+       loop bench read a line delay of 7.10 ns where the delay-line bench gave 8.57 ns. The high-ohmic
+       resistor's voltage coefficient allowed a solution far outside the rails.
+     - blocks acquisition
+     - The V-to-I resistor is a kit poly resistor with a small voltage coefficient. The .nodeset is removed.
+       The loop bench's line measurement leaves a gap in the reference and pairs delays at that gap.
+     - rbias bench rows bias_start and bias_wrong_points (supply ramp with vctrl at 0, 0.5 vdd, 0.8 vdd and
+       vdd, and DC from three initial guesses).
+   * - R21
+     - The loop came within 25 ps of its final error in 15 cycles and then crept for 50 more. A Miller
+       capacitor in rbias made the copied current overshoot and then settle with a 50 ns time constant.
+     - degrades model_agreement and run time
+     - The Miller capacitor is removed and every leg copies the amplifier's output directly. Two real poles
+       near 25 MHz are left and no zero.
+     - bias step bench (row bias_settle, listed as missed at 55 ns against 20 ns); loop bench row
+       model_agreement.
+   * - R22
+     - With inverting stages the output's high and low times were the two polarities' delays (295 and 239 ps
+       at vctrl = vdd, tt), which would give 55 % duty.
+     - degrades duty
+     - The stages are non-inverting and the combiner takes both edges of each output pulse from rising tap
+       edges, so the duty no longer follows the rise and fall split. The delay-line bench still prints the
+       split.
+     - delay-line bench split_min_pct and split_max_pct; loop bench row duty.
+   * - R23
+     - make test stopped at "No module named pytest" on a fresh machine, because only the CI script made the
+       Python environment.
+     - blocks the README commands
+     - make builds its own environment (build/venv) for every command that needs Python.
+     - make test and make run from a fresh clone with an empty HOME.
+   * - R24
+     - The whole CI run took 52 minutes, with the loop runs started after the comparator and combiner
+       samples.
+     - risks the CI limit
+     - The loop rows come first in the limits, so signoff starts the loop runs first. The measured time is in
+       the README.
+     - a timed clean-clone CI run.
+   * - R25
+     - The CI script ran the sign-off on one configuration only, the loop bench repeated the pairing rule of
+       the static-error measurement, and the combiner bench repeated one power expression three times.
+     - minor
+     - make test runs every configuration in signoff/. The measurement code returns its first paired edge.
+       The combiner bench computes the three powers through one define.
+     - make test; tests/test_measure.py.
