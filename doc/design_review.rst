@@ -30,20 +30,20 @@ must show the fault gone.
      - Every tap t0 to t8 carries one stage input, one combiner input, one tap buffer and the same wire. The
        comparator, samplers and logic clock hang only on tap-buffer outputs, with equal loads on those of t0 and t8.
      - Loop bench spur_dbc (k = 1, 2, 3) and duty_pct; measurement tests with a sawtooth and a [0, a, 0, a] edge train.
-       The loads are equal by construction, but stage 8 still runs slow in the loop at tt and the spur is missed
-       (listed as pending).
+       The loads are equal by construction. The k = 1 pattern that the first loop still showed came from the bias
+       nodes (R17).
    * - R2
      - At 75 MHz the preset delay is below T/2, so level samplers read "late" in both orders and the search
        reports too_fast.
      - blocks lock time, logic
      - Acquisition decides from the window comparator and time-outs only.
-     - Comes with the logic and the model (not built yet).
+     - Logic bench cases lock_75mhz_kmin to lock_150mhz_kmax (RTL in Icarus around the loop model); model bench lock_time_us from reset at 75 MHz.
    * - R3
      - A 100 ps phase step stays above the 80 ps sampler threshold for five cycles, so a short loss-of-lock rule
        relocks during the model-agreement run.
      - blocks model agreement
      - Loss of lock needs early or late in 32 consecutive cycles.
-     - Comes with the logic and the model (not built yet).
+     - Logic bench cases phase_step_holds_lock_kmin and _kmax: a 100 ps step at K = 0.03 and 0.2 keeps lock.
    * - R4
      - Harmonic check from t2 and t6 levels depends on the reference duty and reads a 2T lock as locked.
      - degrades recovery
@@ -54,12 +54,12 @@ must show the fault gone.
        and again.
      - blocks lock
      - Request and acknowledge handshake; pclk range 10 to 100 MHz.
-     - Comes with the logic (not built yet).
+     - Comes with the reference monitor, which the logic does not have yet.
    * - R6
      - After a loss of reference the pump sinks until en falls, and a restart from a low vctrl ends in too_slow.
      - degrades relock
      - Acquisition always restarts from the full preset and keeps only the band.
-     - Comes with the logic and the model (not built yet).
+     - Comes with relock after loss of reference, which the logic and the model do not have yet.
    * - R7
      - Slow tap edges into minimum flip-flop clock pins give 88 ps (3 sigma) of comparator error at 75 MHz.
      - blocks comparator error
@@ -114,7 +114,7 @@ simulation that shows it, or is carried by a part that is not built yet.
      - A relock that starts in the kept band can fail in that band and the next, and report too_slow.
      - degrades relock
      - After a failed try in a kept band the search restarts from band 0; too_slow only after a search from band 0.
-     - Comes with the logic (not built yet).
+     - Comes with relock after loss of reference, which the logic does not have yet.
    * - R14
      - Comparator error measured only at mid-window; the replica amplifier may cut off at 0.2 vdd.
      - blocks static error
