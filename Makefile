@@ -45,16 +45,18 @@ build/netlist/%.spice: xschem/%.sch
 sim: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The closed loop at typical, its figures and the plots of its run
+# The model and the closed loop at typical, their figures and plots
 run: netlist venv
 	signoff sim $(CONFIG) vcdl --corner tt
+	signoff sim $(CONFIG) model --corner tt
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m dllx4.plots --vcdl build/signoff/dll.sim.vcdl/spec/vcdl/tt --loop build/signoff/dll.sim.loop/spec/loop/tt
+	$(PYTHON) -m dllx4.plots --vcdl build/signoff/dll.sim.vcdl/spec/vcdl/tt \
+	    --model build/signoff/dll.sim.model/spec/model/tt --loop build/signoff/dll.sim.loop/spec/loop/tt
 
 # Each block's shortest bench at the corner crossings, outside CI; the table
 # lands in build/crossings/spec/table.md and is recorded in the README.
 CROSSINGS        := ss_cold,ff_hot,tt_rc_high,tt_rc_low
-CROSSING_BENCHES := vcdl pdcp combiner div2 phsamp vwin
+CROSSING_BENCHES := vcdl pdcp combiner div2 phsamp vwin rbias biasstep
 crossings: netlist venv
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
