@@ -502,7 +502,7 @@ def measure_noise(env, folder, vdd, cell, band, volts):
 
 
 # ----------------------------------------------------------------------------- jitter: sensitivities
-WATCHED = ("t0", "t4", "t8", "p8", "comb", "clk_out", "xline.xtb8.mid", "xcomb.tn0", "xout.ob1")
+WATCHED = ("t0", "t4", "t8", "p8", "comb", "clk_out", "xline.xst4.ramp", "xline.xtb8.mid", "xcomb.tn0", "xout.ob1")
 
 
 def watched(time_, columns, vdd):
@@ -528,7 +528,9 @@ def edge_offsets(edges, launch):
     """Each watched edge that the t0 edge at launch sets off, as a time after it."""
     t8 = after(edges["t8"], launch + PERIOD / 2)
     comb = after(edges["comb"], launch)
-    found = {"t4": after(edges["t4"], launch), "t8": t8,
+    t4 = after(edges["t4"], launch)
+    # stage 4's starved node falls just before t4 rises
+    found = {"t4": t4, "xline.xst4.ramp": after(edges["xline.xst4.ramp"], t4 - PERIOD / 16), "t8": t8,
              "xline.xtb8.mid": after(edges["xline.xtb8.mid"], t8 - 0.2e-9), "p8": after(edges["p8"], t8),
              "xcomb.tn0": after(edges["xcomb.tn0"], launch - 0.2e-9), "comb": comb,
              "xout.ob1": after(edges["xout.ob1"], comb - 0.1e-9), "clk_out": after(edges["clk_out"], comb)}

@@ -194,7 +194,7 @@ limit was eased. Where a row is still missed it stands in the pending list with 
      - degrades model_agreement and run time
      - The Miller capacitor is removed and every leg copies the amplifier's output directly. Two real poles
        near 25 MHz are left and no zero.
-     - bias step bench (row bias_settle, listed as missed at 55 ns against 20 ns); loop bench row
+     - bias step bench (row bias_settle, listed as missed at 52 ns against 20 ns at tt); loop bench row
        model_agreement.
    * - R22
      - With inverting stages the output's high and low times were the two polarities' delays (295 and 239 ps
