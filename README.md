@@ -36,11 +36,11 @@ lock, and holds a small APB register block.
 Every figure below is from ngspice on the schematic netlists (no layout is drawn yet) through `signoff`, on
 21 December 2026, unless its row says otherwise. The delay-line and comparator figures come from `signoff sim` runs
 of the vcdl and pdcp benches at each corner, the combiner figures from one at tt, ss and ff, and the loop figures from
-the loop bench at each corner (`signoff sim signoff/dll.toml loop --corner C`), all on the circuits of this release.
+the loop bench at each corner (`signoff sim signoff/dll.toml loop --corner C`), and the phsamp, div2, vwin, rbias and
+biasstep figures from one run of those benches at tt, ss and ff, all on the circuits of this release.
 The model figures come from the model bench's block measurements at each corner, with the model's figures computed from
 the parameters that those runs saved, by the bench's own functions, after the runs stopped at the jitter step on a
-node name that was then corrected. Rows marked "first loop" come from cells and benches that have not changed since
-the first closed loop's CI run of 20 December 2026. A row that is missed stands in `signoff/pending` with its reason.
+node name that was then corrected. A row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -61,18 +61,18 @@ the first closed loop's CI run of 20 December 2026. A row that is missed stands 
 | pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | first 8 samples: mean 1.1, σ 6.2 | | | judged in CI |
 | output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | 4, 4 | 4, 4 | 4, 4 | met |
 | spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −32.6 (8 of 30 above), earlier rbias | | | missed |
-| divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (first loop, top of the sweep) |
+| divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
 | loop_gain_min | model.k_min | ≥ 0.03 | 0.067 | 0.048 | 0.088 | met |
 | loop_gain_max | model.k_max | ≤ 0.2 | 0.269 | 0.183 | 0.324 | missed |
 | jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 2.05 | 1.81 | 1.94 | met |
 | lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 1.91 | 1.67 | 2.05 | met |
 | logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus) | 0, 0 | 0, 0 | | | met |
-| sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met (first loop) |
-| sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 78, 78 | 110, 110 | 62, 62 | met (first loop) |
-| window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met (first loop) |
-| bias_start | rbias.start_ns | ≤ 1000 ns | 486 | 560 | 421 | met (ss, ff with the earlier stage cell) |
-| bias_wrong_points | rbias.wrong_points | 0 | 0 | 0 | 0 | met (ss, ff with the earlier stage cell) |
-| bias_settle | biasstep.settle_ns | ≤ 20 ns | 52.3 | 71.7 | 43.3 | missed (ss, ff with the earlier stage cell) |
+| sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
+| sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 74, 74 | 110, 110 | 62, 62 | met |
+| window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
+| bias_start | rbias.start_ns | ≤ 1000 ns | 486 | 560 | 421 | met |
+| bias_wrong_points | rbias.wrong_points | 0 | 0 | 0 | 0 | met |
+| bias_settle | biasstep.settle_ns | ≤ 20 ns | 52.3 | 70.1 | 40.9 | missed |
 
 The power at ss and ff is printed but only held at tt. The output duty no longer follows the stages' rise and fall
 split, because every output edge comes from a rising tap edge. The delay-line bench still prints the split, −4.3 to
