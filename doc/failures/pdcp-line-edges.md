@@ -5,3 +5,6 @@ The comparator bench used to drive t0 and t8 from identical paths, so it could n
 
 ## Fix
 Not made in the comparator, because the cause is the edge at the tap. The stage cell is to carry a restoring inverter, so that every stage, the copy stage of inbuf included, takes the same kind of edge. The bench instantiates the stage and inbuf by name and will measure the new cells as they are.
+With the restoring stage in place the same bench reads 3.6 ps at tt, −0.9 ps at ss and −1.7 ps at ff at 0.5 vdd, and
+18.6, 13.7 and 11.0 ps at 0.2 vdd with the 75 MHz reference (schematic, `signoff sim` of the pdcp bench, 21 December
+2026).
