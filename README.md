@@ -66,7 +66,7 @@ node name that was then corrected. A row that is missed stands in `signoff/pendi
 | loop_gain_max | model.k_max | ≤ 0.2 | 0.269 | 0.183 | 0.324 | missed |
 | jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 2.05 | 1.81 | 1.94 | met |
 | lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 1.91 | 1.67 | 2.05 | met |
-| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus) | 0, 0 | 0, 0 | | | met |
+| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus) | 0, 0 | 2, 0 | | | missed, met |
 | sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
 | sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 74, 74 | 110, 110 | 62, 62 | met |
 | window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
