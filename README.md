@@ -147,6 +147,10 @@ from its xschem schematic and calls `make test`.
 | `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
 | `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
 
+A whole `.ci/run` on a clean clone of commit 2e499e9 took 57 minutes on this 8-core machine on 21 December 2026,
+over the 45 minutes aimed at; its loop corners took 12.8, 12.5 and 17.8 minutes. It ended SIGNOFF FAIL on two logic
+cases that the pending list now holds.
+
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
 
