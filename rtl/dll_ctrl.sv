@@ -87,16 +87,16 @@ module dll_ctrl (
     localparam int PRESET_CYCLES   = 7;
     localparam int RELEASE_CYCLES  = 1;
 
-    // The slowest lock of the loop model at K = 0.03, with the tt line delays
-    // scaled by 0.8 and 1.25, has its first clean cycle 207 cycles after en
-    // (a lock point 25 mV inside a window edge). The lock count and the three
-    // cycles of synchroniser and state make that 242. Three failed bands at
-    // the full time-out and such a lock take 1234 cycles, 16.5 us at 75 MHz.
-    localparam int TRIAL_CYCLES    = 320;
+    // The slowest lock of the loop model at K = 0.03, over the tt, ss and ff
+    // parameters and references of 75 to 150 MHz, is declared 357 cycles
+    // after en (band 2 at 84 MHz, ff, lock point 3 mV over vc_lo). The bands
+    // tried before a lock end on vc_lo, and the slowest such search at 75 MHz,
+    // with each corner's line scaled by 0.8 to 1.25, takes 818 cycles (10.9 us).
+    localparam int TRIAL_CYCLES    = 400;
 
-    // vc_hi is judged at the first band's time-out. With the line scaled by
-    // 1.25, a 150 MHz lock point 25 mV under the window top clears vc_hi only
-    // after 151 cycles at K = 0.03, and a shorter wait would call it too_fast.
+    // vc_hi is judged at the first band's time-out. A 150 MHz lock point 25 mV
+    // under the level at which vc_hi clears takes 140 cycles at K = 0.03 to
+    // clear it, and a shorter wait would call it too_fast.
     localparam int TOO_FAST_CYCLES = TRIAL_CYCLES;
 
     // Four cycles ride out a single sampled glitch of vwin at its threshold.

@@ -37,7 +37,7 @@ CTRL_RESET = 0x01
 
 
 # ============================================================================= lock cases
-async def lock_case(dut, fref_hz, gain, params=None):
+async def lock_case(dut, fref_hz, gain, params=None, band=None):
     bench = Harness(dut, fref_hz, gain=gain, params=params)
     await bench.start()
     await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
@@ -47,6 +47,8 @@ async def lock_case(dut, fref_hz, gain, params=None):
     log_figure(dut, "lock_time_us", microseconds(rise - bench.reset_cycle, fref_hz))
     log_figure(dut, "loop_gain", bench.loop.gain)
     held = bench.history[rise:]
+    if band is not None:
+        check(held[0]["band"] == band, f"locked in band {held[0]['band']}, band {band} expected")
     check(all(record["locked"] for record in held), "lock lost with a steady reference")
     check(abs(held[-1]["error"]) < 50e-12, f"error {held[-1]['error'] * 1e12:.1f} ps after the hold")
     bench.check_sequence()
@@ -83,22 +85,33 @@ async def lock_150mhz_kmax(dut):
 
 
 # Lock points just inside the window settle slowest and test the time-outs.
-# The tt line delays are scaled to place them there, 25 mV under the top
-# (x1.25, 150 MHz, band 0) and 12 mV over the bottom (x0.8, 80 MHz, band 2).
-def scaled_line(factor):
+# The tt line is scaled so that the lock point sits a set distance inside the
+# edge that vctrl meets on its way down from the preset: the level at which
+# vc_hi clears at the top, the level at which vc_lo sets at the bottom. Fixed
+# factors would drift with every refresh of the parameters.
+EDGE_TOP_MARGIN_V = 0.025
+EDGE_BOTTOM_MARGIN_V = 0.012
+
+
+def line_locking_at(band, fref_hz, volts):
     params = copy.deepcopy(model.load_params(PARAMS_TT))
+    factor = 1 / (fref_hz * model.line_delay(params, band, volts))
     params["tuning"]["delay_s"] = [[delay * factor for delay in row] for row in params["tuning"]["delay_s"]]
     return params
 
 
 @cocotb.test()
 async def lock_near_window_top_kmin(dut):
-    await lock_case(dut, 150e6, K_MIN, params=scaled_line(1.25))
+    window = model.load_params(PARAMS_TT)["window"]
+    volts = window.get("vc_hi_clear_v", window["vc_hi_v"]) - EDGE_TOP_MARGIN_V
+    await lock_case(dut, 150e6, K_MIN, params=line_locking_at(0, 150e6, volts), band=0)
 
 
 @cocotb.test()
 async def lock_near_window_bottom_kmin(dut):
-    await lock_case(dut, 80e6, K_MIN, params=scaled_line(0.8))
+    window = model.load_params(PARAMS_TT)["window"]
+    volts = window["vc_lo_v"] + EDGE_BOTTOM_MARGIN_V
+    await lock_case(dut, 80e6, K_MIN, params=line_locking_at(2, 80e6, volts), band=2)
 
 
 # ============================================================================= references out of range

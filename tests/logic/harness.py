@@ -44,13 +44,17 @@ def check(condition, message):
 def gain_scale(params, fref_hz, gain):
     """k_scale that sets the loop gain at the lock point where the search should stop.
 
-    That is the fastest band that holds the reference inside the window. If
-    the search stops elsewhere, the case still runs and logs the gain it had.
+    That is the fastest band that holds the reference inside the window as
+    vctrl comes down from the preset: over the level at which vc_lo sets and
+    under the level at which vc_hi clears. If the search stops elsewhere, the
+    case still runs and logs the gain it had.
     """
     window = params["window"]
+    low = window["vc_lo_v"]
+    high = window.get("vc_hi_clear_v", window["vc_hi_v"])
     for band in range(model.BANDS):
         volts = model.lock_voltage(params, band, 1 / fref_hz)
-        if volts is not None and window["vc_lo_v"] < volts < window["vc_hi_v"]:
+        if volts is not None and low < volts < high:
             return gain / model.loop_gain(params, band, volts)
     raise BenchFailure(f"no band locks {fref_hz / 1e6:g} MHz inside the window")
 

@@ -15,9 +15,9 @@ The band search uses the window comparators and time-outs alone, because the lev
 while the error exceeds the reference's high or low time. A band trial ends in one of these ways:
 
 - 32 clean cycles in a row (vc_lo, vc_hi, early, late, hm2 and hm3 all low) declare lock.
-- vc_lo set for 4 cycles in a row, or no lock within 320 cycles of en, moves to the next band from the preset.
+- vc_lo set for 4 cycles in a row, or no lock within 400 cycles of en, moves to the next band from the preset.
   After band 3 the search stops with fail = too_slow.
-- In the first band (band 0, or the override band), vc_hi still set at the 320-cycle time-out stops the search with
+- In the first band (band 0, or the override band), vc_hi still set at the 400-cycle time-out stops the search with
   fail = too_fast.
 
 A failed search holds preset high and en low until CTRL.enable is cleared and set again. While locked, early or
@@ -88,8 +88,8 @@ reference inside the window is 0.03 or 0.2.
 | lock_75mhz_kmin, _kmax | 75 MHz, K = 0.03 and 0.2 | lock, held 64 cycles, error under 50 ps |
 | lock_100mhz_kmin, _kmax | 100 MHz, K = 0.03 and 0.2 | as above |
 | lock_150mhz_kmin, _kmax | 150 MHz, K = 0.03 and 0.2 | as above |
-| lock_near_window_top_kmin | line delays ×1.25, 150 MHz, lock point 25 mV under the window top, K = 0.03 | as above, no too_fast |
-| lock_near_window_bottom_kmin | line delays ×0.8, 80 MHz, lock point 12 mV over the window bottom, K = 0.03 | as above |
+| lock_near_window_top_kmin | 150 MHz, line scaled to lock band 0 25 mV under the level at which vc_hi clears, K = 0.03 | as above, in band 0, no too_fast |
+| lock_near_window_bottom_kmin | 80 MHz, line scaled to lock band 2 12 mV over the level at which vc_lo sets, K = 0.03 | as above, in band 2 |
 | reference_above_every_band | 260 MHz | fail = too_fast, never locked, preset high and en low, STATUS agrees |
 | reference_below_every_band | 36 MHz | fail = too_slow, as above |
 | phase_step_holds_lock_kmin, _kmax | 150 MHz, period grows by 100 ps in lock | locked throughout, error under 50 ps after 300 cycles |
