@@ -111,6 +111,12 @@ module dll_ctrl (
     // (hm2, hm3) away from (0, 0) this long while locked is a harmonic lock
     localparam int HARMONIC_CYCLES = 8;
 
+    // A new report request reaches pclk at least every 3 pclk plus 3 t0
+    // cycles while t0 runs. 16 pclk cycles without one cover a t0 of 23 MHz
+    // or more at pclk 100 MHz, and a stopped t0 is seen within 19 pclk
+    // cycles, so a 1 us dropout is caught at pclk 25 MHz and above.
+    localparam int REF_QUIET_CYCLES = 16;
+
     localparam logic [7:0] ID_VALUE = 8'h44;
 
     localparam logic [1:0] FAIL_NONE     = 2'd0;
@@ -128,12 +134,22 @@ module dll_ctrl (
     // ========================================================================= resets
     // presetn comes from the bus, already released on a pclk edge, and is used
     // as it is so that the first access after reset is not lost.
+    //
+    // A lost reference holds the sequencer in reset without the help of t0.
+    // The band, the sticky status bits and the clock crossings are outside
+    // that reset, so the heartbeat starts again with t0 and the band that was
+    // in use gets the first trial.
     logic t0_rst_n;
+    logic seq_rst_n;
+    logic seq_hold_n;
     logic pclk_rst_n;
+    logic ref_missing;
 
-    dll_ctrl_reset u_t0_reset (.clk(t0), .rst_n(rst_n), .rst_n_sync(t0_rst_n));
-
+    assign seq_hold_n = rst_n && !ref_missing;
     assign pclk_rst_n = presetn;
+
+    dll_ctrl_reset u_t0_reset  (.clk(t0), .rst_n(rst_n),      .rst_n_sync(t0_rst_n));
+    dll_ctrl_reset u_seq_reset (.clk(t0), .rst_n(seq_hold_n), .rst_n_sync(seq_rst_n));
 
     // ========================================================================= input synchronisers
     logic early_s, late_s, hm2_s, hm3_s, vc_lo_s, vc_hi_s;
@@ -202,31 +218,167 @@ module dll_ctrl (
         FAILED  = 3'd5
     } state_t;
 
-    state_t      state;
-    logic [8:0]  trial_count;
-    logic [2:0]  vc_lo_count;
-    logic [5:0]  clean_count;
-    logic [5:0]  loss_count;
-    logic [3:0]  harmonic_count;
-    logic [11:0] lock_cycles;
-    logic [1:0]  fail_code;
-    logic        retry;
-    logic        out_of_window;
-    logic        harmonic_event;
+    state_t      state,          state_next;
+    logic [8:0]  trial_count,    trial_count_next;
+    logic [2:0]  vc_lo_count,    vc_lo_count_next;
+    logic [5:0]  clean_count,    clean_count_next;
+    logic [5:0]  loss_count,     loss_count_next;
+    logic [3:0]  harmonic_count, harmonic_count_next;
+    logic [11:0] lock_cycles,    lock_cycles_next;
+    logic [1:0]  fail_code,      fail_code_next;
+    logic        retry,          retry_next;
+    logic [1:0]                  band_next;
+    logic        out_of_window,  out_of_window_next;
+    logic        harmonic_event, harmonic_event_next;
+    logic        acquiring,      acquiring_next;
 
     logic [1:0]  first_band;
     logic        last_band;
     logic        trial_failed;
+    logic        resumed;
 
     assign first_band   = band_override ? override_band : 2'd0;
     assign last_band    = band_override || band == 2'd3;
     assign trial_failed = vc_lo_count == VC_LO_CYCLES[2:0] - 3'd1 && vc_lo_s
                        || trial_count == TRIAL_CYCLES[8:0] - 9'd1;
 
+    // IDLE with acquisition under way follows a lost reference
+    assign resumed = acquiring && !band_override;
+
+    always_comb begin
+        state_next          = state;
+        band_next           = band;
+        trial_count_next    = trial_count;
+        vc_lo_count_next    = vc_lo_count;
+        clean_count_next    = clean_count;
+        loss_count_next     = loss_count;
+        harmonic_count_next = harmonic_count;
+        lock_cycles_next    = lock_cycles;
+        fail_code_next      = fail_code;
+        retry_next          = retry;
+        out_of_window_next  = out_of_window;
+        harmonic_event_next = harmonic_event;
+        acquiring_next      = acquiring;
+
+        if (!enable) begin
+            state_next     = IDLE;
+            fail_code_next = FAIL_NONE;
+            retry_next     = 1'b0;
+            acquiring_next = 1'b0;
+        end else begin
+            if (state == PRESET || state == RELEASE || state == TRACK)
+                trial_count_next = trial_count + 9'd1;
+            if (lock_cycles != '1 && state != LOCKED && state != FAILED)
+                lock_cycles_next = lock_cycles + 12'd1;
+
+            case (state)
+                IDLE: begin
+                    state_next       = PRESET;
+                    band_next        = resumed ? band : first_band;
+                    retry_next       = resumed;
+                    trial_count_next = '0;
+                    lock_cycles_next = '0;
+                    acquiring_next   = 1'b1;
+                    if (!acquiring) begin
+                        out_of_window_next  = 1'b0;
+                        harmonic_event_next = 1'b0;
+                    end
+                end
+
+                PRESET:
+                    if (trial_count == PRESET_CYCLES[8:0] - 9'd1) begin
+                        state_next       = RELEASE;
+                        trial_count_next = '0;
+                    end
+
+                RELEASE:
+                    if (trial_count == RELEASE_CYCLES[8:0] - 9'd1) begin
+                        state_next       = TRACK;
+                        trial_count_next = '0;
+                        vc_lo_count_next = '0;
+                        clean_count_next = '0;
+                    end
+
+                TRACK: begin
+                    vc_lo_count_next = vc_lo_s ? vc_lo_count + 3'd1 : 3'd0;
+                    clean_count_next = clean ? clean_count + 6'd1 : 6'd0;
+
+                    if (clean && clean_count == LOCK_CYCLES[5:0] - 6'd1) begin
+                        state_next          = LOCKED;
+                        retry_next          = 1'b0;
+                        loss_count_next     = '0;
+                        harmonic_count_next = '0;
+                    end else if (band == first_band && !retry && vc_hi_s
+                                 && trial_count == TOO_FAST_CYCLES[8:0] - 9'd1) begin
+                        state_next     = FAILED;
+                        fail_code_next = FAIL_TOO_FAST;
+                    end else if (trial_failed) begin
+                        trial_count_next = '0;
+                        if (retry) begin
+                            state_next = PRESET;
+                            band_next  = first_band;
+                            retry_next = 1'b0;
+                        end else if (last_band) begin
+                            state_next     = FAILED;
+                            fail_code_next = FAIL_TOO_SLOW;
+                        end else begin
+                            state_next = PRESET;
+                            band_next  = band + 2'd1;
+                        end
+                    end
+                end
+
+                LOCKED: begin
+                    loss_count_next     = early_s || late_s ? loss_count + 6'd1 : 6'd0;
+                    harmonic_count_next = harmonic ? harmonic_count + 4'd1 : 4'd0;
+                    if (!in_window)
+                        out_of_window_next = 1'b1;
+
+                    // A lock to 2T or 3T shows no phase error, so the band it
+                    // was found in is no guide and the search starts again.
+                    if (harmonic && harmonic_count == HARMONIC_CYCLES[3:0] - 4'd1) begin
+                        state_next          = PRESET;
+                        band_next           = first_band;
+                        trial_count_next    = '0;
+                        lock_cycles_next    = '0;
+                        retry_next          = 1'b0;
+                        harmonic_event_next = 1'b1;
+                    end else if ((early_s || late_s) && loss_count == LOSS_CYCLES[5:0] - 6'd1) begin
+                        state_next       = PRESET;
+                        trial_count_next = '0;
+                        lock_cycles_next = '0;
+                        retry_next       = fast_relock && !band_override;
+                        if (!fast_relock)
+                            band_next = first_band;
+                    end
+                end
+
+                FAILED: ;
+
+                default: state_next = IDLE;
+            endcase
+        end
+    end
+
+    // kept through a lost reference
     always_ff @(posedge t0 or negedge t0_rst_n) begin
         if (!t0_rst_n) begin
-            state          <= IDLE;
             band           <= 2'd0;
+            out_of_window  <= 1'b0;
+            harmonic_event <= 1'b0;
+            acquiring      <= 1'b0;
+        end else begin
+            band           <= band_next;
+            out_of_window  <= out_of_window_next;
+            harmonic_event <= harmonic_event_next;
+            acquiring      <= acquiring_next;
+        end
+    end
+
+    // reset by a lost reference
+    always_ff @(posedge t0 or negedge seq_rst_n) begin
+        if (!seq_rst_n) begin
+            state          <= IDLE;
             trial_count    <= '0;
             vc_lo_count    <= '0;
             clean_count    <= '0;
@@ -235,100 +387,16 @@ module dll_ctrl (
             lock_cycles    <= '0;
             fail_code      <= FAIL_NONE;
             retry          <= 1'b0;
-            out_of_window  <= 1'b0;
-            harmonic_event <= 1'b0;
-        end else if (!enable) begin
-            state          <= IDLE;
-            fail_code      <= FAIL_NONE;
-            retry          <= 1'b0;
         end else begin
-            if (state == PRESET || state == RELEASE || state == TRACK)
-                trial_count <= trial_count + 9'd1;
-            if (lock_cycles != '1 && state != LOCKED && state != FAILED)
-                lock_cycles <= lock_cycles + 12'd1;
-
-            case (state)
-                IDLE: begin
-                    state          <= PRESET;
-                    band           <= first_band;
-                    trial_count    <= '0;
-                    lock_cycles    <= '0;
-                    out_of_window  <= 1'b0;
-                    harmonic_event <= 1'b0;
-                end
-
-                PRESET:
-                    if (trial_count == PRESET_CYCLES[8:0] - 9'd1) begin
-                        state       <= RELEASE;
-                        trial_count <= '0;
-                    end
-
-                RELEASE:
-                    if (trial_count == RELEASE_CYCLES[8:0] - 9'd1) begin
-                        state       <= TRACK;
-                        trial_count <= '0;
-                        vc_lo_count <= '0;
-                        clean_count <= '0;
-                    end
-
-                TRACK: begin
-                    vc_lo_count <= vc_lo_s ? vc_lo_count + 3'd1 : 3'd0;
-                    clean_count <= clean ? clean_count + 6'd1 : 6'd0;
-
-                    if (clean && clean_count == LOCK_CYCLES[5:0] - 6'd1) begin
-                        state          <= LOCKED;
-                        retry          <= 1'b0;
-                        loss_count     <= '0;
-                        harmonic_count <= '0;
-                    end else if (band == first_band && !retry && vc_hi_s
-                                 && trial_count == TOO_FAST_CYCLES[8:0] - 9'd1) begin
-                        state     <= FAILED;
-                        fail_code <= FAIL_TOO_FAST;
-                    end else if (trial_failed) begin
-                        trial_count <= '0;
-                        if (retry) begin
-                            state <= PRESET;
-                            band  <= first_band;
-                            retry <= 1'b0;
-                        end else if (last_band) begin
-                            state     <= FAILED;
-                            fail_code <= FAIL_TOO_SLOW;
-                        end else begin
-                            state <= PRESET;
-                            band  <= band + 2'd1;
-                        end
-                    end
-                end
-
-                LOCKED: begin
-                    loss_count     <= early_s || late_s ? loss_count + 6'd1 : 6'd0;
-                    harmonic_count <= harmonic ? harmonic_count + 4'd1 : 4'd0;
-                    if (!in_window)
-                        out_of_window <= 1'b1;
-
-                    // A lock to 2T or 3T shows no phase error, so the band it
-                    // was found in is no guide and the search starts again.
-                    if (harmonic && harmonic_count == HARMONIC_CYCLES[3:0] - 4'd1) begin
-                        state          <= PRESET;
-                        band           <= first_band;
-                        trial_count    <= '0;
-                        lock_cycles    <= '0;
-                        retry          <= 1'b0;
-                        harmonic_event <= 1'b1;
-                    end else if ((early_s || late_s) && loss_count == LOSS_CYCLES[5:0] - 6'd1) begin
-                        state          <= PRESET;
-                        trial_count    <= '0;
-                        lock_cycles    <= '0;
-                        retry          <= fast_relock && !band_override;
-                        if (!fast_relock)
-                            band <= first_band;
-                    end
-                end
-
-                FAILED: ;
-
-                default: state <= IDLE;
-            endcase
+            state          <= state_next;
+            trial_count    <= trial_count_next;
+            vc_lo_count    <= vc_lo_count_next;
+            clean_count    <= clean_count_next;
+            loss_count     <= loss_count_next;
+            harmonic_count <= harmonic_count_next;
+            lock_cycles    <= lock_cycles_next;
+            fail_code      <= fail_code_next;
+            retry          <= retry_next;
         end
     end
 
@@ -346,6 +414,7 @@ module dll_ctrl (
     logic [7:0]  status_pclk;
     logic [7:0]  locktime_pclk;
     logic        report_req, report_req_s, report_req_seen, report_ack_s;
+    logic        report_new;
 
     assign status_t0   = {harmonic_event, out_of_window, band, 1'b0, fail_code, locked};
     assign locktime_t0 = lock_cycles[11:4];
@@ -363,25 +432,51 @@ module dll_ctrl (
     dll_ctrl_sync u_report_req_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(report_req),      .q(report_req_s));
     dll_ctrl_sync u_report_ack_sync (.clk(t0),   .rst_n(t0_rst_n),   .d(report_req_seen), .q(report_ack_s));
 
+    assign report_new = report_req_s != report_req_seen;
+
     always_ff @(posedge pclk or negedge pclk_rst_n) begin
         if (!pclk_rst_n) begin
             status_pclk     <= '0;
             locktime_pclk   <= '0;
             report_req_seen <= 1'b0;
-        end else if (report_req_s != report_req_seen) begin
+        end else if (report_new) begin
             {locktime_pclk, status_pclk} <= report_send;
             report_req_seen <= report_req_s;
+        end
+    end
+
+    // ========================================================================= reference monitor
+    // Each report request is a heartbeat of t0. A handshake cannot alias as a
+    // sampled toggle of t0 would when pclk is an exact fraction of the reference.
+    logic [3:0] quiet_count;
+
+    always_ff @(posedge pclk or negedge pclk_rst_n) begin
+        if (!pclk_rst_n) begin
+            quiet_count <= '0;
+            ref_missing <= 1'b0;
+        end else if (report_new) begin
+            quiet_count <= '0;
+            ref_missing <= 1'b0;
+        end else if (quiet_count == REF_QUIET_CYCLES[3:0] - 4'd1) begin
+            ref_missing <= 1'b1;
+        end else begin
+            quiet_count <= quiet_count + 4'd1;
         end
     end
 
     // ========================================================================= APB
     // Words 4 to 7 are unmapped and STATUS, LOCKTIME and ID are read-only:
     // such an access answers pslverr and changes nothing.
-    logic access, unmapped, write_error;
+    logic       access, unmapped, write_error;
+    logic [7:0] status_read;
 
     assign access      = psel && penable;
     assign unmapped    = paddr[4];
     assign write_error = unmapped || (pwrite && paddr != ADDR_CTRL);
+
+    // The last report is stale while t0 is stopped. The sequencer is then
+    // held in reset, so locked and fail read 0.
+    assign status_read = ref_missing ? {status_pclk[7:4], 4'b1000} : status_pclk;
 
     always_ff @(posedge pclk or negedge pclk_rst_n) begin
         if (!pclk_rst_n)
@@ -395,7 +490,7 @@ module dll_ctrl (
         if (psel && !pwrite && !unmapped)
             case (paddr)
                 ADDR_CTRL:     prdata = {3'b000, ctrl_pclk};
-                ADDR_STATUS:   prdata = status_pclk;
+                ADDR_STATUS:   prdata = status_read;
                 ADDR_LOCKTIME: prdata = locktime_pclk;
                 ADDR_ID:       prdata = ID_VALUE;
             endcase

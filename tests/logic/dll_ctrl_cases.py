@@ -5,11 +5,14 @@
 import copy
 
 import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from dllx4 import model
 from harness import (
-    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, ADDR_UNMAPPED, FAIL_TOO_FAST, FAIL_TOO_SLOW,
-    LOSS_CYCLES, PARAMS_TT, Harness, check, log_figure, microseconds,
+    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, ADDR_UNMAPPED, FAIL_NONE, FAIL_TOO_FAST, FAIL_TOO_SLOW,
+    LOSS_CYCLES, PARAMS_TT, PCLK_HZ, REF_QUIET_CYCLES, Harness, check, log_figure, microseconds,
 )
 
 # ----------------------------------------------------------------------------- stimulus
@@ -34,6 +37,12 @@ STEP_CYCLES = 300
 
 ID_VALUE = 0x44
 CTRL_RESET = 0x01
+
+# A stopped t0 holds the sequencer in reset within 3 pclk cycles of the
+# heartbeat limit.
+REF_LOST_BOUND = REF_QUIET_CYCLES + 3
+REF_STOP_PS = 1_000_000
+ALIAS_PCLK_CYCLES = 100_000
 
 
 # ============================================================================= lock cases
@@ -115,8 +124,8 @@ async def lock_near_window_bottom_kmin(dut):
 
 
 # ============================================================================= references out of range
-async def out_of_range_case(dut, fref_hz, code):
-    bench = Harness(dut, fref_hz)
+async def out_of_range_case(dut, fref_hz, code, pclk_hz=PCLK_HZ):
+    bench = Harness(dut, fref_hz, pclk_hz=pclk_hz)
     await bench.start()
     waited = await bench.until(bench.failed, SEARCH_LIMIT)
     check(waited is not None, "search did not report failure")
@@ -129,6 +138,7 @@ async def out_of_range_case(dut, fref_hz, code):
     await bench.settle()
     status, _ = await bench.read(ADDR_STATUS)
     check((status >> 1) & 3 == code, f"STATUS fail field {(status >> 1) & 3}")
+    check(not status & 0x08, "ref_lost set with the reference running")
     bench.check_sequence()
 
 
@@ -139,7 +149,8 @@ async def reference_above_every_band(dut):
 
 @cocotb.test()
 async def reference_below_every_band(dut):
-    await out_of_range_case(dut, FREF_TOO_SLOW, FAIL_TOO_SLOW)
+    """Also the slowest t0 against the fastest pclk that the heartbeat must carry."""
+    await out_of_range_case(dut, FREF_TOO_SLOW, FAIL_TOO_SLOW, pclk_hz=99.3e6)
 
 
 # ============================================================================= steps in lock
@@ -335,3 +346,117 @@ async def registers_pclk_near_t0(dut):
 @cocotb.test()
 async def registers_pclk_10mhz(dut):
     await registers_case(dut, 150e6, 10.03e6)
+
+
+# ============================================================================= lost reference
+async def cycles_to_ref_lost(dut, limit):
+    """pclk cycles from now until locked falls with t0 stopped, or None."""
+    for count in range(1, limit + 1):
+        await RisingEdge(dut.pclk)
+        await ReadOnly()
+        if not dut.locked.value:
+            return count
+    return None
+
+
+async def ref_lost_case(dut, fref_hz, pclk_hz):
+    """t0 stops high, then low, for 1 us in lock; each return restarts the search in the locked band."""
+    bench = Harness(dut, fref_hz, pclk_hz=pclk_hz)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the stop")
+
+    for level in (1, 0):
+        await bench.cycles(HOLD_CYCLES)
+        locked_band = bench.history[-1]["band"]
+        await bench.stop_reference(level)
+        stopped_at = get_sim_time("ps")
+
+        lost = await cycles_to_ref_lost(dut, 4 * REF_QUIET_CYCLES)
+        check(lost is not None and lost <= REF_LOST_BOUND,
+              f"t0 stopped {'high' if level else 'low'}: lock held {lost} pclk cycles, {REF_LOST_BOUND} allowed")
+        check(dut.en.value == 0 and dut.preset.value == 1, "en high or preset low with t0 stopped")
+        log_figure(dut, f"ref_lost_pclk_cycles_{'high' if level else 'low'}", lost)
+        status, _ = await bench.read(ADDR_STATUS)
+        check(status & 0x0F == 0x08, f"STATUS reads {status:#04x} with t0 stopped, ref_lost alone expected")
+
+        await Timer(stopped_at + REF_STOP_PS - get_sim_time("ps"), unit="ps")
+        check(dut.en.value == 0 and dut.preset.value == 1 and dut.locked.value == 0,
+              "the sequencer left reset with t0 stopped")
+        check(dut.band.value == locked_band, f"band {int(dut.band.value)} with t0 stopped, {locked_band} kept")
+
+        restart = bench.cycle
+        bench.resume_reference()
+        await bench.until(lambda: bench.cycle > restart and bench.history[-1]["en"] == 1, 128)
+        check(bench.cycle > restart, "no t0 edge after the return")
+        first_try = bench.history[-1]["band"]
+        check(first_try == locked_band, f"first trial after the return in band {first_try}, {locked_band} expected")
+        await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+        rise = bench.check_lock(restart, fref_hz)
+        log_figure(dut, "relock_us", microseconds(rise - restart, fref_hz))
+        await bench.settle()
+        status, _ = await bench.read(ADDR_STATUS)
+        check(status & 0x0F == 0x01, f"STATUS reads {status:#04x} after the return, locked alone expected")
+
+    check(bench.history[-1]["fail"] == FAIL_NONE, "fail set after the returns")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def ref_lost_75mhz_pclk_100mhz(dut):
+    await ref_lost_case(dut, 75e6, 100e6)
+
+
+@cocotb.test()
+async def ref_lost_75mhz_pclk_25mhz(dut):
+    await ref_lost_case(dut, 75e6, 25e6)
+
+
+@cocotb.test()
+async def ref_lost_150mhz_pclk_100mhz(dut):
+    await ref_lost_case(dut, 150e6, 100e6)
+
+
+@cocotb.test()
+async def ref_lost_150mhz_pclk_25mhz(dut):
+    await ref_lost_case(dut, 150e6, 25e6)
+
+
+@cocotb.test()
+async def ref_monitor_no_alias(dut):
+    """pclk at fref/2 and fref/4, exact and 100 ppm off: no ref_lost in 1e5 pclk cycles, then a stop is seen.
+
+    The loop is not modelled here. The flags are held clean, so the sequencer
+    locks in band 0 and stays locked unless the monitor resets it.
+    """
+    t0_ps = 10_000
+    for ratio in (2, 4):
+        for offset_ppm in (0, 100, -100):
+            pclk_ps = round(ratio * t0_ps * (1 + offset_ppm * 1e-6))
+            setting = f"pclk {ratio} x t0 {offset_ppm:+d} ppm"
+            for name in ("early", "late", "hm2", "hm3", "vc_lo", "vc_hi"):
+                getattr(dut, name).value = 0
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.rst_n.value = 0
+            dut.presetn.value = 0
+            t0_clock = Clock(dut.t0, t0_ps, unit="ps")
+            pclk_clock = Clock(dut.pclk, pclk_ps, unit="ps")
+            t0_clock.start(start_high=False)
+            pclk_clock.start(start_high=False)
+            await Timer(8 * pclk_ps, unit="ps")
+            dut.rst_n.value = 1
+            await FallingEdge(dut.pclk)
+            dut.presetn.value = 1
+
+            await First(RisingEdge(dut.locked), Timer(200 * t0_ps, unit="ps"))
+            check(dut.locked.value == 1, f"{setting}: no lock with clean flags")
+            held = Timer(ALIAS_PCLK_CYCLES * pclk_ps, unit="ps")
+            check(await First(FallingEdge(dut.locked), held) is held, f"{setting}: lock dropped with t0 running")
+
+            await FallingEdge(dut.t0)
+            t0_clock.stop()
+            lost = await cycles_to_ref_lost(dut, 4 * REF_QUIET_CYCLES)
+            check(lost is not None and lost <= REF_LOST_BOUND, f"{setting}: stop seen after {lost} pclk cycles")
+            pclk_clock.stop()
+            await Timer(pclk_ps, unit="ps")

@@ -13,6 +13,7 @@ module dll_ctrl_reset_tb;
     localparam int  RUN_CYCLES   = 64;
 
     logic       t0 = 1'b0;
+    logic       t0_running = 1'b1;
     logic       pclk = 1'b0;
     logic       rst_n;
     logic       presetn;
@@ -29,7 +30,7 @@ module dll_ctrl_reset_tb;
     wire  [7:0] prdata;
     wire        pready, pslverr;
 
-    always #(T0_HALF_NS)   t0   = !t0;
+    always #(T0_HALF_NS)   if (t0_running) t0 = !t0;
     always #(PCLK_HALF_NS) pclk = !pclk;
 
     dll_ctrl dut (.*);
@@ -92,6 +93,15 @@ module dll_ctrl_reset_tb;
         repeat (RUN_CYCLES) @(posedge t0);
         for (int address = 0; address < 8; address++)
             apb_read(address[2:0]);
+        repeat (4) @(posedge t0);
+
+        // t0 stopped past the reference monitor's limit, then running again
+        t0_running = 1'b0;
+        repeat (RUN_CYCLES) @(posedge pclk);
+        apb_read(3'd1);
+        t0_running = 1'b1;
+        repeat (RUN_CYCLES) @(posedge t0);
+        apb_read(3'd1);
         repeat (4) @(posedge t0);
 
         count = 0;

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from dllx4 import model
 
@@ -17,6 +17,8 @@ PARAMS_TT = ROOT / "tests" / "cases" / "model_params_tt.json"
 LOCK_CYCLES = 32
 LOSS_CYCLES = 32
 LOCK_TIME_LIMIT_S = 20e-6
+REF_QUIET_CYCLES = 16
+PCLK_HZ = 37.3e6
 
 # Flags of period n reach the sequencer's decision at edge n + 3: two
 # synchroniser flip-flops, then the state register.
@@ -61,7 +63,7 @@ def gain_scale(params, fref_hz, gain):
 
 # ============================================================================= harness
 class Harness:
-    def __init__(self, dut, fref_hz, gain=None, params=None, pclk_hz=37.3e6):
+    def __init__(self, dut, fref_hz, gain=None, params=None, pclk_hz=PCLK_HZ):
         self.dut = dut
         self.params = params if params is not None else model.load_params(PARAMS_TT)
         k_scale = 1.0 if gain is None else gain_scale(self.params, fref_hz, gain)
@@ -70,6 +72,9 @@ class Harness:
         self.pclk_ps = 2 * round(0.5e12 / pclk_hz)
         self.cycle = 0
         self.history = []
+        self.stop_level = None
+        self.stopped = Event()
+        self.resumed = Event()
 
     # ------------------------------------------------------------------------- clocks and reset
     async def start(self, reset_cycles=4):
@@ -105,8 +110,27 @@ class Harness:
             await Timer(RELEASE_DELAY_PS, unit="ps")
             self._step()
             await Timer(high - RELEASE_DELAY_PS, unit="ps")
+            await self._hold(1)
             dut.t0.value = 0
             await Timer(period - high, unit="ps")
+            await self._hold(0)
+
+    async def _hold(self, level):
+        if self.stop_level != level:
+            return
+        self.stop_level = None
+        self.stopped.set()
+        await self.resumed.wait()
+        self.resumed.clear()
+
+    async def stop_reference(self, level):
+        """Stops t0 at the given level at the end of its present half period."""
+        self.stopped.clear()
+        self.stop_level = level
+        await self.stopped.wait()
+
+    def resume_reference(self):
+        self.resumed.set()
 
     def _step(self):
         dut = self.dut
