@@ -5,11 +5,14 @@
 import copy
 
 import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from dllx4 import model
 from harness import (
-    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, ADDR_UNMAPPED, FAIL_TOO_FAST, FAIL_TOO_SLOW,
-    LOSS_CYCLES, PARAMS_TT, Harness, check, log_figure, microseconds,
+    ADDR_CTRL, ADDR_ID, ADDR_LOCKTIME, ADDR_STATUS, ADDR_UNMAPPED, FAIL_NONE, FAIL_TOO_FAST, FAIL_TOO_SLOW,
+    LOSS_CYCLES, PARAMS_TT, PCLK_HZ, REF_QUIET_CYCLES, Harness, check, log_figure, microseconds,
 )
 
 # ----------------------------------------------------------------------------- stimulus
@@ -35,9 +38,15 @@ STEP_CYCLES = 300
 ID_VALUE = 0x44
 CTRL_RESET = 0x01
 
+# A stopped t0 holds the sequencer in reset within 3 pclk cycles of the
+# heartbeat limit.
+REF_LOST_BOUND = REF_QUIET_CYCLES + 3
+REF_STOP_PS = 1_000_000
+ALIAS_PCLK_CYCLES = 100_000
+
 
 # ============================================================================= lock cases
-async def lock_case(dut, fref_hz, gain, params=None):
+async def lock_case(dut, fref_hz, gain, params=None, band=None):
     bench = Harness(dut, fref_hz, gain=gain, params=params)
     await bench.start()
     await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
@@ -47,6 +56,8 @@ async def lock_case(dut, fref_hz, gain, params=None):
     log_figure(dut, "lock_time_us", microseconds(rise - bench.reset_cycle, fref_hz))
     log_figure(dut, "loop_gain", bench.loop.gain)
     held = bench.history[rise:]
+    if band is not None:
+        check(held[0]["band"] == band, f"locked in band {held[0]['band']}, band {band} expected")
     check(all(record["locked"] for record in held), "lock lost with a steady reference")
     check(abs(held[-1]["error"]) < 50e-12, f"error {held[-1]['error'] * 1e12:.1f} ps after the hold")
     bench.check_sequence()
@@ -83,27 +94,38 @@ async def lock_150mhz_kmax(dut):
 
 
 # Lock points just inside the window settle slowest and test the time-outs.
-# The tt line delays are scaled to place them there, 25 mV under the top
-# (x1.25, 150 MHz, band 0) and 12 mV over the bottom (x0.8, 80 MHz, band 2).
-def scaled_line(factor):
+# The tt line is scaled so that the lock point sits a set distance inside the
+# edge that vctrl meets on its way down from the preset: the level at which
+# vc_hi clears at the top, the level at which vc_lo sets at the bottom. Fixed
+# factors would drift with every refresh of the parameters.
+EDGE_TOP_MARGIN_V = 0.025
+EDGE_BOTTOM_MARGIN_V = 0.012
+
+
+def line_locking_at(band, fref_hz, volts):
     params = copy.deepcopy(model.load_params(PARAMS_TT))
+    factor = 1 / (fref_hz * model.line_delay(params, band, volts))
     params["tuning"]["delay_s"] = [[delay * factor for delay in row] for row in params["tuning"]["delay_s"]]
     return params
 
 
 @cocotb.test()
 async def lock_near_window_top_kmin(dut):
-    await lock_case(dut, 150e6, K_MIN, params=scaled_line(1.25))
+    window = model.load_params(PARAMS_TT)["window"]
+    volts = window.get("vc_hi_clear_v", window["vc_hi_v"]) - EDGE_TOP_MARGIN_V
+    await lock_case(dut, 150e6, K_MIN, params=line_locking_at(0, 150e6, volts), band=0)
 
 
 @cocotb.test()
 async def lock_near_window_bottom_kmin(dut):
-    await lock_case(dut, 80e6, K_MIN, params=scaled_line(0.8))
+    window = model.load_params(PARAMS_TT)["window"]
+    volts = window["vc_lo_v"] + EDGE_BOTTOM_MARGIN_V
+    await lock_case(dut, 80e6, K_MIN, params=line_locking_at(2, 80e6, volts), band=2)
 
 
 # ============================================================================= references out of range
-async def out_of_range_case(dut, fref_hz, code):
-    bench = Harness(dut, fref_hz)
+async def out_of_range_case(dut, fref_hz, code, pclk_hz=PCLK_HZ):
+    bench = Harness(dut, fref_hz, pclk_hz=pclk_hz)
     await bench.start()
     waited = await bench.until(bench.failed, SEARCH_LIMIT)
     check(waited is not None, "search did not report failure")
@@ -116,6 +138,7 @@ async def out_of_range_case(dut, fref_hz, code):
     await bench.settle()
     status, _ = await bench.read(ADDR_STATUS)
     check((status >> 1) & 3 == code, f"STATUS fail field {(status >> 1) & 3}")
+    check(not status & 0x08, "ref_lost set with the reference running")
     bench.check_sequence()
 
 
@@ -126,7 +149,8 @@ async def reference_above_every_band(dut):
 
 @cocotb.test()
 async def reference_below_every_band(dut):
-    await out_of_range_case(dut, FREF_TOO_SLOW, FAIL_TOO_SLOW)
+    """Also the slowest t0 against the fastest pclk that the heartbeat must carry."""
+    await out_of_range_case(dut, FREF_TOO_SLOW, FAIL_TOO_SLOW, pclk_hz=99.3e6)
 
 
 # ============================================================================= steps in lock
@@ -322,3 +346,117 @@ async def registers_pclk_near_t0(dut):
 @cocotb.test()
 async def registers_pclk_10mhz(dut):
     await registers_case(dut, 150e6, 10.03e6)
+
+
+# ============================================================================= lost reference
+async def cycles_to_ref_lost(dut, limit):
+    """pclk cycles from now until locked falls with t0 stopped, or None."""
+    for count in range(1, limit + 1):
+        await RisingEdge(dut.pclk)
+        await ReadOnly()
+        if not dut.locked.value:
+            return count
+    return None
+
+
+async def ref_lost_case(dut, fref_hz, pclk_hz):
+    """t0 stops high, then low, for 1 us in lock; each return restarts the search in the locked band."""
+    bench = Harness(dut, fref_hz, pclk_hz=pclk_hz)
+    await bench.start()
+    await bench.until(bench.locked, SEARCH_LIMIT)
+    check(bench.locked(), "no lock before the stop")
+
+    for level in (1, 0):
+        await bench.cycles(HOLD_CYCLES)
+        locked_band = bench.history[-1]["band"]
+        await bench.stop_reference(level)
+        stopped_at = get_sim_time("ps")
+
+        lost = await cycles_to_ref_lost(dut, 4 * REF_QUIET_CYCLES)
+        check(lost is not None and lost <= REF_LOST_BOUND,
+              f"t0 stopped {'high' if level else 'low'}: lock held {lost} pclk cycles, {REF_LOST_BOUND} allowed")
+        check(dut.en.value == 0 and dut.preset.value == 1, "en high or preset low with t0 stopped")
+        log_figure(dut, f"ref_lost_pclk_cycles_{'high' if level else 'low'}", lost)
+        status, _ = await bench.read(ADDR_STATUS)
+        check(status & 0x0F == 0x08, f"STATUS reads {status:#04x} with t0 stopped, ref_lost alone expected")
+
+        await Timer(stopped_at + REF_STOP_PS - get_sim_time("ps"), unit="ps")
+        check(dut.en.value == 0 and dut.preset.value == 1 and dut.locked.value == 0,
+              "the sequencer left reset with t0 stopped")
+        check(dut.band.value == locked_band, f"band {int(dut.band.value)} with t0 stopped, {locked_band} kept")
+
+        restart = bench.cycle
+        bench.resume_reference()
+        await bench.until(lambda: bench.cycle > restart and bench.history[-1]["en"] == 1, 128)
+        check(bench.cycle > restart, "no t0 edge after the return")
+        first_try = bench.history[-1]["band"]
+        check(first_try == locked_band, f"first trial after the return in band {first_try}, {locked_band} expected")
+        await bench.until(lambda: bench.locked() or bench.failed(), SEARCH_LIMIT)
+        rise = bench.check_lock(restart, fref_hz)
+        log_figure(dut, "relock_us", microseconds(rise - restart, fref_hz))
+        await bench.settle()
+        status, _ = await bench.read(ADDR_STATUS)
+        check(status & 0x0F == 0x01, f"STATUS reads {status:#04x} after the return, locked alone expected")
+
+    check(bench.history[-1]["fail"] == FAIL_NONE, "fail set after the returns")
+    bench.check_sequence()
+
+
+@cocotb.test()
+async def ref_lost_75mhz_pclk_100mhz(dut):
+    await ref_lost_case(dut, 75e6, 100e6)
+
+
+@cocotb.test()
+async def ref_lost_75mhz_pclk_25mhz(dut):
+    await ref_lost_case(dut, 75e6, 25e6)
+
+
+@cocotb.test()
+async def ref_lost_150mhz_pclk_100mhz(dut):
+    await ref_lost_case(dut, 150e6, 100e6)
+
+
+@cocotb.test()
+async def ref_lost_150mhz_pclk_25mhz(dut):
+    await ref_lost_case(dut, 150e6, 25e6)
+
+
+@cocotb.test()
+async def ref_monitor_no_alias(dut):
+    """pclk at fref/2 and fref/4, exact and 100 ppm off: no ref_lost in 1e5 pclk cycles, then a stop is seen.
+
+    The loop is not modelled here. The flags are held clean, so the sequencer
+    locks in band 0 and stays locked unless the monitor resets it.
+    """
+    t0_ps = 10_000
+    for ratio in (2, 4):
+        for offset_ppm in (0, 100, -100):
+            pclk_ps = round(ratio * t0_ps * (1 + offset_ppm * 1e-6))
+            setting = f"pclk {ratio} x t0 {offset_ppm:+d} ppm"
+            for name in ("early", "late", "hm2", "hm3", "vc_lo", "vc_hi"):
+                getattr(dut, name).value = 0
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.rst_n.value = 0
+            dut.presetn.value = 0
+            t0_clock = Clock(dut.t0, t0_ps, unit="ps")
+            pclk_clock = Clock(dut.pclk, pclk_ps, unit="ps")
+            t0_clock.start(start_high=False)
+            pclk_clock.start(start_high=False)
+            await Timer(8 * pclk_ps, unit="ps")
+            dut.rst_n.value = 1
+            await FallingEdge(dut.pclk)
+            dut.presetn.value = 1
+
+            await First(RisingEdge(dut.locked), Timer(200 * t0_ps, unit="ps"))
+            check(dut.locked.value == 1, f"{setting}: no lock with clean flags")
+            held = Timer(ALIAS_PCLK_CYCLES * pclk_ps, unit="ps")
+            check(await First(FallingEdge(dut.locked), held) is held, f"{setting}: lock dropped with t0 running")
+
+            await FallingEdge(dut.t0)
+            t0_clock.stop()
+            lost = await cycles_to_ref_lost(dut, 4 * REF_QUIET_CYCLES)
+            check(lost is not None and lost <= REF_LOST_BOUND, f"{setting}: stop seen after {lost} pclk cycles")
+            pclk_clock.stop()
+            await Timer(pclk_ps, unit="ps")
