@@ -54,12 +54,15 @@ must show the fault gone.
        and again.
      - blocks lock
      - Request and acknowledge handshake; pclk range 10 to 100 MHz.
-     - Comes with the reference monitor, which the logic does not have yet.
+     - Logic bench case ref_monitor_no_alias: pclk at t0/2 and t0/4, exact and +-100 ppm, lock held for 10^5 pclk
+       cycles, then a stop of t0 seen within 19 pclk cycles.
    * - R6
      - After a loss of reference the pump sinks until en falls, and a restart from a low vctrl ends in too_slow.
      - degrades relock
      - Acquisition always restarts from the full preset and keeps only the band.
-     - Comes with relock after loss of reference, which the logic and the model do not have yet.
+     - Logic bench cases ref_lost_75mhz_pclk_100mhz, _25mhz and ref_lost_150mhz_pclk_100mhz, _25mhz: t0 stopped
+       high and low for 1 us, relock at D = T with fail = 0 within 20 us. The model holds vctrl while t0 is
+       stopped, so the recovery from a low vctrl is not run.
    * - R7
      - Slow tap edges into minimum flip-flop clock pins give 88 ps (3 sigma) of comparator error at 75 MHz.
      - blocks comparator error
