@@ -1,0 +1,349 @@
+.. ============================================================================
+.. crossings.rst           block benches at the corner crossings
+.. ============================================================================
+
+==============================
+dll_x4 at the corner crossings
+==============================
+
+1. Crossing corners
+===================
+
+The sign-off corners pair slow devices with the hot end of the range and fast devices with the cold end, and move the
+resistors and capacitors with the process. The specification's ranges (1.8 V ±5 %, −40 to 105 °C, process and
+passives) also allow the crossings below, which ``benches/crossings.toml`` adds on top of the sign-off configuration.
+The table gives every corner that this document reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 14 22 30
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Use
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 °C
+     - typical
+     - sign-off
+   * - ss
+     - ss
+     - 1.71 V
+     - 105 °C
+     - high
+     - sign-off
+   * - ff
+     - ff
+     - 1.89 V
+     - −40 °C
+     - low
+     - sign-off
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - −40 °C
+     - high
+     - crossing
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 105 °C
+     - low
+     - crossing, also run at 1.89 V
+   * - tt_rc_high
+     - tt
+     - 1.80 V
+     - 27 °C
+     - high
+     - crossing
+   * - tt_rc_low
+     - tt
+     - 1.80 V
+     - 27 °C
+     - low
+     - crossing
+
+signoff accepts the four crossing names, and the header of each run's deck carries the crossing's settings. For
+ss_cold, for example, the deck loads ``parameters_fet_ss``, ``parameters_res_high``, ``parameters_cap_high``, the ss
+corner and ``res_high__cap_high``, with ``.temp -40`` and ``vdd=1.71``.
+
+The low supply is the harder one at ss_cold, because every block is slowest there and has the least headroom (bias
+start-up, the window comparator, the divider and the samplers). At ff_hot neither supply is clearly harder, so ff_hot
+was run at both. The line's slow end is the figure at risk there, and it is almost the same at the two supplies
+(314.4 MHz at 1.71 V and 315.3 MHz at 1.89 V, section 4), because the higher supply raises both the stage current and
+the swing of the starved node.
+
+2. Runs
+=======
+
+Each block's shortest bench was run once at the four crossings, on the schematic netlists of commit 7886ffa, on
+21 December 2026 (04:42 to 05:12 UTC), with the command of ``make crossings`` at three cores:
+
+.. code-block:: sh
+
+   make netlist venv
+   PATH=$PWD/build/venv/bin:$PATH \
+   signoff sim benches/crossings.toml vcdl pdcp combiner div2 phsamp vwin rbias biasstep \
+       --corner ss_cold,ff_hot,tt_rc_high,tt_rc_low --samples 0 -j 3 --out build/crossings
+
+ff_hot was run again at 1.89 V on the same day (05:27 to 05:41 UTC) with ``--corner ff_hot --at vdd=1.89`` in place of
+the corner list and ``--out build/crossings_ff_hot_1v89``. No mismatch sample was run, so the rows that hold 30
+samples (pdcp_static_error and spur_mismatch) have no figure at the crossings.
+
+The tt, ss and ff figures beside them come from the clean-clone CI run of commit 2e499e9 (21 December 2026). The
+circuits, benches and configuration of 2e499e9 and 7886ffa are the same, and the two commits differ only in documents
+and the pending list.
+
+3. Results
+==========
+
+The table gives every figure of these benches that has a row in the sign-off configuration, against its limit, at each
+crossing and at the three sign-off corners. A figure outside its limit is marked "miss". Every figure comes from
+ngspice on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 10 6 6 6
+
+   * - Row (figure)
+     - Limit
+     - ss_cold
+     - ff_hot
+     - tt_rc_high
+     - tt_rc_low
+     - ff_hot, 1.89 V
+     - tt
+     - ss
+     - ff
+   * - fout_low (vcdl.fout_low_mhz)
+     - ≤ 300 MHz
+     - none (miss)
+     - 314.4 (miss)
+     - 174.2
+     - 293.0
+     - 315.3 (miss)
+     - 223.0
+     - 176.5
+     - 291.4
+   * - fout_high (vcdl.fout_high_mhz)
+     - ≥ 600 MHz
+     - none (miss)
+     - 1009.1
+     - 664.9
+     - 996.1
+     - 1034.7
+     - 809.1
+     - 634.1
+     - 1051.3
+   * - band_overlap (vcdl.overlap_min_pct)
+     - ≥ 10 %
+     - none (miss)
+     - 16.1
+     - 21.2
+     - 26.4
+     - 18.9
+     - 23.6
+     - 15.4
+     - 30.4
+   * - line_pattern_spur (vcdl.pattern_spur_dbc)
+     - ≤ −35 dBc
+     - none (miss)
+     - −33.4 (miss)
+     - −41.7
+     - −36.8
+     - −32.9 (miss)
+     - −35.9
+     - −39.0
+     - −38.6
+   * - pdcp_static_error_corners (pdcp.static_error_ps)
+     - ±30 ps
+     - 2.7
+     - 3.4
+     - 0.5
+     - 1.7
+     - 2.6
+     - 3.6
+     - −0.9
+     - −1.7
+   * - pdcp_error_low (pdcp.static_error_low_ps)
+     - ±30 ps
+     - 26.5
+     - 10.9
+     - 20.8
+     - 11.2
+     - 8.5
+     - 18.6
+     - 13.7
+     - 11.0
+   * - pdcp_error_high (pdcp.static_error_high_ps)
+     - ±30 ps
+     - 6.1
+     - −7.4
+     - −2.7
+     - −4.9
+     - −8.6
+     - −3.4
+     - −7.2
+     - −3.4
+   * - output_cycles (combiner.cycles_per_ref, duty 25 and 75 %)
+     - 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+   * - divider_fmax (div2.fmax_mhz)
+     - ≥ 720 MHz
+     - 2500
+     - 4000
+     - 4000
+     - 4000
+     - 4000
+     - 4000
+     - 3500
+     - 4000
+   * - sampler_errors (phsamp.phsamp_errors)
+     - 0
+     - 30 (miss)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sampler_threshold_early, _late (phsamp.delta_early_ps, delta_late_ps)
+     - 40 to 150 ps
+     - 118, 118
+     - 74, 74
+     - 74, 74
+     - 74, 74
+     - 66, 66
+     - 74, 74
+     - 110, 110
+     - 62, 62
+   * - window_low_error (vwin.low_error_mv)
+     - ≤ 50 mV
+     - 19.4
+     - 19.1
+     - 20.1
+     - 20.1
+     - 21.0
+     - 20.1
+     - 19.2
+     - 21.0
+   * - window_high_error (vwin.high_error_mv)
+     - ≤ 50 mV
+     - 15.1
+     - 17.8
+     - 19.0
+     - 18.9
+     - 20.1
+     - 19.0
+     - 18.0
+     - 19.9
+   * - bias_start (rbias.start_ns)
+     - ≤ 1000 ns
+     - 1046 (miss)
+     - 443
+     - 547
+     - 438
+     - 428
+     - 486
+     - 560
+     - 421
+   * - bias_wrong_points (rbias.wrong_points)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias_settle (biasstep.settle_ns)
+     - ≤ 20 ns
+     - 91.7 (miss)
+     - 74.9 (miss)
+     - 59.5 (miss)
+     - 47.7 (miss)
+     - 60.7 (miss)
+     - 52.3 (miss)
+     - 70.1 (miss)
+     - 40.9 (miss)
+
+The combiner bench also prints its spur without mismatch, which no row holds at a single corner. The worst over both
+duties and both frequencies is −51.5 dBc at ss_cold, −38.0 at ff_hot (−36.8 at 1.89 V), −43.3 at tt_rc_high and −46.1
+at tt_rc_low, against −42.2, −46.3 and −43.7 at tt, ss and ff. At ff_hot the 75 MHz case is the worst, and there band
+3 stops at the bottom of the window with a delay of 12.68 ns, short of the 13.33 ns period (see the fout_low miss
+below).
+
+4. Misses
+=========
+
+Every miss at the crossings is listed below with its cause, which the named design-failure note gives in full. Three
+of them come from the benches and not from the blocks. No circuit or bench was changed for these runs, and each miss
+has a row in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 40 18
+
+   * - Row
+     - Crossing
+     - Figure
+     - Cause
+     - Note
+   * - fout_low, fout_high, band_overlap, line_pattern_spur
+     - ss_cold
+     - none: the vcdl bench stopped
+     - The bench's first run spaces its reference edges 3.2 ns apart, which is shorter than the pulse former's
+       cycle at this crossing, so inbuf is never cleared and no delay is measured. The line works: a copy of the
+       deck with a 6.67 ns first period gave 157.1 MHz, 611.1 MHz, 29.9 % and −43.6 dBc, all within their limits.
+     - vcdl bench: no delay measured at ss, −40 °C
+   * - fout_low
+     - ff_hot
+     - 314.4 MHz (315.3 at 1.89 V)
+     - Band 3 reaches only 12.72 ns at the bottom of the window. The floor current rises with temperature and
+       keeps the stage current at its ff value while the starved node swings 10 % less at 1.71 V.
+     - vcdl: band 3 does not reach 300 MHz at ff, 105 °C
+   * - line_pattern_spur
+     - ff_hot
+     - −33.4 dBc (−32.9 at 1.89 V)
+     - The pulse before the timed one leaves t8 0.49 ns early, so stage 1 starts on the low point of the vbn
+       sawtooth and runs 13.5 ps slow. A copy timed as in lock gave −45.6 dBc.
+     - vcdl bench: pattern spur at ff, 105 °C follows the position of the pulse in flight
+   * - sampler_errors
+     - ss_cold
+     - 30
+     - The operating point leaves the harmonic latch's clear flip-flop half switched, so the first cycle of every
+       readout is wrong. A copy of the deck with a node set on that flip-flop gave 0.
+     - phsamp bench: every readout run wrong at ss, −40 °C from an undefined start state
+   * - bias_start
+     - ss_cold
+     - 1046 ns
+     - With vctrl at 0 the native input pair of the V-to-I amplifier leaves its tail device in triode, the
+       amplifier runs on a tenth of its current, and its output slews onto about 1.9 pF of gates.
+     - rbias: start-up at ss, −40 °C with vctrl at 0 takes 1046 ns
+   * - bias_settle
+     - every crossing
+     - 91.7, 74.9 (60.7 at 1.89 V), 59.5 and 47.7 ns
+     - Missed at tt, ss and ff as well. At ss_cold and ff_hot the worst case is the release from preset, in which
+       the V-to-I amplifier slews and x trails vctrl by 100 mV when the release ends.
+     - rbias: stage currents settle 92 ns after a release from preset at ss, −40 °C
+
+The comparator error at 0.2 vdd is within its limit at every crossing but reaches 26.5 ps at ss_cold, the closest that
+any comparator figure comes to ±30 ps. The divider, the window comparator and the output cycle count hold with wide
+margins.
+
+The copies named above were plain ngspice runs of the decks that signoff wrote for the crossing, with the same
+start-up settings, and each differed from the bench only in the change stated and in extra printed values. They show
+causes and are not sign-off figures.
