@@ -72,10 +72,13 @@ ss_cold, for example, the deck loads ``parameters_fet_ss``, ``parameters_res_hig
 corner and ``res_high__cap_high``, with ``.temp -40`` and ``vdd=1.71``.
 
 The low supply is the harder one at ss_cold, because every block is slowest there and has the least headroom (bias
-start-up, the window comparator, the divider and the samplers). At ff_hot neither supply is clearly harder, so ff_hot
-was run at both. The line's slow end is the figure at risk there, and it is almost the same at the two supplies
-(314.4 MHz at 1.71 V and 315.3 MHz at 1.89 V, section 4), because the higher supply raises both the stage current and
-the swing of the starved node.
+start-up, the window comparator, the divider and the samplers). The three benches that miss at ss_cold were also run
+at 1.89 V and gave 0 sampler errors, a start-up of 839 ns and a settling of 73.5 ns, against 30, 1046 ns and 91.7 ns
+at 1.71 V. At ff_hot neither supply is clearly harder, so ff_hot was run at both. The line's slow end is the figure at
+risk there, and it is almost the same at the two supplies (314.4 MHz at 1.71 V and 315.3 MHz at 1.89 V), because the
+higher supply raises both the stage current and the swing of the starved node. The line's slow end and pattern spur
+are slightly worse at 1.89 V and the bias settling is worse at 1.71 V (74.9 ns against 60.7 ns), so ff_hot stays
+defined at 1.71 V and the 1.89 V results stand beside it in section 3.
 
 2. Runs
 =======
@@ -91,8 +94,9 @@ Each block's shortest bench was run once at the four crossings, on the schematic
        --corner ss_cold,ff_hot,tt_rc_high,tt_rc_low --samples 0 -j 3 --out build/crossings
 
 ff_hot was run again at 1.89 V on the same day (05:27 to 05:41 UTC) with ``--corner ff_hot --at vdd=1.89`` in place of
-the corner list and ``--out build/crossings_ff_hot_1v89``. No mismatch sample was run, so the rows that hold 30
-samples (pdcp_static_error and spur_mismatch) have no figure at the crossings.
+the corner list and ``--out build/crossings_ff_hot_1v89``. The phsamp, rbias and biasstep benches were run at ss_cold
+and 1.89 V in the same way (05:46 to 05:51 UTC, ``--out build/crossings_ss_cold_1v89``). No mismatch sample was run,
+so the rows that hold 30 samples (pdcp_static_error and spur_mismatch) have no figure at the crossings.
 
 The tt, ss and ff figures beside them come from the clean-clone CI run of commit 2e499e9 (21 December 2026). The
 circuits, benches and configuration of 2e499e9 and 7886ffa are the same, and the two commits differ only in documents
@@ -282,8 +286,8 @@ ngspice on the schematic.
 
 The combiner bench also prints its spur without mismatch, which no row holds at a single corner. The worst over both
 duties and both frequencies is −51.5 dBc at ss_cold, −38.0 at ff_hot (−36.8 at 1.89 V), −43.3 at tt_rc_high and −46.1
-at tt_rc_low, against −42.2, −46.3 and −43.7 at tt, ss and ff. At ff_hot the 75 MHz case is the worst, and there band
-3 stops at the bottom of the window with a delay of 12.68 ns, short of the 13.33 ns period (see the fout_low miss
+at tt_rc_low, against −42.2, −46.3 and −43.7 at tt, ss and ff. At ff_hot the 75 MHz case is the worst, and there
+band 3 stops at the bottom of the window with a delay of 12.68 ns, short of the 13.33 ns period (see the fout_low miss
 below).
 
 4. Misses
@@ -337,7 +341,7 @@ has a row in the pending list.
      - every crossing
      - 91.7, 74.9 (60.7 at 1.89 V), 59.5 and 47.7 ns
      - Missed at tt, ss and ff as well. At ss_cold and ff_hot the worst case is the release from preset, in which
-       the V-to-I amplifier slews and x trails vctrl by 100 mV when the release ends.
+       the V-to-I amplifier slews (at ss_cold x still trails vctrl by 100 mV when the release ends).
      - rbias: stage currents settle 92 ns after a release from preset at ss, −40 °C
 
 The comparator error at 0.2 vdd is within its limit at every crossing but reaches 26.5 ps at ss_cold, the closest that
