@@ -1,10 +1,9 @@
 # phsamp bench: every readout run wrong at ss, −40 °C from an undefined start state
 
 ## Cause
-The crossings run of 21 December 2026 (commit 7886ffa, schematic, `signoff sim benches/crossings.toml` at ss_cold: ss,
-1.71 V, −40 °C, passives high) gave phsamp_errors = 30, one wrong output in every 1T readout and two in every 2T and
-3T readout, at both frequencies and all three duties. The early and late thresholds were 118 ps and every early and
-late flag read right.
+The crossings run of 21 December 2026 (commit 7886ffa, schematic) gave phsamp_errors = 30 at ss_cold, which is ss at
+1.71 V and −40 °C with high passives. Every 1T readout had one wrong output and every 2T and 3T readout two, at both
+frequencies and all three duties. The early and late thresholds were 118 ps and every early and late flag read right.
 
 Each readout run starts from the DC operating point, which the bench expects to leave every flip-flop at 0. At this
 crossing the operating point leaves the clear flip-flop of the harmonic latch (dfxbp_1) half switched, with Q at

@@ -1,9 +1,9 @@
 # rbias: start-up at ss, −40 °C with vctrl at 0 takes 1046 ns
 
 ## Cause
-The crossings run of 21 December 2026 (commit 7886ffa, schematic, rbias bench at ss_cold: ss, 1.71 V, −40 °C, passives
-high) gave start_ns = 1046 against 1000 ns. The slowest state is vctrl = 0 (vbp within 2 mV at 1046 ns, vbn at
-966 ns), ahead of vctrl = vdd (819 ns), 0.8 vdd (675 ns) and 0.5 vdd (566 ns).
+The crossings run of 21 December 2026 (commit 7886ffa, schematic) gave start_ns = 1046 against 1000 ns at ss_cold,
+which is ss at 1.71 V and −40 °C with high passives. The slowest state is vctrl = 0 (vbp within 2 mV at 1046 ns, vbn
+at 966 ns), ahead of vctrl = vdd (819 ns), 0.8 vdd (675 ns) and 0.5 vdd (566 ns).
 
 Two things add up at this crossing. The floor reference settles late, because the lvt PMOS diode needs 0.80 V of
 source-gate voltage against 0.60 V at ss, 105 °C, so its current falls from 1.82 µA to 1.49 µA and pref settles only

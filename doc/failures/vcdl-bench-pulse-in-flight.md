@@ -1,10 +1,10 @@
 # vcdl bench: pattern spur at ff, 105 °C follows the position of the pulse in flight
 
 ## Cause
-The crossings run of 21 December 2026 (commit 7886ffa, schematic, vcdl bench at ff_hot: ff, 1.71 V, 105 °C, passives
-low) gave pattern_spur_dbc = −33.4 dBc against at most −35 dBc (−32.9 dBc at 1.89 V). The worst point is band 0 at the
-top of the window (vctrl = 1.147 V, D = 3.96 ns), where stage 1 takes 509 ps and stages 2 to 8 take 492 to 496 ps, so
-the tap-2 edge sits 13.8 ps late.
+The crossings run of 21 December 2026 (commit 7886ffa, schematic) gave pattern_spur_dbc = −33.4 dBc against at most
+−35 dBc at ff_hot, which is ff at 1.71 V and 105 °C with low passives (−32.9 dBc at 1.89 V). The worst point is band 0
+at the top of the window (vctrl = 1.147 V, D = 3.96 ns), where stage 1 takes 509 ps and stages 2 to 8 take 492 to
+496 ps, so the tap-2 edge sits 13.8 ps late.
 
 The bench launches the pulse before the timed one only 0.8 of the expected delay after its own predecessor. That pulse
 crosses the line in 3.49 ns instead of 3.96 ns, so its t8 edge arrives 0.49 ns before the timed t0 edge instead of at

@@ -1,10 +1,10 @@
 # vcdl: band 3 does not reach 300 MHz at ff, 105 °C
 
 ## Cause
-The crossings run of 21 December 2026 (commit 7886ffa, schematic, vcdl bench at ff_hot: ff, 1.71 V, 105 °C, passives
-low) gave fout_low = 314.4 MHz against at most 300 MHz. Band 3's longest delay, at the bottom of the window (vctrl =
-0.3·vdd + 50 mV = 0.563 V), is 12.72 ns, and 300 MHz needs 13.33 ns. The same bench reads 13.73 ns (291.4 MHz) at ff,
-1.89 V, −40 °C.
+The crossings run of 21 December 2026 (commit 7886ffa, schematic) gave fout_low = 314.4 MHz against at most 300 MHz at
+ff_hot, which is ff at 1.71 V and 105 °C with low passives. Band 3's longest delay, at the bottom of the window
+(0.3·vdd + 50 mV, which is 0.563 V), is 12.72 ns, and 300 MHz needs 13.33 ns. The same bench reads 13.73 ns
+(291.4 MHz) at ff, 1.89 V, −40 °C.
 
 At that vctrl the bias gives the stages nearly the same current at both corners (45.4 µA into the vbn diode at ff_hot,
 46.6 µA at ff, from the DC solution of the rbias deck), because the floor leg grows from 18.5 µA to 21.4 µA as the lvt
