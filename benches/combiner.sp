@@ -148,7 +148,9 @@ while run < 2
     alterparam bit1 = $&b1v
     reset
     alter @vref[pulse] = [ 0 $&vsup 1n 100p 100p $&hi $&per ]
-    let tstopv = 1n + 4.5*per
+* The second wavefront leaves t8 within 2.5 periods in every band tried
+* (slowest at ss, 0.4 vdd), so the run ends a period after that.
+    let tstopv = 1n + 3.5*per
     let tmaxv  = per/200
     let point  = 0
     while point < 2

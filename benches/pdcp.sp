@@ -24,7 +24,9 @@ ven en 0 pwl(0 0 {start+5.5*per} 0 {start+5.5*per+edge} {enable*vdd})
 vpre preset 0 0
 vb0 b0 0 0
 vb1 b1 0 0
-vhalf half 0 {vdd/2}
+* vhalf's AC magnitude carries the kit's mismatch switch into .control,
+* where a .param can't be read. No analysis here uses it.
+vhalf half 0 {vdd/2} ac {MC_MM_SWITCH}
 
 * ---------------------------------------------------------------------------- reference and feedback
 * t0 comes from inbuf, whose copy stage takes a sharp edge. t8 comes from a
@@ -142,6 +144,8 @@ cw_nb nb vss 5f
 * at the tap buffer inputs, where the line's taps are.
 .control
 set num_threads=1
+save v(t0) v(t8) v(half) v(vctrl)
+let mismatch = @vhalf[acmag]
 let period = 0
 let stop = 0
 let ta = 0
@@ -159,7 +163,7 @@ alterparam offb=0
 alterparam skew=0
 reset
 let period = 6.6667n
-let stop = 8n + 7 * period
+let stop = 3n + 6.5 * period
 let tx = 3n + 5.5 * period
 let ty = 3n + 5 * period
 tran 20p $&stop 0 20p
@@ -171,7 +175,7 @@ alterparam offa=-40p
 alterparam offb=40p
 reset
 let period = 6.6667n
-let stop = 5n + 15.5 * period
+let stop = 4n + 15 * period
 let ta = 4n + 7.5 * period
 let tb = 4n + 10.5 * period
 let tc = 4n + 11.5 * period
@@ -196,6 +200,9 @@ let dtb1 = fb1 - rb1
 let static_error_ps = 1e12 * (dta1 - dva1 * (dtb1 - dta1) / (dvb1 - dva1))
 print static_error_ps
 
+* Mismatch samples are judged on the mid-window error alone, so they end here.
+if mismatch = 0
+
 * 0.2 vdd
 alterparam vcfrac=0.2
 alterparam per=13.3333n
@@ -204,7 +211,7 @@ alterparam offb=0
 alterparam skew=0
 reset
 let period = 13.3333n
-let stop = 8n + 7 * period
+let stop = 3n + 6.5 * period
 let tx = 3n + 5.5 * period
 let ty = 3n + 5 * period
 tran 20p $&stop 0 20p
@@ -216,7 +223,7 @@ alterparam offa=-40p
 alterparam offb=40p
 reset
 let period = 13.3333n
-let stop = 5n + 15.5 * period
+let stop = 4n + 15 * period
 let ta = 4n + 7.5 * period
 let tb = 4n + 10.5 * period
 let tc = 4n + 11.5 * period
@@ -249,7 +256,7 @@ alterparam offb=0
 alterparam skew=0
 reset
 let period = 6.6667n
-let stop = 8n + 7 * period
+let stop = 3n + 6.5 * period
 let tx = 3n + 5.5 * period
 let ty = 3n + 5 * period
 tran 20p $&stop 0 20p
@@ -261,7 +268,7 @@ alterparam offa=-40p
 alterparam offb=40p
 reset
 let period = 6.6667n
-let stop = 5n + 15.5 * period
+let stop = 4n + 15 * period
 let ta = 4n + 7.5 * period
 let tb = 4n + 10.5 * period
 let tc = 4n + 11.5 * period
@@ -286,6 +293,7 @@ let dtb3 = fb3 - rb3
 let static_error_high_ps = 1e12 * (dta3 - dva3 * (dtb3 - dta3) / (dvb3 - dva3))
 print static_error_high_ps
 
+end
 .endc
 
 .end
