@@ -67,6 +67,10 @@ cw_hm3   hm3   vss 2f
 * third of the run time for under 1 ps of threshold change.
 .option method=trap bypass=1
 
+* The harmonic latch's clear flip-flop is bistable and at ss_cold the DC solution
+* leaves it half switched; start it cleared, as after its first clear edge.
+.nodeset v(xdut.clear_q)=0 v(xdut.clear_n)={vdd}
+
 .control
 set num_threads=1
 

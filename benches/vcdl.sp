@@ -127,7 +127,7 @@ end
 
 let run  = 0
 let redo = 0
-let dest = 4n
+let dest = 6.6667n
 let dtop = vector(4)*0
 while run < nrun
   if run = 0
@@ -151,7 +151,7 @@ while run < nrun
 
   let w0  = 0.5n
   let w2  = w0 + 0.4*dest
-  let w4  = w0 + 0.8*dest
+  let w4  = w0 + dest
   let w6  = w4 + 0.5*dest
   let w8  = w4 + dest
   let w10 = w8 + 0.5*dest
@@ -161,21 +161,27 @@ while run < nrun
   let w7  = w6 + 100p
   let w9  = w8 + 100p
   let w11 = w10 + 100p
+* The first run's pulses are one 150 MHz period apart, so that the pulse former
+* resets at every corner, and its edges are looked for about a 4 ns delay
+  let dwin = dest
+  if run = 0
+    let dwin = 4n
+  end
   let tstopv = w8 + 0.5n + 1.9*dest
-  let tmaxv  = dest/800
+  let tmaxv  = dwin/800
   alter vctl dc = $&vcv
   alter @vref[pwl] = [ 0 0 $&w0 0 $&w1 $&vsup $&w2 $&vsup $&w3 0 $&w4 0 $&w5 $&vsup $&w6 $&vsup $&w7 0 $&w8 0 $&w9 $&vsup $&w10 $&vsup $&w11 0 ]
 
   tran $&tmaxv $&tstopv 0 $&tmaxv
-  let td0 = w8 + 0*dest/8 - 0.5*dest
-  let td1 = w8 + 1*dest/8 - 0.5*dest
-  let td2 = w8 + 2*dest/8 - 0.5*dest
-  let td3 = w8 + 3*dest/8 - 0.5*dest
-  let td4 = w8 + 4*dest/8 - 0.5*dest
-  let td5 = w8 + 5*dest/8 - 0.5*dest
-  let td6 = w8 + 6*dest/8 - 0.5*dest
-  let td7 = w8 + 7*dest/8 - 0.5*dest
-  let td8 = w8 + 8*dest/8 - 0.5*dest
+  let td0 = w8 + 0*dwin/8 - 0.5*dwin
+  let td1 = w8 + 1*dwin/8 - 0.5*dwin
+  let td2 = w8 + 2*dwin/8 - 0.5*dwin
+  let td3 = w8 + 3*dwin/8 - 0.5*dwin
+  let td4 = w8 + 4*dwin/8 - 0.5*dwin
+  let td5 = w8 + 5*dwin/8 - 0.5*dwin
+  let td6 = w8 + 6*dwin/8 - 0.5*dwin
+  let td7 = w8 + 7*dwin/8 - 0.5*dwin
+  let td8 = w8 + 8*dwin/8 - 0.5*dwin
   meas tran e0 when v(t0)=$&const.vh rise=1 td=$&td0
   meas tran e1 when v(t1)=$&const.vh rise=1 td=$&td1
   meas tran e2 when v(t2)=$&const.vh rise=1 td=$&td2
@@ -218,10 +224,11 @@ while run < nrun
   setplot const
   echo "run $&run band $&band vctrl $&vcv delay $&dd period $&dest"
 
-* A band's first point runs again when its period missed the delay by 8 %
+* A point runs again, up to four times, until its period is within 0.5 % of the delay,
+* so that the pulse in flight sits where it would in lock
   let miss = abs(dd/dest - 1)
-  if run > 0 & point = 0 & redo = 0 & miss > 0.08
-    let redo = 1
+  if run > 0 & redo < 4 & miss > 0.005
+    let redo = redo + 1
     let dest = dd
   else
     let redo = 0

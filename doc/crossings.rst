@@ -293,9 +293,9 @@ below).
 4. Misses
 =========
 
-Every miss at the crossings is listed below with its cause, which the named design-failure note gives in full. Three
-of them come from the benches and not from the blocks. No circuit or bench was changed for these runs, and each miss
-has a row in the pending list.
+Every miss of the runs of section 2 is listed below with its cause, which the named design-failure note gives in full.
+Three of them came from the benches and not from the blocks. Those three benches were repaired and rerun (section 5),
+and the other misses stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +351,75 @@ margins.
 The copies named above were plain ngspice runs of the decks that signoff wrote for the crossing, with the same
 start-up settings, and each differed from the bench only in the change stated and in extra printed values. They show
 causes and are not sign-off figures.
+
+5. Bench repairs and reruns
+===========================
+
+The three bench faults of section 4 were repaired on the same day. The delay-line bench now spaces its first run's
+pulses one 150 MHz period apart and times every later point as in lock, repeating it until the period is within 0.5 %
+of the delay. The sampler bench starts the harmonic latch's clear flip-flop cleared. Each bench was then run again with
+``signoff sim`` on the schematic (21 December 2026, after commit 80b2f57), with the results below. No circuit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10 10
+
+   * - Row (figure)
+     - Limit
+     - ss_cold
+     - ff_hot
+     - tt_rc_high
+     - tt_rc_low
+     - tt
+     - ss
+     - ff
+   * - fout_low (vcdl.fout_low_mhz)
+     - ≤ 300 MHz
+     - 157.4
+     - 315.2 (miss)
+     - 174.5
+     - 293.7
+     - 223.4
+     - 176.9
+     - 292.0
+   * - fout_high (vcdl.fout_high_mhz)
+     - ≥ 600 MHz
+     - 613.1
+     - 1015.0
+     - 667.4
+     - 1000.7
+     - 811.2
+     - 636.5
+     - 1055.8
+   * - band_overlap (vcdl.overlap_min_pct)
+     - ≥ 10 %
+     - 29.7
+     - 16.0
+     - 21.1
+     - 26.3
+     - 23.6
+     - 15.3
+     - 30.2
+   * - line_pattern_spur (vcdl.pattern_spur_dbc)
+     - ≤ −35 dBc
+     - −51.6
+     - −45.6
+     - −46.0
+     - −46.4
+     - −46.8
+     - −48.2
+     - −45.3
+   * - sampler_errors (phsamp.phsamp_errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The sampler thresholds are unchanged (118 ps at ss_cold, 74 ps at ff_hot and at both passive crossings, and 74, 110
+and 62 ps at tt, ss and ff). The pattern spur is now the one that a locked line carries, about 10 dB below the figure
+of the earlier bench at the sign-off corners. The slow end at ff_hot, the bias start-up at ss_cold and the bias
+settling remain misses of the blocks, and each has a row in the pending list.

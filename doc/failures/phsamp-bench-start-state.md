@@ -13,7 +13,7 @@ sample reads h = 0 where the 2T case expects hm3 = 1 and the 3T case expects hm2
 (8.1 ns at 150 MHz) the latch sets and clears as designed and both flags read right.
 
 ## Fix
-Proposed for the bench: start the latch from a defined state, for example with
-`.nodeset v(xdut.clear_q)=0 v(xdut.clear_n)={vdd}`, and keep the start check. A copy of the deck with that line (and
-an echo of the flags) added gave phsamp_errors = 0 at ss_cold, with thresholds of 118 ps. In the part the latch powers
-up in either state and is right from the second t0 edge on, which the 8-cycle harmonic rule of the logic absorbs.
+The bench now starts the latch cleared with `.nodeset v(xdut.clear_q)=0 v(xdut.clear_n)={vdd}` and keeps its start
+check. `signoff sim benches/crossings.toml phsamp --corner ss_cold` then gave phsamp_errors = 0 with thresholds of
+118 ps (21 December 2026, schematic). In the part the latch powers up in either state and is right from the second t0
+edge on, which the 8-cycle harmonic rule of the logic absorbs.

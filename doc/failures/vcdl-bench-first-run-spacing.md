@@ -14,6 +14,8 @@ The line itself works at this crossing. Its delay at vctrl = vdd is 4.90 ns, aga
 combiner bench of the same run locks its line at 150 MHz in band 0 and at 75 MHz in band 2.
 
 ## Fix
-Proposed for the bench: time the first run with a 6.67 ns guess, the shortest reference period of the part, in place
-of 4 ns. The band runs take their period from the measured delay, as before. A copy of the deck with only that change
-gave, at ss_cold, fout_low 157.1 MHz, fout_high 611.1 MHz, overlap 29.9 % and pattern spur −43.6 dBc.
+The first run now spaces its pulses one 150 MHz period (6.67 ns) apart, the shortest reference period of the part,
+and still looks for its edges about a 4 ns delay, so that the fastest corners keep their window. The band runs take
+their period from the measured delay, as before. With this change and the one in "vcdl bench: pattern spur at ff,
+105 °C follows the position of the pulse in flight", `signoff sim benches/crossings.toml vcdl --corner ss_cold` gave
+fout_low 157.4 MHz, fout_high 613.1 MHz, overlap 29.7 % and pattern spur −51.6 dBc (21 December 2026, schematic).

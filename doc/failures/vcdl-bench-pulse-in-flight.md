@@ -17,8 +17,9 @@ flight sits, as in "Delay line: settled delay moves with the reference period", 
 line carries.
 
 ## Fix
-Proposed for the bench: launch the earlier pulses one period apart and repeat each point with the period set to the
-measured delay until the two agree within 0.5 %, so that the previous t8 edge meets t0 as in lock. A copy of the deck
-with both changes gave a pattern spur of −45.6 dBc at ff_hot (1.71 V), worst in band 0 at vctrl = 0.563 V, and
-fout_low 315.2 MHz. The sawtooth itself remains a property of the circuit, and more decoupling on vbn, which the note
-on the period coupling also suggests, would reduce it.
+The earlier pulses are now launched one period apart, and each point runs again, up to four times, with the period set
+to the measured delay until the two agree within 0.5 %, so that the previous t8 edge meets t0 as in lock. Most points
+need one repeat, which doubles the bench's run time. `signoff sim benches/crossings.toml vcdl --corner ff_hot` then
+gave a pattern spur of −45.6 dBc and fout_low 315.2 MHz (still a miss, see "Delay line: slow end at ff, 105 °C"), and
+the tt run −46.8 dBc against −35.9 dBc before (21 December 2026, schematic). The sawtooth on vbn remains a property of
+the circuit, and more decoupling on vbn would reduce it.
