@@ -358,7 +358,8 @@ causes and are not sign-off figures.
 The three bench faults of section 4 were repaired on the same day. The delay-line bench now spaces its first run's
 pulses one 150 MHz period apart and times every later point as in lock, repeating it until the period is within 0.5 %
 of the delay. The sampler bench starts the harmonic latch's clear flip-flop cleared. Each bench was then run again with
-``signoff sim`` on the schematic (21 December 2026, after commit 80b2f57), with the results below. No circuit changed.
+``signoff sim`` on the schematic (21 December 2026, the benches of commit fe03290), with the results below. No circuit
+changed.
 
 .. list-table::
    :header-rows: 1
