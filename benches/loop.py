@@ -2,8 +2,6 @@
 # loop.py                  closed-loop transistor run of dll_core
 # =============================================================================
 
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,11 +11,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dllx4 import measure  # noqa: E402
+from dllx4 import measure, model  # noqa: E402
+from dllx4.bench import (PERIOD, BenchError, environment, includes, line_lines, line_step,  # noqa: E402
+                         measure_pump, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF = 150e6
-PERIOD = 1 / FREF
 STEP = 100e-12                 # growth of the reference period at the step
 START_ERROR = 120e-12          # line made this much too fast at the start
 SETTLE_CYCLES = 55
@@ -34,63 +33,11 @@ LINE_STEP = 10e-12
 LINE_CYCLES = 12               # the line settles to 2 ps within about ten periods
 SECANT_STEPS = 2
 WINDOW_MARGIN = 0.05           # vwin hysteresis and offset allowance, V
-PROGRESS_SECONDS = 120
+SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment: {', '.join(missing)} (run through signoff)")
-    return {name: os.environ[name] for name in names}
-
-
-def say(text):
-    print(f"loop: {text}", flush=True)
-
-
-# ----------------------------------------------------------------------------- ngspice
-def run_ngspice(folder, name, text, raw=None, length=None):
-    """Run a deck in batch mode. With raw, the run writes that file as it goes, and its progress is told."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    started = last_report = time.monotonic()
-    command = ["ngspice", "-b", *(["-r", str(raw)] if raw else []), str(deck)]
-    with open(log, "w") as out:
-        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        while process.poll() is None:
-            time.sleep(2)
-            if raw and length and time.monotonic() - last_report > PROGRESS_SECONDS:
-                last_report = time.monotonic()
-                say(f"{name}: {simulated(raw) * 1e9:.0f} of {length * 1e9:.0f} ns after {last_report - started:.0f} s")
-    text = log.read_text()
-    failed = [line for line in text.splitlines()
-              if line.lstrip().lower().startswith("error") or "Timestep too small" in line or "aborted" in line]
-    if process.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {name} (exit {process.returncode}): {failed[:2]}; see {log}")
-    return time.monotonic() - started
-
-
-def simulated(raw):
-    try:
-        return measure.read_raw(raw)[0][-1]
-    except measure.MeasurementError:
-        return 0.0
-
-
-def common_lines(env):
-    return [
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice' / 'vcdl.sp'}",
-        f".include {ROOT / 'spice' / 'dll_core.sp'}",
-        ".option method=trap",
-    ]
+# vctrl step of the line: from just above the lock point down past the loop's whole move
+STEP_ABOVE = 5e-3
+STEP_SPAN = 1.1
 
 
 def bench_lines(vdd, band, preset_source, en_source, ref_source, vctrl_source=None):
@@ -128,29 +75,10 @@ def window(vdd):
 
 
 def line_deck(env, vdd, band, volts, name):
-    """The line with every tap load (stage, combiner input, tap buffer, wire) at a fixed vctrl.
-
-    The blocks behind the tap buffers do not load the taps and are left out,
-    which halves the cost of the run.
-    """
     stop = LINE_CYCLES * PERIOD
-    lines = ["* dll_x4 line measurement",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'spice' / 'vcdl.sp'}",
-             ".option method=trap",
-             f"vip vdd_ip 0 {vdd}",
-             f"vtb vdd_tb 0 {vdd}",
-             f"vref refsrc 0 pulse(0 {vdd} 1n 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
-             "xrefbuf refsrc 0 0 vdd_tb vdd_tb ref_in sky130_fd_sc_hd__clkbuf_4",
-             f"vb0 b0 0 {(band & 1) * vdd}",
-             f"vb1 b1 0 {(band >> 1) * vdd}",
-             f"vvc vctrl 0 {volts}",
-             "xinbuf ref_in p2 t0 vbpi vbni b0 b1 vdd_ip 0 inbuf",
-             "xline t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn vbpd vbnd b0 b1 vdd_ip 0 vcdl",
-             "xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd_ip 0 rbias",
-             "xcomb t0 t1 t2 t3 t4 t5 t6 t7 comb vdd_ip 0 combiner",
-             "ccomb comb 0 20f",
+    reference = f"vref refsrc 0 pulse(0 {vdd} 1n 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
+    lines = ["* dll_x4 line measurement", *includes(env),
+             *line_lines(vdd, band, reference, f"vvc vctrl 0 {volts}"),
              f".tran {LINE_STEP} {stop} 0 {LINE_STEP}",
              ".control", "run", f"wrdata {name}.txt v(t0) v(t8)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -160,7 +88,7 @@ def steady_delay(env, folder, vdd, band, volts, least):
     """D in steady running at the reference period, taken as the one candidate in [least, least + T)."""
     name = f"line_b{band}_{volts:.3f}".replace(".", "p")
     run_ngspice(folder, name, line_deck(env, vdd, band, volts, name))
-    time_, columns = measure.read_wrdata(folder / f"{name}.txt")
+    time_, columns = wrdata(folder, name)
     t0 = measure.rising_edges(time_, columns[0], vdd / 2)
     t8 = measure.rising_edges(time_, columns[1], vdd / 2)
     if len(t0) < 3 or len(t8) < 1:
@@ -213,7 +141,61 @@ def measure_line(env, folder, vdd):
     (v1, d1), (v2, d2) = slow, fast
     slope = (d2 - d1) / (v2 - v1)
     vlock = v1 + (PERIOD - d1) / slope
-    return band, vlock, slope, first_t0
+    return band, vlock, slope, first_t0, table
+
+
+# ----------------------------------------------------------------------------- model at the lock point
+def lock_params(env, folder, vdd, band, vlock, slope, first_t0, table):
+    """Loop model parameters from this bench's own block runs at the lock point.
+
+    The tuning row of the lock band holds the window ends of the line
+    measurement and the two ends of a vctrl step that spans the loop's move
+    after the 100 ps step. The same run gives the bias path's lag and the
+    line's period sensitivity. The pump is measured at the lock vctrl. Bands
+    other than the lock band are not measured.
+    """
+    top = vlock + STEP_ABOVE
+    bottom = top - STEP_ABOVE - STEP_SPAN * STEP / abs(slope)
+    latency = first_t0 - 1e-9
+    say(f"line step from {top:.3f} to {bottom:.3f} V")
+    step = line_step(env, folder, vdd, band, top, bottom, latency, STEP)
+    say("pump at the lock point")
+    pump, memory, cap = measure_pump(env, folder, vdd, vlock, "pump_lock")
+
+    points = {top: step["delay_top_s"], bottom: step["delay_bottom_s"]}
+    for row_band, volts, delay in table:
+        if int(row_band) == band and not bottom - 0.02 < volts < top + 0.02:
+            points[float(volts)] = float(delay)
+    volts = sorted(points)
+    row = [points[value] for value in volts]
+    sensitivity = (step["delay_longer_s"] - step["delay_bottom_s"]) / STEP
+    doublet = model.fit_doublet(step["share"], PERIOD)
+    params = {
+        "source": f"benches/loop.py at {env['SIGNOFF_CORNER']}: the lock band's line, the line's step response, "
+                  "the pump at the lock vctrl and the capacitance on vctrl, measured on the schematic; the window "
+                  "is the design value and the sampler thresholds are the phsamp design value",
+        "corner": env["SIGNOFF_CORNER"],
+        "vdd": vdd,
+        "preset_v": vdd,
+        "loop_cap_f": cap,
+        "tuning": {"vctrl_v": [round(value, 5) for value in volts],
+                   "delay_s": [row if index == band else None for index in range(model.BANDS)]},
+        "pump": pump,
+        "pumps": [{"vctrl_v": round(vlock, 5), "cap_f": cap, "pump_doublet": memory, **pump}],
+        "pump_doublet": memory,
+        "window": {"vc_lo_v": 0.3 * vdd, "vc_hi_v": 0.7 * vdd},
+        "sampler": {"early_s": SAMPLER_THRESHOLD, "late_s": SAMPLER_THRESHOLD},
+        "period_sensitivity": sensitivity,
+        "doublet": doublet,
+        "line_step_share": [round(float(value), 4) for value in step["share"]],
+    }
+    model.save_params(params, folder / "model_params.json")
+    return params
+
+
+def model_step(params, band):
+    """Comparator errors of the model after the 100 ps step, less the in-lock error."""
+    return model.step_errors(params, FREF, band, step_s=STEP, cycles=4 * AFTER_CYCLES)
 
 
 # ----------------------------------------------------------------------------- closed loop
@@ -222,16 +204,6 @@ def reference_edges(count):
     for cycle in range(1, count + 1):
         edges.append(edges[-1] + PERIOD + (STEP if cycle > SETTLE_CYCLES + HOLD_CYCLES else 0))
     return np.array(edges)
-
-
-def pwl_clock(name, node, edges, vdd, edge_time=100e-12, start=1e-9):
-    points = [(0.0, 0.0)]
-    for index in range(len(edges) - 1):
-        rise = start + edges[index]
-        high = (edges[index + 1] - edges[index]) / 2
-        points += [(rise, 0.0), (rise + edge_time, vdd), (rise + high, vdd), (rise + high + edge_time, 0.0)]
-    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return f"{name} {node} 0 pwl({body})"
 
 
 def run_loop(env, folder, vdd, band, vstart, first_t0):
@@ -243,8 +215,9 @@ def run_loop(env, folder, vdd, band, vstart, first_t0):
     # event is a t8 edge. The reference source starts as in the line measurement.
     rise = first_t0 + EN_WAIT_CYCLES * PERIOD + EN_AFTER_T0
     en = f"ven ensrc 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {vdd})"
-    lines = ["* dll_x4 closed loop", *common_lines(env)]
-    lines += bench_lines(vdd, band, "vpre presetsrc 0 0", en, pwl_clock("vref", "refsrc", edges, vdd))
+    reference = pwl_pulses("vref", "refsrc", 1e-9 + edges[:-1], np.diff(edges) / 2, vdd)
+    lines = ["* dll_x4 closed loop", *includes(env, core=True)]
+    lines += bench_lines(vdd, band, "vpre presetsrc 0 0", en, reference)
     lines += [f".ic v(vctrl)={vstart:.5f}",
               ".save v(xdut.t0) v(xdut.t8) v(xdut.p0) v(xdut.p8) v(clk_out) v(clk_div2) v(vctrl)"
               " v(early) v(late) v(hm2) v(hm3) v(vc_lo) v(vc_hi) i(vip)",
@@ -337,25 +310,45 @@ def main():
     started = time.monotonic()
 
     say(f"corner {env['SIGNOFF_CORNER']}: measuring the delay line")
-    band, vlock, slope, first_t0 = measure_line(env, folder, vdd)
+    band, vlock, slope, first_t0, table = measure_line(env, folder, vdd)
     vstart = vlock + START_ERROR / abs(slope)
     say(f"band {band}, lock near {vlock:.3f} V, Kv = {slope * 1e9:.3f} ns/V, start at {vstart:.3f} V")
+
+    params = lock_params(env, folder, vdd, band, vlock, slope, first_t0, table)
+    errors = model_step(params, band)
+    volts = model.lock_voltage(params, band, PERIOD)
+    model_figures = {
+        "model_settle_cycles": measure.settling_cycles(errors, 0),
+        "model_k_lock": model.loop_gain(params, band, volts),
+        "model_icp_ua": model.pump_current(params, volts) * 1e6,
+        "model_loop_cap_pf": params["loop_cap_f"] * 1e12,
+        "model_kv_ns_per_v": model.delay_gain(params, band, volts) * 1e9,
+        "model_period_sensitivity": params["period_sensitivity"],
+        "model_bias_pole_mhz": params["doublet"]["pole_hz"] / 1e6,
+        "model_bias_direct": (params["doublet"]["pole_hz"] / params["doublet"]["zero_hz"]
+                              if params["doublet"]["zero_hz"] else 0.0),
+        "blocks_minutes": (time.monotonic() - started) / 60,
+    }
+    say(f"model: K = {model_figures['model_k_lock']:.4f}, 100 ps step settles in "
+        f"{model_figures['model_settle_cycles']:.1f} cycles")
 
     say("closed loop")
     seconds, _ = run_loop(env, folder, vdd, band, vstart, first_t0)
     say(f"closed loop took {seconds:.0f} s")
 
     result = figures(folder, vdd)
+    result.update(model_figures)
+    transistor = result["settle_cycles"]
+    result["step_mismatch_pct"] = 100 * abs(result["model_settle_cycles"] - transistor) / transistor
     result["band"] = band
     result["kv_ns_per_v"] = slope * 1e9
     result["run_minutes"] = (time.monotonic() - started) / 60
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError) as error:
+    except (BenchError, measure.MeasurementError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,11 +3,9 @@
 # =============================================================================
 
 import math
-import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -16,18 +14,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dllx4 import jitter, measure, model  # noqa: E402
+from dllx4.bench import (PERIOD, RBIAS, REF_START, BenchError, band_bits, environment, includes,  # noqa: E402
+                         line_step, measure_pump, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF = 150e6
 FREF_SLOW = 75e6
-PERIOD = 1 / FREF
 STEP = 100e-12                 # growth of the reference period at the step
 AFTER_CYCLES = 50
 CLOAD_OUT = "0.5p"
-REF_START = 1e-9
-REF_EDGE = 100e-12
 WORKERS = 2
-PROGRESS_SECONDS = 120
 
 # line measurement
 LINE_FRACTIONS = (1.0, 0.8, 0.7, 0.55, 0.4, 0.2)
@@ -41,10 +37,12 @@ LINE_FIXED_POINT_RUNS = 1
 LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
-PUMP_OFFSETS = (-200e-12, -100e-12, -40e-12, 0.0, 40e-12, 100e-12, 200e-12)
-PUMP_WARMUP = 3
-PUMP_KICK = 100e-15            # bench charge that calibrates the capacitance on vctrl
+PUMP_FRACTIONS = (0.2, 0.5, 0.8)   # of vdd; the middle table also gives the loop capacitance
 SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold; the phsamp bench holds it to 40 to 150 ps
+
+# line step at the lock point: from just above it down past the loop's whole move
+LOCK_STEP_ABOVE = 5e-3
+LOCK_STEP_SPAN = 1.1
 
 # jitter
 KICKS = {                      # kicked node, its name inside the cell, charge, window before and after, count
@@ -56,73 +54,6 @@ KICKS = {                      # kicked node, its name inside the cell, charge, 
 VICTIM = {"stage": "t8", "tapbuf": "p8", "combiner": "clk_out", "outbuf": "clk_out"}
 KICK_WARMUP = 10
 NOISE_DECADES = (1e3, 1e10)
-
-# The one rbias instance of every deck.
-RBIAS = "xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd_ip 0 rbias"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment: {', '.join(missing)} (run through signoff)")
-    return {name: os.environ[name] for name in names}
-
-
-def say(text):
-    print(f"loop: {text}", file=sys.stderr, flush=True)
-
-
-# ----------------------------------------------------------------------------- ngspice
-def run_ngspice(folder, name, text, raw=None, length=None):
-    """Run a deck in batch mode. With raw, the run writes that file as it goes, and its progress is told."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    started = last_report = time.monotonic()
-    command = ["ngspice", "-b", *(["-r", str(raw)] if raw else []), str(deck)]
-    with open(log, "w") as out:
-        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        while process.poll() is None:
-            time.sleep(1)
-            if raw and length and time.monotonic() - last_report > PROGRESS_SECONDS:
-                last_report = time.monotonic()
-                say(f"{name}: {simulated(raw) * 1e9:.0f} of {length * 1e9:.0f} ns after {last_report - started:.0f} s")
-    text = log.read_text()
-    failed = [line for line in text.splitlines()
-              if line.lstrip().lower().startswith("error") or "Timestep too small" in line or "aborted" in line]
-    if process.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {name} (exit {process.returncode}): {failed[:2]}; see {log}")
-    return time.monotonic() - started
-
-
-def simulated(raw):
-    try:
-        return measure.read_raw(raw)[0][-1]
-    except measure.MeasurementError:
-        return 0.0
-
-
-def includes(env, core=False):
-    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'spice' / 'vcdl.sp'}"]
-    if core:
-        lines.append(f".include {ROOT / 'spice' / 'dll_core.sp'}")
-    return lines + [".option method=trap"]
-
-
-def band_bits(band, vdd):
-    return [f"vb0 b0 0 {(band & 1) * vdd}", f"vb1 b1 0 {(band >> 1) * vdd}"]
-
-
-def wrdata(folder, name):
-    time_, columns = measure.read_wrdata(folder / f"{name}.txt")
-    return time_, columns
-
 
 # ----------------------------------------------------------------------------- line
 def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False, marker=None):
@@ -161,13 +92,6 @@ def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=Fals
     lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def pwl_pulses(name, node, rises, high, vdd):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + high, vdd), (rise + high + REF_EDGE, 0.0)]
-    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
 def last_gap(edges, period):
@@ -251,13 +175,7 @@ def measure_band(env, folder, vdd, band):
 
 
 def measure_tuning(env, folder, vdd):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(measure_band, env, folder, vdd, band) for band in range(model.BANDS)]
-        try:
-            results = sorted(future.result() for future in as_completed(futures))
-        except Exception:
-            pool.shutdown(cancel_futures=True)
-            raise
+    results = parallel([(measure_band, env, folder, vdd, band) for band in range(model.BANDS)], WORKERS)
     volts = sorted(value for value, _ in results[0][1])
     table = []
     for band, rows in results:
@@ -267,83 +185,17 @@ def measure_tuning(env, folder, vdd):
 
 
 # ----------------------------------------------------------------------------- pump
-def pump_deck(env, vdd, volts, name):
-    """Two stage copies drive t0 and t8 as the line does, with set offsets, into the tap buffers and pdcp."""
-    cycles = PUMP_WARMUP + 2 * len(PUMP_OFFSETS) + 2
-    offsets = [0.0] * PUMP_WARMUP + [value for value in PUMP_OFFSETS for _ in range(2)] + [0.0, 0.0]
-    points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
-        rise = REF_START + cycle * PERIOD + offset
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + REF_EDGE, 0.0)]
-    feedback = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    kick_at = REF_START + (cycles - 1 + 0.2) * PERIOD
-    kick = 2 * PUMP_KICK / 200e-12
-    lines = ["* dll_x4 pump charge against phase error", *includes(env),
-             f"vip vdd_ip 0 {vdd}", "ven en 0 {0}".format(vdd), "vpre preset 0 0", *band_bits(0, vdd),
-             f"vref ckr 0 pulse(0 {vdd} {REF_START} {REF_EDGE} {REF_EDGE} {PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e})",
-             f"vfb ckf 0 pwl({feedback})",
-             "xdrr ckr 0 0 vdd_ip vdd_ip dr_r sky130_fd_sc_hd__clkbuf_4",
-             "xdrf ckf 0 0 vdd_ip vdd_ip dr_f sky130_fd_sc_hd__clkbuf_4",
-             "cw_dr_r dr_r 0 5f", "cw_dr_f dr_f 0 5f",
-             "xstr dr_r t0 vbp vbn b0 b1 vdd_ip 0 vcdl_stage",
-             "xstf dr_f t8 vbp vbn b0 b1 vdd_ip 0 vcdl_stage",
-             # tap loads: a stage input loaded like a tap, a combiner input and a wire
-             "xdsr t0 t0n vbp vbn b0 b1 vdd_ip 0 vcdl_stage", "xdsf t8 t8n vbp vbn b0 b1 vdd_ip 0 vcdl_stage",
-             "xdtr t0n q0n vdd_ip 0 tapbuf", "xdtf t8n q8n vdd_ip 0 tapbuf",
-             "cw_t0n t0n 0 5f", "cw_t8n t8n 0 5f",
-             "xdcr t0 0 0 0 0 0 0 0 dcr vdd_ip 0 combiner", "xdcf t8 0 0 0 0 0 0 0 dcf vdd_ip 0 combiner",
-             "cw_dcr dcr 0 2f", "cw_dcf dcf 0 2f", "cw_t0 t0 0 5f", "cw_t8 t8 0 5f",
-             "xtb0 t0 p0 vdd_ip 0 tapbuf", "xtb8 t8 p8 vdd_ip 0 tapbuf",
-             "xfan0 p0 0 0 vdd_ip vdd_ip lclk sky130_fd_sc_hd__clkbuf_2",
-             "xfan8 p8 0 0 vdd_ip vdd_ip fan8 sky130_fd_sc_hd__clkbuf_2",
-             "cw_p0 p0 0 10f", "cw_p8 p8 0 10f", "cw_lclk lclk 0 10f", "cw_fan8 fan8 0 10f",
-             "xpd p0 p8 en pb nb vctrl vdd_ip 0 pdcp",
-             "xcap vctrl preset vdd_ip 0 loopcap",
-             "xwin vctrl vc_lo vc_hi vdd_ip 0 vwin",
-             RBIAS,
-             "cw_vctrl vctrl 0 10f", "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f",
-             f"ikick 0 vctrl pwl(0 0 {kick_at:.6e} 0 {kick_at + 100e-12:.6e} {kick:.6e} {kick_at + 200e-12:.6e} 0)",
-             f".ic v(vctrl)={volts:.5f}",
-             f".tran 20p {REF_START + cycles * PERIOD:.6e} 0 20p",
-             ".control", "run", f"wrdata {name}.txt v(t0) v(t8) v(vctrl)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", offsets
-
-
-def measure_pump(env, folder, vdd):
-    """Charge into vctrl against u1 = T - D, and the capacitance on vctrl, at 0.5 vdd.
-
-    vctrl is read at 0.9 T in every cycle, after that cycle's comparator event
-    (about T/2 plus a stage delay) and before the next one.
-    """
-    name = "pump"
-    text, offsets = pump_deck(env, vdd, 0.5 * vdd, name)
-    run_ngspice(folder, name, text)
-    time_, columns = wrdata(folder, name)
-    half = vdd / 2
-    t0 = measure.rising_edges(time_, columns[0], half)
-    t8 = measure.rising_edges(time_, columns[1], half)
-    cycles = len(offsets)
-    start = REF_START + np.arange(cycles) * PERIOD
-    level = np.interp(start + 0.9 * PERIOD, time_, columns[2])
-
-    # capacitance from the bench charge of the last cycle
-    steady = level[-2] - level[-3]
-    kicked = level[-1] - level[-2]
-    if not kicked - steady > 0:
-        raise BenchError("pump: the calibration charge did not raise vctrl")
-    cap = PUMP_KICK / (kicked - steady)
-
-    # one point for the second cycle of every offset
-    errors, charges = [], []
-    for cycle in range(PUMP_WARMUP + 1, PUMP_WARMUP + 2 * len(PUMP_OFFSETS), 2):
-        inside = lambda edges: edges[(edges > start[cycle]) & (edges < start[cycle] + PERIOD)]
-        edge0, edge8 = inside(t0), inside(t8)
-        if len(edge0) != 1 or len(edge8) != 1:
-            raise BenchError(f"pump: cycle {cycle} has {len(edge0)} t0 and {len(edge8)} t8 edges")
-        errors.append(float(edge0[0] - edge8[0]))
-        charges.append(float(cap * (level[cycle] - level[cycle - 1])))
-    order = np.argsort(errors)
-    return {"error_s": [errors[i] for i in order], "charge_c": [charges[i] for i in order]}, cap
+def measure_pumps(env, folder, vdd):
+    """Pump tables at PUMP_FRACTIONS of vdd, in parallel runs, and the one at 0.5 vdd."""
+    jobs = [(measure_pump, env, folder, vdd, fraction * vdd, f"pump_{fraction:.2f}".replace(".", "p"))
+            for fraction in PUMP_FRACTIONS]
+    tables = []
+    for fraction, (table, memory, cap) in zip(PUMP_FRACTIONS, parallel(jobs, WORKERS)):
+        tables.append({"vctrl_v": round(fraction * vdd, 5), "cap_f": cap, "pump_doublet": memory, **table})
+        say(f"pump at {fraction * vdd:.3f} V: Icp = {model.pump_current({'pump': table}) * 1e6:.1f} uA, "
+            f"C = {cap * 1e12:.3f} pF, memory pole {memory['pole_hz'] / 1e6:.1f} MHz, "
+            f"zero {memory['zero_hz'] / 1e6:.1f} MHz")
+    return tables, tables[PUMP_FRACTIONS.index(0.5)]
 
 
 # ----------------------------------------------------------------------------- window
@@ -392,16 +244,18 @@ def measure_blocks(env, folder, vdd):
     started = time.monotonic()
     window = measure_window(env, folder, vdd)
     tuning = measure_tuning(env, folder, vdd)
-    pump, cap = measure_pump(env, folder, vdd)
+    pumps, middle = measure_pumps(env, folder, vdd)
     params = {
-        "source": f"benches/loop.py at {env['SIGNOFF_CORNER']}: line, pump and window measured on the schematic; "
-                  "sampler thresholds are the phsamp design value",
+        "source": f"benches/model.py at {env['SIGNOFF_CORNER']}: line, pump at three vctrl and window measured on "
+                  "the schematic; sampler thresholds are the phsamp design value",
         "corner": env["SIGNOFF_CORNER"],
         "vdd": vdd,
         "preset_v": vdd,
-        "loop_cap_f": cap,
+        "loop_cap_f": middle["cap_f"],
         "tuning": tuning,
-        "pump": pump,
+        "pump": {"error_s": middle["error_s"], "charge_c": middle["charge_c"]},
+        "pumps": pumps,
+        "pump_doublet": middle["pump_doublet"],
         "window": window,
         "sampler": {"early_s": SAMPLER_THRESHOLD, "late_s": SAMPLER_THRESHOLD},
         "doublet": None,
@@ -411,22 +265,22 @@ def measure_blocks(env, folder, vdd):
     return params
 
 
-def measure_period_sensitivity(env, folder, vdd, params):
-    """dD/dT at the 150 MHz lock point, from runs at the period and 4 % above it."""
+def measure_lock_response(env, folder, vdd, params):
+    """The line's step response at the 150 MHz lock point: the bias path's pole-zero pair and dD/dT.
+
+    vctrl steps from just above the lock point down by the move that a 100 ps
+    step asks of the loop, and the period then grows by 100 ps.
+    """
     band, volts = lock_point(params, PERIOD)
-    longer = 1.04 * PERIOD
-    for index in range(2):
-        (folder / f"period_{index}").mkdir(exist_ok=True)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = [pool.submit(settled_delay, env, folder / f"period_{index}", vdd, band, volts, period)
-                for index, period in enumerate((PERIOD, longer))]
-        (near, _, first), (far, _, second) = (run.result() for run in runs)
-    if first != PERIOD or second != longer:
-        raise BenchError("the line dropped pulses at the lock point")
-    sensitivity = (far - near) / (longer - PERIOD)
-    say(f"band {band}, vctrl {volts:.3f} V: D = {near * 1e9:.3f} ns at T, {far * 1e9:.3f} ns at 1.04 T, "
-        f"dD/dT = {sensitivity:.2f}")
-    return sensitivity
+    top = volts + LOCK_STEP_ABOVE
+    bottom = top - LOCK_STEP_ABOVE - LOCK_STEP_SPAN * STEP / abs(model.delay_gain(params, band, volts))
+    step = line_step(env, folder, vdd, band, top, bottom, None, STEP)
+    sensitivity = (step["delay_longer_s"] - step["delay_bottom_s"]) / STEP
+    doublet = model.fit_doublet(step["share"], PERIOD)
+    shares = ", ".join(f"{value:.2f}" for value in step["share"][:6])
+    say(f"band {band}, vctrl {top:.3f} to {bottom:.3f} V: D = {step['delay_top_s'] * 1e9:.3f} to "
+        f"{step['delay_bottom_s'] * 1e9:.3f} ns, shares {shares}; dD/dT = {sensitivity:.3f}")
+    return sensitivity, doublet
 
 
 def gain_range(params):
@@ -611,21 +465,6 @@ def estimate_jitter(env, folder, vdd, params, band, volts):
 
 
 # ----------------------------------------------------------------------------- model figures
-def model_step(params, band, volts):
-    """Comparator errors u = D - T (less the in-lock error) from the cycle that the 100 ps step moves."""
-    loop = model.LoopModel(params, FREF)
-    model.start_lock(loop, band, volts)
-    for _ in range(400):
-        loop.step(band, 0, 1)
-    base = -loop.last_error
-    loop.set_period(PERIOD + STEP)
-    errors = []
-    for _ in range(4 * AFTER_CYCLES):
-        loop.step(band, 0, 1)
-        errors.append(-loop.last_error - base)
-    return np.array(errors)
-
-
 def lock_time(folder, params):
     """lock_time_us from the logic bench with the RTL in Icarus, or None while that bench does not exist."""
     script = ROOT / "benches" / "logic.py"
@@ -645,20 +484,30 @@ def lock_time(folder, params):
 
 
 def model_figures(env, folder, vdd, params):
+    sensitivity, doublet = measure_lock_response(env, folder, vdd, params)
+    params["period_sensitivity"] = sensitivity
+    params["doublet"] = doublet
+    model.save_params(params, folder / "model_params.json")
+
     (k_min, band_min, volts_min, _), (k_max, band_max, volts_max, _) = gain_range(params)
     band, volts = lock_point(params, PERIOD)
-    static = model.static_error(params)
-    # Printed, not applied: off the fixed point D = T the slope was seen to change sign.
-    sensitivity = measure_period_sensitivity(env, folder, vdd, params)
+    static = model.static_error(params, volts)
     result = {
         "line_period_sensitivity": sensitivity,
+        "bias_pole_mhz": doublet["pole_hz"] / 1e6,
+        "bias_direct": doublet["pole_hz"] / doublet["zero_hz"] if doublet["zero_hz"] else 0.0,
         "k_min": k_min, "k_min_band": band_min, "k_min_vctrl_v": volts_min,
         "k_max": k_max, "k_max_band": band_max, "k_max_vctrl_v": volts_max,
         "lock_band": band, "lock_vctrl_v": volts, "k_lock": model.loop_gain(params, band, volts),
-        "icp_ua": model.pump_current(params) * 1e6, "loop_cap_pf": params["loop_cap_f"] * 1e12,
+        "icp_ua": model.pump_current(params, volts) * 1e6, "loop_cap_pf": params["loop_cap_f"] * 1e12,
         "static_error_ps": abs(static) * 1e12, "static_error_signed_ps": static * 1e12,
         "spur_dbc": model.spur_dbc(static, FREF),
     }
+    for table in params["pumps"]:
+        fraction = round(100 * table["vctrl_v"] / vdd)
+        result[f"icp_{fraction}pct_ua"] = model.pump_current({"pump": table}) * 1e6
+    result["settle_cycles"] = measure.settling_cycles(
+        model.step_errors(params, FREF, band, volts, step_s=STEP, cycles=4 * AFTER_CYCLES), 0)
     rms, parts, _ = estimate_jitter(env, folder, vdd, params, band, volts)
     result["jitter_ps"] = rms * 1e12
     for name, value in parts.items():
@@ -689,10 +538,8 @@ def main():
     started = time.monotonic()
     params = measure_blocks(env, folder, vdd)
     result = model_figures(env, folder, vdd, params)
-    result["settle_cycles"] = measure.settling_cycles(model_step(params, result["lock_band"], result["lock_vctrl_v"]), 0)
     result["run_minutes"] = (time.monotonic() - started) / 60
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":

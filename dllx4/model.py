@@ -46,20 +46,25 @@ def check_params(params):
         raise ModelError(f"parameters lack {', '.join(missing)}")
     tuning = params["tuning"]
     volts = np.asarray(tuning["vctrl_v"], dtype=float)
-    delays = np.asarray(tuning["delay_s"], dtype=float)
-    if delays.shape != (BANDS, volts.size) or volts.size < 2:
-        raise ModelError(f"tuning: delay_s must be {BANDS} rows of {volts.size} delays, got {delays.shape}")
+    rows = tuning["delay_s"]
+    if not isinstance(rows, list) or len(rows) != BANDS or all(row is None for row in rows):
+        raise ModelError(f"tuning: delay_s must be {BANDS} rows, one a band (null for a band not measured)")
+    delays = np.asarray([row for row in rows if row is not None], dtype=float)
+    if delays.ndim != 2 or delays.shape[1] != volts.size or volts.size < 2:
+        raise ModelError(f"tuning: every row of delay_s must hold {volts.size} delays")
     if np.any(np.diff(volts) <= 0):
         raise ModelError("tuning: vctrl_v must increase")
     if np.any(delays <= 0):
         raise ModelError("tuning: every delay must be positive")
-    pump = params["pump"]
-    error = np.asarray(pump["error_s"], dtype=float)
-    charge = np.asarray(pump["charge_c"], dtype=float)
-    if error.size < 2 or charge.shape != error.shape or np.any(np.diff(error) <= 0):
-        raise ModelError("pump: error_s must increase and charge_c must match it")
-    if np.any(np.diff(charge) >= 0):
-        raise ModelError("pump: the charge must fall as the error grows (u1 > 0 pulls vctrl down)")
+    check_pump(params["pump"], "pump")
+    pumps = params.get("pumps")
+    if pumps is not None:
+        if not isinstance(pumps, list) or not pumps:
+            raise ModelError("pumps: must be a list of pump tables, each with its vctrl_v")
+        for index, table in enumerate(pumps):
+            check_pump(table, f"pumps[{index}]")
+        if np.any(np.diff([float(table["vctrl_v"]) for table in pumps]) <= 0):
+            raise ModelError("pumps: vctrl_v must increase from table to table")
     if not -2 < params.get("period_sensitivity", 0.0) < 1:
         raise ModelError("period_sensitivity must lie between -2 and 1")
     if params["loop_cap_f"] <= 0:
@@ -74,6 +79,23 @@ def check_params(params):
     for key in ("early_s", "late_s"):
         if params["sampler"][key] <= 0:
             raise ModelError(f"sampler: {key} must be positive")
+    for key in ("doublet", "pump_doublet"):
+        doublet = params.get(key)
+        if doublet and (not doublet.get("pole_hz", 0) > 0 or
+                        not (doublet.get("zero_hz") is None or doublet["zero_hz"] > 0)):
+            raise ModelError(f"{key}: pole_hz must be positive, and zero_hz positive or null")
+
+
+def check_pump(table, name):
+    try:
+        error = np.asarray(table["error_s"], dtype=float)
+        charge = np.asarray(table["charge_c"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{name}: needs numeric error_s and charge_c") from None
+    if error.ndim != 1 or error.size < 2 or charge.shape != error.shape or np.any(np.diff(error) <= 0):
+        raise ModelError(f"{name}: error_s must increase and charge_c must match it")
+    if np.any(np.diff(charge) >= 0):
+        raise ModelError(f"{name}: the charge must fall as the error grows (u1 > 0 pulls vctrl down)")
 
 
 # ----------------------------------------------------------------------------- block curves
@@ -89,6 +111,8 @@ def line_delay(params, band, volts, period=None):
     if band not in range(BANDS):
         raise ModelError(f"band must be 0 to {BANDS - 1}, got {band!r}")
     tuning = params["tuning"]
+    if tuning["delay_s"][band] is None:
+        raise ModelError(f"band {band} was not measured")
     grid = np.asarray(tuning["vctrl_v"], dtype=float)
     rate = 1 / np.asarray(tuning["delay_s"][band], dtype=float)
     volts = min(max(float(volts), 0.0), float(params["vdd"]))
@@ -114,11 +138,31 @@ def delay_gain(params, band, volts, step=5e-3):
     return curve * (1 - params.get("period_sensitivity", 0.0))
 
 
-def pump_charge(params, error):
-    """Charge (C) into vctrl for one comparator event of phase error u1 = T - D."""
-    pump = params["pump"]
-    grid = np.asarray(pump["error_s"], dtype=float)
-    charge = np.asarray(pump["charge_c"], dtype=float)
+def pump_charge(params, error, volts=None):
+    """Charge (C) into vctrl for one comparator event of phase error u1 = T - D, at vctrl.
+
+    With pump tables at several vctrl ("pumps"), the charge is interpolated
+    linearly in vctrl between the two tables about it and held at the outer
+    tables beyond them. Without them, or without volts, the single table
+    ("pump") serves at every vctrl.
+    """
+    tables = params.get("pumps")
+    if volts is None or not tables:
+        return table_charge(params["pump"], error)
+    grid = [float(table["vctrl_v"]) for table in tables]
+    if len(grid) == 1 or volts <= grid[0]:
+        return table_charge(tables[0], error)
+    if volts >= grid[-1]:
+        return table_charge(tables[-1], error)
+    upper = int(np.searchsorted(grid, volts))
+    share = (volts - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+    return (1 - share) * table_charge(tables[upper - 1], error) + share * table_charge(tables[upper], error)
+
+
+def table_charge(table, error):
+    """Charge of one pump table at an error, extended linearly past its ends."""
+    grid = np.asarray(table["error_s"], dtype=float)
+    charge = np.asarray(table["charge_c"], dtype=float)
     if error < grid[0] or error > grid[-1]:
         end = 0 if error < grid[0] else -1
         other = 1 if end == 0 else -2
@@ -127,23 +171,29 @@ def pump_charge(params, error):
     return float(np.interp(error, grid, charge))
 
 
-def pump_current(params):
-    """Icp (A): charge per second of phase error, taken about zero error."""
+def pump_current(params, volts=None):
+    """Icp (A) at vctrl: charge per second of phase error, taken about zero error."""
     step = 20e-12
-    return (pump_charge(params, -step) - pump_charge(params, step)) / (2 * step)
+    return (pump_charge(params, -step, volts) - pump_charge(params, step, volts)) / (2 * step)
 
 
-def pump_offset(params):
-    """Phase error (s) at which the pump delivers no net charge."""
-    pump = params["pump"]
-    grid = np.asarray(pump["error_s"], dtype=float)
-    charge = np.asarray(pump["charge_c"], dtype=float)
-    return float(np.interp(0.0, charge[::-1], grid[::-1]))
+def pump_offset(params, volts=None):
+    """Phase error (s) at which the pump delivers no net charge, at vctrl."""
+    low, high = -1e-9, 1e-9
+    if not pump_charge(params, low, volts) > 0 > pump_charge(params, high, volts):
+        raise ModelError("pump: no zero of the net charge within 1 ns of phase error")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if pump_charge(params, middle, volts) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def loop_gain(params, band, volts, k_scale=1.0):
     """K = Icp |Kv| / C per reference cycle at an operating point."""
-    return k_scale * pump_current(params) * abs(delay_gain(params, band, volts)) / params["loop_cap_f"]
+    return k_scale * pump_current(params, volts) * abs(delay_gain(params, band, volts)) / params["loop_cap_f"]
 
 
 def lock_voltage(params, band, period):
@@ -165,6 +215,103 @@ def lock_voltage(params, band, period):
                     high = middle
             return (low + high) / 2
     return None
+
+
+# ----------------------------------------------------------------------------- bias path
+def bias_step_share(doublet, period, launches):
+    """Share of a vctrl step that the line's delay shows in each launch after it.
+
+    The path from vctrl to the stage currents is r + (1 - r) / (1 + s/wp), a
+    pole-zero pair with r = pole/zero. Launch 0 starts just after the step and
+    sees one period of the pole's settling: 1 - (1 - r) a^(n+1), a = exp(-wp T).
+    """
+    count = np.arange(launches)
+    if not doublet:
+        return np.ones(launches)
+    zero = doublet.get("zero_hz")
+    ratio = doublet["pole_hz"] / zero if zero else 0.0
+    decay = math.exp(-2 * math.pi * doublet["pole_hz"] * period)
+    return 1 - (1 - ratio) * decay ** (count + 1)
+
+
+def fit_doublet(share, period):
+    """Pole-zero pair whose bias_step_share fits a measured one best (least squares).
+
+    share holds, launch by launch from the step, the measured share of the
+    final delay change. The fit searches the pole's decay a a period and takes
+    the direct share r for each a in closed form, with r held to 0 to 2. A
+    path with no lag gives a pole far above the reference.
+    """
+    share = np.asarray(share, dtype=float)
+    if share.ndim != 1 or share.size < 3 or not np.all(np.isfinite(share)):
+        raise ModelError("fit_doublet: needs at least three finite shares")
+    count = np.arange(share.size)
+    best = None
+    for decay in np.linspace(1e-3, 0.995, 995):
+        powers = decay ** (count + 1)
+        lag = float(np.dot(1 - share, powers) / np.dot(powers, powers))
+        lag = min(max(lag, -1.0), 1.0)
+        misfit = float(np.sum((1 - share - lag * powers) ** 2))
+        if best is None or misfit < best[0]:
+            best = (misfit, decay, lag)
+    _, decay, lag = best
+    pole = -math.log(decay) / (2 * math.pi * period)
+    ratio = 1 - lag
+    return {"pole_hz": pole, "zero_hz": pole / ratio if ratio > 0 else None}
+
+
+# ----------------------------------------------------------------------------- pump memory
+def doublet_share(doublet, period):
+    """(r, a) of a pole-zero pair sampled once a period: direct share r = pole/zero, decay a = exp(-wp T)."""
+    zero = doublet.get("zero_hz")
+    ratio = doublet["pole_hz"] / zero if zero else 0.0
+    return ratio, math.exp(-2 * math.pi * doublet["pole_hz"] * period)
+
+
+def delivered_charges(charges, ratio, decay, start=None):
+    """Charge that reaches vctrl event by event when part of every event's charge arrives late.
+
+    y(n) = r x(n) + (1 - r) s(n), s(n) = a s(n-1) + (1 - a) x(n): a share r at
+    once and the rest spread over the later events with decay a, so that a
+    steady charge keeps its value. s starts at start (the first charge when None).
+    """
+    charges = np.asarray(charges, dtype=float)
+    slow = np.array(charges[0] if start is None else start, dtype=float)
+    out = np.empty_like(charges)
+    for index, charge in enumerate(charges):
+        slow = decay * slow + (1 - decay) * charge
+        out[index] = ratio * charge + (1 - ratio) * slow
+    return out
+
+
+def fit_pump_memory(levels, charges, period, skip=2):
+    """Charge of every offset level and the pump's memory, from the charges of a run of held offsets.
+
+    levels[n] names the offset level of event n and charges[n] is the charge
+    measured on vctrl. For each decay a and direct share r on a grid, the level
+    charges and the memory left by earlier events follow by least squares,
+    and the pair with the least misfit wins. The first skip events are left
+    out of the misfit. Returns the level charges (by level index) and the
+    pump doublet.
+    """
+    levels = np.asarray(levels, dtype=int)
+    charges = np.asarray(charges, dtype=float)
+    count = int(levels.max()) + 1
+    if levels.size != charges.size or levels.size < count + skip + 3 or not np.all(np.isfinite(charges)):
+        raise ModelError("fit_pump_memory: needs a finite charge for every event and more events than levels")
+    indicator = np.eye(count)[levels]
+    best = None
+    for decay in np.arange(0.0, 0.951, 0.01):
+        for ratio in np.arange(0.3, 1.501, 0.01):
+            design = np.column_stack([delivered_charges(indicator, ratio, decay, np.zeros(count)),
+                                      (1 - ratio) * decay ** np.arange(1, levels.size + 1)])[skip:]
+            solution, *_ = np.linalg.lstsq(design, charges[skip:], rcond=None)
+            misfit = float(np.sum((design @ solution - charges[skip:]) ** 2))
+            if best is None or misfit < best[0]:
+                best = (misfit, decay, ratio, solution)
+    _, decay, ratio, solution = best
+    pole = -math.log(max(decay, 1e-3)) / (2 * math.pi * period)
+    return solution[:count], {"pole_hz": float(pole), "zero_hz": float(pole / ratio)}
 
 
 # ----------------------------------------------------------------------------- loop
@@ -200,9 +347,10 @@ class LoopModel:
         doublet = params.get("doublet")
         self.doublet = None
         if doublet:
-            if doublet["pole_hz"] <= 0 or doublet["zero_hz"] <= 0:
-                raise ModelError("doublet: pole_hz and zero_hz must be positive")
-            self.doublet = (doublet["pole_hz"] / doublet["zero_hz"], doublet["pole_hz"])
+            zero = doublet.get("zero_hz")
+            self.doublet = (doublet["pole_hz"] / zero if zero else 0.0, doublet["pole_hz"])
+        self.pump_memory = params.get("pump_doublet")
+        self.pump_slow = 0.0
 
     # ------------------------------------------------------------------ state
     @property
@@ -236,6 +384,7 @@ class LoopModel:
         if preset:
             self.vctrl = float(self.params.get("preset_v", self.vdd))
             self.enabled = False
+            self.pump_slow = 0.0
         elif en:
             if not self.enabled:
                 # en rises just after a t0 edge, so the first event is the next t8 edge
@@ -251,16 +400,24 @@ class LoopModel:
                 lead += period
             lead = min(max(lead, -period), period)
             self.last_error = lead
-            charge = self.k_scale * pump_charge(self.params, lead)
+            charge = self._pump(self.k_scale * pump_charge(self.params, lead, self.vctrl), period)
             self.vctrl = min(max(self.vctrl + charge / self.params["loop_cap_f"], 0.0), self.vdd)
         else:
             self.enabled = False
+            self.pump_slow = 0.0
 
         # bias path and line
         self.effective = self._bias(self.vctrl, period)
         self.delay = line_delay(self.params, band, self.effective, period)
         self.cycle += 1
         return self.outputs()
+
+    def _pump(self, charge, period):
+        if not self.pump_memory:
+            return charge
+        ratio, decay = doublet_share(self.pump_memory, period)
+        self.pump_slow = decay * self.pump_slow + (1 - decay) * charge
+        return ratio * charge + (1 - ratio) * self.pump_slow
 
     def _bias(self, volts, period):
         if self.doublet is None:
@@ -335,6 +492,29 @@ def step_response(params, fref_hz, band, step_s=100e-12, cycles=200, k_scale=1.0
     return np.array(errors)
 
 
+def step_errors(params, fref_hz, band, volts=None, step_s=100e-12, cycles=200, settle=400):
+    """Comparator errors, less their in-lock value, from the cycle that a period step of step_s moves.
+
+    The loop starts at the band's lock vctrl (or at volts) and runs settle
+    cycles first, so that the pump offset has set the in-lock error.
+    """
+    if volts is None:
+        volts = lock_voltage(params, band, 1 / fref_hz)
+        if volts is None:
+            raise ModelError(f"band {band} cannot reach {1e9 / fref_hz:.3f} ns")
+    loop = LoopModel(params, fref_hz)
+    start_lock(loop, band, volts)
+    for _ in range(settle):
+        loop.step(band, 0, 1)
+    base = loop.last_error
+    loop.set_period(loop.period + step_s)
+    errors = []
+    for _ in range(cycles):
+        loop.step(band, 0, 1)
+        errors.append(base - loop.last_error)
+    return np.array(errors)
+
+
 def start_lock(loop, band, volts):
     """Place the loop at a vctrl with the comparator already running."""
     loop.band = band
@@ -344,9 +524,9 @@ def start_lock(loop, band, volts):
     loop.harmonic = max(0, round(loop.delay / loop.period) - 1)
 
 
-def static_error(params):
-    """In-lock D - T (s): the error at which the pump's net charge is zero."""
-    return -pump_offset(params)
+def static_error(params, volts=None):
+    """In-lock D - T (s) at vctrl: the error at which the pump's net charge is zero."""
+    return -pump_offset(params, volts)
 
 
 # ----------------------------------------------------------------------------- spur and noise transfer

@@ -441,3 +441,61 @@ def test_read_raw_refuses_a_wrong_variable_count(tmp_path):
 def test_read_raw_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         read_raw(tmp_path / "absent.raw")
+
+
+# ----------------------------------------------------------------------------- line step
+def _line_step_edges(top=PERIOD - 2e-12, move=60e-12, decay=0.5, sensitivity=0.04, step=100e-12):
+    from dllx4 import bench
+
+    launches = bench.STEP_SETTLE + 2 * bench.STEP_WATCH
+    periods = [PERIOD if n < bench.STEP_SETTLE + bench.STEP_WATCH else PERIOD + step for n in range(launches)]
+    t0 = 1e-9 + np.concatenate(([0.0], np.cumsum(periods)))[:launches]
+    delays = np.full(launches, top)
+    after = np.arange(launches) >= bench.STEP_SETTLE
+    delays[after] += move * (1 - decay ** (np.arange(launches)[after] - bench.STEP_SETTLE + 1))
+    delays[bench.STEP_SETTLE + bench.STEP_WATCH:] += sensitivity * step
+    return t0, t0 + delays
+
+
+def test_line_step_figures_of_a_known_response():
+    from dllx4 import bench
+
+    t0, t8 = _line_step_edges()
+    found = bench.step_figures(t0, t8, t0)
+    assert found["delay_top_s"] == pytest.approx(PERIOD - 2e-12, abs=1e-15)
+    assert found["delay_bottom_s"] == pytest.approx(PERIOD + 58e-12, abs=1e-14)
+    assert (found["delay_longer_s"] - found["delay_bottom_s"]) / 100e-12 == pytest.approx(0.04, abs=1e-3)
+    assert found["share"][:3] == pytest.approx([0.5, 0.75, 0.875], abs=1e-3)
+
+
+def test_line_step_of_a_rising_delay_gives_the_same_shares():
+    from dllx4 import bench
+
+    t0, t8 = _line_step_edges(move=-60e-12)
+    found = bench.step_figures(t0, t8, t0)
+    assert found["delay_bottom_s"] < found["delay_top_s"]
+    assert found["share"][:2] == pytest.approx([0.5, 0.75], abs=1e-3)
+
+
+def test_line_step_refuses_a_lost_t8_edge():
+    from dllx4 import bench
+
+    t0, t8 = _line_step_edges()
+    with pytest.raises(bench.BenchError, match="no single t8"):
+        bench.step_figures(t0, np.delete(t8, bench.STEP_SETTLE + 3), t0)
+
+
+def test_line_step_refuses_a_missing_t0_edge():
+    from dllx4 import bench
+
+    t0, t8 = _line_step_edges()
+    with pytest.raises(bench.BenchError, match="t0 edges"):
+        bench.step_figures(np.delete(t0, 5), t8, t0)
+
+
+def test_line_step_refuses_a_step_that_moved_nothing():
+    from dllx4 import bench
+
+    t0, t8 = _line_step_edges(move=1e-12)
+    with pytest.raises(bench.BenchError, match="moved D"):
+        bench.step_figures(t0, t8, t0)

@@ -76,6 +76,138 @@ def test_period_sensitivity_scales_gain():
     assert errors[10] / errors[9] == pytest.approx(1 - 2 * plain, abs=0.005)
 
 
+# ----------------------------------------------------------------------------- pump against vctrl
+def pump_table(volts, icp, offset=0.0):
+    return {"vctrl_v": volts, "error_s": [-1e-9, 1e-9],
+            "charge_c": [icp * (offset + 1e-9), icp * (offset - 1e-9)]}
+
+
+def two_pump_params(offset_low=0.0, offset_high=0.0):
+    params = linear_params(icp=40e-6)
+    params["pumps"] = [pump_table(0.5, 20e-6, offset_low), pump_table(1.3, 60e-6, offset_high)]
+    return params
+
+
+def test_pump_current_interpolated_in_vctrl():
+    params = two_pump_params()
+    assert model.pump_current(params, 0.5) == pytest.approx(20e-6, rel=1e-9)
+    assert model.pump_current(params, 0.9) == pytest.approx(40e-6, rel=1e-9)
+    assert model.pump_current(params, 1.1) == pytest.approx(50e-6, rel=1e-9)
+    assert model.pump_current(params, 1.3) == pytest.approx(60e-6, rel=1e-9)
+
+
+def test_pump_current_held_beyond_the_outer_tables():
+    params = two_pump_params()
+    assert model.pump_current(params, 0.2) == pytest.approx(20e-6, rel=1e-9)
+    assert model.pump_current(params, 1.7) == pytest.approx(60e-6, rel=1e-9)
+
+
+def test_single_pump_table_serves_every_vctrl():
+    params = linear_params(icp=40e-6)
+    for volts in (None, 0.4, 0.9, 1.4):
+        assert model.pump_current(params, volts) == pytest.approx(40e-6, rel=1e-9)
+    params = two_pump_params()
+    assert model.pump_current(params) == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_gain_follows_pump_at_vctrl():
+    params = two_pump_params()
+    # Kv is -5 ns/V everywhere, C = 2.5 pF
+    assert model.loop_gain(params, 0, 0.7) == pytest.approx(30e-6 * 5e-9 / 2.5e-12, rel=0.02)
+    assert model.loop_gain(params, 0, 1.1) == pytest.approx(50e-6 * 5e-9 / 2.5e-12, rel=0.02)
+    assert model.loop_gain(params, 0, 1.1) > model.loop_gain(params, 0, 0.7)
+
+
+def test_pump_offset_interpolated_in_vctrl():
+    # halfway the net charge 0.5 * 20 uA (50 ps - u) + 0.5 * 60 uA (-50 ps - u) is zero at u = -25 ps
+    params = two_pump_params(offset_low=50e-12, offset_high=-50e-12)
+    assert model.pump_offset(params, 0.5) == pytest.approx(50e-12, abs=1e-15)
+    assert model.pump_offset(params, 1.3) == pytest.approx(-50e-12, abs=1e-15)
+    assert model.pump_offset(params, 0.9) == pytest.approx(-25e-12, abs=1e-15)
+    assert model.static_error(params, 0.9) == pytest.approx(25e-12, abs=1e-15)
+
+
+def test_loop_decays_with_gain_at_its_vctrl():
+    params = two_pump_params()
+    for volts in (0.7, 1.1):
+        # a line with D = T at this vctrl in band 0
+        shifted = copy.deepcopy(params)
+        shifted["tuning"]["delay_s"][0] = [PERIOD - 5e-9 * (value - volts) for value in params["tuning"]["vctrl_v"]]
+        gain = model.loop_gain(shifted, 0, volts)
+        errors = model.step_errors(shifted, FREF, 0, cycles=30)
+        assert errors[10] / errors[9] == pytest.approx(1 - gain, abs=0.005)
+
+
+def test_pumps_out_of_order_fail():
+    params = two_pump_params()
+    params["pumps"] = params["pumps"][::-1]
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+
+
+def test_pump_table_of_wrong_sign_at_one_vctrl_fails():
+    params = two_pump_params()
+    params["pumps"][1]["charge_c"] = params["pumps"][1]["charge_c"][::-1]
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+
+
+# ----------------------------------------------------------------------------- bias path
+def test_fit_recovers_a_doublet():
+    doublet = {"pole_hz": 8e6, "zero_hz": 20e6}
+    share = model.bias_step_share(doublet, PERIOD, 16)
+    fitted = model.fit_doublet(share, PERIOD)
+    assert fitted["pole_hz"] == pytest.approx(8e6, rel=0.02)
+    assert fitted["zero_hz"] == pytest.approx(20e6, rel=0.05)
+
+
+def test_fit_recovers_a_pure_pole():
+    # a = 0.6 a period: launch 0 shows 40 %, launch 1 64 %
+    share = 1 - 0.6 ** np.arange(1, 17)
+    fitted = model.fit_doublet(share, PERIOD)
+    assert fitted["pole_hz"] == pytest.approx(-math.log(0.6) / (2 * math.pi * PERIOD), rel=0.01)
+    assert fitted["zero_hz"] is None or fitted["zero_hz"] > 100 * fitted["pole_hz"]
+
+
+def test_fit_of_an_instant_path_puts_the_pole_far_above_the_reference():
+    fitted = model.fit_doublet(np.ones(16), PERIOD)
+    assert fitted["pole_hz"] > FREF
+
+
+def test_fit_of_too_few_launches_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_doublet([0.5, 1.0], PERIOD)
+
+
+def test_bias_lag_holds_back_the_first_correction():
+    params = linear_params(icp=20e-6, cap=2.5e-12, kv=-5e-9)
+    plain = model.step_errors(params, FREF, 0, cycles=30)
+    params["doublet"] = {"pole_hz": 10e6, "zero_hz": None}
+    lagged = model.step_errors(params, FREF, 0, cycles=30)
+    gain = model.loop_gain(params, 0, 0.9)
+    assert plain[1] / plain[0] == pytest.approx(1 - gain, abs=2e-3)
+    # the line shows 1 - exp(-2 pi 10 MHz T) = 34 % of the first correction
+    share = 1 - math.exp(-2 * math.pi * 10e6 * PERIOD)
+    assert lagged[1] / lagged[0] == pytest.approx(1 - share * gain, abs=2e-3)
+
+
+def test_doublet_without_pole_fails():
+    params = linear_params()
+    params["doublet"] = {"pole_hz": 0.0, "zero_hz": None}
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+
+
+# ----------------------------------------------------------------------------- bands not measured
+def test_band_not_measured_is_refused():
+    params = linear_params()
+    params["tuning"]["delay_s"][2] = None
+    model.check_params(params)
+    assert model.line_delay(params, 0, 0.9) == pytest.approx(PERIOD)
+    with pytest.raises(model.ModelError):
+        model.line_delay(params, 2, 0.9)
+
+
 # ----------------------------------------------------------------------------- settling
 @pytest.mark.parametrize("gain", [0.03, 0.05, 0.2])
 def test_first_order_settling(gain):
@@ -259,3 +391,45 @@ def test_missing_source_fails():
     source = (jitter.split_noise(freq, np.full(freq.size, 1e-12)), 1e-6, 1e-3)
     with pytest.raises(jitter.JitterError):
         jitter.estimate({"stage": source}, FREF, 0.05)
+
+
+# ----------------------------------------------------------------------------- pump memory
+def test_delivered_charge_keeps_a_steady_charge():
+    out = model.delivered_charges(np.full(20, 3e-15), 0.7, 0.8)
+    assert out == pytest.approx(np.full(20, 3e-15), rel=1e-12)
+
+
+def test_delivered_charge_of_a_step():
+    # r = 0.7, a = 0.5: the first event brings 0.7 + 0.3 * 0.5, the second 0.7 + 0.3 * 0.75
+    charges = np.concatenate((np.zeros(3), np.full(5, 4e-15)))
+    out = model.delivered_charges(charges, 0.7, 0.5)
+    assert out[3] == pytest.approx(0.85 * 4e-15, rel=1e-12)
+    assert out[4] == pytest.approx(0.925 * 4e-15, rel=1e-12)
+
+
+def test_pump_memory_fit_recovers_levels_and_doublet():
+    levels = np.array([0] * 8 + [1] * 12 + [0] * 4)
+    truth = np.array([0.2e-15, -5e-15])
+    # memory left by earlier events: 1 fC on the slow state at the start
+    measured = model.delivered_charges(truth[levels], 0.75, 0.7, start=1.2e-15)
+    fitted, doublet = model.fit_pump_memory(levels, measured, PERIOD)
+    assert fitted == pytest.approx(truth, abs=2e-18)
+    ratio, decay = model.doublet_share(doublet, PERIOD)
+    assert ratio == pytest.approx(0.75, abs=0.005)
+    assert decay == pytest.approx(0.7, abs=0.005)
+
+
+def test_pump_memory_speeds_the_loop_after_its_first_events():
+    params = linear_params(icp=20e-6, cap=2.5e-12, kv=-5e-9)
+    plain = model.step_errors(params, FREF, 0, cycles=40)
+    params["pump_doublet"] = {"pole_hz": 5e6, "zero_hz": 10e6}
+    slow = model.step_errors(params, FREF, 0, cycles=40)
+    # half the first event's charge comes later, so the first correction is smaller
+    assert abs(slow[1]) > abs(plain[1])
+    assert slow[1] / slow[0] == pytest.approx(1 - (0.5 + 0.5 * (1 - math.exp(-2 * math.pi * 5e6 * PERIOD)))
+                                              * model.loop_gain(params, 0, 0.9), abs=2e-3)
+
+
+def test_pump_memory_fit_refuses_too_few_events():
+    with pytest.raises(model.ModelError):
+        model.fit_pump_memory([0, 1, 1], [0.0, 1e-15, 1e-15], PERIOD)
