@@ -247,7 +247,7 @@ def pump_figures(t0, t8, time_, vctrl, offsets, name="pump"):
 # ----------------------------------------------------------------------------- line
 LINE_TIME_STEP = 10e-12
 STEP_SETTLE = 10               # launches before vctrl steps
-STEP_WATCH = 16                # launches watched after each step
+STEP_WATCH = 12                # launches watched after each step
 STEP_AVERAGE = 4               # launches averaged for a settled delay
 
 

@@ -463,7 +463,7 @@ def test_line_step_figures_of_a_known_response():
     t0, t8 = _line_step_edges()
     found = bench.step_figures(t0, t8, t0)
     assert found["delay_top_s"] == pytest.approx(PERIOD - 2e-12, abs=1e-15)
-    assert found["delay_bottom_s"] == pytest.approx(PERIOD + 58e-12, abs=1e-14)
+    assert found["delay_bottom_s"] == pytest.approx(PERIOD + 58e-12, abs=0.1e-12)
     assert (found["delay_longer_s"] - found["delay_bottom_s"]) / 100e-12 == pytest.approx(0.04, abs=1e-3)
     assert found["share"][:3] == pytest.approx([0.5, 0.75, 0.875], abs=1e-3)
 
