@@ -242,9 +242,9 @@ def measure_window(env, folder, vdd):
 def measure_blocks(env, folder, vdd):
     say(f"corner {env['SIGNOFF_CORNER']}: block measurements")
     started = time.monotonic()
+    pumps, middle = measure_pumps(env, folder, vdd)
     window = measure_window(env, folder, vdd)
     tuning = measure_tuning(env, folder, vdd)
-    pumps, middle = measure_pumps(env, folder, vdd)
     params = {
         "source": f"benches/model.py at {env['SIGNOFF_CORNER']}: line, pump at three vctrl and window measured on "
                   "the schematic; sampler thresholds are the phsamp design value",

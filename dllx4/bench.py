@@ -318,9 +318,15 @@ def step_figures(t0, t8, expected, name="line_step"):
     expected = np.asarray(expected, dtype=float)
     if len(expected) != launches:
         raise BenchError(f"{name}: {len(expected)} launches planned, {launches} needed")
-    if len(t0) < launches or np.any(np.abs(t0[:launches] - expected) > PERIOD / 4):
-        raise BenchError(f"{name}: {len(t0)} t0 edges, not one at each reference edge")
-    delays = launch_delays(t0[:launches], t8, PERIOD)
+    # The line may drop its first launches while the bias starts, so edges are matched by time.
+    t0 = np.asarray(t0, dtype=float)
+    if not len(t0):
+        raise BenchError(f"{name}: no t0 edge")
+    nearest = t0[np.argmin(np.abs(t0[None, :] - expected[:, None]), axis=1)]
+    found = np.abs(nearest - expected) < PERIOD / 4
+    if not np.all(found[STEP_SETTLE - STEP_AVERAGE:]):
+        raise BenchError(f"{name}: a t0 edge is missing after the settling")
+    delays = np.where(found, launch_delays(nearest, t8, PERIOD), math.nan)
     if np.any(~np.isfinite(delays[STEP_SETTLE - STEP_AVERAGE:])):
         raise BenchError(f"{name}: a launch after the settling has no single t8 edge one period on")
 
@@ -333,7 +339,7 @@ def step_figures(t0, t8, expected, name="line_step"):
     share = (delays[STEP_SETTLE:STEP_SETTLE + STEP_WATCH] - before) / (after - before)
     return {"delay_top_s": before, "delay_bottom_s": after, "delay_longer_s": longer, "share": share}
 
-def t0_latency(env, folder, vdd, band, volts, name, cycles=4):
+def t0_latency(env, folder, vdd, band, volts, name, cycles=6):
     """Time from a reference edge at the source to its t0 edge, in steady running."""
     rises = REF_START + np.arange(cycles) * PERIOD
     lines = ["* dll_x4 reference to t0 latency", *includes(env),
@@ -343,6 +349,9 @@ def t0_latency(env, folder, vdd, band, volts, name, cycles=4):
     run_ngspice(folder, name, "\n".join(lines) + "\n")
     time_, columns = wrdata(folder, name)
     t0 = measure.rising_edges(time_, columns[0], vdd / 2)
-    if len(t0) != cycles:
-        raise BenchError(f"{name}: {len(t0)} t0 edges for {cycles} reference edges")
-    return float(t0[-1] - rises[-1])
+    if not len(t0) or t0[-1] < rises[-1]:
+        raise BenchError(f"{name}: no t0 edge after the last reference edge")
+    latency = float(t0[-1] - rises[-1])
+    if not 0 < latency < PERIOD / 2:
+        raise BenchError(f"{name}: t0 follows its reference edge by {latency * 1e9:.3f} ns")
+    return latency

@@ -489,8 +489,16 @@ def test_line_step_refuses_a_missing_t0_edge():
     from dllx4 import bench
 
     t0, t8 = _line_step_edges()
-    with pytest.raises(bench.BenchError, match="t0 edges"):
-        bench.step_figures(np.delete(t0, 5), t8, t0)
+    with pytest.raises(bench.BenchError, match="t0 edge is missing"):
+        bench.step_figures(np.delete(t0, bench.STEP_SETTLE + 2), t8, t0)
+
+
+def test_line_step_takes_a_line_that_dropped_its_first_launches():
+    from dllx4 import bench
+
+    t0, t8 = _line_step_edges()
+    found = bench.step_figures(t0[3:], t8[3:], t0)
+    assert found["share"][:2] == pytest.approx([0.5, 0.75], abs=1e-3)
 
 
 def test_line_step_refuses_a_step_that_moved_nothing():
