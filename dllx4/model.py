@@ -284,7 +284,7 @@ def delivered_charges(charges, ratio, decay, start=None):
     return out
 
 
-def fit_pump_memory(levels, charges, period, skip=2):
+def fit_pump_memory(levels, charges, period, skip=2, slowest=0.8):
     """Charge of every offset level and the pump's memory, from the charges of a run of held offsets.
 
     levels[n] names the offset level of event n and charges[n] is the charge
@@ -301,7 +301,7 @@ def fit_pump_memory(levels, charges, period, skip=2):
         raise ModelError("fit_pump_memory: needs a finite charge for every event and more events than levels")
     indicator = np.eye(count)[levels]
     best = None
-    for decay in np.arange(0.0, 0.951, 0.01):
+    for decay in np.arange(0.0, slowest + 1e-9, 0.01):
         for ratio in np.arange(0.3, 1.501, 0.01):
             design = np.column_stack([delivered_charges(indicator, ratio, decay, np.zeros(count)),
                                       (1 - ratio) * decay ** np.arange(1, levels.size + 1)])[skip:]
