@@ -333,11 +333,11 @@ class LoopModel:
         self.k_scale = float(k_scale)
         self.vdd = float(params["vdd"])
         self.period = 1 / float(fref_hz)
-        self.band = 0
+        self.band = next(band for band, row in enumerate(params["tuning"]["delay_s"]) if row is not None)
         self.vctrl = float(params.get("preset_v", self.vdd))
         self.effective = self.vctrl
         self.slow = self.vctrl
-        self.delay = line_delay(params, 0, self.vctrl, self.period)
+        self.delay = line_delay(params, self.band, self.vctrl, self.period)
         self.enabled = False
         self.harmonic = 0
         self.pending_shift = 0.0
