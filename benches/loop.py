@@ -1,5 +1,5 @@
 # =============================================================================
-# loop.py                  closed-loop transistor run of dll_core
+# loop.py                  closed loop of dll_core against the loop model
 # =============================================================================
 
 import sys

@@ -37,7 +37,7 @@ LINE_FIXED_POINT_RUNS = 1
 LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
-PUMP_FRACTIONS = (0.2, 0.5, 0.8)   # of vdd; the middle table also gives the loop capacitance
+PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run also gives the loop capacitance
 SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold; the phsamp bench holds it to 40 to 150 ps
 
 # line step at the lock point: from just above it down past the loop's whole move

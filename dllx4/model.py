@@ -225,13 +225,17 @@ def bias_step_share(doublet, period, launches):
     pole-zero pair with r = pole/zero. Launch 0 starts just after the step and
     sees one period of the pole's settling: 1 - (1 - r) a^(n+1), a = exp(-wp T).
     """
-    count = np.arange(launches)
     if not doublet:
         return np.ones(launches)
+    ratio, decay = doublet_share(doublet, period)
+    return 1 - (1 - ratio) * decay ** np.arange(1, launches + 1)
+
+
+def doublet_share(doublet, period):
+    """(r, a) of a pole-zero pair sampled once a period: direct share r = pole/zero, decay a = exp(-wp T)."""
     zero = doublet.get("zero_hz")
     ratio = doublet["pole_hz"] / zero if zero else 0.0
-    decay = math.exp(-2 * math.pi * doublet["pole_hz"] * period)
-    return 1 - (1 - ratio) * decay ** (count + 1)
+    return ratio, math.exp(-2 * math.pi * doublet["pole_hz"] * period)
 
 
 def fit_doublet(share, period):
@@ -261,13 +265,6 @@ def fit_doublet(share, period):
 
 
 # ----------------------------------------------------------------------------- pump memory
-def doublet_share(doublet, period):
-    """(r, a) of a pole-zero pair sampled once a period: direct share r = pole/zero, decay a = exp(-wp T)."""
-    zero = doublet.get("zero_hz")
-    ratio = doublet["pole_hz"] / zero if zero else 0.0
-    return ratio, math.exp(-2 * math.pi * doublet["pole_hz"] * period)
-
-
 def delivered_charges(charges, ratio, decay, start=None):
     """Charge that reaches vctrl event by event when part of every event's charge arrives late.
 
@@ -288,11 +285,15 @@ def fit_pump_memory(levels, charges, period, skip=2, slowest=0.8):
     """Charge of every offset level and the pump's memory, from the charges of a run of held offsets.
 
     levels[n] names the offset level of event n and charges[n] is the charge
-    measured on vctrl. For each decay a and direct share r on a grid, the level
-    charges and the memory left by earlier events follow by least squares,
-    and the pair with the least misfit wins. The first skip events are left
-    out of the misfit. Returns the level charges (by level index) and the
-    pump doublet.
+    measured on vctrl. For each decay a (up to slowest) and direct share r on
+    a grid, the level charges and the memory left by earlier events follow by
+    least squares, and the pair with the least misfit wins. The first skip
+    events are left out of the misfit. Returns the level charges (by level
+    index) and the pump doublet.
+
+    A decay above 0.8 a period cannot be told from a slow drift in twelve
+    held events, so the grid stops there by default rather than extrapolate
+    the steady charge.
     """
     levels = np.asarray(levels, dtype=int)
     charges = np.asarray(charges, dtype=float)
@@ -323,6 +324,11 @@ class LoopModel:
     D(n) = D(band, vctrl(n)), so u2(n) = u2(n-1) + K u1(n) with K = Icp |Kv| / C.
     The comparator pairs t0(n) with the t8 edge launched `harmonic` periods
     earlier, so a line that starts above T can lock to 2T or 3T.
+
+    Q is taken from the pump table at the present vctrl. Two pole-zero pairs
+    hold what arrives late: part of each event's charge reaches vctrl over
+    the next events (pump_doublet), and the stage currents follow vctrl
+    through the bias path's lag (doublet). Both keep K at low frequency.
     """
 
     def __init__(self, params, fref_hz, k_scale=1.0):
