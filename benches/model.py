@@ -26,7 +26,8 @@ CLOAD_OUT = "0.5p"
 WORKERS = 2
 
 # line measurement
-LINE_FRACTIONS = (1.0, 0.8, 0.7, 0.55, 0.4, 0.2)
+# The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
+LINE_FRACTIONS = (1.0, 0.85, 0.8, 0.7, 0.55, 0.4, 0.2)
 LINE_STEPS_PER_DELAY = 300
 LINE_CYCLES = (24, 48)         # a run, then a longer one when D is still moving
 LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by 1.4 ps
