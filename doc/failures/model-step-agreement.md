@@ -7,9 +7,10 @@ it at every vctrl. Three parts of the loop were missing from it.
 - The pump's bias follows the stage current, so the pump current falls towards the bottom of the window and rises
   towards the top (34.9, 69.7 and 85.2 uA at 0.2, 0.5 and 0.8 vdd at tt).
 - Part of each pump event's charge reaches vctrl over the next events. Under a held 100 ps error the charge of an
-  event grows by 5 to 20 % over the first few events, which a table of two events an offset does not show.
+  event grows by 5 to 20 % over the first few events at mid-window, and by up to 60 % over twelve events at 0.2 vdd,
+  which a table of two events an offset does not show.
 - The line answers a vctrl step about one launch late. The launch that starts just after the step shows 5 to 25 % of
-  it and the next one 65 to 100 %.
+  it and the next one 65 % or more.
 
 With the model bench's parameters the 100 ps step settled in 25.2, 45.7 and 18.7 cycles at tt, ss and ff, against
 23.3, 33.2 and 19.6 in the transistor loop.
