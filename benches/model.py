@@ -23,7 +23,9 @@ FREF_SLOW = 75e6
 STEP = 100e-12                 # growth of the reference period at the step
 AFTER_CYCLES = 50
 CLOAD_OUT = "0.5p"
-WORKERS = 2
+# A whole run starts this bench last, when the other benches are finishing, so it
+# takes four cores for its independent block runs.
+WORKERS = 4
 
 # line measurement
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.

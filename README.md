@@ -34,13 +34,15 @@ lock, and holds a small APB register block.
 ## 2. Results
 
 Every figure below is from ngspice on the schematic netlists (no layout is drawn yet) through `signoff`, on
-21 December 2026, unless its row says otherwise. The delay-line and comparator figures come from `signoff sim` runs
-of the vcdl and pdcp benches at each corner, the combiner figures from one at tt, ss and ff, and the loop figures from
-the loop bench at each corner (`signoff sim signoff/dll.toml loop --corner C`), and the phsamp, div2, vwin, rbias and
-biasstep figures from one run of those benches at tt, ss and ff, all on the circuits of this release.
-The model figures come from the model bench's block measurements at each corner, with the model's figures computed from
-the parameters that those runs saved, by the bench's own functions, after the runs stopped at the jitter step on a
-node name that was then corrected. A row that is missed stands in `signoff/pending` with its reason.
+21 December 2026, on the circuits of this release, unless its row says otherwise. The delay-line and sampler figures
+come from `signoff sim` runs of the vcdl and phsamp benches at each corner on the benches of commit fe03290. The
+comparator and combiner figures, with their 30 mismatch samples, come from one `signoff sim` of the pdcp and combiner
+benches on the benches of commit 3456c30, which printed the same figures as the clean-clone CI run of commit 2e499e9.
+The loop and model figures come from `signoff sim signoff/dll.toml loop --corner C` and `... model --corner C` on the
+scripts of commit c4e80fd (loop at tt on eb89f84, which runs the same decks). The div2, vwin, rbias and biasstep
+figures come from the CI run of 2e499e9, whose cells and benches for them are those of this release. The model
+figures are the model's, from block measurements on the schematic. A row that is missed stands in `signoff/pending`
+with its reason.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -51,22 +53,22 @@ node name that was then corrected. A row that is missed stands in `signoff/pendi
 | duty | loop.duty_pct | 45 to 55 % | 52.2 | 53.7 | 51.6 | met |
 | power | loop.power_mw | ≤ 6 mW at tt | 4.35 | (4.07) | (5.29) | met |
 | power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.35 | | | missed |
-| model_agreement | loop.step_mismatch_pct | ≤ 20 % | not printed | | | open |
-| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 223.0 | 176.5 | 291.4 | met |
-| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 809.1 | 634.1 | 1051.3 | met |
-| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 23.6 | 15.4 | 30.4 | met |
-| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −35.9 | −39.0 | −38.6 | met |
+| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 5.4 | 4.5 | 7.7 | met |
+| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 223.4 | 176.9 | 292.0 | met |
+| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 811.2 | 636.5 | 1055.8 | met |
+| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 23.6 | 15.3 | 30.2 | met |
+| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −46.8 | −48.2 | −45.3 | met |
 | pdcp_static_error_corners | pdcp.static_error_ps | ±30 ps | 3.6 | −0.9 | −1.7 | met |
 | pdcp_error_low, _high | pdcp.static_error_low_ps (75 MHz), _high_ps, at 0.2 and 0.8 vdd | ±30 ps | 18.6, −3.4 | 13.7, −7.2 | 11.0, −3.4 | met |
-| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | first 8 samples: mean 1.1, σ 6.2 | | | judged in CI |
+| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −15.8 to 20.5 (mean 2.4, σ 6.1) | | | met |
 | output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | 4, 4 | 4, 4 | 4, 4 | met |
-| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −32.6 (8 of 30 above), earlier rbias | | | missed |
+| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −32.6 (4 of 30 above) | | | missed |
 | divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
-| loop_gain_min | model.k_min | ≥ 0.03 | 0.067 | 0.048 | 0.088 | met |
-| loop_gain_max | model.k_max | ≤ 0.2 | 0.269 | 0.183 | 0.324 | missed |
-| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 2.05 | 1.81 | 1.94 | met |
-| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 1.91 | 1.67 | 2.05 | met |
-| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus) | 0, 0 | 2, 0 | | | missed, met |
+| loop_gain_min | model.k_min | ≥ 0.03 | 0.081 | 0.063 | 0.098 | met |
+| loop_gain_max | model.k_max | ≤ 0.2 | 0.223 | 0.268 | 0.252 | missed |
+| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 2.05 | 1.82 | 1.93 | met |
+| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 1.80 | 1.51 | 2.08 | met |
+| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus, 23 cases; run on commit 32cdf14) | 0, 0 | 0, 0 | | | met, met |
 | sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
 | sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 74, 74 | 110, 110 | 62, 62 | met |
 | window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
@@ -81,15 +83,30 @@ bench's tap pattern gives a spur of −42.2 dBc at tt, −46.4 at ss and −43.7
 
 At tt the closed loop starts 137 ps from lock (line too fast) and settles as a first-order loop with no creep. The 100 ps
 step settles from 90 % to 10 % in 23.3 cycles at tt and 33.2 at ss, so the loop gain is about 0.09 and 0.065 a
-cycle. The comparator pins balance 5.2 ps apart at tt while the taps sit 7.0 ps apart. The loop runs took 30, 28 and
-39 minutes at tt, ss and ff on a machine running about ten other simulations.
+cycle. The comparator pins balance 5.2 ps apart at tt while the taps sit 7.0 ps apart. The loop runs took 22.3, 23.2
+and 29.7 minutes at tt, ss and ff on a machine running about ten other simulations, of which 5.6 to 7.7 minutes went
+to the block runs for the model.
 
-The model puts the loop gain at the 150 MHz lock point at 0.088 at tt, 0.048 at ss and 0.108 at ff, from a pump
-current of 66, 53 and 78 µA into 3.7, 4.1 and 3.4 pF on vctrl. Its 100 ps step settles in 25.2, 45.7 and 18.7
-cycles, against 23.3, 33.2 and 19.6 on transistors, so the two agree within 8 % at tt and 5 % at ff but differ by 38 %
-at ss. No run yet makes both, so the model_agreement row is open. The model's in-lock error, from the pump's measured
-offset alone, is 3.5, 5.4 and 8.6 ps, a spur of −52.6, −48.9 and −44.8 dBc. The jitter estimate is dominated by the
+The model takes the pump current at the operating vctrl from pump runs at 0.2, 0.5 and 0.8 vdd, because the pump's
+bias follows the stage current (34.9, 69.7 and 85.2 µA at tt). Each pump run holds a 100 ps error for twelve events
+after its table. Part of each event's charge reaches vctrl over the next events, so the model carries that memory as a
+pole-zero pair and scales the table to the steady charge. An open-line run at the lock point steps vctrl and then the
+reference period. It gives the bias path's lag (a pole of 13 to 18 MHz, so the line answers about one launch late)
+and dD/dT (−0.015 to −0.026), and the model applies both. The loop bench builds the model from its own runs at the
+lock point. Its 100 ps step settles in 24.5, 34.6 and 21.1 cycles against 23.3, 33.2 and 19.6 on transistors, a
+difference of 5.4, 4.5 and 7.7 %. The greatest loop gain is 0.223 at tt and 0.268 at ss, in band 3 at 0.8 vdd,
+where the line's delay gain roughly doubles above 0.8 vdd. Below 0.8 vdd it is 0.178 and 0.170. At ff it is 0.252,
+in band 2 at 0.25 vdd. At the 150 MHz lock point the model bench puts K at 0.080, 0.063 and 0.097, and the model's
+in-lock error from the pump's measured offset at 0.6, 6.1 and 6.5 ps. The jitter estimate is dominated by the
 stages.
+
+The block benches were also run once at the corner crossings that the specification's ranges allow (ss at −40 °C,
+ff at 105 °C and 1.71 V, tt with passives high and low), outside CI with `make crossings`, on 21 December 2026 on the
+schematic. doc/crossings.rst gives the settings, every figure and every miss. Three misses came from the benches (the
+delay-line bench's first run at ss_cold, its pattern figure following the pulse in flight, and the sampler bench's
+start state at ss_cold); those benches were repaired and rerun at every crossing and corner. The line's slow end still
+misses 300 MHz at ff_hot (315.2 MHz), the bias start-up misses at ss_cold (1046 ns) and the bias settling misses at
+every crossing, and each stands in signoff/pending.
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -143,13 +160,19 @@ from its xschem schematic and calls `make test`.
 | `make test` | pytest on the measurement code and the model, then `signoff run` whole on every configuration in signoff/, then the pending list |
 | `make sim BENCH=vcdl CORNER=ss` | One bench at one corner |
 | `make logic`, `make logic-synth` | The logic bench (cocotb on Icarus around the loop model), and a Yosys synthesis check of dll_ctrl |
-| `make crossings` | Each block's shortest bench at the corner crossings (outside CI) |
+| `make crossings` | Each block's shortest bench at the corner crossings (outside CI), recorded in doc/crossings.rst |
 | `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
 | `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
 
 A whole `.ci/run` on a clean clone of commit 2e499e9 took 57 minutes on this 8-core machine on 21 December 2026,
-over the 45 minutes aimed at; its loop corners took 12.8, 12.5 and 17.8 minutes. It ended SIGNOFF FAIL on two logic
-cases that the pending list now holds.
+over the 45 minutes aimed at, and CI took 66 minutes for commit 7886ffa. Since then the comparator bench's mismatch
+samples stop after the mid-window point, which is all that pdcp_static_error judges, and the comparator runs and the
+combiner's band-search runs end once their last edge is measured. A comparator sample takes 1.2 CPU minutes instead
+of 5.0, with every printed figure unchanged (tt, 21 December 2026). Against that, the delay-line bench now repeats
+most points to time them as in lock (about twice its run time), the logic bench runs its reference-monitor cases
+(about 100 s, twice in a run with its fault), and the loop and model benches measure more at the lock point (loop
+22 to 30 minutes a corner with ten other runs on this machine, model 29 to 34). The model bench, which a whole run
+starts last, takes four cores for its block runs. A whole run of this commit has not been timed here.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
@@ -165,7 +188,7 @@ Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
 | dllx4/ | Measurement code (edges, static error, spur, duty, power), the z-domain loop model, the jitter estimate and plots |
 | tests/ | pytest tests of the measurement code and the model, the cocotb bench and reset test of dll_ctrl under logic/, planted faults under faults/; self-made inputs in tests/cases/ |
 | signoff/ | Sign-off configuration, locked limits, pending list |
-| doc/ | Design review, design failures met on the way, plots |
+| doc/ | Design review, results at the corner crossings, design failures met on the way, plots |
 
 ## 7. Loop bench
 
@@ -176,6 +199,11 @@ ends until one brackets D = T, then two false-position steps towards the lock vo
 offset so that the line is at least 100 ps too fast, lets en rise just after a t0 edge once the line runs steadily,
 settles for 55 cycles, holds 32, grows the reference period by 100 ps and runs 50 more cycles.
 
+Between the line measurement and the closed loop it measures the blocks again at the lock point for the loop model.
+An open-line run steps vctrl from 5 mV above the lock voltage down past the loop's move after a 100 ps step, then
+grows the period by 100 ps. The pump run is made at the lock vctrl. The model built from these runs takes the same
+100 ps step at 150 MHz, and both settling times follow the same 90 % to 10 % rule.
+
 | Figure | Definition |
 |---|---|
 | locked | 1 when the 32 hold cycles keep \|t8(n−1) − t0(n)\| within 50 ps, drift under 3 ps over 16 cycles, four output cycles a period, and early, late, hm2, hm3, vc_lo and vc_hi all low |
@@ -184,6 +212,8 @@ settles for 55 cycles, holds 32, grows the reference period by 100 ps and runs 5
 | spur_dbc | Largest sideband at fout ± k·fref (k = 1, 2, 3) from the rising output edges of the hold window |
 | duty_pct, power_mw | Output duty at the 0.5 pF load, and the core's supply power in the hold window |
 | settle_cycles | 90 % to 10 % settling of the 100 ps step, in reference cycles, for the comparison with the model |
+| model_settle_cycles | The model's 90 % to 10 % settling of the same step, from parameters that this bench measured at the lock point |
+| step_mismatch_pct | 100·\|model_settle_cycles − settle_cycles\| / settle_cycles |
 
 Integration is trap with a largest step of 20.8 ps (80 points an output cycle), and ngspice's error control adds steps
 at every edge. Edge timing would normally be integrated at 200 points an output cycle, but at that step one corner took
@@ -193,13 +223,15 @@ control left to refine the edges.
 
 The model bench (`benches/model.py`, bench `model`) measures the blocks at its corner through the same cell netlists
 and runs the sampled loop model of `dllx4/model.py`, u2(n) = u2(n−1) + K·u1(n) with K = Icp·|Kv|/C. It measures the
-line delay of every band over 0.2 to 0.8 vdd (each delay taken once D has settled, paired at a gap left in the
-reference), the pump charge against phase error with the capacitance on vctrl, and the window thresholds. The
+line delay of every band over 0.2 to 0.85 vdd (each delay taken once D has settled, paired at a gap left in the
+reference), the pump charge against phase error at 0.2, 0.5 and 0.8 vdd, each with a held 100 ps error and the
+capacitance on vctrl, the window thresholds, and the line's response to a vctrl step and a period step at the 150 MHz
+lock point. The
 sampler thresholds are the phsamp bench's design value.
 
 | Figure | Definition |
 |---|---|
-| k_min, k_max | Least and greatest K over every band at every control voltage where that band can hold lock (0.8·T at 150 MHz to 1.2·T at 75 MHz) |
+| k_min, k_max | Least and greatest K over every band at every control voltage from 0.2 to 0.8 vdd where the band's delay lies between the 150 MHz and 75 MHz periods, with Icp taken at that vctrl |
 | jitter_ps | Random jitter, 10 kHz to 75 MHz at 600 MHz out, clean reference: an estimate (see below) |
 | lock_time_us | Lock time from reset at 75 MHz, with dll_ctrl in Icarus closing its band search around the model |
 | static_error_ps, spur_dbc | The model's in-lock error from the pump's measured offset, and the sideband that it gives |

@@ -38,3 +38,9 @@ line pattern at ff misses −35 dBc, the current settling is 14 ns slower, and t
 period at ss. A W 24 L 2 device, tried next for less gate drive, split the bands. At L 2 the current spread is about
 0.27 % for any width from 12 to 24 µm, because gm/I rises with the area, so a lower gate drive at the same matching
 needs a larger channel on the switch node.
+
+The delay-line bench was later repaired to time each point as in lock ("vcdl bench: pattern spur at ff, 105 °C
+follows the position of the pulse in flight"). On those trial cells it then gave, at ss and ff, fout_low 172.3 and
+286.6 MHz, fout_high 621.8 and 1062.1 MHz, overlap 12.2 and 32.7 % and a pattern spur of −48.3 dBc at both
+(`signoff sim signoff/dll.toml vcdl --corner ss` and `ff`, schematic, 21 December 2026), so the ff miss above came
+from the bench. The loop, model, comparator samples and crossings are not run on those cells yet.
