@@ -179,9 +179,12 @@ limit was eased. Where a row is still missed it stands in the pending list with 
      - 12 of 30 mismatch samples gave a spur above −35 dBc (worst −31.5 dBc). The stage delay spread by about
        5 ps (1σ) against the 2 ps sized for.
      - blocks spur_mismatch
-     - The restoring inverter's inputs sense the starved node and are sized for about 2 mV (1σ). The starve
-       device's current mismatch is now the larger part and is not fixed yet.
-     - combiner bench with 30 samples (row spur_mismatch), listed as missed.
+     - The restoring inverter's inputs sense the starved node and are sized for about 2 mV (1σ). A rerun of
+       the worst sample with one device group's mismatch removed at a time showed that the starve NMOS, the
+       input switches and the combiner add up at taps 2 and 4, so no single device sets it. Trial cells with
+       the NMOS starve device at W 12 L 2 and an 8 I vbn leg meet the row, but are not yet run in the loop.
+     - combiner bench with 30 samples (row spur_mismatch), listed as missed with four starve-device
+       attempts.
    * - R20
      - rbias reached a false DC point at ss and tt, hidden by a .nodeset in the comparator bench, and the
        loop bench read a line delay of 7.10 ns where the delay-line bench gave 8.57 ns. The high-ohmic
@@ -196,9 +199,10 @@ limit was eased. Where a row is still missed it stands in the pending list with 
        capacitor in rbias made the copied current overshoot and then settle with a 50 ns time constant.
      - degrades model_agreement and run time
      - The Miller capacitor is removed and every leg copies the amplifier's output directly. Two real poles
-       near 25 MHz are left and no zero.
+       near 25 MHz are left and no zero. What remains (the bias lag and the pump's memory under a held
+       error) is measured at the lock point and carried in the model as two pole-zero pairs.
      - bias step bench (row bias_settle, listed as missed at 52 ns against 20 ns at tt); loop bench row
-       model_agreement.
+       model_agreement (5.4, 4.5 and 7.7 % at tt, ss and ff).
    * - R22
      - With inverting stages the output's high and low times were the two polarities' delays (295 and 239 ps
        at vctrl = vdd, tt), which would give 55 % duty.
@@ -217,8 +221,9 @@ limit was eased. Where a row is still missed it stands in the pending list with 
      - The whole CI run took 52 minutes, with the loop runs started after the comparator and combiner
        samples.
      - risks the CI limit
-     - The loop rows come first in the limits, so signoff starts the loop runs first. The measured time is in
-       the README.
+     - The loop rows come first in the limits, so signoff starts the loop runs first. The comparator's
+       mismatch samples stop after the point that their row judges, and the model bench, started last,
+       takes four cores. The measured times are in the README.
      - a timed clean-clone CI run.
    * - R25
      - The CI script ran the sign-off on one configuration only, the loop bench repeated the pairing rule of
