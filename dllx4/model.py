@@ -276,9 +276,14 @@ def delivered_charges(charges, ratio, decay, start=None):
     slow = np.array(charges[0] if start is None else start, dtype=float)
     out = np.empty_like(charges)
     for index, charge in enumerate(charges):
-        slow = decay * slow + (1 - decay) * charge
-        out[index] = ratio * charge + (1 - ratio) * slow
+        slow, out[index] = memory_step(slow, charge, ratio, decay)
     return out
+
+
+def memory_step(slow, charge, ratio, decay):
+    """One event of delivered_charges: the new slow part and the charge that reaches vctrl."""
+    slow = decay * slow + (1 - decay) * charge
+    return slow, ratio * charge + (1 - ratio) * slow
 
 
 def fit_pump_memory(levels, charges, period, skip=2, slowest=0.8):
@@ -422,8 +427,8 @@ class LoopModel:
         if not self.pump_memory:
             return charge
         ratio, decay = doublet_share(self.pump_memory, period)
-        self.pump_slow = decay * self.pump_slow + (1 - decay) * charge
-        return ratio * charge + (1 - ratio) * self.pump_slow
+        self.pump_slow, delivered = memory_step(self.pump_slow, charge, ratio, decay)
+        return delivered
 
     def _bias(self, volts, period):
         if self.doublet is None:
