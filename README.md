@@ -172,7 +172,11 @@ of 5.0, with every printed figure unchanged (tt, 21 December 2026). Against that
 most points to time them as in lock (about twice its run time), the logic bench runs its reference-monitor cases
 (about 100 s, twice in a run with its fault), and the loop and model benches measure more at the lock point (loop
 22 to 30 minutes a corner with ten other runs on this machine, model 29 to 34). The model bench, which a whole run
-starts last, takes four cores for its block runs. A whole run of this commit has not been timed here.
+starts last, takes four cores for its block runs. A whole `.ci/run` on a clean clone of commit 1a90728 with an
+empty HOME then took 66 minutes here (21 December 2026, SIGNOFF OPEN, every failure on the pending list), with
+loop corners of 23.8, 22.4 and 31.0 minutes and the model bench started about 29 minutes in, so CI time stays
+over the 45 minutes aimed at. The next commit only moves one model update into a shared function and was not
+run whole.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
