@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dllx4 import measure, model  # noqa: E402
-from dllx4.bench import (PERIOD, BenchError, environment, includes, line_lines, line_step,  # noqa: E402
+from dllx4.bench import (PERIOD, BenchError, environment, includes, line_lines, line_step, parallel,  # noqa: E402
                          measure_pump, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
@@ -157,10 +157,9 @@ def lock_params(env, folder, vdd, band, vlock, slope, first_t0, table):
     top = vlock + STEP_ABOVE
     bottom = top - STEP_ABOVE - STEP_SPAN * STEP / abs(slope)
     latency = first_t0 - 1e-9
-    say(f"line step from {top:.3f} to {bottom:.3f} V")
-    step = line_step(env, folder, vdd, band, top, bottom, latency, STEP)
-    say("pump at the lock point")
-    pump, memory, cap = measure_pump(env, folder, vdd, vlock, "pump_lock")
+    say(f"line step from {top:.3f} to {bottom:.3f} V, and the pump at the lock point")
+    step, (pump, memory, cap) = parallel([(line_step, env, folder, vdd, band, top, bottom, latency, STEP),
+                                          (measure_pump, env, folder, vdd, vlock, "pump_lock")], 2)
 
     points = {top: step["delay_top_s"], bottom: step["delay_bottom_s"]}
     for row_band, volts, delay in table:
@@ -191,6 +190,12 @@ def lock_params(env, folder, vdd, band, vlock, slope, first_t0, table):
     }
     model.save_params(params, folder / "model_params.json")
     return params
+
+
+def timed(started, function, *arguments):
+    """A call's result, and the minutes from started to its end."""
+    result = function(*arguments)
+    return result, (time.monotonic() - started) / 60
 
 
 def model_step(params, band):
@@ -314,7 +319,12 @@ def main():
     vstart = vlock + START_ERROR / abs(slope)
     say(f"band {band}, lock near {vlock:.3f} V, Kv = {slope * 1e9:.3f} ns/V, start at {vstart:.3f} V")
 
-    params = lock_params(env, folder, vdd, band, vlock, slope, first_t0, table)
+    # The transistor deck needs only the band and the start point, so it runs beside the model's block runs.
+    say("block runs at the lock point, and the closed loop beside them")
+    (params, blocks_minutes), (seconds, _) = parallel(
+        [(timed, started, lock_params, env, folder, vdd, band, vlock, slope, first_t0, table),
+         (run_loop, env, folder, vdd, band, vstart, first_t0)], 2)
+    say(f"closed loop took {seconds:.0f} s")
     errors = model_step(params, band)
     volts = model.lock_voltage(params, band, PERIOD)
     model_figures = {
@@ -327,14 +337,10 @@ def main():
         "model_bias_pole_mhz": params["doublet"]["pole_hz"] / 1e6,
         "model_bias_direct": (params["doublet"]["pole_hz"] / params["doublet"]["zero_hz"]
                               if params["doublet"]["zero_hz"] else 0.0),
-        "blocks_minutes": (time.monotonic() - started) / 60,
+        "blocks_minutes": blocks_minutes,
     }
     say(f"model: K = {model_figures['model_k_lock']:.4f}, 100 ps step settles in "
         f"{model_figures['model_settle_cycles']:.1f} cycles")
-
-    say("closed loop")
-    seconds, _ = run_loop(env, folder, vdd, band, vstart, first_t0)
-    say(f"closed loop took {seconds:.0f} s")
 
     result = figures(folder, vdd)
     result.update(model_figures)

@@ -23,15 +23,16 @@ FREF_SLOW = 75e6
 STEP = 100e-12                 # growth of the reference period at the step
 AFTER_CYCLES = 50
 CLOAD_OUT = "0.5p"
-# A whole run starts this bench last, when the other benches are finishing, so it
-# takes four cores for its independent block runs.
-WORKERS = 4
+# A whole run starts this bench among the last, so its independent block runs go up to
+# eight at a time: the four band sweeps with the three pump runs and the window run,
+# then the kicked and .noise runs beside the line step.
+WORKERS = 8
 
 # line measurement
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
 LINE_FRACTIONS = (1.0, 0.85, 0.8, 0.7, 0.55, 0.4, 0.2)
 LINE_STEPS_PER_DELAY = 300
-LINE_CYCLES = (24, 48)         # a run, then a longer one when D is still moving
+LINE_CYCLES = (16, 32)         # a run, then a longer one when D is still moving; D meets LINE_SETTLED by the tenth launch
 LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by 1.4 ps
 LINE_PRESET_GUESS = 2.2e-9     # band 0 delay at vctrl = vdd, only to size the first period
 LINE_BAND_RATIO = 1.4          # rough delay ratio of neighbouring bands
@@ -177,8 +178,7 @@ def measure_band(env, folder, vdd, band):
     return band, rows
 
 
-def measure_tuning(env, folder, vdd):
-    results = parallel([(measure_band, env, folder, vdd, band) for band in range(model.BANDS)], WORKERS)
+def tuning_table(results):
     volts = sorted(value for value, _ in results[0][1])
     table = []
     for band, rows in results:
@@ -188,12 +188,10 @@ def measure_tuning(env, folder, vdd):
 
 
 # ----------------------------------------------------------------------------- pump
-def measure_pumps(env, folder, vdd):
-    """Pump tables at PUMP_FRACTIONS of vdd, in parallel runs, and the one at 0.5 vdd."""
-    jobs = [(measure_pump, env, folder, vdd, fraction * vdd, f"pump_{fraction:.2f}".replace(".", "p"))
-            for fraction in PUMP_FRACTIONS]
+def pump_tables(results, vdd):
+    """Pump tables at PUMP_FRACTIONS of vdd, from measure_pump's results, and the one at 0.5 vdd."""
     tables = []
-    for fraction, (table, memory, cap) in zip(PUMP_FRACTIONS, parallel(jobs, WORKERS)):
+    for fraction, (table, memory, cap) in zip(PUMP_FRACTIONS, results):
         tables.append({"vctrl_v": round(fraction * vdd, 5), "cap_f": cap, "pump_doublet": memory, **table})
         say(f"pump at {fraction * vdd:.3f} V: Icp = {model.pump_current({'pump': table}) * 1e6:.1f} uA, "
             f"C = {cap * 1e12:.3f} pF, memory pole {memory['pole_hz'] / 1e6:.1f} MHz, "
@@ -245,9 +243,16 @@ def measure_window(env, folder, vdd):
 def measure_blocks(env, folder, vdd):
     say(f"corner {env['SIGNOFF_CORNER']}: block measurements")
     started = time.monotonic()
-    pumps, middle = measure_pumps(env, folder, vdd)
-    window = measure_window(env, folder, vdd)
-    tuning = measure_tuning(env, folder, vdd)
+    # The four band sweeps are the longest chains of runs, so they go first; the pump
+    # and window runs fill the workers beside them.
+    jobs = [(measure_band, env, folder, vdd, band) for band in range(model.BANDS)]
+    jobs += [(measure_pump, env, folder, vdd, fraction * vdd, f"pump_{fraction:.2f}".replace(".", "p"))
+             for fraction in PUMP_FRACTIONS]
+    jobs.append((measure_window, env, folder, vdd))
+    results = parallel(jobs, WORKERS)
+    tuning = tuning_table(results[:model.BANDS])
+    pumps, middle = pump_tables(results[model.BANDS:model.BANDS + len(PUMP_FRACTIONS)], vdd)
+    window = results[-1]
     params = {
         "source": f"benches/model.py at {env['SIGNOFF_CORNER']}: line, pump at three vctrl and window measured on "
                   "the schematic; sampler thresholds are the phsamp design value",
@@ -394,15 +399,15 @@ def edge_offsets(edges, launch):
     return {node: value - launch for node, value in found.items()}
 
 
-def kick_plan(reference, t0_phase):
+def kick_plan(cell, reference, t0_phase):
+    """One cell's kicks, one every second period after the warm-up, and the cycles that the run needs."""
+    node, _, charge, before, after_, count = KICKS[cell]
+    scale = PERIOD / model.STAGES if cell == "stage" else 1e-9
     plan, cycle = [], KICK_WARMUP
-    for cell, (node, _, charge, before, after_, count) in KICKS.items():
-        scale = PERIOD / model.STAGES if cell == "stage" else 1e-9
-        for offset in np.linspace(-before * scale, after_ * scale, count):
-            at = REF_START + cycle * PERIOD + t0_phase + reference[node] + offset
-            plan.append({"cell": cell, "node": node, "charge": charge, "cycle": cycle, "offset": float(offset),
-                         "at": at})
-            cycle += 2
+    for offset in np.linspace(-before * scale, after_ * scale, count):
+        at = REF_START + cycle * PERIOD + t0_phase + reference[node] + offset
+        plan.append({"cell": cell, "node": node, "charge": charge, "cycle": cycle, "offset": float(offset), "at": at})
+        cycle += 2
     return plan, cycle + 2
 
 
@@ -415,48 +420,56 @@ def kick_sources(plan):
     return lines
 
 
-def measure_sensitivities(env, folder, vdd, band, volts):
-    """Edge moves from small charge kicks in one open-loop transient at the lock point.
-
-    A short run first gives each node's edge time after t0 in steady running.
-    In the kicked run every second period carries one kick, and the watched
-    edge is compared with the mean of the unkicked periods on either side.
-    """
+def kick_reference(env, folder, vdd, band, volts):
+    """Each watched node's edge time after t0 in steady running, and t0's phase to the reference."""
     name = "kick_ref"
     run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, KICK_WARMUP, name, output=True))
     edges = watched(*wrdata(folder, name), vdd)
     t0 = edges["t0"]
-    reference = edge_offsets(edges, t0[-3])
-    t0_phase = t0[-3] - (REF_START + (len(t0) - 3) * PERIOD)
+    return edge_offsets(edges, t0[-3]), t0[-3] - (REF_START + (len(t0) - 3) * PERIOD)
 
-    plan, cycles = kick_plan(reference, t0_phase)
-    name = "kicks"
+
+def kicked_cell(env, folder, vdd, band, volts, cell, reference, t0_phase):
+    """(taus, shifts) of one cell: each kick's time and the victim edge's move.
+
+    The kicked period's victim edge is compared with the mean of the unkicked
+    periods on either side.
+    """
+    plan, cycles = kick_plan(cell, reference, t0_phase)
+    name = f"kicks_{cell}"
     run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, cycles, name, kicks=kick_sources(plan),
                                         output=True))
     edges = watched(*wrdata(folder, name), vdd)
     t0 = edges["t0"]
-    results = {}
-    for cell, victim in VICTIM.items():
-        taus, shifts = [], []
-        for kick in (kick for kick in plan if kick["cell"] == cell):
-            moves = []
-            for neighbour in (kick["cycle"] - 1, kick["cycle"], kick["cycle"] + 1):
-                launch = t0[np.argmin(np.abs(t0 - (REF_START + neighbour * PERIOD + t0_phase)))]
-                moves.append(edge_offsets(edges, launch)[victim])
-            taus.append(kick["offset"])
-            shifts.append(moves[1] - (moves[0] + moves[2]) / 2)
-        results[cell] = jitter.sensitivity(taus, shifts, KICKS[cell][2])
-        say(f"{cell}: kicks at {KICKS[cell][0]} move {victim} by {min(shifts) * 1e12:.2f} to "
-            f"{max(shifts) * 1e12:.2f} ps")
-    return results
+    taus, shifts = [], []
+    for kick in plan:
+        moves = []
+        for neighbour in (kick["cycle"] - 1, kick["cycle"], kick["cycle"] + 1):
+            launch = t0[np.argmin(np.abs(t0 - (REF_START + neighbour * PERIOD + t0_phase)))]
+            moves.append(edge_offsets(edges, launch)[VICTIM[cell]])
+        taus.append(kick["offset"])
+        shifts.append(moves[1] - (moves[0] + moves[2]) / 2)
+    say(f"{cell}: kicks at {KICKS[cell][0]} move {VICTIM[cell]} by {min(shifts) * 1e12:.2f} to "
+        f"{max(shifts) * 1e12:.2f} ps")
+    return taus, shifts
 
 
-def estimate_jitter(env, folder, vdd, params, band, volts):
-    sensitivities = measure_sensitivities(env, folder, vdd, band, volts)
-    sources = {}
-    for cell in ("stage", "tapbuf", "combiner", "outbuf"):
-        noise = measure_noise(env, folder, vdd, cell, band, volts)
-        sources[cell] = (noise, *sensitivities[cell])
+def jitter_runs(env, folder, vdd, band, volts):
+    """Delay sensitivities from small charge kicks, one open-loop transient a cell, and each cell's .noise.
+
+    A short run first gives each node's edge time after t0; the kicked runs and
+    the .noise runs then go WORKERS at a time.
+    """
+    reference, t0_phase = kick_reference(env, folder, vdd, band, volts)
+    jobs = [(kicked_cell, env, folder, vdd, band, volts, cell, reference, t0_phase) for cell in KICKS]
+    jobs += [(measure_noise, env, folder, vdd, cell, band, volts) for cell in KICKS]
+    results = parallel(jobs, WORKERS)
+    sensitivities = {cell: jitter.sensitivity(*kicked, KICKS[cell][2]) for cell, kicked in zip(KICKS, results)}
+    return sensitivities, dict(zip(KICKS, results[len(KICKS):]))
+
+
+def estimate_jitter(folder, params, band, volts, sensitivities, noises):
+    sources = {cell: (noises[cell], *sensitivities[cell]) for cell in ("stage", "tapbuf", "combiner", "outbuf")}
     sources["inbuf"] = sources["stage"]
     gain = model.loop_gain(params, band, volts)
     freq, spectra, rms = jitter.estimate(sources, FREF, gain)
@@ -487,13 +500,15 @@ def lock_time(folder, params):
 
 
 def model_figures(env, folder, vdd, params):
-    sensitivity, doublet = measure_lock_response(env, folder, vdd, params)
+    # The line step and the jitter runs are independent, so they run side by side.
+    band, volts = lock_point(params, PERIOD)
+    (sensitivity, doublet), (sensitivities, noises) = parallel(
+        [(measure_lock_response, env, folder, vdd, params), (jitter_runs, env, folder, vdd, band, volts)], 2)
     params["period_sensitivity"] = sensitivity
     params["doublet"] = doublet
     model.save_params(params, folder / "model_params.json")
 
     (k_min, band_min, volts_min, _), (k_max, band_max, volts_max, _) = gain_range(params)
-    band, volts = lock_point(params, PERIOD)
     static = model.static_error(params, volts)
     result = {
         "line_period_sensitivity": sensitivity,
@@ -511,7 +526,7 @@ def model_figures(env, folder, vdd, params):
         result[f"icp_{fraction}pct_ua"] = model.pump_current({"pump": table}) * 1e6
     result["settle_cycles"] = measure.settling_cycles(
         model.step_errors(params, FREF, band, volts, step_s=STEP, cycles=4 * AFTER_CYCLES), 0)
-    rms, parts, _ = estimate_jitter(env, folder, vdd, params, band, volts)
+    rms, parts, _ = estimate_jitter(folder, params, band, volts, sensitivities, noises)
     result["jitter_ps"] = rms * 1e12
     for name, value in parts.items():
         result[f"jitter_{name}_ps"] = value * 1e12
