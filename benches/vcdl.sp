@@ -127,6 +127,7 @@ end
 
 let run  = 0
 let redo = 0
+let unsettled_points = 0
 let dest = 6.6667n
 let dtop = vector(4)*0
 while run < nrun
@@ -227,10 +228,15 @@ while run < nrun
 * A point runs again, up to four times, until its period is within 0.5 % of the delay,
 * so that the pulse in flight sits where it would in lock
   let miss = abs(dd/dest - 1)
+* A point that still misses after its four repeats is counted, and its row fails.
   if run > 0 & redo < 4 & miss > 0.005
     let redo = redo + 1
     let dest = dd
   else
+    if run > 0 & miss > 0.005
+      let unsettled_points = unsettled_points + 1
+      echo "unsettled point: band $&band vctrl $&vcv delay $&dd period $&dest"
+    end
     let redo = 0
     if run = 0
       let dmin = dd
@@ -336,5 +342,6 @@ print band2_fmin_mhz band2_fmax_mhz band3_fmin_mhz band3_fmax_mhz
 print kv_band0_ns_per_v kv_band1_ns_per_v kv_band2_ns_per_v kv_band3_ns_per_v
 print tap_duty_min_pct tap_duty_max_pct tap_spread_max_pct
 print split_min_pct split_max_pct pattern_spur_dbc
+print unsettled_points
 .endc
 .end
