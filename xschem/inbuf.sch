@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} -1310 320 0 0 {name=l27 sel=true lab=clrdn}
 C {devices/lab_pin.sym} -1190 300 2 0 {name=l28 sel=true lab=clrn}
 T {reset pulse of about 0.4 ns on each rise of clr} -1330 350 0 0 0.2 0.2 {}
 T {clr comes from t2's tap buffer. With the stage copy in front of t0, t2 lies 3D/8 after the set, so the clear stays ahead of the next set up to D = 2T and the line still carries one pulse a period at a lock to 2T.} -2400 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPS W=86 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPS W=43 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 2 0 {name=l29 sel=true lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l30 sel=true lab=vbp}
 C {devices/lab_pin.sym} 20 -270 2 0 {name=l31 sel=true lab=sp}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 20 70 2 0 {name=l37 sel=true lab=ramp}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l38 sel=true lab=q}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l39 sel=true lab=sn}
 C {devices/lab_pin.sym} 20 100 2 0 {name=l40 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNS W=60 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNS W=12 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l41 sel=true lab=sn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l42 sel=true lab=vbn}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l43 sel=true lab=vss}
