@@ -8,8 +8,8 @@ device's saturation voltage, and in triode its gate-channel capacitance (about 0
 ramp, so the ramp drops by several hundred millivolts at once and the drain swing couples into vbn. At tt the line
 lost most of its control range and its wavefront lost its even spacing.
 
-The runs below were made on the schematic with `signoff sim` on 21 December 2026, against the same benches on
-the previous sizes.
+The runs below were made on the schematic with `signoff sim` on 21 December 2026. The previous sizes' figures come
+from the CI run of commit 2e499e9, whose cells are those of ce78259.
 
 | Bench, corner | Figure | Previous sizes | W 60 L 2, W 86 L 1.5 |
 |---|---|---|---|
