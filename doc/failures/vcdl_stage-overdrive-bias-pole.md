@@ -1,4 +1,4 @@
-# vcdl_stage: a higher starve overdrive slowed vbn and raised the line pattern
+# vcdl_stage: a starve device at twice the overdrive slowed vbn and lost headroom at ss
 
 ## Cause
 MNS went from W 24 L 1 to W 12 L 2. On the same gate area its threshold spread is unchanged, but it runs at about
@@ -6,18 +6,29 @@ MNS went from W 24 L 1 to W 12 L 2. On the same gate area its threshold spread i
 0.27 % (1σ, from the kit's matching constant). The rbias replicas took the same length (W 3.75 L 2). The replica
 diode's transconductance fell by the same factor while vbn kept its load, so the vbn pole halved, and each stage's
 switch node now swings to a higher saturation voltage and kicks vbn harder. The kicks of one wavefront add up before
-vbn recovers, and the first and last stage intervals of the line drew apart.
+vbn recovers, so the first stage interval of the line drew apart from the others.
 
-The table below compares the schematic runs (`signoff sim`, tt, 21 December 2026) with the CI run of 2e499e9.
+Running the vbn replica leg at 8 I (eight copies of MX and MPF, replica W 7.5 L 2) restored most of the settling and
+the tt pattern, but at ss vbn reaches 1.40 V in preset and MNS leaves saturation before the ramp reaches the
+restoring threshold. The line's preset delay at ss rose from 3.92 ns to 4.75 ns, the delay-line bench's first
+point (timed at a 4 ns period) lost its second pulse, and no band figure was measured at ss. At ff the first stage
+interval at the top of band 0 was 13 ps longer than the others.
 
-| Bench, tt | Figure | W 24 L 1 | W 12 L 2, legs at 4 I | W 12 L 2, vbn leg at 8 I |
+The table below compares the schematic runs (`signoff sim`, 21 December 2026) with the CI run of 2e499e9. The 8 I
+column is commit d7e0263.
+
+| Bench | Figure | W 24 L 1 | W 12 L 2, legs at 4 I | W 12 L 2, vbn leg at 8 I |
 |---|---|---|---|---|
-| vcdl | pattern_spur_dbc | −35.9 | −33.3 | −37.6 |
-| vcdl | fout_low_mhz, fout_high_mhz | 223.0, 809.1 | 232.4, 856.4 | 218.4, 807.8 |
-| vcdl | overlap_min_pct | 23.6 | 21.2 | 25.1 |
-| biasstep | settle_ns | 52.3 | 74.3 | 66.3 |
+| vcdl, tt | pattern_spur_dbc | −35.9 | −33.3 | −37.6 |
+| vcdl, tt | fout_low_mhz, fout_high_mhz | 223.0, 809.1 | 232.4, 856.4 | 218.4, 807.8 |
+| vcdl, tt | overlap_min_pct | 23.6 | 21.2 | 25.1 |
+| vcdl, ss | fout, overlap, pattern | 176.5, 634.1, 15.4 %, −39.0 | not run | not measured (first point lost its edges) |
+| vcdl, ff | fout_low_mhz, fout_high_mhz | 291.4, 1051.3 | not run | 286.2, 1057.4 |
+| vcdl, ff | overlap_min_pct, pattern_spur_dbc | 30.4, −38.6 | not run | 32.8, −33.7 |
+| biasstep, tt | settle_ns | 52.3 | 74.3 | 66.3 |
+| combiner, tt, 30 samples | spur_dbc, worst | −32.62 (4 above −35) | not run | −35.12 (none above −35) |
 
 ## Fix
-The vbn replica leg runs at 8 I, with eight copies of MX and MPF and the replica at W 7.5 L 2 (1/1.6 of a stage),
-which restores the vbn pole. The vbp leg and the single-stage legs of the input buffer copy and the dummy stay at
-4 I. The current settling stays 14 ns slower than before, worst after a release from preset to 0.8 vdd.
+The overdrive must stay close to that of the W 24 L 1 device. At L 2 the current spread is about 0.27 % for any
+width from 12 to 24 µm (gm/I rises as the area grows), so W 24 L 2 keeps the matching gain at 0.88 V of gate drive
+(0.81 V before) instead of 1.03 V.
