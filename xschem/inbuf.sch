@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 20 70 2 0 {name=l37 sel=true lab=ramp}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l38 sel=true lab=q}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l39 sel=true lab=sn}
 C {devices/lab_pin.sym} 20 100 2 0 {name=l40 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNS W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNS W=12 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l41 sel=true lab=sn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l42 sel=true lab=vbn}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l43 sel=true lab=vss}

@@ -178,12 +178,12 @@ C {devices/lab_pin.sym} 5980 500 0 0 {name=l117 sel=true lab=vdd}
 C {devices/lab_pin.sym} 6020 530 2 0 {name=l118 sel=true lab=ns}
 C {devices/lab_pin.sym} 6020 500 2 0 {name=l119 sel=true lab=vss}
 T {replica inverter NMOS} 6060 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 750 0 0 {name=MRNS W=15 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 750 0 0 {name=MRNS W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6020 720 2 0 {name=l120 sel=true lab=ns}
 C {devices/lab_pin.sym} 5980 750 0 0 {name=l121 sel=true lab=vbn}
 C {devices/lab_pin.sym} 6020 780 2 0 {name=l122 sel=true lab=vss}
 C {devices/lab_pin.sym} 6020 750 2 0 {name=l123 sel=true lab=vss}
-T {replica starve NMOS at 8 I, 1/1.6 of a stage. The L 2 starve devices double the gate load on vbn at a lower gm/I, so this leg takes twice the current to keep the vbn pole} 6060 730 0 0 0.2 0.2 {}
+T {replica starve NMOS at 8 I, 1/1.6 of a stage. The L 2 starve devices run at twice the overdrive, so this leg takes twice the current to keep the vbn pole} 6060 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6800 1000 0 0 {name=MRPS W=12 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6820 1030 2 0 {name=l124 sel=true lab=ps}
 C {devices/lab_pin.sym} 6780 1000 0 0 {name=l125 sel=true lab=vbp}
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 6820 1470 2 0 {name=l132 sel=true lab=vbp}
 C {devices/lab_pin.sym} 6780 1500 0 0 {name=l133 sel=true lab=vdd}
 C {devices/lab_pin.sym} 6820 1530 2 0 {name=l134 sel=true lab=ns2}
 C {devices/lab_pin.sym} 6820 1500 2 0 {name=l135 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6800 1750 0 0 {name=MRNS2 W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 1750 0 0 {name=MRNS2 W=3.75 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6820 1720 2 0 {name=l136 sel=true lab=ns2}
 C {devices/lab_pin.sym} 6780 1750 0 0 {name=l137 sel=true lab=vbn}
 C {devices/lab_pin.sym} 6820 1780 2 0 {name=l138 sel=true lab=vss}
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 8020 470 2 0 {name=l144 sel=true lab=vbni}
 C {devices/lab_pin.sym} 7980 500 0 0 {name=l145 sel=true lab=vdd}
 C {devices/lab_pin.sym} 8020 530 2 0 {name=l146 sel=true lab=nsi}
 C {devices/lab_pin.sym} 8020 500 2 0 {name=l147 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 8000 750 0 0 {name=MRNSI W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 750 0 0 {name=MRNSI W=3.75 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8020 720 2 0 {name=l148 sel=true lab=nsi}
 C {devices/lab_pin.sym} 7980 750 0 0 {name=l149 sel=true lab=vbni}
 C {devices/lab_pin.sym} 8020 780 2 0 {name=l150 sel=true lab=vss}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 8820 1470 2 0 {name=l160 sel=true lab=vbpi}
 C {devices/lab_pin.sym} 8780 1500 0 0 {name=l161 sel=true lab=vdd}
 C {devices/lab_pin.sym} 8820 1530 2 0 {name=l162 sel=true lab=ns2i}
 C {devices/lab_pin.sym} 8820 1500 2 0 {name=l163 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 8800 1750 0 0 {name=MRNS2I W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 1750 0 0 {name=MRNS2I W=3.75 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8820 1720 2 0 {name=l164 sel=true lab=ns2i}
 C {devices/lab_pin.sym} 8780 1750 0 0 {name=l165 sel=true lab=vbni}
 C {devices/lab_pin.sym} 8820 1780 2 0 {name=l166 sel=true lab=vss}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 10020 470 2 0 {name=l172 sel=true lab=vbnd}
 C {devices/lab_pin.sym} 9980 500 0 0 {name=l173 sel=true lab=vdd}
 C {devices/lab_pin.sym} 10020 530 2 0 {name=l174 sel=true lab=nsd}
 C {devices/lab_pin.sym} 10020 500 2 0 {name=l175 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 10000 750 0 0 {name=MRNSD W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 750 0 0 {name=MRNSD W=3.75 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 10020 720 2 0 {name=l176 sel=true lab=nsd}
 C {devices/lab_pin.sym} 9980 750 0 0 {name=l177 sel=true lab=vbnd}
 C {devices/lab_pin.sym} 10020 780 2 0 {name=l178 sel=true lab=vss}
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 10820 1470 2 0 {name=l188 sel=true lab=vbpd}
 C {devices/lab_pin.sym} 10780 1500 0 0 {name=l189 sel=true lab=vdd}
 C {devices/lab_pin.sym} 10820 1530 2 0 {name=l190 sel=true lab=ns2d}
 C {devices/lab_pin.sym} 10820 1500 2 0 {name=l191 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 10800 1750 0 0 {name=MRNS2D W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 10800 1750 0 0 {name=MRNS2D W=3.75 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 10820 1720 2 0 {name=l192 sel=true lab=ns2d}
 C {devices/lab_pin.sym} 10780 1750 0 0 {name=l193 sel=true lab=vbnd}
 C {devices/lab_pin.sym} 10820 1780 2 0 {name=l194 sel=true lab=vss}

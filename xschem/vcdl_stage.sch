@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} 20 70 2 0 {name=l9 sel=true lab=ramp}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l10 sel=true lab=in}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l11 sel=true lab=sn}
 C {devices/lab_pin.sym} 20 100 2 0 {name=l12 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNS W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNS W=12 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l13 sel=true lab=sn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 sel=true lab=vbn}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l15 sel=true lab=vss}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l16 sel=true lab=vss}
-T {pull-down starve at 12.8 I, mirrored from the rbias replica. It times every rising tap edge. At L 2 its current spreads by 0.28 % (1 sigma), half that of W 24 L 1, for 70 mV more gate drive} 60 280 0 0 0.2 0.2 {}
+T {pull-down starve at 12.8 I, mirrored from the rbias replica. It times every rising tap edge. L 2 at about 0.45 V of overdrive halves its current spread (0.27 %, 1 sigma) on the gate area of W 24 L 1} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -100 0 0 {name=CF model=cap_mim_m3_1 W=6.15 L=6.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 350 -130 0 0 {name=l17 sel=true lab=ramp}
 C {devices/lab_pin.sym} 350 -70 0 0 {name=l18 sel=true lab=vss}
