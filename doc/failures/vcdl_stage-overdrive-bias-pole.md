@@ -10,8 +10,10 @@ vbn recovers, so the first stage interval of the line drew apart from the others
 
 Running the vbn replica leg at 8 I (eight copies of MX and MPF, replica W 7.5 L 2) restored most of the settling and
 the tt pattern, but at ss vbn reaches 1.40 V in preset and MNS leaves saturation before the ramp reaches the
-restoring threshold. The line's preset delay at ss rose from 3.92 ns to 4.75 ns, the delay-line bench's first
-point (timed at a 4 ns period) lost its second pulse, and no band figure was measured at ss. At ff the first stage
+restoring threshold. The line's preset delay at ss rose from 3.92 ns to 4.77 ns, the delay-line bench's first
+point (timed at a 4 ns period) lost its second pulse, and no band figure was measured at ss. A copy of that deck
+whose first point is timed at a 5 ns period, run in ngspice outside signoff, gave 172.0 and 619.7 MHz, an overlap of
+12.4 % and a pattern of −40.6 dBc at ss, so the bands still meet there with less margin. At ff the first stage
 interval at the top of band 0 was 13 ps longer than the others.
 
 The table below compares the schematic runs (`signoff sim`, 21 December 2026) with the CI run of 2e499e9. The 8 I
@@ -22,13 +24,15 @@ column is commit d7e0263.
 | vcdl, tt | pattern_spur_dbc | −35.9 | −33.3 | −37.6 |
 | vcdl, tt | fout_low_mhz, fout_high_mhz | 223.0, 809.1 | 232.4, 856.4 | 218.4, 807.8 |
 | vcdl, tt | overlap_min_pct | 23.6 | 21.2 | 25.1 |
-| vcdl, ss | fout, overlap, pattern | 176.5, 634.1, 15.4 %, −39.0 | not run | not measured (first point lost its edges) |
+| vcdl, ss | fout, overlap, pattern | 176.5, 634.1, 15.4 %, −39.0 | not run | not measured (first point lost its edges); 172.0, 619.7, 12.4 %, −40.6 from the 5 ns copy |
 | vcdl, ff | fout_low_mhz, fout_high_mhz | 291.4, 1051.3 | not run | 286.2, 1057.4 |
 | vcdl, ff | overlap_min_pct, pattern_spur_dbc | 30.4, −38.6 | not run | 32.8, −33.7 |
 | biasstep, tt | settle_ns | 52.3 | 74.3 | 66.3 |
 | combiner, tt, 30 samples | spur_dbc, worst | −32.62 (4 above −35) | not run | −35.12 (none above −35) |
 
-## Fix
-The overdrive must stay close to that of the W 24 L 1 device. At L 2 the current spread is about 0.27 % for any
-width from 12 to 24 µm (gm/I rises as the area grows), so W 24 L 2 keeps the matching gain at 0.88 V of gate drive
-(0.81 V before) instead of 1.03 V.
+## Status
+Open. The 8 I vbn leg is kept at d7e0263, where every mismatch sample of the combiner bench meets −35 dBc, but the
+line pattern at ff misses −35 dBc, the current settling is 14 ns slower, and the delay-line bench needs a longer first
+period at ss. A W 24 L 2 device, tried next for less gate drive, split the bands. At L 2 the current spread is about
+0.27 % for any width from 12 to 24 µm, because gm/I rises with the area, so a lower gate drive at the same matching
+needs a larger channel on the switch node.
