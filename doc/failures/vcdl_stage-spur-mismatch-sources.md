@@ -15,7 +15,7 @@ The table below lists the sideband and the rising output edge errors at 150 MHz 
 |---|---|---|
 | none | −32.62 | 0, −16.3, −17.8, 0.9 |
 | starve NMOS (MNS) | −33.87 | 0, −16.8, −9.3, 2.4 |
-| starve PMOS (MPS) | −32.62 | 0, −16.3, −17.8, 0.9 (unchanged) |
+| starve PMOS (MPS) | −32.63 | 0, −16.2, −17.7, 0.9 |
 | restoring inverter (MPR, MNR) | −32.38 | 0, −16.4, −17.1, 2.4 |
 | input switches (MPI, MNI) | −36.01 | 0, −7.5, −15.3, −1.0 |
 | every combiner device | −33.99 | 0, −15.1, −15.9, −1.2 |
@@ -32,4 +32,14 @@ also cuts the line's own pattern to 0, −3.2, −3.4, 1.2 ps (−45.5 dBc). The
 (`signoff sim signoff/dll.toml combiner --corner tt --samples 30`, schematic, commit d7e0263, 21 December 2026) now
 gives a worst sample of −35.12 dBc (sample 17, at 150 MHz), a median of −41.1 dBc against −37.4, and no sample
 above −35 dBc. Two samples lie within 1 dB of the limit (17 and 9, −35.94 dBc), so the row holds with little margin.
-The input switches (W 4 and W 2 at L 0.15) are the next contributor in the stage.
+The table below repeats the test on sample 17 at d7e0263.
+
+| Mismatch removed from | Spur (dBc) | Edge errors at taps 0, 2, 4, 6 (ps) |
+|---|---|---|
+| none | −35.12 | 0, −11.8, −12.4, 1.9 |
+| input switches (MPI, MNI) | −39.39 | 0, −4.4, −10.4, 0.5 |
+| starve NMOS (MNS) | −35.81 | 0, −12.1, −8.3, 2.8 |
+| every combiner device | −37.09 | 0, −10.6, −10.5, −0.2 |
+
+The input switches (MPI W 4 and MNI W 2, both at L 0.15) now set most of the tap 2 error and are the next device to
+size for matching.
