@@ -4,8 +4,9 @@
 To cut the current spread of the starve devices, MNS went from W 24 L 1 to W 60 L 2 and MPS from W 43 L 0.75 to
 W 86 L 1.5, with the rbias replicas at the same lengths and ratios (W 18.75 L 2 and W 24 L 1.5). The larger MNS hangs
 on the switch's source node, which sits at vss between edges. When the switch closes, that node must rise to the
-device's saturation voltage, and in triode its gate-channel capacitance (about 0.5 pF) takes the charge from the
-ramp, so the ramp drops by several hundred millivolts at once and the drain swing couples into vbn. At tt the line
+device's saturation voltage, and in triode its gate-channel capacitance (about 0.5 pF, estimated from the area) takes
+its charge from the ramp, so the ramp drops at once and the drain swing couples into vbn. This was inferred from the
+tap delays, and the node was not probed. At tt the line
 lost most of its control range and its wavefront lost its even spacing.
 
 The runs below were made on the schematic with `signoff sim` on 21 December 2026. The previous sizes' figures come

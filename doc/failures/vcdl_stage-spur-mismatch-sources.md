@@ -32,6 +32,7 @@ also cuts the line's own pattern to 0, −3.2, −3.4, 1.2 ps (−45.5 dBc). The
 (`signoff sim signoff/dll.toml combiner --corner tt --samples 30`, schematic, commit d7e0263, 21 December 2026) now
 gives a worst sample of −35.12 dBc (sample 17, at 150 MHz), a median of −41.1 dBc against −37.4, and no sample
 above −35 dBc. Two samples lie within 1 dB of the limit (17 and 9, −35.94 dBc), so the row holds with little margin.
+
 The table below repeats the test on sample 17 at d7e0263.
 
 | Mismatch removed from | Spur (dBc) | Edge errors at taps 0, 2, 4, 6 (ps) |

@@ -4,7 +4,7 @@
 To keep the gate drive near its old value, MNS went to W 24 L 2 (0.28 % current spread at 0.88 V of gate drive),
 with the 8 I vbn replica at W 15 L 2 and the other NMOS replicas at W 7.5 L 2 (commit fee7ba5). The device's
 channel, which sits on the switch node, doubled. Each edge then drops the ramp further by charge sharing and kicks
-vbn harder, so the line runs faster, its first stage interval grows 20 to 35 ps longer than the others at the top
+vbn harder (inferred from the tap delays, as for the W 60 L 2 device), so the line runs faster, its first stage interval grows 20 to 35 ps longer than the others at the top
 of band 0, and the band steps no longer meet.
 
 The table below lists the delay-line bench at ss and ff (schematic, `signoff sim`, 21 December 2026) against the CI
