@@ -29,6 +29,8 @@ column is commit d7e0263.
 | vcdl, ff | overlap_min_pct, pattern_spur_dbc | 30.4, −38.6 | not run | 32.8, −33.7 |
 | biasstep, tt | settle_ns | 52.3 | 74.3 | 66.3 |
 | combiner, tt, 30 samples | spur_dbc, worst | −32.62 (4 above −35) | not run | −35.12 (none above −35) |
+| combiner, tt, ss, ff | cycles_per_ref at duty 0.25 and 0.75 | 4 | not run | 4 |
+| combiner, tt, ss, ff | spur at 150 MHz without mismatch | −42.2, −46.4, −43.7 | not run | −45.5, −47.3, −48.9 |
 
 ## Status
 Open. The 8 I vbn leg is kept at d7e0263, where every mismatch sample of the combiner bench meets −35 dBc, but the
