@@ -2,7 +2,7 @@
 
 ## Cause
 To keep the gate drive near its old value, MNS went to W 24 L 2 (0.28 % current spread at 0.88 V of gate drive),
-with the 8 I vbn replica at W 15 L 2 and the other NMOS replicas at W 7.5 L 2 (commit fee7ba5). The device's
+with the 8 I vbn replica at W 15 L 2 and the other NMOS replicas at W 7.5 L 2 (a trial branch, not in this release). The device's
 channel, which sits on the switch node, doubled. Each edge then drops the ramp further by charge sharing and kicks
 vbn harder (inferred from the tap delays, as for the W 60 L 2 device), so the line runs faster, its first stage interval grows 20 to 35 ps longer than the others at the top
 of band 0, and the band steps no longer meet.
@@ -20,4 +20,4 @@ run of 2e499e9.
 
 ## Fix
 None. The channel area of MNS on the switch node has to stay near 24 µm² and its gate drive near 0.8 V at tt, which
-leaves its current spread where it was. The line returned to the W 12 L 2 device of d7e0263.
+leaves its current spread where it was. The line returned to the W 12 L 2 device of those trial cells.
