@@ -181,10 +181,11 @@ limit was eased. Where a row is still missed it stands in the pending list with 
      - blocks spur_mismatch
      - The restoring inverter's inputs sense the starved node and are sized for about 2 mV (1σ). A rerun of
        the worst sample with one device group's mismatch removed at a time showed that the starve NMOS, the
-       input switches and the combiner add up at taps 2 and 4, so no single device sets it. Trial cells with
-       the NMOS starve device at W 12 L 2 and an 8 I vbn leg meet the row, but are not yet run in the loop.
-     - combiner bench with 30 samples (row spur_mismatch), listed as missed with four starve-device
-       attempts.
+       input switches and the combiner add up at taps 2 and 4, so no single device sets it. The NMOS starve
+       device is now W 12 L 2 (0.27 % current spread instead of 0.57 %), with the vbn replica leg at 8 I to
+       keep the vbn pole; every sample meets the row (worst −35.12 dBc).
+     - combiner bench with 30 samples (row spur_mismatch); the loop, model, comparator-sample and
+       crossings runs of these cells are named in the README.
    * - R20
      - rbias reached a false DC point at ss and tt, hidden by a .nodeset in the comparator bench, and the
        loop bench read a line delay of 7.10 ns where the delay-line bench gave 8.57 ns. The high-ohmic

@@ -34,71 +34,76 @@ lock, and holds a small APB register block.
 ## 2. Results
 
 Every figure below is from ngspice on the schematic netlists (no layout is drawn yet) through `signoff`, on
-21 December 2026, on the circuits of this release, unless its row says otherwise. The delay-line and sampler figures
-come from `signoff sim` runs of the vcdl and phsamp benches at each corner on the benches of commit fe03290. The
-comparator and combiner figures, with their 30 mismatch samples, come from one `signoff sim` of the pdcp and combiner
-benches on the benches of commit 3456c30, which printed the same figures as the clean-clone CI run of commit 2e499e9.
-The loop and model figures come from `signoff sim signoff/dll.toml loop --corner C` and `... model --corner C` on the
-scripts of commit c4e80fd (loop at tt on eb89f84, which runs the same decks). The div2, vwin, rbias and biasstep
-figures come from the CI run of 2e499e9, whose cells and benches for them are those of this release. The model
-figures are the model's, from block measurements on the schematic. A row that is missed stands in `signoff/pending`
-with its reason.
+21 December 2026, on the circuits of this release, unless its row says otherwise. This release takes over the delay
+stage and rbias of the trial branch starve2 (the NMOS starve device at W 12 L 2, its replicas at L 2, the vbn leg at
+8 I), so the figures come from `signoff sim signoff/dll.toml BENCH --corner C` runs on trees with those cells. The
+loop figures come from the loop bench on commit 8d944f8, whose script ran the model's block runs before the closed
+loop; this release runs them side by side, and a rerun at tt on the earlier cells printed the same figures as
+before. The model figures come from the model bench of this release, on commit e3a4855 at tt and 4d0ae22 at ss and
+ff (the same scripts and cells). The delay line at tt, the comparator with its 30 mismatch samples, the combiner
+at 25 and 75 % duty, the divider, the samplers, the window, rbias, and the bias step at ss and ff come from runs on
+commit 9bfd812; the delay line at ss and ff from runs on 84d84ac, and the bias step at tt and the combiner's 30
+mismatch samples from runs on the trial branch, each with the cells and benches of this release (the delay-line
+bench has since gained only the count of unsettled points). The model figures are the model's, from block
+measurements on the schematic. A row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met |
-| static_error | loop.static_error_ps | ≤ 20 ps | 7.0 | 6.5 | 10.6 | met |
-| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | 7.0 | | | met |
-| spur | loop.spur_dbc | ≤ −35 dBc | −47.8 | −47.3 | −42.1 | met |
-| duty | loop.duty_pct | 45 to 55 % | 52.2 | 53.7 | 51.6 | met |
-| power | loop.power_mw | ≤ 6 mW at tt | 4.35 | (4.07) | (5.29) | met |
-| power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.35 | | | missed |
-| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 5.4 | 4.5 | 7.7 | met |
-| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 223.4 | 176.9 | 292.0 | met |
-| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 811.2 | 636.5 | 1055.8 | met |
-| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 23.6 | 15.3 | 30.2 | met |
-| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −46.8 | −48.2 | −45.3 | met |
-| pdcp_static_error_corners | pdcp.static_error_ps | ±30 ps | 3.6 | −0.9 | −1.7 | met |
-| pdcp_error_low, _high | pdcp.static_error_low_ps (75 MHz), _high_ps, at 0.2 and 0.8 vdd | ±30 ps | 18.6, −3.4 | 13.7, −7.2 | 11.0, −3.4 | met |
-| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −15.8 to 20.5 (mean 2.4, σ 6.1) | | | met |
+| static_error | loop.static_error_ps | ≤ 20 ps | 6.1 | 7.4 | 12.0 | met |
+| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | 6.1 | | | met |
+| spur | loop.spur_dbc | ≤ −35 dBc | −49.8 | −49.5 | −41.8 | met |
+| duty | loop.duty_pct | 45 to 55 % | 52.3 | 53.7 | 51.6 | met |
+| power | loop.power_mw | ≤ 6 mW at tt | 4.44 | (4.17) | (5.41) | met |
+| power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.44 | | | missed |
+| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 8.8 | 10.6 | 1.0 | met |
+| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 218.7 | 172.3 | 286.6 | met |
+| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 811.3 | 621.8 | 1062.1 | met |
+| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 24.9 | 12.2 | 32.7 | met |
+| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −47.9 | −48.3 | −48.3 | met |
+| line_points_settled | vcdl.unsettled_points (read from the runs' repeat lines; the counter came after them) | 0 | 0 | 0 | 0 | met |
+| pdcp_static_error_corners | pdcp.static_error_ps | ±30 ps | −0.9 | −4.2 | −3.6 | met |
+| pdcp_error_low, _high | pdcp.static_error_low_ps (75 MHz), _high_ps, at 0.2 and 0.8 vdd | ±30 ps | 9.3, −4.4 | 3.5, −8.2 | 5.9, −4.0 | met |
+| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −19.0 to 15.3 (mean −1.9, σ 5.7) | | | met |
 | output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | 4, 4 | 4, 4 | 4, 4 | met |
-| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −32.6 (4 of 30 above) | | | missed |
+| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −35.12 (none of 30 above) | | | met |
 | divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
-| loop_gain_min | model.k_min | ≥ 0.03 | 0.081 | 0.063 | 0.098 | met |
-| loop_gain_max | model.k_max | ≤ 0.2 | 0.223 | 0.268 | 0.252 | missed |
-| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 2.05 | 1.82 | 1.93 | met |
-| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 1.80 | 1.51 | 2.08 | met |
+| loop_gain_min | model.k_min | ≥ 0.03 | 0.081 | 0.058 | 0.097 | met |
+| loop_gain_max | model.k_max | ≤ 0.2 | 0.217 | 0.175 | 0.250 | missed at tt and ff |
+| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 1.91 | 1.70 | 1.78 | met |
+| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 1.81 | 1.49 | 2.08 | met |
 | logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus, 23 cases; run on commit 32cdf14) | 0, 0 | 0, 0 | | | met, met |
 | sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
 | sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 74, 74 | 110, 110 | 62, 62 | met |
 | window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
-| bias_start | rbias.start_ns | ≤ 1000 ns | 486 | 560 | 421 | met |
+| bias_start | rbias.start_ns | ≤ 1000 ns | 615 | 701 | 534 | met |
 | bias_wrong_points | rbias.wrong_points | 0 | 0 | 0 | 0 | met |
-| bias_settle | biasstep.settle_ns | ≤ 20 ns | 52.3 | 70.1 | 40.9 | missed |
+| bias_settle | biasstep.settle_ns | ≤ 20 ns | 66.3 | 93.7 | 51.3 | missed |
 
 The power at ss and ff is printed but only held at tt. The output duty no longer follows the stages' rise and fall
-split, because every output edge comes from a rising tap edge. The delay-line bench still prints the split, −4.3 to
-−0.9 % at tt, −3.5 to −1.1 % at ss and −4.4 to −0.9 % at ff (trailing edges faster). Without mismatch the combiner
-bench's tap pattern gives a spur of −42.2 dBc at tt, −46.4 at ss and −43.7 at ff, at 150 MHz.
+split, because every output edge comes from a rising tap edge. The delay-line bench still prints the split, −0.1 to
+6.3 % at tt, −0.4 to 4.7 % at ss and 0.9 to 6.4 % at ff (trailing edges mostly slower). Without mismatch the
+combiner bench's tap pattern gives a spur of −45.5 dBc at tt, −47.3 at ss and −48.9 at ff, at 150 MHz.
 
-At tt the closed loop starts 137 ps from lock (line too fast) and settles as a first-order loop with no creep. The 100 ps
-step settles from 90 % to 10 % in 23.3 cycles at tt and 33.2 at ss, so the loop gain is about 0.09 and 0.065 a
-cycle. The comparator pins balance 5.2 ps apart at tt while the taps sit 7.0 ps apart. The loop runs took 22.3, 23.2
-and 29.7 minutes at tt, ss and ff on a machine running about ten other simulations, of which 5.6 to 7.7 minutes went
-to the block runs for the model.
+At tt the closed loop starts 96 ps from lock (line too fast) and settles as a first-order loop with no creep. The
+100 ps step settles from 90 % to 10 % in 24.1 cycles at tt, 34.7 at ss and 19.2 at ff. The comparator pins balance
+3.6 ps apart at tt while the taps sit 6.1 ps apart. The loop runs on commit 8d944f8 took 20.7, 19.9 and 27.3 minutes
+at tt, ss and ff on a machine running about ten other simulations, of which 5.4 to 7.1 minutes went to the block
+runs for the model before the closed loop started; the loop bench of this release runs those beside the closed loop.
 
 The model takes the pump current at the operating vctrl from pump runs at 0.2, 0.5 and 0.8 vdd, because the pump's
-bias follows the stage current (34.9, 69.7 and 85.2 µA at tt). Each pump run holds a 100 ps error for twelve events
+bias follows the stage current (36.3, 67.4 and 86.8 µA at tt). Each pump run holds a 100 ps error for twelve events
 after its table. Part of each event's charge reaches vctrl over the next events, so the model carries that memory as a
 pole-zero pair and scales the table to the steady charge. An open-line run at the lock point steps vctrl and then the
-reference period. It gives the bias path's lag (a pole of 13 to 18 MHz, so the line answers about one launch late)
-and dD/dT (−0.015 to −0.026), and the model applies both. The loop bench builds the model from its own runs at the
-lock point. Its 100 ps step settles in 24.5, 34.6 and 21.1 cycles against 23.3, 33.2 and 19.6 on transistors, a
-difference of 5.4, 4.5 and 7.7 %. The greatest loop gain is 0.223 at tt and 0.268 at ss, in band 3 at 0.8 vdd,
-where the line's delay gain roughly doubles above 0.8 vdd. Below 0.8 vdd it is 0.178 and 0.170. At ff it is 0.252,
-in band 2 at 0.25 vdd. At the 150 MHz lock point the model bench puts K at 0.080, 0.063 and 0.097, and the model's
-in-lock error from the pump's measured offset at 0.6, 6.1 and 6.5 ps. The jitter estimate is dominated by the
-stages.
+reference period. It gives the bias path's lag (a pole of 11 to 17 MHz, so the line answers about one launch late)
+and dD/dT (−0.015 to −0.021), and the model applies both. The loop bench builds the model from its own runs at the
+lock point. Its 100 ps step settles in 22.0, 38.4 and 19.0 cycles against 24.1, 34.7 and 19.2 on transistors, a
+difference of 8.8, 10.6 and 1.0 %. The greatest loop gain is 0.217 at tt, in band 3 at 0.8 vdd, where the line's
+delay gain rises steeply towards vdd, and 0.250 at ff, in band 2 at 0.26 vdd, where the pump keeps 56 µA; at ss it
+is 0.175 (band 2 at 0.8 vdd). At the 150 MHz lock point the model bench puts K at 0.081, 0.057 and 0.100, and the
+model's in-lock error from the pump's measured offset at 1.2, 6.2 and 3.8 ps. The jitter estimate is dominated by
+the stages. A model bench run took 16.2, 15.0 and 19.2 minutes at tt, ss and ff with about ten other simulations on
+the machine.
 
 The block benches were also run once at the corner crossings that the specification's ranges allow (ss at −40 °C,
 ff at 105 °C and 1.71 V, tt with passives high and low), outside CI with `make crossings`, on 21 December 2026 on the

@@ -9,3 +9,6 @@ Monte Carlo of 40 devices at tt), which is about 4.7 ps of an 848 ps stage at 15
 ## Status
 Open. A starve device of W 48 L 2 halves the spread (0.25 %) but, biased from the replica's L 1 device, carries 27 %
 more current, which moves every band. The replica in rbias must take the same length before the stage can.
+
+Later: the starve device and its replicas went to L 2 together (W 12 L 2, replicas W 3.75 L 2, the vbn leg at 8 I),
+and every one of the 30 combiner samples meets −35 dBc ("vcdl_stage: no single device set the worst mismatch spur").
