@@ -32,7 +32,7 @@ WORKERS = 8
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
 LINE_FRACTIONS = (1.0, 0.85, 0.8, 0.7, 0.55, 0.4, 0.2)
 LINE_STEPS_PER_DELAY = 300
-LINE_CYCLES = (16, 32)         # a run, then a longer one when D is still moving; D meets LINE_SETTLED by the tenth launch
+LINE_CYCLES = (16, 32)         # a run, then a longer one when D is still moving; D settles by about the tenth launch
 LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by 1.4 ps
 LINE_PRESET_GUESS = 2.2e-9     # band 0 delay at vctrl = vdd, only to size the first period
 LINE_BAND_RATIO = 1.4          # rough delay ratio of neighbouring bands

@@ -208,9 +208,9 @@ ends until one brackets D = T, then two false-position steps towards the lock vo
 offset so that the line is at least 100 ps too fast, lets en rise just after a t0 edge once the line runs steadily,
 settles for 55 cycles, holds 32, grows the reference period by 100 ps and runs 50 more cycles.
 
-Between the line measurement and the closed loop it measures the blocks again at the lock point for the loop model.
-An open-line run steps vctrl from 5 mV above the lock voltage down past the loop's move after a 100 ps step, then
-grows the period by 100 ps. The pump run is made at the lock vctrl. The model built from these runs takes the same
+Beside the closed loop, which needs only the band and the start point, it measures the blocks again at the lock
+point for the loop model. An open-line run steps vctrl from 5 mV above the lock voltage down past the loop's move
+after a 100 ps step, then grows the period by 100 ps. The pump run is made at the lock vctrl. The model built from these runs takes the same
 100 ps step at 150 MHz, and both settling times follow the same 90 % to 10 % rule.
 
 | Figure | Definition |
@@ -235,8 +235,11 @@ and runs the sampled loop model of `dllx4/model.py`, u2(n) = u2(n−1) + K·u1(n
 line delay of every band over 0.2 to 0.85 vdd (each delay taken once D has settled, paired at a gap left in the
 reference), the pump charge against phase error at 0.2, 0.5 and 0.8 vdd, each with a held 100 ps error and the
 capacitance on vctrl, the window thresholds, and the line's response to a vctrl step and a period step at the 150 MHz
-lock point. The
-sampler thresholds are the phsamp bench's design value.
+lock point. The sampler thresholds are the phsamp bench's design value. Each band's sweep is a chain of runs, each
+run timed from the delays before it; the four chains, the pump runs and the window run go side by side, and so do
+the line-step runs and the jitter runs after them. A line run lasts 16 periods (13 launches before the
+marker gap), because in the runs of 24 periods of the CI run of 1a90728, 83 of the 84 delays met the 3 ps settling
+test by the tenth launch (the other by the fifteenth); a run that has not settled is made again at 32 periods.
 
 | Figure | Definition |
 |---|---|
@@ -248,7 +251,7 @@ sampler thresholds are the phsamp bench's design value.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate. .noise
 gives the device noise at the first switching node of the stage, tap buffer, combiner and output buffer, held at its
-switching point. Small charge kicks at those nodes in one transient give each node's delay sensitivity. The result is
+switching point. Small charge kicks at those nodes, one transient a cell, give each node's delay sensitivity. The result is
 shaped by the loop's transfer for line noise, (1 − z⁻¹)/(1 − (1 − K)z⁻¹), and integrated over 10 kHz to 75 MHz.
 The jitter of a noiseless transient is never given as random jitter.
 
