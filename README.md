@@ -151,7 +151,8 @@ comparator is drawn.
 The planted faults are patches under tests/faults/ that signoff applies to a copy. The logic fault (a lock declared
 after 31 clean cycles) must fail logic_bench in every run. The circuit fault (the pump mirror copying one to one, so
 that K falls to about a quarter) must fail loop_gain_min, and runs only with `--release`, because it repeats the
-model bench at every corner.
+model bench at every corner. On a patched copy of this release's tree the model bench at tt gave k_min = 0.020
+against the 0.03 limit (`signoff sim`, schematic, 21 December 2026); ss and ff were not run.
 
 ## 5. Use
 
