@@ -297,15 +297,21 @@ def line_step(env, folder, vdd, band, top, bottom, latency, step_s, name="line_s
     rises = REF_START + np.concatenate(([0.0], np.cumsum(periods)))
     stepped = rises[STEP_SETTLE] + latency
     vctrl = f"vvc vctrl 0 pwl(0 {top:.5f} {stepped - 100e-12:.6e} {top:.5f} {stepped:.6e} {bottom:.5f})"
-    lines = ["* dll_x4 line delay after a vctrl step and a period step", *includes(env),
-             *line_lines(vdd, band, pwl_pulses("vref", "refsrc", rises[:-1], np.diff(rises) / 2, vdd), vctrl),
-             f".tran {LINE_TIME_STEP} {rises[-1] + latency:.6e} 0 {LINE_TIME_STEP}",
-             ".control", "run", f"wrdata {name}.txt v(t0) v(t8)", ".endc", ".end"]
+    t0, t8 = run_line(env, folder, name, "line delay after a vctrl step and a period step", vdd, band,
+                      pwl_pulses("vref", "refsrc", rises[:-1], np.diff(rises) / 2, vdd), vctrl,
+                      rises[-1] + latency, ("t0", "t8"))
+    return step_figures(t0, t8, rises[:launches] + latency, name)
+
+
+def run_line(env, folder, name, title, vdd, band, reference, vctrl, stop, taps):
+    """Run the open line of line_lines until stop, and return the rising edges of the named taps."""
+    vectors = " ".join(f"v({tap})" for tap in taps)
+    lines = [f"* dll_x4 {title}", *includes(env), *line_lines(vdd, band, reference, vctrl),
+             f".tran {LINE_TIME_STEP} {stop:.6e} 0 {LINE_TIME_STEP}",
+             ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     run_ngspice(folder, name, "\n".join(lines) + "\n")
     time_, columns = wrdata(folder, name)
-    t0 = measure.rising_edges(time_, columns[0], vdd / 2)
-    t8 = measure.rising_edges(time_, columns[1], vdd / 2)
-    return step_figures(t0, t8, rises[:launches] + latency, name)
+    return [measure.rising_edges(time_, columns[index], vdd / 2) for index in range(len(taps))]
 
 
 def step_figures(t0, t8, expected, name="line_step"):
@@ -339,16 +345,13 @@ def step_figures(t0, t8, expected, name="line_step"):
     share = (delays[STEP_SETTLE:STEP_SETTLE + STEP_WATCH] - before) / (after - before)
     return {"delay_top_s": before, "delay_bottom_s": after, "delay_longer_s": longer, "share": share}
 
+
 def t0_latency(env, folder, vdd, band, volts, name, cycles=6):
     """Time from a reference edge at the source to its t0 edge, in steady running."""
     rises = REF_START + np.arange(cycles) * PERIOD
-    lines = ["* dll_x4 reference to t0 latency", *includes(env),
-             *line_lines(vdd, band, pwl_pulses("vref", "refsrc", rises, PERIOD / 2, vdd), f"vvc vctrl 0 {volts:.5f}"),
-             f".tran {LINE_TIME_STEP} {rises[-1] + PERIOD:.6e} 0 {LINE_TIME_STEP}",
-             ".control", "run", f"wrdata {name}.txt v(t0)", ".endc", ".end"]
-    run_ngspice(folder, name, "\n".join(lines) + "\n")
-    time_, columns = wrdata(folder, name)
-    t0 = measure.rising_edges(time_, columns[0], vdd / 2)
+    t0, = run_line(env, folder, name, "reference to t0 latency", vdd, band,
+                   pwl_pulses("vref", "refsrc", rises, PERIOD / 2, vdd), f"vvc vctrl 0 {volts:.5f}",
+                   rises[-1] + PERIOD, ("t0",))
     if not len(t0) or t0[-1] < rises[-1]:
         raise BenchError(f"{name}: no t0 edge after the last reference edge")
     latency = float(t0[-1] - rises[-1])
