@@ -113,6 +113,10 @@ start state at ss_cold); those benches were repaired and rerun at every crossing
 misses 300 MHz at ff_hot (315.2 MHz), the bias start-up misses at ss_cold (1046 ns) and the bias settling misses at
 every crossing, and each stands in signoff/pending.
 
+The plots below are made by `python -m dllx4.plots` from the runs named above on the cells of this release: the
+delay-line runs at tt, ss and ff, the loop run at tt (commit 8d944f8) and the model run at tt (commit e3a4855), all
+on the schematic.
+
 ![Tuning curves](doc/plots/tuning.png)
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
