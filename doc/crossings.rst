@@ -424,3 +424,201 @@ The sampler thresholds are unchanged (118 ps at ss_cold, 74 ps at ff_hot and at 
 and 62 ps at tt, ss and ff). The pattern spur is now the one that a locked line carries, about 10 dB below the figure
 of the earlier bench at the sign-off corners. The slow end at ff_hot, the bias start-up at ss_cold and the bias
 settling remain misses of the blocks, and each has a row in the pending list.
+
+6. The present cells at the crossings
+=====================================
+
+This release changes the delay stage and rbias (the NMOS starve device at W 12 L 2, its replicas at L 2, the vbn leg
+at 8 I), so every block bench of section 2 was run again at the four crossings, on the schematic netlists of commit
+e3a4855, on 21 December 2026 (11:18 to 11:55 UTC), with the command of ``make crossings`` at four cores and
+``--out`` outside the repository. ff_hot and ss_cold were not run again at 1.89 V, and no mismatch sample was run at
+the crossings. The tt, ss and ff figures beside them are those named in the README's results table for the same
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10 10
+
+   * - Row (figure)
+     - Limit
+     - ss_cold
+     - ff_hot
+     - tt_rc_high
+     - tt_rc_low
+     - tt
+     - ss
+     - ff
+   * - fout_low (vcdl.fout_low_mhz)
+     - ≤ 300 MHz
+     - 153.3
+     - 311.6 (miss)
+     - 170.5
+     - 288.4
+     - 218.7
+     - 172.3
+     - 286.6
+   * - fout_high (vcdl.fout_high_mhz)
+     - ≥ 600 MHz
+     - 604.1
+     - 1012.0
+     - 664.8
+     - 1000.4
+     - 811.3
+     - 621.8
+     - 1062.1
+   * - band_overlap (vcdl.overlap_min_pct)
+     - ≥ 10 %
+     - 31.7
+     - 7.6 (miss)
+     - 23.3
+     - 25.7
+     - 24.9
+     - 12.2
+     - 32.7
+   * - line_pattern_spur (vcdl.pattern_spur_dbc)
+     - ≤ −35 dBc
+     - −49.2
+     - −40.6
+     - −48.8
+     - −47.0
+     - −47.9
+     - −48.3
+     - −48.3
+   * - line_points_settled (vcdl.unsettled_points)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pdcp_static_error_corners (pdcp.static_error_ps)
+     - ±30 ps
+     - 0.9
+     - 0.8
+     - −2.3
+     - −0.1
+     - −0.9
+     - −4.2
+     - −3.6
+   * - pdcp_error_low (pdcp.static_error_low_ps)
+     - ±30 ps
+     - 15.8
+     - 6.2
+     - 11.9
+     - 5.5
+     - 9.3
+     - 3.5
+     - 5.9
+   * - pdcp_error_high (pdcp.static_error_high_ps)
+     - ±30 ps
+     - 2.8
+     - −7.9
+     - −4.2
+     - −5.5
+     - −4.4
+     - −8.2
+     - −4.0
+   * - output_cycles (combiner.cycles_per_ref, duty 25 and 75 %)
+     - 4
+     - none (miss)
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+   * - divider_fmax (div2.fmax_mhz)
+     - ≥ 720 MHz
+     - 2500
+     - 4000
+     - 4000
+     - 4000
+     - 4000
+     - 3500
+     - 4000
+   * - sampler_errors (phsamp.phsamp_errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sampler_threshold_early, _late (phsamp.delta_early_ps, delta_late_ps)
+     - 40 to 150 ps
+     - 118, 118
+     - 74, 74
+     - 74, 74
+     - 74, 74
+     - 74, 74
+     - 110, 110
+     - 62, 62
+   * - window_low_error (vwin.low_error_mv)
+     - ≤ 50 mV
+     - 19.4
+     - 19.1
+     - 20.1
+     - 20.1
+     - 20.1
+     - 19.2
+     - 21.0
+   * - window_high_error (vwin.high_error_mv)
+     - ≤ 50 mV
+     - 15.1
+     - 17.8
+     - 19.0
+     - 18.9
+     - 19.0
+     - 18.0
+     - 19.9
+   * - bias_start (rbias.start_ns)
+     - ≤ 1000 ns
+     - 1357 (miss)
+     - 561
+     - 684
+     - 549
+     - 615
+     - 701
+     - 534
+   * - bias_wrong_points (rbias.wrong_points)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias_settle (biasstep.settle_ns)
+     - ≤ 20 ns
+     - 116.1 (miss)
+     - 109.2 (miss)
+     - 78.6 (miss)
+     - 56.5 (miss)
+     - 66.3 (miss)
+     - 93.7 (miss)
+     - 51.3 (miss)
+
+The misses of these runs:
+
+- fout_low at ff_hot, 311.6 MHz: band 3 still ends short of 300 MHz at the bottom of the window, as on the earlier
+  cells (315.2 MHz); the cause is the one given in section 4.
+- band_overlap at ff_hot, 7.6 %: new with these cells. Bands 0 and 1 cover 723.6 to 1012.0 and 519.0 to 740.4 MHz, so
+  they overlap by 16.8 MHz against a band 1 width of 221.4 MHz; at ff they cover 672.4 to 1062.1 and 480.2 to
+  765.6 MHz, so each band narrows at 105 °C and 1.71 V. The cause was not analysed further; the starve device's higher
+  overdrive at L 2 is the first suspect. The overlap lies above 600 MHz, outside the output range, and bands 1 to 3
+  overlap by more than 10 % there, but the row holds every pair and the miss stands.
+- output_cycles at ss_cold: no figure. The combiner bench's two short runs, which time the second wavefront from t0 to
+  t8 to find the lock voltage, end 2.5 periods after it starts, and at ss_cold the slower bands' second t8 edge comes
+  later, so the measure b2 found nothing (``combiner/ss_cold_duty_0.25/run.log``). This is the bench's run length,
+  not a measured miss of the block; the line itself reaches 153 to 604 MHz there.
+- bias_start at ss_cold, 1357 ns (1046 ns on the earlier cells): the start-up with vctrl at 0 is slower. Not analysed
+  further; the vbn leg at 8 I, which puts twice that leg's gate area on the V-to-I amplifier's output, is the first
+  suspect, beside the slewing amplifier found in section 4.
+- bias_settle at every crossing, 56.5 to 116.1 ns, as at tt, ss and ff.
+
+Each stands in the pending list. The comparator, divider, sampler, window and pattern figures hold with margin at
+every crossing.

@@ -109,9 +109,12 @@ The block benches were also run once at the corner crossings that the specificat
 ff at 105 °C and 1.71 V, tt with passives high and low), outside CI with `make crossings`, on 21 December 2026 on the
 schematic. doc/crossings.rst gives the settings, every figure and every miss. Three misses came from the benches (the
 delay-line bench's first run at ss_cold, its pattern figure following the pulse in flight, and the sampler bench's
-start state at ss_cold); those benches were repaired and rerun at every crossing and corner. The line's slow end still
-misses 300 MHz at ff_hot (315.2 MHz), the bias start-up misses at ss_cold (1046 ns) and the bias settling misses at
-every crossing, and each stands in signoff/pending.
+start state at ss_cold); those benches were repaired and rerun at every crossing and corner. Every block bench was run
+at the four crossings again on the cells of this release (commit e3a4855, doc/crossings.rst section 6). There the
+line's slow end misses 300 MHz at ff_hot (311.6 MHz), the band overlap misses 10 % at ff_hot (7.6 %, between bands 0
+and 1, above 600 MHz), the combiner bench finds no lock voltage at ss_cold because its search runs end too soon, the
+bias start-up misses at ss_cold (1357 ns) and the bias settling misses at every crossing; each stands in
+signoff/pending.
 
 The plots below are made by `python -m dllx4.plots` from the runs named above on the cells of this release: the
 delay-line runs at tt, ss and ff, the loop run at tt (commit 8d944f8) and the model run at tt (commit e3a4855), all
