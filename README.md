@@ -110,7 +110,8 @@ ff at 105 °C and 1.71 V, tt with passives high and low), outside CI with `make 
 schematic. doc/crossings.rst gives the settings, every figure and every miss. Three misses came from the benches (the
 delay-line bench's first run at ss_cold, its pattern figure following the pulse in flight, and the sampler bench's
 start state at ss_cold); those benches were repaired and rerun at every crossing and corner. Every block bench was run
-at the four crossings again on the cells of this release (commit e3a4855, doc/crossings.rst section 6). There the
+at the four crossings again on the cells of this release (commit e3a4855; "dll_x4 at the corner crossings", section
+"The present cells at the crossings"). There the
 line's slow end misses 300 MHz at ff_hot (311.6 MHz), the band overlap misses 10 % at ff_hot (7.6 %, between bands 0
 and 1, above 600 MHz), the combiner bench finds no lock voltage at ss_cold because its search runs end too soon, the
 bias start-up misses at ss_cold (1357 ns) and the bias settling misses at every crossing; each stands in
