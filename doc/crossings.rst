@@ -611,10 +611,12 @@ The misses of these runs:
   765.6 MHz, so each band narrows at 105 °C and 1.71 V. The cause was not analysed further; the starve device's higher
   overdrive at L 2 is the first suspect. The overlap lies above 600 MHz, outside the output range, and bands 1 to 3
   overlap by more than 10 % there, but the row holds every pair and the miss stands.
-- output_cycles at ss_cold: no figure. The combiner bench's two short runs, which time the second wavefront from t0 to
-  t8 to find the lock voltage, end 2.5 periods after it starts, and at ss_cold the slower bands' second t8 edge comes
-  later, so the measure b2 found nothing (``combiner/ss_cold_duty_0.25/run.log``). This is the bench's run length,
-  not a measured miss of the block; the line itself reaches 153 to 604 MHz there.
+- output_cycles at ss_cold: no figure. To find the lock voltage at 150 MHz the combiner bench times the second
+  wavefront from t0 to t8 at 0.4 and 0.6 vdd. Band 0 needs 1.245 V there, above the window, so the search moved to
+  band 1, whose delay at 0.4 vdd is more than twice the period. The pulse former then dropped reference pulses (t0's
+  second rise came at 23.1 ns instead of about 9 ns), the second t8 edge fell after the end of the 3.5-period run,
+  and the failed measure b2 voided the run (its run log at ss_cold, duty 0.25). This is the bench's search, not a
+  measured miss of the block: band 1 reaches D = T at 0.64 V, inside the window.
 - bias_start at ss_cold, 1357 ns (1046 ns on the earlier cells): the start-up with vctrl at 0 is slower. Not analysed
   further; the vbn leg at 8 I, which puts twice that leg's gate area on the V-to-I amplifier's output, is the first
   suspect, beside the slewing amplifier found in section 4.

@@ -113,7 +113,7 @@ start state at ss_cold); those benches were repaired and rerun at every crossing
 at the four crossings again on the cells of this release (commit e3a4855; "dll_x4 at the corner crossings", section
 "The present cells at the crossings"). There the
 line's slow end misses 300 MHz at ff_hot (311.6 MHz), the band overlap misses 10 % at ff_hot (7.6 %, between bands 0
-and 1, above 600 MHz), the combiner bench finds no lock voltage at ss_cold because its search runs end too soon, the
+and 1, above 600 MHz), the combiner bench's lock-voltage search fails at ss_cold (a trial delay of more than two periods), the
 bias start-up misses at ss_cold (1357 ns) and the bias settling misses at every crossing; each stands in
 signoff/pending.
 
