@@ -223,8 +223,10 @@ limit was eased. Where a row is still missed it stands in the pending list with 
        samples.
      - risks the CI limit
      - The loop rows come first in the limits, so signoff starts the loop runs first. The comparator's
-       mismatch samples stop after the point that their row judges, and the model bench, started last,
-       takes four cores. The measured times are in the README.
+       mismatch samples stop after the point that their row judges. The loop bench runs its model block
+       runs beside the closed loop. The model bench, started among the last, runs its line points for 16
+       periods, its band sweeps beside its pump and window runs, and its jitter runs beside its line step.
+       The measured times are in the README.
      - a timed clean-clone CI run.
    * - R25
      - The CI script ran the sign-off on one configuration only, the loop bench repeated the pairing rule of
