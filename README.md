@@ -45,7 +45,8 @@ at 25 and 75 % duty, the divider, the samplers, the window, rbias, and the bias 
 commit 9bfd812; the delay line at ss and ff from runs on 84d84ac, and the bias step at tt and the combiner's 30
 mismatch samples from runs on the trial branch, each with the cells and benches of this release (the delay-line
 bench has since gained only the count of unsettled points). The model figures are the model's, from block
-measurements on the schematic. A row that is missed stands in `signoff/pending` with its reason.
+measurements on the schematic. The clean-clone CI run of commit 755400c (section 5) printed every figure of the
+table again. A row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -179,18 +180,18 @@ from its xschem schematic and calls `make test`.
 | `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
 
 A whole `.ci/run` on a clean clone of commit 2e499e9 took 57 minutes on this 8-core machine on 21 December 2026,
-over the 45 minutes aimed at, and CI took 66 minutes for commit 7886ffa. Since then the comparator bench's mismatch
-samples stop after the mid-window point, which is all that pdcp_static_error judges, and the comparator runs and the
-combiner's band-search runs end once their last edge is measured. A comparator sample takes 1.2 CPU minutes instead
-of 5.0, with every printed figure unchanged (tt, 21 December 2026). Against that, the delay-line bench now repeats
-most points to time them as in lock (about twice its run time), the logic bench runs its reference-monitor cases
-(about 100 s, twice in a run with its fault), and the loop and model benches measure more at the lock point (loop
-22 to 30 minutes a corner with ten other runs on this machine, model 29 to 34). The model bench, which a whole run
-starts last, takes four cores for its block runs. A whole `.ci/run` on a clean clone of commit 1a90728 with an
-empty HOME then took 66 minutes here (21 December 2026, SIGNOFF OPEN, every failure on the pending list), with
-loop corners of 23.8, 22.4 and 31.0 minutes and the model bench started about 29 minutes in, so CI time stays
-over the 45 minutes aimed at. The next commit only moves one model update into a shared function and was not
-run whole.
+and one of commit 1a90728 took 66 minutes, over the 45 minutes aimed at: the loop corners took 23.8, 22.4 and 31.0
+minutes and the model bench, which the row order starts after the 60 mismatch samples, began about 30 minutes in
+and ran 28 to 34. For this release the model bench runs each line point for 16 periods instead of 24, its band
+sweeps beside its pump and window runs, and its line-step run beside its jitter runs; the loop bench runs its model
+block runs beside the closed loop. A whole `.ci/run` on a clean clone of commit 755400c with an empty HOME
+(CI=true) then took 66 minutes here as well (11:59 to 13:05 UTC, 21 December 2026; SIGNOFF OPEN, exit 0, 31 of 36
+spec items passed, every failure on the pending list, the logic fault caught). The machine was saturated from the
+start to about 55 minutes, so the extra threads stretched every run: the delay-line runs took 13 minutes a corner
+(10 before), the loop corners 23.1, 23.2 and 35.9 minutes (ff over the 30 that a corner may take), rbias 16 minutes
+a corner (11 before), and the model bench started 33 minutes in and ran 27.9, 27.3 and 30.7 minutes. The cuts in
+CPU time did not shorten the whole run, which stays at 66 minutes against the 45 aimed at (listed as ci_time in
+signoff/pending). The commits after 755400c change only the README and the pending list.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
