@@ -101,7 +101,10 @@ and dD/dT (−0.015 to −0.021), and the model applies both. The loop bench bui
 lock point. Its 100 ps step settles in 22.0, 38.4 and 19.0 cycles against 24.1, 34.7 and 19.2 on transistors, a
 difference of 8.8, 10.6 and 1.0 %. The greatest loop gain is 0.217 at tt, in band 3 at 0.8 vdd, where the line's
 delay gain rises steeply towards vdd, and 0.250 at ff, in band 2 at 0.26 vdd, where the pump keeps 56 µA; at ss it
-is 0.175 (band 2 at 0.8 vdd). At the 150 MHz lock point the model bench puts K at 0.081, 0.057 and 0.100, and the
+is 0.175 (band 2 at 0.8 vdd). K roughly doubles from band 0 to band 3 at the same vctrl, because the pump's bias
+follows the stage current but not the band capacitors; on the model, a pump current stepped by 0.8 a band would
+keep K within 0.058 to 0.174 at every corner (a calculation on the CI run's parameters, not a circuit run; failure
+note "Loop: gain above 0.2 a cycle in the slow bands"). At the 150 MHz lock point the model bench puts K at 0.081, 0.057 and 0.100, and the
 model's in-lock error from the pump's measured offset at 1.2, 6.2 and 3.8 ps. The jitter estimate is dominated by
 the stages. A model bench run took 16.2, 15.0 and 19.2 minutes at tt, ss and ff with about ten other simulations on
 the machine.
