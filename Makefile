@@ -46,12 +46,14 @@ sim: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The model and the closed loop at typical, their figures and plots
+# signoff sim exits non-zero on a missed row as on a failed run, so every bench runs and
+# the plots are made before the exit status reports either.
 run: netlist venv
-	signoff sim $(CONFIG) vcdl --corner tt
-	signoff sim $(CONFIG) model --corner tt
-	signoff sim $(CONFIG) loop --corner tt
+	status=0; for bench in vcdl model loop; do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; \
 	$(PYTHON) -m dllx4.plots --vcdl build/signoff/dll.sim.vcdl/spec/vcdl/tt \
-	    --model build/signoff/dll.sim.model/spec/model/tt --loop build/signoff/dll.sim.loop/spec/loop/tt
+	    --model build/signoff/dll.sim.model/spec/model/tt --loop build/signoff/dll.sim.loop/spec/loop/tt || status=1; \
+	[ $$status = 0 ] || echo "run: a bench failed or missed a row at tt (its lines above; signoff/pending lists the known misses)"; \
+	exit $$status
 
 # Each block's shortest bench at the corner crossings, outside CI; the table
 # lands in build/crossings/spec/table.md and is recorded in the README.

@@ -174,7 +174,7 @@ from its xschem schematic and calls `make test`.
 
 | Command | What it does |
 |---|---|
-| `make run` | The delay line, the model and the closed loop on transistors at typical, their figures, and the plots in doc/plots/ |
+| `make run` | The delay line, the model and the closed loop on transistors at typical, their figures, and the plots in doc/plots/; it exits non-zero while a row misses at typical (today loop_gain_max, listed in signoff/pending) |
 | `make test` | pytest on the measurement code and the model, then `signoff run` whole on every configuration in signoff/, then the pending list |
 | `make sim BENCH=vcdl CORNER=ss` | One bench at one corner |
 | `make logic`, `make logic-synth` | The logic bench (cocotb on Icarus around the loop model), and a Yosys synthesis check of dll_ctrl |
