@@ -194,8 +194,8 @@ start to about 55 minutes, so the extra threads stretched every run: the delay-l
 (10 before), the loop corners 23.1, 23.2 and 35.9 minutes (ff over the 30 that a corner may take), rbias 16 minutes
 a corner (11 before), and the model bench started 33 minutes in and ran 27.9, 27.3 and 30.7 minutes. The cuts in
 CPU time did not shorten the whole run, which stays at 66 minutes against the 45 aimed at (listed as ci_time in
-signoff/pending). The commits after 755400c change only documents (this README and a design-failure note) and the
-wording of the pending list, whose keys are unchanged.
+signoff/pending). The commits after 755400c change only documents (this README and a design-failure note), the
+wording of the pending list, whose keys are unchanged, and the Makefile's `run` target, which CI does not call.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
