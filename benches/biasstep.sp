@@ -42,7 +42,7 @@ xst7 low s7 vbp vbn low low vdd vss vcdl_stage
 xst8 low s8 vbp vbn low low vdd vss vcdl_stage
 xin  low low s0 vbpi vbni low low vdd vss inbuf
 xdum low s9 vbpd vbnd low low vdd vss vcdl_stage
-xpd  low low low pb nb vctrl vdd vss pdcp
+xpd  low low low low low pb nb vctrl vdd vss pdcp
 xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 
 cw_vbp  vbp  vss 20f

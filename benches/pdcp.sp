@@ -119,7 +119,7 @@ cw_lc8 lc8 vss 2f
 cw_ld8 ld8 vss 2f
 
 * ---------------------------------------------------------------------------- comparator, pump, bias
-xpd p0 p8 en pb nb vctrl vdd vss pdcp
+xpd p0 p8 en b0 b1 pb nb vctrl vdd vss pdcp
 xcap vctrl preset vdd vss loopcap
 xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 cw_vctrl vctrl vss 10f

@@ -47,7 +47,7 @@ xtb5 t5 q5 vdd vss tapbuf
 xtb6 t6 q6 vdd vss tapbuf
 xtb7 t7 q7 vdd vss tapbuf
 xtb8 t8 p8 vdd vss tapbuf
-xpd  p0 p0 en pb nb vctrl vdd vss pdcp
+xpd  p0 p0 en low low pb nb vctrl vdd vss pdcp
 xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 
 * ---------------------------------------------------------------------------- wires

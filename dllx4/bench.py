@@ -160,7 +160,7 @@ def pump_deck(env, vdd, volts, name):
              "xfan0 p0 0 0 vdd_ip vdd_ip lclk sky130_fd_sc_hd__clkbuf_2",
              "xfan8 p8 0 0 vdd_ip vdd_ip fan8 sky130_fd_sc_hd__clkbuf_2",
              "cw_p0 p0 0 10f", "cw_p8 p8 0 10f", "cw_lclk lclk 0 10f", "cw_fan8 fan8 0 10f",
-             "xpd p0 p8 en pb nb vctrl vdd_ip 0 pdcp",
+             "xpd p0 p8 en b0 b1 pb nb vctrl vdd_ip 0 pdcp",
              "xcap vctrl preset vdd_ip 0 loopcap",
              "xwin vctrl vc_lo vc_hi vdd_ip 0 vwin",
              RBIAS,

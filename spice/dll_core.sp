@@ -13,7 +13,7 @@ xline   t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn vbpd vbnd b0 b1 vdd vs
 xbias   vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd vss rbias
 
 * ---------------------------------------------------------------------------- loop
-xpd     p0 p8 en pb nb vctrl vdd vss pdcp
+xpd     p0 p8 en b0 b1 pb nb vctrl vdd vss pdcp
 xcap    vctrl preset vdd vss loopcap
 xwin    vctrl vc_lo vc_hi vdd vss vwin
 xsamp   p0 p2 p3n p5n p8 early late hm2 hm3 vdd vss phsamp
