@@ -19,11 +19,16 @@ the 150 MHz lock point that the loop bench runs, where a quarter less gain would
 step to settle at ss, past the bench's 50, and a longer loop deck, past 30 minutes at ff.
 
 ## Fix
-Not made yet. A pump current that steps with the band would flatten K across bands. The same model parameters,
-with the pump current scaled by 1, 0.8, 0.64 and 0.51 in bands 0 to 3 (a calculation on the model, no circuit run),
-give K from 0.065 to 0.128 at tt, 0.058 to 0.112 at ss and 0.058 to 0.174 at ff, inside 0.03 to 0.2 everywhere; with
-1, 0.71, 0.51 and 0.36 (the inverse of the band delay ratio of about 1.4) they give 0.051 to 0.114, 0.058 to 0.094
-and 0.041 to 0.154. The 150 MHz lock point stays in band 0 at tt and ss, so the loop bench's settling there is
-unchanged; at ff it is band 1, whose gain falls from 0.100 to about 0.08. The band bits b0 and b1 would switch pump
-reference legs in rbias (or the pump mirror's units in pdcp); the comparator bench, its mismatch samples and the
-loop must then be run in every band.
+The pump current now steps with the band inside pdcp. Its reference leg is five equal units of four nb fingers
+into a wider diode (MP40, 15 fingers against 12 in MP41 and MP42), so code 0 keeps the old current, and b0 high
+turns one unit off and b1 high two, giving 1, 0.8, 0.6 and 0.4 of it in codes 0 to 3 (commit 259174b). Each
+switched unit has its gate switched between nb and vss, so no switch carries mirror current. DC operating points of
+pdcp with rbias (schematic, 21 December 2026, a deck outside sign-off) put the steps at 0.801 to 0.817, 0.604 to
+0.620 and 0.403 to 0.418 of code 0 over tt, ss and ff and 0.2 to 0.8 vdd, the higher ratios at 0.8 vdd. The
+comparator bench at tt, code 0, gave −0.44, 9.33 and −4.44 ps (commit 259174b), as before.
+
+Scaling each band's range in the table above by its measured step, the least step for the low end and the
+greatest for the high end, gives K from 0.057 to 0.130 at tt, 0.058 to 0.109 at ss and 0.046 to 0.176 at ff, the
+largest in band 1 at ff and the least in band 3 at ff. This is a calculation, not a model bench run.
+The model bench still measures the pump in band 0 only, so its k_min and k_max will not show the steps until its
+pump runs are made in each band.
