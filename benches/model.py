@@ -26,7 +26,7 @@ CLOAD_OUT = "0.5p"
 # A whole run starts this bench among the last, so its independent block runs go up to
 # eight at a time: the four band sweeps with the three pump runs and the window run,
 # then the kicked and .noise runs beside the line step.
-WORKERS = 8
+WORKERS = 2
 
 # line measurement
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
