@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from dllx4 import jitter, measure, model  # noqa: E402
 from dllx4.bench import (PERIOD, RBIAS, REF_START, BenchError, band_bits, environment, includes,  # noqa: E402
-                         line_step, measure_pump, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
+                         line_lines, line_step, measure_pumps, parallel, print_figures, pwl_pulses, run_ngspice, say,
+                         stair_delays, step_delays, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF = 150e6
@@ -32,17 +33,29 @@ WORKERS = 2
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
 LINE_FRACTIONS = (1.0, 0.85, 0.8, 0.7, 0.55, 0.4, 0.2)
 LINE_STEPS_PER_DELAY = 300
-LINE_CYCLES = (16, 32)         # a run, then a longer one when D is still moving; D settles by about the tenth launch
 LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by 1.4 ps
-LINE_PRESET_GUESS = 2.2e-9     # band 0 delay at vctrl = vdd, only to size the first period
-LINE_BAND_RATIO = 1.4          # rough delay ratio of neighbouring bands
+LINE_HOLD = (9, 7)             # launches at the first and at every later vctrl step
 LINE_FIXED_POINT = 0.03        # D within this share of the period counts as one period in flight
-LINE_FIXED_POINT_RUNS = 1
+LINE_PASSES = 3                # staircases a band may take after its scout run
+LINE_SENSITIVITY_GUESS = -0.018
+# The scout run only sizes the periods of the measured staircase, so it runs at long
+# periods, short holds and a coarse step.
+SCOUT_GUESS = 3.3e-9           # band 0 delay at vctrl = vdd, tt
+SCOUT_BAND_RATIO = 1.35
+SCOUT_FLOOR = 0.25             # share of the stage current at vctrl = 0
+SCOUT_SPAN = 2.5               # scout period over the guessed delay
+SCOUT_HOLD = (6, 4)
+SCOUT_STEPS_PER_DELAY = 100
+SCOUT_RUNS = 2
 LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
-PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run also gives the loop capacitance
+PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run of code 0 also gives the loop capacitance
 SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold; the phsamp bench holds it to 40 to 150 ps
+WINDOW_SLOW = 0.5e3            # V/s across a threshold
+WINDOW_FAST = 50e3             # V/s between thresholds
+WINDOW_HOLD = 10e-6
+WINDOW_STEP = 100e-9
 
 # line step at the lock point: from just above it down past the loop's whole move
 LOCK_STEP_ABOVE = 5e-3
@@ -56,22 +69,19 @@ KICKS = {                      # kicked node, its name inside the cell, charge, 
     "outbuf":   ("xout.ob1",       "ob1", 1e-15,   0.3, 0.15, 6),
 }
 VICTIM = {"stage": "t8", "tapbuf": "p8", "combiner": "clk_out", "outbuf": "clk_out"}
+# Cells of different lanes are kicked in the same period, because their victim edges never
+# meet: a stage kick moves t8 and the later taps, a combiner or output buffer kick only the
+# clk_out edge of t0, and a tap buffer kick only p8.
+KICK_LANES = (("stage", "tapbuf"), ("combiner", "outbuf"))
 KICK_WARMUP = 10
 NOISE_DECADES = (1e3, 1e10)
 
 # ----------------------------------------------------------------------------- line
-def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False, marker=None):
-    """inbuf, the line with every tap load, and rbias at a fixed vctrl, in open loop.
-
-    The blocks behind the tap buffers do not load the taps and are left out,
-    except the output chain when its edges are wanted. With marker, that
-    reference pulse is left out, so that the gap names the t8 edge of each launch.
-    """
-    step = period / (LINE_STEPS_PER_DELAY if not output else 4 * 200)
-    stop = REF_START + (cycles + (2 if marker is not None else 0)) * period
-    skipped = () if marker is None else (marker,)
-    edges = [REF_START + cycle * period for cycle in range(cycles) if cycle not in skipped]
-    lines = ["* dll_x4 line at a fixed vctrl", *includes(env),
+def line_deck(env, vdd, band, volts, period, cycles, name, kicks=()):
+    """inbuf, the line with every tap load, rbias and the output chain at a fixed vctrl, in open loop."""
+    step = period / (4 * 200)
+    edges = [REF_START + cycle * period for cycle in range(cycles)]
+    lines = ["* dll_x4 line and output chain at a fixed vctrl", *includes(env),
              f"vip vdd_ip 0 {vdd}",
              f"vtb vdd_tb 0 {vdd}",
              pwl_pulses("vref", "refsrc", edges, period / 2, vdd),
@@ -83,131 +93,148 @@ def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=Fals
              "xline t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn vbpd vbnd b0 b1 vdd_ip 0 vcdl",
              RBIAS,
              "xcomb t0 t1 t2 t3 t4 t5 t6 t7 comb vdd_ip 0 combiner",
-             "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f"]
-    vectors = "v(t0) v(t8)"
-    if output:
-        lines += ["xout comb clk_out vdd_ip 0 outbuf", f"cload clk_out 0 {CLOAD_OUT}", "cw_comb comb 0 5f",
-                  "xpin0 p0 0 0 vdd_ip vdd_ip pin0 sky130_fd_sc_hd__clkbuf_2",
-                  "xpin8 p8 0 0 vdd_ip vdd_ip pin8 sky130_fd_sc_hd__clkbuf_2"]
-        vectors = " ".join(f"v({node})" for node in WATCHED)
-    else:
-        lines.append("ccomb comb 0 20f")
-    lines += list(kicks)
-    lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-              ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+             "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f",
+             "xout comb clk_out vdd_ip 0 outbuf", f"cload clk_out 0 {CLOAD_OUT}", "cw_comb comb 0 5f",
+             "xpin0 p0 0 0 vdd_ip vdd_ip pin0 sky130_fd_sc_hd__clkbuf_2",
+             "xpin8 p8 0 0 vdd_ip vdd_ip pin8 sky130_fd_sc_hd__clkbuf_2",
+             *kicks,
+             f".tran {step:.4e} {REF_START + cycles * period:.6e} 0 {step:.4e}",
+             ".control", "run", f"wrdata {name}.txt {' '.join(f'v({node})' for node in WATCHED)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def last_gap(edges, period):
-    """Index of the first edge after the last interval longer than 1.5 periods."""
-    gaps = np.flatnonzero(np.diff(edges) > 1.5 * period)
-    if not len(gaps):
-        raise BenchError("the marker gap is missing from an edge train")
-    return int(gaps[-1]) + 1
+def stair_deck(env, vdd, band, steps, name, steps_per_delay):
+    """The open line through a vctrl staircase, each step (volts, period, launches) at its own period.
 
-
-def line_delays(time_, t0_wave, t8_wave, vdd, period):
-    """D of every launch before the marker gap.
-
-    The line may drop its first launches while the bias starts, so edges are
-    paired by the gap that the missing reference pulse leaves in t0 and t8.
+    vctrl moves half a period after the last launch of a step, so that launch
+    is the only one of the step whose t8 edge sees the move.
     """
-    t0 = measure.rising_edges(time_, t0_wave, vdd / 2)
-    t8 = measure.rising_edges(time_, t8_wave, vdd / 2)
-    if len(t0) < 4 or len(t8) < 2:
-        return np.array([]), t0
-    after0, after8 = last_gap(t0, period), last_gap(t8, period)
-    shift = after8 - after0
-    # The launch just before the gap has no edge behind it in the line, which moves its t8 edge.
-    launches = [index for index in range(after0 - 1) if 0 <= index + shift < len(t8)]
-    return np.array([t8[index + shift] - t0[index] for index in launches]), t0
+    rises, highs, marks = [], [], [(0.0, steps[0][0])]
+    at = REF_START
+    for index, (volts, period, launches) in enumerate(steps):
+        if index:
+            moved = rises[-1] + steps[index - 1][1] / 2
+            marks += [(moved, steps[index - 1][0]), (moved + 100e-12, volts)]
+        for _ in range(launches):
+            rises.append(at)
+            highs.append(period / 2)
+            at += period
+    stop = rises[-1] + 0.6 * steps[-1][1]
+    step = min(period for _, period, _ in steps) / steps_per_delay
+    vctrl = "vvc vctrl 0 pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in marks) + ")"
+    lines = ["* dll_x4 line through a vctrl staircase", *includes(env),
+             *line_lines(vdd, band, pwl_pulses("vref", "refsrc", rises, highs, vdd), vctrl),
+             "cw_ref ref_in 0 5f",
+             "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f",
+             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+             ".control", "run", f"wrdata {name}.txt v(t0) v(t8)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", np.array(rises)
 
 
-def settled_delay(env, folder, vdd, band, volts, period):
-    """D once successive launches agree within LINE_SETTLED, and the run's period.
+def run_stair(env, folder, vdd, band, steps, name, scout):
+    deck, rises = stair_deck(env, vdd, band, steps, name, SCOUT_STEPS_PER_DELAY if scout else LINE_STEPS_PER_DELAY)
+    run_ngspice(folder, name, deck)
+    time_, columns = wrdata(folder, name)
+    t0 = measure.rising_edges(time_, columns[0], vdd / 2)
+    t8 = measure.rising_edges(time_, columns[1], vdd / 2)
+    periods = np.concatenate([[period] * launches for _, period, launches in steps])
+    # A scout period is well above D, so t8 comes inside the launch's own period there.
+    window = (0.05, 0.95) if scout else (0.5, 1.5)
+    holds = [launches for _, _, launches in steps]
+    return step_delays(stair_delays(t0, t8, rises, periods, window), holds, None if scout else LINE_SETTLED)
 
-    A line that drops its pulses (period well below D) is run again at twice
-    the period. A line that never settles fails.
-    """
-    name = f"line_b{band}_{volts:.3f}".replace(".", "p")
-    delays = np.array([])
-    for cycles in LINE_CYCLES:
-        for _ in range(3):
-            deck = line_deck(env, vdd, band, volts, period, cycles, name, marker=cycles - 2)
-            run_ngspice(folder, name, deck)
-            time_, columns = wrdata(folder, name)
-            try:
-                delays, t0 = line_delays(time_, columns[0], columns[1], vdd, period)
-            except BenchError:
-                delays = np.array([])
-            if len(delays) >= 3:
-                break
-            period *= 2
-        if len(delays) >= 3 and np.all(np.abs(np.diff(delays[-3:])) < LINE_SETTLED):
-            first = float(t0[0] - (REF_START + period / 2))
-            return float(delays[-1]), first, period
-    moves = ", ".join(f"{value * 1e12:.1f}" for value in np.diff(delays[-4:])) if len(delays) > 1 else "none"
-    raise BenchError(f"{name}: D never settled within {LINE_CYCLES[-1]} cycles (last moves {moves} ps)")
+
+def scout_guess(vdd, band, volts):
+    share = SCOUT_FLOOR + (1 - SCOUT_FLOOR) * (volts / vdd) ** 1.3
+    return SCOUT_GUESS * SCOUT_BAND_RATIO ** band * (1.8 / vdd) ** 2 / share
+
+
+def at_fixed_point(delay, period):
+    """D where it equals the period, from D at a nearby period and the nominal dD/dT."""
+    return (delay - LINE_SENSITIVITY_GUESS * period) / (1 - LINE_SENSITIVITY_GUESS)
 
 
 def measure_band(env, folder, vdd, band):
-    """Delay against vctrl from vdd down to 0.2 vdd, each run at a period equal to the expected D."""
-    rows = []
-    guess = LINE_PRESET_GUESS * LINE_BAND_RATIO ** band * (1.8 / vdd) ** 2
-    for index, fraction in enumerate(LINE_FRACTIONS):
-        volts = fraction * vdd
-        if index == 0:
-            period = 2.5 * guess
-        elif index == 1:
-            period = 1.5 * rows[0][1]
-        else:
-            # A period shorter than D loses the line's pulses, so the guess errs long.
-            (v1, d1), (v2, d2) = rows[-2], rows[-1]
-            rate = 1 / d2 + (1 / d2 - 1 / d1) * (volts - v2) / (v2 - v1)
-            period = max(1 / rate if rate > 0 else 1.5 * d2, 1.2 * d2)
-        delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
-        # D moves with the period (edges in flight couple through the bias), so the
-        # point is taken where D equals the period, as in lock.
-        # Half steps converge even where D falls as fast as the period grows.
-        for _ in range(LINE_FIXED_POINT_RUNS if index and LOCK_RANGE[0] < delay < LOCK_RANGE[1] else 0):
-            if abs(delay / period - 1) < LINE_FIXED_POINT:
-                break
-            delay, _, period = settled_delay(env, folder, vdd, band, volts, (delay + period) / 2)
-        rows.append((volts, delay))
-        say(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns")
-    return band, rows
+    """Delay of one band against vctrl from vdd down to 0.2 vdd, each step at a period close to its D.
+
+    A scout staircase at long periods gives each step's D roughly. The measured
+    staircase then runs every step at that D, and again from its own results
+    for any step that did not settle or whose D lies more than LINE_FIXED_POINT
+    from its period. Returns the band and (vctrl, D, period) of every step.
+    """
+    volts = [fraction * vdd for fraction in LINE_FRACTIONS]
+    holds = [SCOUT_HOLD[0]] + [SCOUT_HOLD[1]] * (len(volts) - 1)
+    span = SCOUT_SPAN
+    for run in range(SCOUT_RUNS):
+        steps = [(value, span * scout_guess(vdd, band, value), hold) for value, hold in zip(volts, holds)]
+        scout = run_stair(env, folder, vdd, band, steps, f"scout_b{band}", scout=True)
+        if all(ok and delay < 0.9 * period for (delay, ok), (_, period, _) in zip(scout, steps)):
+            break
+        span *= 2
+    else:
+        raise BenchError(f"band {band}: the scout staircase lost t8 edges at {span / 2:.1f} times the guessed D")
+    periods = [at_fixed_point(delay, period) for (delay, _), (_, period, _) in zip(scout, steps)]
+
+    holds = [LINE_HOLD[0]] + [LINE_HOLD[1]] * (len(volts) - 1)
+    for run in range(LINE_PASSES):
+        steps = list(zip(volts, periods, holds))
+        results = run_stair(env, folder, vdd, band, steps, f"line_b{band}", scout=False)
+        off = [not ok or abs(delay / period - 1) >= LINE_FIXED_POINT for (delay, ok), period in zip(results, periods)]
+        if not any(off):
+            break
+        say(f"band {band}: staircase {run + 1} missed at "
+            + ", ".join(f"{value:.3f} V" for value, bad in zip(volts, off) if bad))
+        for index, ((delay, ok), bad) in enumerate(zip(results, off)):
+            if bad and np.isfinite(delay):
+                periods[index] = at_fixed_point(delay, periods[index])
+            if bad and not ok:
+                holds[index] += LINE_HOLD[1]
+    else:
+        raise BenchError(f"band {band}: no staircase settled within {LINE_FIXED_POINT:.0%} of D in {LINE_PASSES} runs")
+    for value, (delay, _), period in zip(volts, results, periods):
+        say(f"band {band}, vctrl {value:.3f} V: D = {delay * 1e9:.3f} ns at T = {period * 1e9:.3f} ns")
+    return band, [(value, delay, period) for value, (delay, _), period in zip(volts, results, periods)]
 
 
 def tuning_table(results):
-    volts = sorted(value for value, _ in results[0][1])
-    table = []
+    """Tuning table by band, with the period at which every delay was taken."""
+    volts = sorted(value for value, _, _ in results[0][1])
+    delays, periods = [], []
     for band, rows in results:
-        lookup = dict(rows)
-        table.append([lookup[value] for value in volts])
-    return {"vctrl_v": [round(value, 5) for value in volts], "delay_s": table}
+        lookup = {value: (delay, period) for value, delay, period in rows}
+        delays.append([lookup[value][0] for value in volts])
+        periods.append([lookup[value][1] for value in volts])
+    return {"vctrl_v": [round(value, 5) for value in volts], "delay_s": delays, "period_s": periods}
+
+
+def fixed_point_table(tuning, sensitivity):
+    """The tuning table moved to D = T by a measured dD/dT."""
+    delays = [[(delay - sensitivity * period) / (1 - sensitivity) for delay, period in zip(row, periods)]
+              for row, periods in zip(tuning["delay_s"], tuning["period_s"])]
+    return {**tuning, "delay_s": delays}
 
 
 # ----------------------------------------------------------------------------- pump
-def pump_tables(results, vdd):
-    """Pump tables at PUMP_FRACTIONS of vdd, from measure_pump's results, and the one at 0.5 vdd."""
+def pump_tables(results, vdd, band):
+    """One band code's pump tables at PUMP_FRACTIONS of vdd, from measure_pumps."""
     tables = []
     for fraction, (table, memory, cap) in zip(PUMP_FRACTIONS, results):
         tables.append({"vctrl_v": round(fraction * vdd, 5), "cap_f": cap, "pump_doublet": memory, **table})
-        say(f"pump at {fraction * vdd:.3f} V: Icp = {model.pump_current({'pump': table}) * 1e6:.1f} uA, "
+        say(f"pump code {band} at {fraction * vdd:.3f} V: Icp = {model.pump_current({'pump': table}) * 1e6:.1f} uA, "
             f"C = {cap * 1e12:.3f} pF, memory pole {memory['pole_hz'] / 1e6:.1f} MHz, "
             f"zero {memory['zero_hz'] / 1e6:.1f} MHz")
-    return tables, tables[PUMP_FRACTIONS.index(0.5)]
+    return tables
 
 
 # ----------------------------------------------------------------------------- window
 def window_deck(env, vdd, name):
-    slow, fast = 0.5e3, 50e3
+    slow, fast = WINDOW_SLOW, WINDOW_FAST
     below, above = 0.05, 0.08
     lo_a, lo_b, hi_a, hi_b = 0.3 * vdd - below, 0.3 * vdd + above, 0.7 * vdd - above, 0.7 * vdd + below
-    marks = [(0.0, 0.2 * vdd), (10e-6, 0.2 * vdd)]
+    marks = [(0.0, 0.2 * vdd), (WINDOW_HOLD, 0.2 * vdd)]
     for target, rate in ((lo_a, fast), (lo_b, slow), (hi_a, fast), (hi_b, slow), (0.8 * vdd, fast)):
         marks.append((marks[-1][0] + abs(target - marks[-1][1]) / rate, target))
-    marks.append((marks[-1][0] + 10e-6, 0.8 * vdd))
+    marks.append((marks[-1][0] + WINDOW_HOLD, 0.8 * vdd))
     for target, rate in ((hi_b, fast), (hi_a, slow), (lo_b, fast), (lo_a, slow), (0.2 * vdd, fast)):
         marks.append((marks[-1][0] + abs(target - marks[-1][1]) / rate, target))
     ramp = " ".join(f"{t:.6e} {v:.5f}" for t, v in marks)
@@ -217,7 +244,7 @@ def window_deck(env, vdd, name):
              "xsy1 vc_lo 0 0 vdd_ip vdd_ip sy1 sky130_fd_sc_hd__inv_1",
              "xsy2 vc_hi 0 0 vdd_ip vdd_ip sy2 sky130_fd_sc_hd__inv_1",
              "cw_vc_lo vc_lo 0 2f", "cw_vc_hi vc_hi 0 2f",
-             f".tran 100n {marks[-1][0]:.6e}",
+             f".tran {WINDOW_STEP:.3e} {marks[-1][0]:.6e}",
              ".control", "run", f"wrdata {name}.txt v(vctrl) v(vc_lo) v(vc_hi)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -246,23 +273,25 @@ def measure_blocks(env, folder, vdd):
     # The four band sweeps are the longest chains of runs, so they go first; the pump
     # and window runs fill the workers beside them.
     jobs = [(measure_band, env, folder, vdd, band) for band in range(model.BANDS)]
-    jobs += [(measure_pump, env, folder, vdd, fraction * vdd, f"pump_{fraction:.2f}".replace(".", "p"))
-             for fraction in PUMP_FRACTIONS]
+    jobs += [(measure_pumps, env, folder, vdd, [fraction * vdd for fraction in PUMP_FRACTIONS], f"pump_b{band}", band)
+             for band in range(model.BANDS)]
     jobs.append((measure_window, env, folder, vdd))
     results = parallel(jobs, WORKERS)
     tuning = tuning_table(results[:model.BANDS])
-    pumps, middle = pump_tables(results[model.BANDS:model.BANDS + len(PUMP_FRACTIONS)], vdd)
+    band_pumps = [pump_tables(result, vdd, band) for band, result in enumerate(results[model.BANDS:2 * model.BANDS])]
+    middle = band_pumps[0][PUMP_FRACTIONS.index(0.5)]
     window = results[-1]
     params = {
-        "source": f"benches/model.py at {env['SIGNOFF_CORNER']}: line, pump at three vctrl and window measured on "
-                  "the schematic; sampler thresholds are the phsamp design value",
+        "source": f"benches/model.py at {env['SIGNOFF_CORNER']}: line, pump of every band code at three vctrl and "
+                  "window measured on the schematic; sampler thresholds are the phsamp design value",
         "corner": env["SIGNOFF_CORNER"],
         "vdd": vdd,
         "preset_v": vdd,
         "loop_cap_f": middle["cap_f"],
         "tuning": tuning,
         "pump": {"error_s": middle["error_s"], "charge_c": middle["charge_c"]},
-        "pumps": pumps,
+        "pumps": band_pumps[0],
+        "band_pumps": band_pumps,
         "pump_doublet": middle["pump_doublet"],
         "window": window,
         "sampler": {"early_s": SAMPLER_THRESHOLD, "late_s": SAMPLER_THRESHOLD},
@@ -399,16 +428,24 @@ def edge_offsets(edges, launch):
     return {node: value - launch for node, value in found.items()}
 
 
-def kick_plan(cell, reference, t0_phase):
-    """One cell's kicks, one every second period after the warm-up, and the cycles that the run needs."""
-    node, _, charge, before, after_, count = KICKS[cell]
-    scale = PERIOD / model.STAGES if cell == "stage" else 1e-9
-    plan, cycle = [], KICK_WARMUP
-    for offset in np.linspace(-before * scale, after_ * scale, count):
-        at = REF_START + cycle * PERIOD + t0_phase + reference[node] + offset
-        plan.append({"cell": cell, "node": node, "charge": charge, "cycle": cycle, "offset": float(offset), "at": at})
-        cycle += 2
-    return plan, cycle + 2
+def kick_plan(reference, t0_phase):
+    """Every kick, one kicked period in two after the warm-up, and the cycles that the run needs.
+
+    Each lane kicks its cells in turn, and the lanes share kicked periods.
+    """
+    plan, last = [], KICK_WARMUP
+    for lane in KICK_LANES:
+        cycle = KICK_WARMUP
+        for cell in lane:
+            node, _, charge, before, after_, count = KICKS[cell]
+            scale = PERIOD / model.STAGES if cell == "stage" else 1e-9
+            for offset in np.linspace(-before * scale, after_ * scale, count):
+                at = REF_START + cycle * PERIOD + t0_phase + reference[node] + offset
+                plan.append({"cell": cell, "node": node, "charge": charge, "cycle": cycle, "offset": float(offset),
+                             "at": at})
+                last = max(last, cycle)
+                cycle += 2
+    return plan, last + 4
 
 
 def kick_sources(plan):
@@ -423,49 +460,37 @@ def kick_sources(plan):
 def kick_reference(env, folder, vdd, band, volts):
     """Each watched node's edge time after t0 in steady running, and t0's phase to the reference."""
     name = "kick_ref"
-    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, KICK_WARMUP, name, output=True))
+    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, KICK_WARMUP, name))
     edges = watched(*wrdata(folder, name), vdd)
     t0 = edges["t0"]
     return edge_offsets(edges, t0[-3]), t0[-3] - (REF_START + (len(t0) - 3) * PERIOD)
 
 
-def kicked_cell(env, folder, vdd, band, volts, cell, reference, t0_phase):
-    """(taus, shifts) of one cell: each kick's time and the victim edge's move.
+def kicked_cells(env, folder, vdd, band, volts):
+    """(taus, shifts) of every cell: each kick's time and its victim edge's move, from one kicked run.
 
     The kicked period's victim edge is compared with the mean of the unkicked
     periods on either side.
     """
-    plan, cycles = kick_plan(cell, reference, t0_phase)
-    name = f"kicks_{cell}"
-    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, cycles, name, kicks=kick_sources(plan),
-                                        output=True))
+    reference, t0_phase = kick_reference(env, folder, vdd, band, volts)
+    plan, cycles = kick_plan(reference, t0_phase)
+    name = "kicks"
+    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, cycles, name, kicks=kick_sources(plan)))
     edges = watched(*wrdata(folder, name), vdd)
     t0 = edges["t0"]
-    taus, shifts = [], []
+    found = {cell: ([], []) for cell in KICKS}
     for kick in plan:
         moves = []
         for neighbour in (kick["cycle"] - 1, kick["cycle"], kick["cycle"] + 1):
             launch = t0[np.argmin(np.abs(t0 - (REF_START + neighbour * PERIOD + t0_phase)))]
-            moves.append(edge_offsets(edges, launch)[VICTIM[cell]])
+            moves.append(edge_offsets(edges, launch)[VICTIM[kick["cell"]]])
+        taus, shifts = found[kick["cell"]]
         taus.append(kick["offset"])
         shifts.append(moves[1] - (moves[0] + moves[2]) / 2)
-    say(f"{cell}: kicks at {KICKS[cell][0]} move {VICTIM[cell]} by {min(shifts) * 1e12:.2f} to "
-        f"{max(shifts) * 1e12:.2f} ps")
-    return taus, shifts
-
-
-def jitter_runs(env, folder, vdd, band, volts):
-    """Delay sensitivities from small charge kicks, one open-loop transient a cell, and each cell's .noise.
-
-    A short run first gives each node's edge time after t0; the kicked runs and
-    the .noise runs then go WORKERS at a time.
-    """
-    reference, t0_phase = kick_reference(env, folder, vdd, band, volts)
-    jobs = [(kicked_cell, env, folder, vdd, band, volts, cell, reference, t0_phase) for cell in KICKS]
-    jobs += [(measure_noise, env, folder, vdd, cell, band, volts) for cell in KICKS]
-    results = parallel(jobs, WORKERS)
-    sensitivities = {cell: jitter.sensitivity(*kicked, KICKS[cell][2]) for cell, kicked in zip(KICKS, results)}
-    return sensitivities, dict(zip(KICKS, results[len(KICKS):]))
+    for cell, (_, shifts) in found.items():
+        say(f"{cell}: kicks at {KICKS[cell][0]} move {VICTIM[cell]} by {min(shifts) * 1e12:.2f} to "
+            f"{max(shifts) * 1e12:.2f} ps")
+    return {cell: jitter.sensitivity(taus, shifts, KICKS[cell][2]) for cell, (taus, shifts) in found.items()}
 
 
 def estimate_jitter(folder, params, band, volts, sensitivities, noises):
@@ -500,16 +525,20 @@ def lock_time(folder, params):
 
 
 def model_figures(env, folder, vdd, params):
-    # The line step and the jitter runs are independent, so they run side by side.
+    # The line step, the kicked runs and the .noise runs are independent.
     band, volts = lock_point(params, PERIOD)
-    (sensitivity, doublet), (sensitivities, noises) = parallel(
-        [(measure_lock_response, env, folder, vdd, params), (jitter_runs, env, folder, vdd, band, volts)], 2)
+    jobs = [(measure_lock_response, env, folder, vdd, params), (kicked_cells, env, folder, vdd, band, volts)]
+    jobs += [(measure_noise, env, folder, vdd, cell, band, volts) for cell in KICKS]
+    results = parallel(jobs, WORKERS)
+    (sensitivity, doublet), sensitivities = results[:2]
+    noises = dict(zip(KICKS, results[2:]))
     params["period_sensitivity"] = sensitivity
     params["doublet"] = doublet
+    params["tuning"] = fixed_point_table(params["tuning"], sensitivity)
     model.save_params(params, folder / "model_params.json")
 
     (k_min, band_min, volts_min, _), (k_max, band_max, volts_max, _) = gain_range(params)
-    static = model.static_error(params, volts)
+    static = model.static_error(params, volts, band)
     result = {
         "line_period_sensitivity": sensitivity,
         "bias_pole_mhz": doublet["pole_hz"] / 1e6,
@@ -517,13 +546,15 @@ def model_figures(env, folder, vdd, params):
         "k_min": k_min, "k_min_band": band_min, "k_min_vctrl_v": volts_min,
         "k_max": k_max, "k_max_band": band_max, "k_max_vctrl_v": volts_max,
         "lock_band": band, "lock_vctrl_v": volts, "k_lock": model.loop_gain(params, band, volts),
-        "icp_ua": model.pump_current(params, volts) * 1e6, "loop_cap_pf": params["loop_cap_f"] * 1e12,
+        "icp_ua": model.pump_current(params, volts, band) * 1e6, "loop_cap_pf": params["loop_cap_f"] * 1e12,
         "static_error_ps": abs(static) * 1e12, "static_error_signed_ps": static * 1e12,
         "spur_dbc": model.spur_dbc(static, FREF),
     }
-    for table in params["pumps"]:
-        fraction = round(100 * table["vctrl_v"] / vdd)
-        result[f"icp_{fraction}pct_ua"] = model.pump_current({"pump": table}) * 1e6
+    for code, tables in enumerate(params["band_pumps"]):
+        for table in tables:
+            fraction = round(100 * table["vctrl_v"] / vdd)
+            label = f"icp_{fraction}pct_ua" if code == 0 else f"icp_code{code}_{fraction}pct_ua"
+            result[label] = model.pump_current({"pump": table}) * 1e6
     result["settle_cycles"] = measure.settling_cycles(
         model.step_errors(params, FREF, band, volts, step_s=STEP, cycles=4 * AFTER_CYCLES), 0)
     rms, parts, _ = estimate_jitter(folder, params, band, volts, sensitivities, noises)

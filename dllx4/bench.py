@@ -33,6 +33,7 @@ PUMP_STEP = -100e-12           # held offset: t8 early, as after the loop's 100 
 PUMP_HOLD = 12                 # events of the held step
 PUMP_TAIL = 4                  # events at zero offset after it
 PUMP_KICK = 100e-15            # bench charge that calibrates the capacitance on vctrl
+PUMP_RELEASE = 0.5e-9          # the switch that sets vctrl opens here
 
 
 class BenchError(RuntimeError):
@@ -134,15 +135,22 @@ def pump_offsets():
     return [0.0] * PUMP_WARMUP + table + step + [0.0]
 
 
-def pump_deck(env, vdd, volts, name):
-    """Two stage copies drive t0 and t8 as the line does, with set offsets, into the tap buffers and pdcp."""
+def pump_deck(env, vdd, volts, name, band=0):
+    """Two stage copies drive t0 and t8 as the line does, with set offsets, into the tap buffers and pdcp.
+
+    volts holds one vctrl or several. Every vctrl gets its own transient in
+    the one ngspice session, written to name.txt for a single vctrl and to
+    name_0.txt, name_1.txt and so on for several. band sets b0 and b1 of the
+    stage copies and of the pump.
+    """
+    levels = [float(value) for value in np.atleast_1d(volts)]
     offsets = pump_offsets()
     cycles = len(offsets)
     rises = [REF_START + cycle * PERIOD + offset for cycle, offset in enumerate(offsets)]
     kick_at = REF_START + (cycles - 1 + 0.2) * PERIOD
     kick = 2 * PUMP_KICK / 200e-12
     lines = ["* dll_x4 pump charge against phase error", *includes(env),
-             f"vip vdd_ip 0 {vdd}", f"ven en 0 {vdd}", "vpre preset 0 0", *band_bits(0, vdd),
+             f"vip vdd_ip 0 {vdd}", f"ven en 0 {vdd}", "vpre preset 0 0", *band_bits(band, vdd),
              f"vref ckr 0 pulse(0 {vdd} {REF_START} {REF_EDGE} {REF_EDGE} {PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e})",
              pwl_pulses("vfb", "ckf", rises, PERIOD / 2, vdd),
              "xdrr ckr 0 0 vdd_ip vdd_ip dr_r sky130_fd_sc_hd__clkbuf_4",
@@ -166,26 +174,47 @@ def pump_deck(env, vdd, volts, name):
              RBIAS,
              "cw_vctrl vctrl 0 10f", "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f",
              f"ikick 0 vctrl pwl(0 0 {kick_at:.6e} 0 {kick_at + 100e-12:.6e} {kick:.6e} {kick_at + 200e-12:.6e} 0)",
-             f".ic v(vctrl)={volts:.5f}",
-             f".tran 20p {REF_START + cycles * PERIOD:.6e} 0 20p",
-             ".control", "run", f"wrdata {name}.txt v(t0) v(t8) v(vctrl)", ".endc", ".end"]
+             # vctrl starts at each level through a bench switch that opens before the first event,
+             # because an .ic cannot be changed between the transients of one session.
+             f"vset vset 0 {levels[0]:.5f}",
+             f"vhold hold 0 pwl(0 1 {PUMP_RELEASE:.3e} 1 {PUMP_RELEASE + 10e-12:.3e} 0)",
+             "shold vset vctrl hold 0 hold_switch",
+             ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
+             ".control"]
+    for index, level in enumerate(levels):
+        target = f"{name}.txt" if len(levels) == 1 else f"{name}_{index}.txt"
+        lines += [f"alter vset dc = {level:.5f}",
+                  f"tran 20p {REF_START + cycles * PERIOD:.6e} 0 20p",
+                  f"wrdata {target} v(t0) v(t8) v(vctrl)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", offsets
 
 
-def measure_pump(env, folder, vdd, volts, name="pump"):
+def measure_pump(env, folder, vdd, volts, name="pump", band=0):
     """Charge into vctrl against u1 = T - D at one vctrl, the pump's memory and the capacitance on vctrl.
 
     vctrl is read at 0.9 T in every cycle, after that cycle's comparator event
     (about T/2 plus a stage delay) and before the next one. Returns the table
-    (error_s, charge_c, rising error), the pump doublet and the capacitance.
+    (error_s, charge_c, rising error), the pump doublet and the capacitance,
+    for the pump at band code band.
     """
-    text, offsets = pump_deck(env, vdd, volts, name)
+    return measure_pumps(env, folder, vdd, [volts], name, band)[0]
+
+
+def measure_pumps(env, folder, vdd, volts, name, band=0):
+    """measure_pump at every vctrl of volts, one transient each in a single ngspice session."""
+    text, offsets = pump_deck(env, vdd, volts, name, band)
     run_ngspice(folder, name, text)
-    time_, columns = wrdata(folder, name)
-    half = vdd / 2
-    t0 = measure.rising_edges(time_, columns[0], half)
-    t8 = measure.rising_edges(time_, columns[1], half)
-    return pump_figures(t0, t8, time_, columns[2], offsets, name)
+    results = []
+    for index in range(len(volts)):
+        target = name if len(volts) == 1 else f"{name}_{index}"
+        time_, columns = wrdata(folder, target)
+        half = vdd / 2
+        t0 = measure.rising_edges(time_, columns[0], half)
+        t8 = measure.rising_edges(time_, columns[1], half)
+        results.append(pump_figures(t0, t8, time_, columns[2], offsets, target))
+    return results
 
 
 def pump_figures(t0, t8, time_, vctrl, offsets, name="pump"):
@@ -277,6 +306,49 @@ def launch_delays(t0, t8, period):
         found = t8[(t8 > edge + period / 2) & (t8 < edge + 1.5 * period)]
         delays.append(float(found[0] - edge) if len(found) == 1 else math.nan)
     return np.array(delays)
+
+
+def stair_delays(t0, t8, rises, periods, window):
+    """D of every launch of a staircase, nan where its t0 edge or its one t8 edge is missing.
+
+    The t0 edge of a launch is the first within half a period of its reference
+    edge, and its t8 edge the one inside window (shares of the launch's period
+    after t0).
+    """
+    t0, t8 = np.asarray(t0, dtype=float), np.asarray(t8, dtype=float)
+    delays = np.full(len(rises), math.nan)
+    for index, (rise, period) in enumerate(zip(rises, periods)):
+        start = t0[(t0 > rise) & (t0 < rise + period / 2)]
+        if not len(start):
+            continue
+        found = t8[(t8 > start[0] + window[0] * period) & (t8 < start[0] + window[1] * period)]
+        if len(found) == 1:
+            delays[index] = found[0] - start[0]
+    return delays
+
+
+def step_delays(delays, holds, settled=None):
+    """(D, ok) of every step of a staircase from its launches, less the last launch of each step.
+
+    holds gives the launches of every step. With settled (s), D is the step's
+    last launch and ok says whether its last three launches agree within it.
+    Without, D is the last finite launch and ok says whether there is one.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if len(delays) != sum(holds):
+        raise BenchError(f"{len(delays)} launches for steps of {sum(holds)}")
+    results, first = [], 0
+    for launches in holds:
+        usable = delays[first:first + launches - 1]
+        first += launches
+        if settled is not None:
+            tail = usable[-3:]
+            ok = len(tail) == 3 and bool(np.all(np.isfinite(tail)) and np.all(np.abs(np.diff(tail)) < settled))
+            results.append((float(usable[-1]) if len(usable) else math.nan, ok))
+        else:
+            finite = usable[np.isfinite(usable)]
+            results.append((float(finite[-1]) if len(finite) else math.nan, bool(len(finite))))
+    return results
 
 
 def line_step(env, folder, vdd, band, top, bottom, latency, step_s, name="line_step"):

@@ -57,14 +57,14 @@ def check_params(params):
     if np.any(delays <= 0):
         raise ModelError("tuning: every delay must be positive")
     check_pump(params["pump"], "pump")
-    pumps = params.get("pumps")
-    if pumps is not None:
-        if not isinstance(pumps, list) or not pumps:
-            raise ModelError("pumps: must be a list of pump tables, each with its vctrl_v")
-        for index, table in enumerate(pumps):
-            check_pump(table, f"pumps[{index}]")
-        if np.any(np.diff([float(table["vctrl_v"]) for table in pumps]) <= 0):
-            raise ModelError("pumps: vctrl_v must increase from table to table")
+    if params.get("pumps") is not None:
+        check_pump_list(params["pumps"], "pumps")
+    bands = params.get("band_pumps")
+    if bands is not None:
+        if not isinstance(bands, list) or len(bands) != BANDS:
+            raise ModelError(f"band_pumps: must hold {BANDS} lists of pump tables, one a band code")
+        for band, tables in enumerate(bands):
+            check_pump_list(tables, f"band_pumps[{band}]")
     if not -2 < params.get("period_sensitivity", 0.0) < 1:
         raise ModelError("period_sensitivity must lie between -2 and 1")
     if params["loop_cap_f"] <= 0:
@@ -84,6 +84,17 @@ def check_params(params):
         if doublet and (not doublet.get("pole_hz", 0) > 0 or
                         not (doublet.get("zero_hz") is None or doublet["zero_hz"] > 0)):
             raise ModelError(f"{key}: pole_hz must be positive, and zero_hz positive or null")
+
+
+def check_pump_list(tables, name):
+    if not isinstance(tables, list) or not tables:
+        raise ModelError(f"{name}: must be a list of pump tables, each with its vctrl_v")
+    for index, table in enumerate(tables):
+        check_pump(table, f"{name}[{index}]")
+        if "vctrl_v" not in table:
+            raise ModelError(f"{name}[{index}]: lacks vctrl_v")
+    if np.any(np.diff([float(table["vctrl_v"]) for table in tables]) <= 0):
+        raise ModelError(f"{name}: vctrl_v must increase from table to table")
 
 
 def check_pump(table, name):
@@ -138,15 +149,16 @@ def delay_gain(params, band, volts, step=5e-3):
     return curve * (1 - params.get("period_sensitivity", 0.0))
 
 
-def pump_charge(params, error, volts=None):
+def pump_charge(params, error, volts=None, band=None):
     """Charge (C) into vctrl for one comparator event of phase error u1 = T - D, at vctrl.
 
-    With pump tables at several vctrl ("pumps"), the charge is interpolated
+    With band and per-code tables ("band_pumps"), the tables of that band
+    code serve. With pump tables at several vctrl, the charge is interpolated
     linearly in vctrl between the two tables about it and held at the outer
     tables beyond them. Without them, or without volts, the single table
     ("pump") serves at every vctrl.
     """
-    tables = params.get("pumps")
+    tables = pump_tables(params, band)
     if volts is None or not tables:
         return table_charge(params["pump"], error)
     grid = [float(table["vctrl_v"]) for table in tables]
@@ -157,6 +169,26 @@ def pump_charge(params, error, volts=None):
     upper = int(np.searchsorted(grid, volts))
     share = (volts - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
     return (1 - share) * table_charge(tables[upper - 1], error) + share * table_charge(tables[upper], error)
+
+
+def pump_tables(params, band=None):
+    """The pump tables over vctrl of a band code, or the shared ones when the code has none."""
+    bands = params.get("band_pumps")
+    if band is not None and bands:
+        if band not in range(BANDS):
+            raise ModelError(f"band must be 0 to {BANDS - 1}, got {band!r}")
+        return bands[band]
+    return params.get("pumps")
+
+
+def pump_memory(params, band=None):
+    """Pump doublet of a band code: that of its table nearest mid-supply, else the shared one."""
+    tables = pump_tables(params, band) if band is not None and params.get("band_pumps") else None
+    if tables:
+        middle = min(tables, key=lambda table: abs(float(table["vctrl_v"]) - float(params["vdd"]) / 2))
+        if middle.get("pump_doublet"):
+            return middle["pump_doublet"]
+    return params.get("pump_doublet")
 
 
 def table_charge(table, error):
@@ -171,20 +203,20 @@ def table_charge(table, error):
     return float(np.interp(error, grid, charge))
 
 
-def pump_current(params, volts=None):
+def pump_current(params, volts=None, band=None):
     """Icp (A) at vctrl: charge per second of phase error, taken about zero error."""
     step = 20e-12
-    return (pump_charge(params, -step, volts) - pump_charge(params, step, volts)) / (2 * step)
+    return (pump_charge(params, -step, volts, band) - pump_charge(params, step, volts, band)) / (2 * step)
 
 
-def pump_offset(params, volts=None):
+def pump_offset(params, volts=None, band=None):
     """Phase error (s) at which the pump delivers no net charge, at vctrl."""
     low, high = -1e-9, 1e-9
-    if not pump_charge(params, low, volts) > 0 > pump_charge(params, high, volts):
+    if not pump_charge(params, low, volts, band) > 0 > pump_charge(params, high, volts, band):
         raise ModelError("pump: no zero of the net charge within 1 ns of phase error")
     for _ in range(60):
         middle = (low + high) / 2
-        if pump_charge(params, middle, volts) > 0:
+        if pump_charge(params, middle, volts, band) > 0:
             low = middle
         else:
             high = middle
@@ -192,8 +224,8 @@ def pump_offset(params, volts=None):
 
 
 def loop_gain(params, band, volts, k_scale=1.0):
-    """K = Icp |Kv| / C per reference cycle at an operating point."""
-    return k_scale * pump_current(params, volts) * abs(delay_gain(params, band, volts)) / params["loop_cap_f"]
+    """K = Icp |Kv| / C per reference cycle at an operating point, with the band code's own pump."""
+    return k_scale * pump_current(params, volts, band) * abs(delay_gain(params, band, volts)) / params["loop_cap_f"]
 
 
 def lock_voltage(params, band, period):
@@ -360,7 +392,6 @@ class LoopModel:
         if doublet:
             zero = doublet.get("zero_hz")
             self.doublet = (doublet["pole_hz"] / zero if zero else 0.0, doublet["pole_hz"])
-        self.pump_memory = params.get("pump_doublet")
         self.pump_slow = 0.0
 
     # ------------------------------------------------------------------ state
@@ -411,7 +442,7 @@ class LoopModel:
                 lead += period
             lead = min(max(lead, -period), period)
             self.last_error = lead
-            charge = self._pump(self.k_scale * pump_charge(self.params, lead, self.vctrl), period)
+            charge = self._pump(self.k_scale * pump_charge(self.params, lead, self.vctrl, band), period)
             self.vctrl = min(max(self.vctrl + charge / self.params["loop_cap_f"], 0.0), self.vdd)
         else:
             self.enabled = False
@@ -424,9 +455,10 @@ class LoopModel:
         return self.outputs()
 
     def _pump(self, charge, period):
-        if not self.pump_memory:
+        memory = pump_memory(self.params, self.band)
+        if not memory:
             return charge
-        ratio, decay = doublet_share(self.pump_memory, period)
+        ratio, decay = doublet_share(memory, period)
         self.pump_slow, delivered = memory_step(self.pump_slow, charge, ratio, decay)
         return delivered
 
@@ -535,9 +567,9 @@ def start_lock(loop, band, volts):
     loop.harmonic = max(0, round(loop.delay / loop.period) - 1)
 
 
-def static_error(params, volts=None):
+def static_error(params, volts=None, band=None):
     """In-lock D - T (s) at vctrl: the error at which the pump's net charge is zero."""
-    return -pump_offset(params, volts)
+    return -pump_offset(params, volts, band)
 
 
 # ----------------------------------------------------------------------------- spur and noise transfer

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import copy
+import importlib.util
 import json
 import math
 from pathlib import Path
@@ -10,11 +11,22 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dllx4 import jitter, model
+from dllx4 import bench, jitter, model
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 FREF = 150e6
 PERIOD = 1 / FREF
+
+
+def load_model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+MODEL_BENCH = load_model_bench()
 
 
 # ----------------------------------------------------------------------------- synthetic parameters
@@ -433,3 +445,142 @@ def test_pump_memory_speeds_the_loop_after_its_first_events():
 def test_pump_memory_fit_refuses_too_few_events():
     with pytest.raises(model.ModelError):
         model.fit_pump_memory([0, 1, 1], [0.0, 1e-15, 1e-15], PERIOD)
+
+
+# ----------------------------------------------------------------------------- pump of every band code
+def band_pump_params(scales=(1.0, 0.8, 0.6, 0.4)):
+    params = linear_params(icp=40e-6)
+    params["band_pumps"] = [[pump_table(0.5, 20e-6 * scale), pump_table(1.3, 60e-6 * scale)] for scale in scales]
+    return params
+
+
+def test_gain_takes_the_band_code_of_its_own_pump():
+    params = band_pump_params()
+    # every band has Kv = -5 ns/V, so K follows the code's pump alone
+    for band, scale in enumerate((1.0, 0.8, 0.6, 0.4)):
+        assert model.pump_current(params, 0.9, band) == pytest.approx(40e-6 * scale, rel=1e-9)
+        assert model.loop_gain(params, band, 0.9) == pytest.approx(40e-6 * scale * 5e-9 / 2.5e-12, rel=0.02)
+
+
+def test_pump_without_a_band_uses_the_shared_tables():
+    params = band_pump_params()
+    assert model.pump_current(params, 0.9) == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_loop_decays_with_the_pump_of_its_band():
+    params = band_pump_params()
+    for band in (0, 3):
+        shifted = copy.deepcopy(params)
+        shifted["tuning"]["delay_s"][band] = [PERIOD - 5e-9 * (value - 0.9) for value in params["tuning"]["vctrl_v"]]
+        gain = model.loop_gain(shifted, band, 0.9)
+        errors = model.step_errors(shifted, FREF, band, cycles=30)
+        assert errors[10] / errors[9] == pytest.approx(1 - gain, abs=0.005)
+
+
+def test_static_error_follows_the_band_code():
+    params = band_pump_params()
+    params["band_pumps"][2] = [pump_table(0.5, 20e-6, 30e-12), pump_table(1.3, 60e-6, 30e-12)]
+    assert model.static_error(params, 0.9, 2) == pytest.approx(-30e-12, abs=1e-15)
+    assert model.static_error(params, 0.9, 1) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_band_memory_is_the_middle_table_of_its_code():
+    params = band_pump_params()
+    params["band_pumps"][1][0]["pump_doublet"] = {"pole_hz": 5e6, "zero_hz": 10e6}
+    params["band_pumps"][1][1]["pump_doublet"] = {"pole_hz": 7e6, "zero_hz": 10e6}
+    params["pump_doublet"] = {"pole_hz": 9e6, "zero_hz": 10e6}
+    assert model.pump_memory(params, 1)["pole_hz"] == 5e6
+    assert model.pump_memory(params, 0)["pole_hz"] == 9e6
+
+
+@pytest.mark.parametrize("damage", ["short", "order", "sign", "no_vctrl"])
+def test_garbled_band_pumps_fail(damage):
+    params = band_pump_params()
+    if damage == "short":
+        params["band_pumps"] = params["band_pumps"][:3]
+    elif damage == "order":
+        params["band_pumps"][2] = params["band_pumps"][2][::-1]
+    elif damage == "sign":
+        params["band_pumps"][1][0]["charge_c"] = params["band_pumps"][1][0]["charge_c"][::-1]
+    else:
+        del params["band_pumps"][3][1]["vctrl_v"]
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+
+
+def test_gain_range_finds_each_end_in_both_orders():
+    first = band_pump_params(scales=(1.0, 0.5, 0.5, 0.5))
+    second = band_pump_params(scales=(0.5, 1.0, 0.5, 0.5))
+    for params in (first, second):
+        for band in range(model.BANDS):
+            params["tuning"]["delay_s"][band] = [1 / 110e6 - 5e-9 * (value - 0.9) for value in params["tuning"]["vctrl_v"]]
+    for params, strong in ((first, 0), (second, 1)):
+        (k_min, band_min, _, _), (k_max, band_max, _, _) = MODEL_BENCH.gain_range(params)
+        assert band_max == strong
+        assert band_min != strong
+        assert k_max > 1.5 * k_min
+
+
+# ----------------------------------------------------------------------------- line staircase
+def test_staircase_delays_pair_each_launch_with_its_own_t8():
+    rises = 1e-9 + np.arange(6) * 5e-9
+    periods = np.full(6, 5e-9)
+    t0 = rises + 0.3e-9
+    t8 = t0 + 5.2e-9
+    delays = bench.stair_delays(t0, t8, rises, periods, (0.5, 1.5))
+    assert delays == pytest.approx(np.full(6, 5.2e-9), abs=1e-15)
+    # a line faster than its period is paired too, and a lost t8 leaves a gap
+    delays = bench.stair_delays(t0, np.delete(t0 + 1.5e-9, 3), rises, periods, (0.05, 0.95))
+    assert delays[2] == pytest.approx(1.5e-9, abs=1e-15)
+    assert math.isnan(delays[3])
+
+
+def test_staircase_without_t0_edges_gives_no_delay():
+    rises = 1e-9 + np.arange(4) * 5e-9
+    delays = bench.stair_delays(np.array([]), rises + 5e-9, rises, np.full(4, 5e-9), (0.5, 1.5))
+    assert np.all(np.isnan(delays))
+
+
+def test_step_delays_take_the_settled_tail_less_the_last_launch():
+    settling = [7.0, 6.9, 6.86, 6.851, 6.850, 6.849, 6.2]
+    falling = [9.0, 8.0, 8.5, 8.4, 8.3, 8.25, 3.0]
+    results = bench.step_delays(np.array(settling + falling) * 1e-9, [7, 7], 3e-12)
+    assert results[0][0] == pytest.approx(6.849e-9, abs=1e-15)
+    assert results[0][1]
+    assert results[1][0] == pytest.approx(8.25e-9, abs=1e-15)
+    assert not results[1][1]
+
+
+def test_step_delays_refuse_a_gap_and_a_wrong_count():
+    delays = np.array([5.0, 5.0, math.nan, 5.0, 5.0]) * 1e-9
+    assert not bench.step_delays(delays, [5], 3e-12)[0][1]
+    assert bench.step_delays(delays, [5], None)[0] == (pytest.approx(5e-9), True)
+    with pytest.raises(bench.BenchError):
+        bench.step_delays(delays, [4], 3e-12)
+
+
+def test_fixed_point_moves_delay_by_the_period_sensitivity():
+    # D(T) = D* + s (T - D*) with D* = 6 ns and s = -0.02, taken at T = 6.6 ns and 5.4 ns
+    tuning = {"vctrl_v": [0.5, 1.0], "delay_s": [[6e-9 - 0.02 * 0.6e-9, 6e-9 + 0.02 * 0.6e-9]],
+              "period_s": [[6.6e-9, 5.4e-9]]}
+    moved = MODEL_BENCH.fixed_point_table(tuning, -0.02)
+    assert moved["delay_s"][0] == pytest.approx([6e-9, 6e-9], abs=1e-16)
+    assert moved["period_s"] == tuning["period_s"]
+    assert MODEL_BENCH.at_fixed_point(6e-9 - 0.018 * 0.6e-9, 6.6e-9) == pytest.approx(6e-9, abs=1e-16)
+
+
+# ----------------------------------------------------------------------------- merged kicks
+def test_kicks_share_periods_only_across_lanes():
+    reference = {node: 1e-9 for node, *_ in MODEL_BENCH.KICKS.values()}
+    plan, cycles = MODEL_BENCH.kick_plan(reference, 0.3e-9)
+    for cell, (_, _, _, _, _, count) in MODEL_BENCH.KICKS.items():
+        assert sum(kick["cell"] == cell for kick in plan) == count
+    by_cycle = {}
+    for kick in plan:
+        by_cycle.setdefault(kick["cycle"], []).append(kick)
+        assert (kick["cycle"] - MODEL_BENCH.KICK_WARMUP) % 2 == 0
+    for kicks in by_cycle.values():
+        victims = [MODEL_BENCH.VICTIM[kick["cell"]] for kick in kicks]
+        assert len(victims) == len(set(victims))
+        assert not {"t8", "p8"} <= set(victims)
+    assert cycles == max(by_cycle) + 4
