@@ -15,8 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from dllx4 import jitter, measure, model  # noqa: E402
 from dllx4.bench import (PERIOD, RBIAS, REF_START, BenchError, band_bits, environment, includes,  # noqa: E402
-                         line_lines, line_step, measure_pumps, parallel, print_figures, pwl_pulses, run_ngspice, say,
-                         stair_delays, step_delays, wrdata)
+                         line_step, measure_pumps, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF = 150e6
@@ -33,21 +32,16 @@ WORKERS = 2
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
 LINE_FRACTIONS = (1.0, 0.85, 0.8, 0.7, 0.55, 0.4, 0.2)
 LINE_STEPS_PER_DELAY = 300
+LINE_CYCLES = (13, 26)         # a run, then a longer one when D is still moving; D settles by about the ninth launch
 LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by 1.4 ps
-LINE_HOLD = (9, 7)             # launches at the first and at every later vctrl step
-LINE_FIXED_POINT = 0.03        # D within this share of the period counts as one period in flight
-LINE_PASSES = 3                # staircases a band may take after its scout run
+LINE_PRESET_GUESS = 3.3e-9     # band 0 delay at vctrl = vdd at tt, only to size the first period
+LINE_BAND_RATIO = 1.35         # rough delay ratio of neighbouring bands
+LINE_FIRST_SPAN = 1.3          # the first period errs long, because a period well short of D loses pulses
+# Nominal growth of D from one point to the next (tt, every band within 2 %), to set each period.
+LINE_GROWTH = (None, 1.22, 1.093, 1.11, 1.17, 1.215, 1.43)
+LINE_CORRECTABLE = 0.05        # D this close to its period is moved onto D = T by dD/dT, not run again
+LINE_FIXED_POINT_RUNS = 2
 LINE_SENSITIVITY_GUESS = -0.018
-# The scout run only sizes the periods of the measured staircase, so it runs at long
-# periods, short holds and a coarse step.
-SCOUT_GUESS = 3.3e-9           # band 0 delay at vctrl = vdd, tt
-SCOUT_BAND_RATIO = 1.35
-SCOUT_FLOOR = 0.25             # share of the stage current at vctrl = 0
-SCOUT_SPAN = 2.5               # scout period over the guessed delay
-SCOUT_HOLD = (6, 4)
-SCOUT_STEPS_PER_DELAY = 100
-SCOUT_RUNS = 2
-LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
 PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run of code 0 also gives the loop capacitance
@@ -77,11 +71,18 @@ KICK_WARMUP = 10
 NOISE_DECADES = (1e3, 1e10)
 
 # ----------------------------------------------------------------------------- line
-def line_deck(env, vdd, band, volts, period, cycles, name, kicks=()):
-    """inbuf, the line with every tap load, rbias and the output chain at a fixed vctrl, in open loop."""
-    step = period / (4 * 200)
-    edges = [REF_START + cycle * period for cycle in range(cycles)]
-    lines = ["* dll_x4 line and output chain at a fixed vctrl", *includes(env),
+def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False, marker=None):
+    """inbuf, the line with every tap load, and rbias at a fixed vctrl, in open loop.
+
+    The blocks behind the tap buffers do not load the taps and are left out,
+    except the output chain when its edges are wanted. With marker, that
+    reference pulse is left out, so that the gap names the t8 edge of each launch.
+    """
+    step = period / (LINE_STEPS_PER_DELAY if not output else 4 * 200)
+    stop = REF_START + (cycles + (2 if marker is not None else 0)) * period
+    skipped = () if marker is None else (marker,)
+    edges = [REF_START + cycle * period for cycle in range(cycles) if cycle not in skipped]
+    lines = ["* dll_x4 line at a fixed vctrl", *includes(env),
              f"vip vdd_ip 0 {vdd}",
              f"vtb vdd_tb 0 {vdd}",
              pwl_pulses("vref", "refsrc", edges, period / 2, vdd),
@@ -93,107 +94,109 @@ def line_deck(env, vdd, band, volts, period, cycles, name, kicks=()):
              "xline t0 t1 t2 t3 t4 t5 t6 t7 t8 p0 p2 p3 p5 p8 vbp vbn vbpd vbnd b0 b1 vdd_ip 0 vcdl",
              RBIAS,
              "xcomb t0 t1 t2 t3 t4 t5 t6 t7 comb vdd_ip 0 combiner",
-             "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f",
-             "xout comb clk_out vdd_ip 0 outbuf", f"cload clk_out 0 {CLOAD_OUT}", "cw_comb comb 0 5f",
-             "xpin0 p0 0 0 vdd_ip vdd_ip pin0 sky130_fd_sc_hd__clkbuf_2",
-             "xpin8 p8 0 0 vdd_ip vdd_ip pin8 sky130_fd_sc_hd__clkbuf_2",
-             *kicks,
-             f".tran {step:.4e} {REF_START + cycles * period:.6e} 0 {step:.4e}",
-             ".control", "run", f"wrdata {name}.txt {' '.join(f'v({node})' for node in WATCHED)}", ".endc", ".end"]
+             "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f"]
+    vectors = "v(t0) v(t8)"
+    if output:
+        lines += ["xout comb clk_out vdd_ip 0 outbuf", f"cload clk_out 0 {CLOAD_OUT}", "cw_comb comb 0 5f",
+                  "xpin0 p0 0 0 vdd_ip vdd_ip pin0 sky130_fd_sc_hd__clkbuf_2",
+                  "xpin8 p8 0 0 vdd_ip vdd_ip pin8 sky130_fd_sc_hd__clkbuf_2"]
+        vectors = " ".join(f"v({node})" for node in WATCHED)
+    else:
+        lines.append("ccomb comb 0 20f")
+    lines += list(kicks)
+    lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def stair_deck(env, vdd, band, steps, name, steps_per_delay):
-    """The open line through a vctrl staircase, each step (volts, period, launches) at its own period.
+def last_gap(edges, period):
+    """Index of the first edge after the last interval longer than 1.5 periods."""
+    gaps = np.flatnonzero(np.diff(edges) > 1.5 * period)
+    if not len(gaps):
+        raise BenchError("the marker gap is missing from an edge train")
+    return int(gaps[-1]) + 1
 
-    vctrl moves half a period after the last launch of a step, so that launch
-    is the only one of the step whose t8 edge sees the move.
+
+def line_delays(time_, t0_wave, t8_wave, vdd, period):
+    """D of every launch before the marker gap.
+
+    The line may drop its first launches while the bias starts, so edges are
+    paired by the gap that the missing reference pulse leaves in t0 and t8.
     """
-    rises, highs, marks = [], [], [(0.0, steps[0][0])]
-    at = REF_START
-    for index, (volts, period, launches) in enumerate(steps):
-        if index:
-            moved = rises[-1] + steps[index - 1][1] / 2
-            marks += [(moved, steps[index - 1][0]), (moved + 100e-12, volts)]
-        for _ in range(launches):
-            rises.append(at)
-            highs.append(period / 2)
-            at += period
-    stop = rises[-1] + 0.6 * steps[-1][1]
-    step = min(period for _, period, _ in steps) / steps_per_delay
-    vctrl = "vvc vctrl 0 pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in marks) + ")"
-    lines = ["* dll_x4 line through a vctrl staircase", *includes(env),
-             *line_lines(vdd, band, pwl_pulses("vref", "refsrc", rises, highs, vdd), vctrl),
-             "cw_ref ref_in 0 5f",
-             "cw_vbp vbp 0 20f", "cw_vbn vbn 0 20f", "cw_pb pb 0 5f", "cw_nb nb 0 5f",
-             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-             ".control", "run", f"wrdata {name}.txt v(t0) v(t8)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", np.array(rises)
+    t0 = measure.rising_edges(time_, t0_wave, vdd / 2)
+    t8 = measure.rising_edges(time_, t8_wave, vdd / 2)
+    if len(t0) < 4 or len(t8) < 2:
+        return np.array([]), t0
+    after0, after8 = last_gap(t0, period), last_gap(t8, period)
+    shift = after8 - after0
+    # The launch just before the gap has no edge behind it in the line, which moves its t8 edge.
+    launches = [index for index in range(after0 - 1) if 0 <= index + shift < len(t8)]
+    return np.array([t8[index + shift] - t0[index] for index in launches]), t0
 
 
-def run_stair(env, folder, vdd, band, steps, name, scout):
-    deck, rises = stair_deck(env, vdd, band, steps, name, SCOUT_STEPS_PER_DELAY if scout else LINE_STEPS_PER_DELAY)
-    run_ngspice(folder, name, deck)
-    time_, columns = wrdata(folder, name)
-    t0 = measure.rising_edges(time_, columns[0], vdd / 2)
-    t8 = measure.rising_edges(time_, columns[1], vdd / 2)
-    periods = np.concatenate([[period] * launches for _, period, launches in steps])
-    # A scout period is well above D, so t8 comes inside the launch's own period there.
-    window = (0.05, 0.95) if scout else (0.5, 1.5)
-    holds = [launches for _, _, launches in steps]
-    return step_delays(stair_delays(t0, t8, rises, periods, window), holds, None if scout else LINE_SETTLED)
+def settled_delay(env, folder, vdd, band, volts, period):
+    """D once successive launches agree within LINE_SETTLED, and the run's period.
+
+    A line that drops its pulses (period well below D) is run again at twice
+    the period. A line that never settles fails.
+    """
+    name = f"line_b{band}_{volts:.3f}".replace(".", "p")
+    delays = np.array([])
+    for cycles in LINE_CYCLES:
+        for _ in range(3):
+            deck = line_deck(env, vdd, band, volts, period, cycles, name, marker=cycles - 2)
+            run_ngspice(folder, name, deck)
+            time_, columns = wrdata(folder, name)
+            try:
+                delays, t0 = line_delays(time_, columns[0], columns[1], vdd, period)
+            except BenchError:
+                delays = np.array([])
+            if len(delays) >= 3:
+                break
+            period *= 2
+        if len(delays) >= 3 and np.all(np.abs(np.diff(delays[-3:])) < LINE_SETTLED):
+            first = float(t0[0] - (REF_START + period / 2))
+            return float(delays[-1]), first, period
+    moves = ", ".join(f"{value * 1e12:.1f}" for value in np.diff(delays[-4:])) if len(delays) > 1 else "none"
+    raise BenchError(f"{name}: D never settled within {LINE_CYCLES[-1]} cycles (last moves {moves} ps)")
 
 
-def scout_guess(vdd, band, volts):
-    share = SCOUT_FLOOR + (1 - SCOUT_FLOOR) * (volts / vdd) ** 1.3
-    return SCOUT_GUESS * SCOUT_BAND_RATIO ** band * (1.8 / vdd) ** 2 / share
+def predicted_period(rows, index, vdd, band):
+    """Period for the next point: D at the last point times the nominal growth of D to this vctrl."""
+    if not index:
+        return LINE_FIRST_SPAN * LINE_PRESET_GUESS * LINE_BAND_RATIO ** band * (1.8 / vdd) ** 2
+    return rows[-1][1] * LINE_GROWTH[index]
+
+
+def measure_band(env, folder, vdd, band):
+    """Delay against vctrl from vdd down to 0.2 vdd, each run at a period close to the expected D.
+
+    D moves with the period (edges in flight couple through the bias), so the
+    point is taken near D = T, as in lock, and moved onto D = T later by the
+    measured dD/dT. A point further than LINE_CORRECTABLE from its period is
+    run again at the period that its D predicts. Returns the band and
+    (vctrl, D, period) of every point.
+    """
+    rows = []
+    for index, fraction in enumerate(LINE_FRACTIONS):
+        volts = fraction * vdd
+        delay, _, period = settled_delay(env, folder, vdd, band, volts, predicted_period(rows, index, vdd, band))
+        for _ in range(LINE_FIXED_POINT_RUNS):
+            if abs(delay / period - 1) < LINE_CORRECTABLE:
+                break
+            delay, _, period = settled_delay(env, folder, vdd, band, volts, at_fixed_point(delay, period))
+        else:
+            if abs(delay / period - 1) >= LINE_CORRECTABLE:
+                raise BenchError(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns stays "
+                                 f"{abs(delay / period - 1):.1%} from its period")
+        rows.append((volts, delay, period))
+        say(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns at T = {period * 1e9:.3f} ns")
+    return band, rows
 
 
 def at_fixed_point(delay, period):
     """D where it equals the period, from D at a nearby period and the nominal dD/dT."""
     return (delay - LINE_SENSITIVITY_GUESS * period) / (1 - LINE_SENSITIVITY_GUESS)
-
-
-def measure_band(env, folder, vdd, band):
-    """Delay of one band against vctrl from vdd down to 0.2 vdd, each step at a period close to its D.
-
-    A scout staircase at long periods gives each step's D roughly. The measured
-    staircase then runs every step at that D, and again from its own results
-    for any step that did not settle or whose D lies more than LINE_FIXED_POINT
-    from its period. Returns the band and (vctrl, D, period) of every step.
-    """
-    volts = [fraction * vdd for fraction in LINE_FRACTIONS]
-    holds = [SCOUT_HOLD[0]] + [SCOUT_HOLD[1]] * (len(volts) - 1)
-    span = SCOUT_SPAN
-    for run in range(SCOUT_RUNS):
-        steps = [(value, span * scout_guess(vdd, band, value), hold) for value, hold in zip(volts, holds)]
-        scout = run_stair(env, folder, vdd, band, steps, f"scout_b{band}", scout=True)
-        if all(ok and delay < 0.9 * period for (delay, ok), (_, period, _) in zip(scout, steps)):
-            break
-        span *= 2
-    else:
-        raise BenchError(f"band {band}: the scout staircase lost t8 edges at {span / 2:.1f} times the guessed D")
-    periods = [at_fixed_point(delay, period) for (delay, _), (_, period, _) in zip(scout, steps)]
-
-    holds = [LINE_HOLD[0]] + [LINE_HOLD[1]] * (len(volts) - 1)
-    for run in range(LINE_PASSES):
-        steps = list(zip(volts, periods, holds))
-        results = run_stair(env, folder, vdd, band, steps, f"line_b{band}", scout=False)
-        off = [not ok or abs(delay / period - 1) >= LINE_FIXED_POINT for (delay, ok), period in zip(results, periods)]
-        if not any(off):
-            break
-        say(f"band {band}: staircase {run + 1} missed at "
-            + ", ".join(f"{value:.3f} V" for value, bad in zip(volts, off) if bad))
-        for index, ((delay, ok), bad) in enumerate(zip(results, off)):
-            if bad and np.isfinite(delay):
-                periods[index] = at_fixed_point(delay, periods[index])
-            if bad and not ok:
-                holds[index] += LINE_HOLD[1]
-    else:
-        raise BenchError(f"band {band}: no staircase settled within {LINE_FIXED_POINT:.0%} of D in {LINE_PASSES} runs")
-    for value, (delay, _), period in zip(volts, results, periods):
-        say(f"band {band}, vctrl {value:.3f} V: D = {delay * 1e9:.3f} ns at T = {period * 1e9:.3f} ns")
-    return band, [(value, delay, period) for value, (delay, _), period in zip(volts, results, periods)]
 
 
 def tuning_table(results):
@@ -460,7 +463,7 @@ def kick_sources(plan):
 def kick_reference(env, folder, vdd, band, volts):
     """Each watched node's edge time after t0 in steady running, and t0's phase to the reference."""
     name = "kick_ref"
-    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, KICK_WARMUP, name))
+    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, KICK_WARMUP, name, output=True))
     edges = watched(*wrdata(folder, name), vdd)
     t0 = edges["t0"]
     return edge_offsets(edges, t0[-3]), t0[-3] - (REF_START + (len(t0) - 3) * PERIOD)
@@ -475,7 +478,8 @@ def kicked_cells(env, folder, vdd, band, volts):
     reference, t0_phase = kick_reference(env, folder, vdd, band, volts)
     plan, cycles = kick_plan(reference, t0_phase)
     name = "kicks"
-    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, cycles, name, kicks=kick_sources(plan)))
+    run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, cycles, name, kicks=kick_sources(plan),
+                                        output=True))
     edges = watched(*wrdata(folder, name), vdd)
     t0 = edges["t0"]
     found = {cell: ([], []) for cell in KICKS}

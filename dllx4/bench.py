@@ -308,49 +308,6 @@ def launch_delays(t0, t8, period):
     return np.array(delays)
 
 
-def stair_delays(t0, t8, rises, periods, window):
-    """D of every launch of a staircase, nan where its t0 edge or its one t8 edge is missing.
-
-    The t0 edge of a launch is the first within half a period of its reference
-    edge, and its t8 edge the one inside window (shares of the launch's period
-    after t0).
-    """
-    t0, t8 = np.asarray(t0, dtype=float), np.asarray(t8, dtype=float)
-    delays = np.full(len(rises), math.nan)
-    for index, (rise, period) in enumerate(zip(rises, periods)):
-        start = t0[(t0 > rise) & (t0 < rise + period / 2)]
-        if not len(start):
-            continue
-        found = t8[(t8 > start[0] + window[0] * period) & (t8 < start[0] + window[1] * period)]
-        if len(found) == 1:
-            delays[index] = found[0] - start[0]
-    return delays
-
-
-def step_delays(delays, holds, settled=None):
-    """(D, ok) of every step of a staircase from its launches, less the last launch of each step.
-
-    holds gives the launches of every step. With settled (s), D is the step's
-    last launch and ok says whether its last three launches agree within it.
-    Without, D is the last finite launch and ok says whether there is one.
-    """
-    delays = np.asarray(delays, dtype=float)
-    if len(delays) != sum(holds):
-        raise BenchError(f"{len(delays)} launches for steps of {sum(holds)}")
-    results, first = [], 0
-    for launches in holds:
-        usable = delays[first:first + launches - 1]
-        first += launches
-        if settled is not None:
-            tail = usable[-3:]
-            ok = len(tail) == 3 and bool(np.all(np.isfinite(tail)) and np.all(np.abs(np.diff(tail)) < settled))
-            results.append((float(usable[-1]) if len(usable) else math.nan, ok))
-        else:
-            finite = usable[np.isfinite(usable)]
-            results.append((float(finite[-1]) if len(finite) else math.nan, bool(len(finite))))
-    return results
-
-
 def line_step(env, folder, vdd, band, top, bottom, latency, step_s, name="line_step"):
     """Delay response of the open line to a vctrl step, then to a period step.
 

@@ -521,44 +521,7 @@ def test_gain_range_finds_each_end_in_both_orders():
         assert k_max > 1.5 * k_min
 
 
-# ----------------------------------------------------------------------------- line staircase
-def test_staircase_delays_pair_each_launch_with_its_own_t8():
-    rises = 1e-9 + np.arange(6) * 5e-9
-    periods = np.full(6, 5e-9)
-    t0 = rises + 0.3e-9
-    t8 = t0 + 5.2e-9
-    delays = bench.stair_delays(t0, t8, rises, periods, (0.5, 1.5))
-    assert delays == pytest.approx(np.full(6, 5.2e-9), abs=1e-15)
-    # a line faster than its period is paired too, and a lost t8 leaves a gap
-    delays = bench.stair_delays(t0, np.delete(t0 + 1.5e-9, 3), rises, periods, (0.05, 0.95))
-    assert delays[2] == pytest.approx(1.5e-9, abs=1e-15)
-    assert math.isnan(delays[3])
-
-
-def test_staircase_without_t0_edges_gives_no_delay():
-    rises = 1e-9 + np.arange(4) * 5e-9
-    delays = bench.stair_delays(np.array([]), rises + 5e-9, rises, np.full(4, 5e-9), (0.5, 1.5))
-    assert np.all(np.isnan(delays))
-
-
-def test_step_delays_take_the_settled_tail_less_the_last_launch():
-    settling = [7.0, 6.9, 6.86, 6.851, 6.850, 6.849, 6.2]
-    falling = [9.0, 8.0, 8.5, 8.4, 8.3, 8.25, 3.0]
-    results = bench.step_delays(np.array(settling + falling) * 1e-9, [7, 7], 3e-12)
-    assert results[0][0] == pytest.approx(6.849e-9, abs=1e-15)
-    assert results[0][1]
-    assert results[1][0] == pytest.approx(8.25e-9, abs=1e-15)
-    assert not results[1][1]
-
-
-def test_step_delays_refuse_a_gap_and_a_wrong_count():
-    delays = np.array([5.0, 5.0, math.nan, 5.0, 5.0]) * 1e-9
-    assert not bench.step_delays(delays, [5], 3e-12)[0][1]
-    assert bench.step_delays(delays, [5], None)[0] == (pytest.approx(5e-9), True)
-    with pytest.raises(bench.BenchError):
-        bench.step_delays(delays, [4], 3e-12)
-
-
+# ----------------------------------------------------------------------------- line points
 def test_fixed_point_moves_delay_by_the_period_sensitivity():
     # D(T) = D* + s (T - D*) with D* = 6 ns and s = -0.02, taken at T = 6.6 ns and 5.4 ns
     tuning = {"vctrl_v": [0.5, 1.0], "delay_s": [[6e-9 - 0.02 * 0.6e-9, 6e-9 + 0.02 * 0.6e-9]],
