@@ -42,6 +42,7 @@ LINE_GROWTH = (None, 1.22, 1.093, 1.11, 1.17, 1.215, 1.43)
 LINE_CORRECTABLE = 0.05        # D this close to its period is moved onto D = T by dD/dT, not run again
 LINE_FIXED_POINT_RUNS = 2
 LINE_SENSITIVITY_GUESS = -0.018
+LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
 PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run of code 0 also gives the loop capacitance
@@ -171,22 +172,26 @@ def predicted_period(rows, index, vdd, band):
 def measure_band(env, folder, vdd, band):
     """Delay against vctrl from vdd down to 0.2 vdd, each run at a period close to the expected D.
 
-    D moves with the period (edges in flight couple through the bias), so the
-    point is taken near D = T, as in lock, and moved onto D = T later by the
-    measured dD/dT. A point further than LINE_CORRECTABLE from its period is
-    run again at the period that its D predicts. Returns the band and
+    D moves with the period (edges in flight couple through the bias), so a
+    point that the loop can lock to is taken near D = T, and moved onto D = T
+    later by the measured dD/dT. Such a point further than LINE_CORRECTABLE
+    from its period is run again at the period that its D predicts. A point
+    faster than any lock is taken at the shortest lock period, LOCK_RANGE[0],
+    because dD/dT grows and changes sign far from D = T. Returns the band and
     (vctrl, D, period) of every point.
     """
     rows = []
     for index, fraction in enumerate(LINE_FRACTIONS):
         volts = fraction * vdd
-        delay, _, period = settled_delay(env, folder, vdd, band, volts, predicted_period(rows, index, vdd, band))
+        period = max(predicted_period(rows, index, vdd, band), LOCK_RANGE[0])
+        delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
         for _ in range(LINE_FIXED_POINT_RUNS):
-            if abs(delay / period - 1) < LINE_CORRECTABLE:
+            if delay < LOCK_RANGE[0] or abs(delay / period - 1) < LINE_CORRECTABLE:
                 break
-            delay, _, period = settled_delay(env, folder, vdd, band, volts, at_fixed_point(delay, period))
+            period = max(at_fixed_point(delay, period), LOCK_RANGE[0])
+            delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
         else:
-            if abs(delay / period - 1) >= LINE_CORRECTABLE:
+            if delay >= LOCK_RANGE[0] and abs(delay / period - 1) >= LINE_CORRECTABLE:
                 raise BenchError(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns stays "
                                  f"{abs(delay / period - 1):.1%} from its period")
         rows.append((volts, delay, period))
@@ -211,8 +216,13 @@ def tuning_table(results):
 
 
 def fixed_point_table(tuning, sensitivity):
-    """The tuning table moved to D = T by a measured dD/dT."""
-    delays = [[(delay - sensitivity * period) / (1 - sensitivity) for delay, period in zip(row, periods)]
+    """The tuning table moved to D = T by a measured dD/dT, where D lies within LINE_CORRECTABLE of its period."""
+    def moved(delay, period):
+        if abs(delay / period - 1) >= LINE_CORRECTABLE:
+            return delay
+        return (delay - sensitivity * period) / (1 - sensitivity)
+
+    delays = [[moved(delay, period) for delay, period in zip(row, periods)]
               for row, periods in zip(tuning["delay_s"], tuning["period_s"])]
     return {**tuning, "delay_s": delays}
 
@@ -273,15 +283,14 @@ def measure_window(env, folder, vdd):
 def measure_blocks(env, folder, vdd):
     say(f"corner {env['SIGNOFF_CORNER']}: block measurements")
     started = time.monotonic()
-    # The four band sweeps are the longest chains of runs, so they go first; the pump
-    # and window runs fill the workers beside them.
-    jobs = [(measure_band, env, folder, vdd, band) for band in range(model.BANDS)]
-    jobs += [(measure_pumps, env, folder, vdd, [fraction * vdd for fraction in PUMP_FRACTIONS], f"pump_b{band}", band)
-             for band in range(model.BANDS)]
+    # The pump sessions are the longest jobs, so they go first.
+    jobs = [(measure_pumps, env, folder, vdd, [fraction * vdd for fraction in PUMP_FRACTIONS], f"pump_b{band}", band)
+            for band in range(model.BANDS)]
+    jobs += [(measure_band, env, folder, vdd, band) for band in range(model.BANDS)]
     jobs.append((measure_window, env, folder, vdd))
     results = parallel(jobs, WORKERS)
-    tuning = tuning_table(results[:model.BANDS])
-    band_pumps = [pump_tables(result, vdd, band) for band, result in enumerate(results[model.BANDS:2 * model.BANDS])]
+    band_pumps = [pump_tables(result, vdd, band) for band, result in enumerate(results[:model.BANDS])]
+    tuning = tuning_table(results[model.BANDS:2 * model.BANDS])
     middle = band_pumps[0][PUMP_FRACTIONS.index(0.5)]
     window = results[-1]
     params = {

@@ -523,13 +523,16 @@ def test_gain_range_finds_each_end_in_both_orders():
 
 # ----------------------------------------------------------------------------- line points
 def test_fixed_point_moves_delay_by_the_period_sensitivity():
-    # D(T) = D* + s (T - D*) with D* = 6 ns and s = -0.02, taken at T = 6.6 ns and 5.4 ns
-    tuning = {"vctrl_v": [0.5, 1.0], "delay_s": [[6e-9 - 0.02 * 0.6e-9, 6e-9 + 0.02 * 0.6e-9]],
-              "period_s": [[6.6e-9, 5.4e-9]]}
+    # D(T) = D* + s (T - D*) with D* = 6 ns and s = -0.02, taken at T = 6.18 ns and 5.82 ns
+    tuning = {"vctrl_v": [0.5, 1.0], "delay_s": [[6e-9 - 0.02 * 0.18e-9, 6e-9 + 0.02 * 0.18e-9]],
+              "period_s": [[6.18e-9, 5.82e-9]]}
     moved = MODEL_BENCH.fixed_point_table(tuning, -0.02)
     assert moved["delay_s"][0] == pytest.approx([6e-9, 6e-9], abs=1e-16)
     assert moved["period_s"] == tuning["period_s"]
-    assert MODEL_BENCH.at_fixed_point(6e-9 - 0.018 * 0.6e-9, 6.6e-9) == pytest.approx(6e-9, abs=1e-16)
+    # a point far from its period is left as measured
+    far = {**tuning, "period_s": [[9e-9, 5.4e-9]]}
+    assert MODEL_BENCH.fixed_point_table(far, -0.02)["delay_s"][0][0] == tuning["delay_s"][0][0]
+    assert MODEL_BENCH.at_fixed_point(6e-9 - 0.018 * 0.18e-9, 6.18e-9) == pytest.approx(6e-9, abs=1e-16)
 
 
 # ----------------------------------------------------------------------------- merged kicks
