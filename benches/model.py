@@ -23,9 +23,8 @@ FREF_SLOW = 75e6
 STEP = 100e-12                 # growth of the reference period at the step
 AFTER_CYCLES = 50
 CLOAD_OUT = "0.5p"
-# A whole run starts this bench among the last, so its independent block runs go up to
-# eight at a time: the four band sweeps with the three pump runs and the window run,
-# then the kicked and .noise runs beside the line step.
+# Independent runs go WORKERS at a time: the four pump sessions, the four band sweeps and
+# the window run, then the line step, the kicked run and the .noise runs.
 WORKERS = 2
 
 # line measurement
