@@ -46,10 +46,6 @@ LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 # pump and window
 PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run of code 0 also gives the loop capacitance
 SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold; the phsamp bench holds it to 40 to 150 ps
-WINDOW_SLOW = 0.5e3            # V/s across a threshold
-WINDOW_FAST = 50e3             # V/s between thresholds
-WINDOW_HOLD = 10e-6
-WINDOW_STEP = 100e-9
 
 # line step at the lock point: from just above it down past the loop's whole move
 LOCK_STEP_ABOVE = 5e-3
@@ -240,13 +236,13 @@ def pump_tables(results, vdd, band):
 
 # ----------------------------------------------------------------------------- window
 def window_deck(env, vdd, name):
-    slow, fast = WINDOW_SLOW, WINDOW_FAST
+    slow, fast = 0.5e3, 50e3
     below, above = 0.05, 0.08
     lo_a, lo_b, hi_a, hi_b = 0.3 * vdd - below, 0.3 * vdd + above, 0.7 * vdd - above, 0.7 * vdd + below
-    marks = [(0.0, 0.2 * vdd), (WINDOW_HOLD, 0.2 * vdd)]
+    marks = [(0.0, 0.2 * vdd), (10e-6, 0.2 * vdd)]
     for target, rate in ((lo_a, fast), (lo_b, slow), (hi_a, fast), (hi_b, slow), (0.8 * vdd, fast)):
         marks.append((marks[-1][0] + abs(target - marks[-1][1]) / rate, target))
-    marks.append((marks[-1][0] + WINDOW_HOLD, 0.8 * vdd))
+    marks.append((marks[-1][0] + 10e-6, 0.8 * vdd))
     for target, rate in ((hi_b, fast), (hi_a, slow), (lo_b, fast), (lo_a, slow), (0.2 * vdd, fast)):
         marks.append((marks[-1][0] + abs(target - marks[-1][1]) / rate, target))
     ramp = " ".join(f"{t:.6e} {v:.5f}" for t, v in marks)
@@ -256,7 +252,7 @@ def window_deck(env, vdd, name):
              "xsy1 vc_lo 0 0 vdd_ip vdd_ip sy1 sky130_fd_sc_hd__inv_1",
              "xsy2 vc_hi 0 0 vdd_ip vdd_ip sy2 sky130_fd_sc_hd__inv_1",
              "cw_vc_lo vc_lo 0 2f", "cw_vc_hi vc_hi 0 2f",
-             f".tran {WINDOW_STEP:.3e} {marks[-1][0]:.6e}",
+             f".tran 100n {marks[-1][0]:.6e}",
              ".control", "run", f"wrdata {name}.txt v(vctrl) v(vc_lo) v(vc_hi)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -478,7 +474,7 @@ def kick_reference(env, folder, vdd, band, volts):
 
 
 def kicked_cells(env, folder, vdd, band, volts):
-    """(taus, shifts) of every cell: each kick's time and its victim edge's move, from one kicked run.
+    """Sensitivity of every cell's victim edge from one kicked run, as jitter.sensitivity gives it.
 
     The kicked period's victim edge is compared with the mean of the unkicked
     periods on either side.
