@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from dllx4 import jitter, measure, model  # noqa: E402
 from dllx4.bench import (PERIOD, RBIAS, REF_START, BenchError, band_bits, environment, includes,  # noqa: E402
-                         line_step, measure_pump, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
+                         line_step, measure_pumps, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF = 150e6
@@ -23,25 +23,28 @@ FREF_SLOW = 75e6
 STEP = 100e-12                 # growth of the reference period at the step
 AFTER_CYCLES = 50
 CLOAD_OUT = "0.5p"
-# A whole run starts this bench among the last, so its independent block runs go up to
-# eight at a time: the four band sweeps with the three pump runs and the window run,
-# then the kicked and .noise runs beside the line step.
-WORKERS = 8
+# Independent runs go WORKERS at a time: the four pump sessions, the four band sweeps and
+# the window run, then the line step, the kicked run and the .noise runs.
+WORKERS = 2
 
 # line measurement
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
 LINE_FRACTIONS = (1.0, 0.85, 0.8, 0.7, 0.55, 0.4, 0.2)
 LINE_STEPS_PER_DELAY = 300
-LINE_CYCLES = (16, 32)         # a run, then a longer one when D is still moving; D settles by about the tenth launch
+LINE_CYCLES = (13, 26)         # a run, then a longer one when D is still moving; D settles by about the ninth launch
 LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by 1.4 ps
-LINE_PRESET_GUESS = 2.2e-9     # band 0 delay at vctrl = vdd, only to size the first period
-LINE_BAND_RATIO = 1.4          # rough delay ratio of neighbouring bands
-LINE_FIXED_POINT = 0.03        # D within this share of the period counts as one period in flight
-LINE_FIXED_POINT_RUNS = 1
+LINE_PRESET_GUESS = 3.3e-9     # band 0 delay at vctrl = vdd at tt, only to size the first period
+LINE_BAND_RATIO = 1.35         # rough delay ratio of neighbouring bands
+LINE_FIRST_SPAN = 1.3          # the first period errs long, because a period well short of D loses pulses
+# Nominal growth of D from one point to the next (tt, every band within 2 %), to set each period.
+LINE_GROWTH = (None, 1.22, 1.093, 1.11, 1.17, 1.215, 1.43)
+LINE_CORRECTABLE = 0.05        # D this close to its period is moved onto D = T by dD/dT, not run again
+LINE_FIXED_POINT_RUNS = 2
+LINE_SENSITIVITY_GUESS = -0.018
 LOCK_RANGE = (0.8 / FREF, 1.2 / FREF_SLOW)
 
 # pump and window
-PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run also gives the loop capacitance
+PUMP_FRACTIONS = (0.2, 0.5, 0.8)  # of vdd; the middle run of code 0 also gives the loop capacitance
 SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold; the phsamp bench holds it to 40 to 150 ps
 
 # line step at the lock point: from just above it down past the loop's whole move
@@ -56,6 +59,10 @@ KICKS = {                      # kicked node, its name inside the cell, charge, 
     "outbuf":   ("xout.ob1",       "ob1", 1e-15,   0.3, 0.15, 6),
 }
 VICTIM = {"stage": "t8", "tapbuf": "p8", "combiner": "clk_out", "outbuf": "clk_out"}
+# Cells of different lanes are kicked in the same period, because their victim edges never
+# meet: a stage kick moves t8 and the later taps, a combiner or output buffer kick only the
+# clk_out edge of t0, and a tap buffer kick only p8.
+KICK_LANES = (("stage", "tapbuf"), ("combiner", "outbuf"))
 KICK_WARMUP = 10
 NOISE_DECADES = (1e3, 1e10)
 
@@ -150,53 +157,81 @@ def settled_delay(env, folder, vdd, band, volts, period):
     raise BenchError(f"{name}: D never settled within {LINE_CYCLES[-1]} cycles (last moves {moves} ps)")
 
 
+def predicted_period(rows, index, vdd, band):
+    """Period for the next point: D at the last point times the nominal growth of D to this vctrl."""
+    if not index:
+        return LINE_FIRST_SPAN * LINE_PRESET_GUESS * LINE_BAND_RATIO ** band * (1.8 / vdd) ** 2
+    return rows[-1][1] * LINE_GROWTH[index]
+
+
 def measure_band(env, folder, vdd, band):
-    """Delay against vctrl from vdd down to 0.2 vdd, each run at a period equal to the expected D."""
+    """Delay against vctrl from vdd down to 0.2 vdd, each run at a period close to the expected D.
+
+    D moves with the period (edges in flight couple through the bias), so a
+    point that the loop can lock to is taken near D = T, and moved onto D = T
+    later by the measured dD/dT. Such a point further than LINE_CORRECTABLE
+    from its period is run again at the period that its D predicts. A point
+    faster than any lock is taken at the shortest lock period, LOCK_RANGE[0],
+    because dD/dT grows and changes sign far from D = T. Returns the band and
+    (vctrl, D, period) of every point.
+    """
     rows = []
-    guess = LINE_PRESET_GUESS * LINE_BAND_RATIO ** band * (1.8 / vdd) ** 2
     for index, fraction in enumerate(LINE_FRACTIONS):
         volts = fraction * vdd
-        if index == 0:
-            period = 2.5 * guess
-        elif index == 1:
-            period = 1.5 * rows[0][1]
-        else:
-            # A period shorter than D loses the line's pulses, so the guess errs long.
-            (v1, d1), (v2, d2) = rows[-2], rows[-1]
-            rate = 1 / d2 + (1 / d2 - 1 / d1) * (volts - v2) / (v2 - v1)
-            period = max(1 / rate if rate > 0 else 1.5 * d2, 1.2 * d2)
+        period = max(predicted_period(rows, index, vdd, band), LOCK_RANGE[0])
         delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
-        # D moves with the period (edges in flight couple through the bias), so the
-        # point is taken where D equals the period, as in lock.
-        # Half steps converge even where D falls as fast as the period grows.
-        for _ in range(LINE_FIXED_POINT_RUNS if index and LOCK_RANGE[0] < delay < LOCK_RANGE[1] else 0):
-            if abs(delay / period - 1) < LINE_FIXED_POINT:
+        for _ in range(LINE_FIXED_POINT_RUNS):
+            if delay < LOCK_RANGE[0] or abs(delay / period - 1) < LINE_CORRECTABLE:
                 break
-            delay, _, period = settled_delay(env, folder, vdd, band, volts, (delay + period) / 2)
-        rows.append((volts, delay))
-        say(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns")
+            period = max(at_fixed_point(delay, period), LOCK_RANGE[0])
+            delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
+        else:
+            if delay >= LOCK_RANGE[0] and abs(delay / period - 1) >= LINE_CORRECTABLE:
+                raise BenchError(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns stays "
+                                 f"{abs(delay / period - 1):.1%} from its period")
+        rows.append((volts, delay, period))
+        say(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns at T = {period * 1e9:.3f} ns")
     return band, rows
 
 
+def at_fixed_point(delay, period):
+    """D where it equals the period, from D at a nearby period and the nominal dD/dT."""
+    return (delay - LINE_SENSITIVITY_GUESS * period) / (1 - LINE_SENSITIVITY_GUESS)
+
+
 def tuning_table(results):
-    volts = sorted(value for value, _ in results[0][1])
-    table = []
+    """Tuning table by band, with the period at which every delay was taken."""
+    volts = sorted(value for value, _, _ in results[0][1])
+    delays, periods = [], []
     for band, rows in results:
-        lookup = dict(rows)
-        table.append([lookup[value] for value in volts])
-    return {"vctrl_v": [round(value, 5) for value in volts], "delay_s": table}
+        lookup = {value: (delay, period) for value, delay, period in rows}
+        delays.append([lookup[value][0] for value in volts])
+        periods.append([lookup[value][1] for value in volts])
+    return {"vctrl_v": [round(value, 5) for value in volts], "delay_s": delays, "period_s": periods}
+
+
+def fixed_point_table(tuning, sensitivity):
+    """The tuning table moved to D = T by a measured dD/dT, where D lies within LINE_CORRECTABLE of its period."""
+    def moved(delay, period):
+        if abs(delay / period - 1) >= LINE_CORRECTABLE:
+            return delay
+        return (delay - sensitivity * period) / (1 - sensitivity)
+
+    delays = [[moved(delay, period) for delay, period in zip(row, periods)]
+              for row, periods in zip(tuning["delay_s"], tuning["period_s"])]
+    return {**tuning, "delay_s": delays}
 
 
 # ----------------------------------------------------------------------------- pump
-def pump_tables(results, vdd):
-    """Pump tables at PUMP_FRACTIONS of vdd, from measure_pump's results, and the one at 0.5 vdd."""
+def pump_tables(results, vdd, band):
+    """One band code's pump tables at PUMP_FRACTIONS of vdd, from measure_pumps."""
     tables = []
     for fraction, (table, memory, cap) in zip(PUMP_FRACTIONS, results):
         tables.append({"vctrl_v": round(fraction * vdd, 5), "cap_f": cap, "pump_doublet": memory, **table})
-        say(f"pump at {fraction * vdd:.3f} V: Icp = {model.pump_current({'pump': table}) * 1e6:.1f} uA, "
+        say(f"pump code {band} at {fraction * vdd:.3f} V: Icp = {model.pump_current({'pump': table}) * 1e6:.1f} uA, "
             f"C = {cap * 1e12:.3f} pF, memory pole {memory['pole_hz'] / 1e6:.1f} MHz, "
             f"zero {memory['zero_hz'] / 1e6:.1f} MHz")
-    return tables, tables[PUMP_FRACTIONS.index(0.5)]
+    return tables
 
 
 # ----------------------------------------------------------------------------- window
@@ -243,26 +278,27 @@ def measure_window(env, folder, vdd):
 def measure_blocks(env, folder, vdd):
     say(f"corner {env['SIGNOFF_CORNER']}: block measurements")
     started = time.monotonic()
-    # The four band sweeps are the longest chains of runs, so they go first; the pump
-    # and window runs fill the workers beside them.
-    jobs = [(measure_band, env, folder, vdd, band) for band in range(model.BANDS)]
-    jobs += [(measure_pump, env, folder, vdd, fraction * vdd, f"pump_{fraction:.2f}".replace(".", "p"))
-             for fraction in PUMP_FRACTIONS]
+    # The pump sessions are the longest jobs, so they go first.
+    jobs = [(measure_pumps, env, folder, vdd, [fraction * vdd for fraction in PUMP_FRACTIONS], f"pump_b{band}", band)
+            for band in range(model.BANDS)]
+    jobs += [(measure_band, env, folder, vdd, band) for band in range(model.BANDS)]
     jobs.append((measure_window, env, folder, vdd))
     results = parallel(jobs, WORKERS)
-    tuning = tuning_table(results[:model.BANDS])
-    pumps, middle = pump_tables(results[model.BANDS:model.BANDS + len(PUMP_FRACTIONS)], vdd)
+    band_pumps = [pump_tables(result, vdd, band) for band, result in enumerate(results[:model.BANDS])]
+    tuning = tuning_table(results[model.BANDS:2 * model.BANDS])
+    middle = band_pumps[0][PUMP_FRACTIONS.index(0.5)]
     window = results[-1]
     params = {
-        "source": f"benches/model.py at {env['SIGNOFF_CORNER']}: line, pump at three vctrl and window measured on "
-                  "the schematic; sampler thresholds are the phsamp design value",
+        "source": f"benches/model.py at {env['SIGNOFF_CORNER']}: line, pump of every band code at three vctrl and "
+                  "window measured on the schematic; sampler thresholds are the phsamp design value",
         "corner": env["SIGNOFF_CORNER"],
         "vdd": vdd,
         "preset_v": vdd,
         "loop_cap_f": middle["cap_f"],
         "tuning": tuning,
         "pump": {"error_s": middle["error_s"], "charge_c": middle["charge_c"]},
-        "pumps": pumps,
+        "pumps": band_pumps[0],
+        "band_pumps": band_pumps,
         "pump_doublet": middle["pump_doublet"],
         "window": window,
         "sampler": {"early_s": SAMPLER_THRESHOLD, "late_s": SAMPLER_THRESHOLD},
@@ -399,16 +435,24 @@ def edge_offsets(edges, launch):
     return {node: value - launch for node, value in found.items()}
 
 
-def kick_plan(cell, reference, t0_phase):
-    """One cell's kicks, one every second period after the warm-up, and the cycles that the run needs."""
-    node, _, charge, before, after_, count = KICKS[cell]
-    scale = PERIOD / model.STAGES if cell == "stage" else 1e-9
-    plan, cycle = [], KICK_WARMUP
-    for offset in np.linspace(-before * scale, after_ * scale, count):
-        at = REF_START + cycle * PERIOD + t0_phase + reference[node] + offset
-        plan.append({"cell": cell, "node": node, "charge": charge, "cycle": cycle, "offset": float(offset), "at": at})
-        cycle += 2
-    return plan, cycle + 2
+def kick_plan(reference, t0_phase):
+    """Every kick, one kicked period in two after the warm-up, and the cycles that the run needs.
+
+    Each lane kicks its cells in turn, and the lanes share kicked periods.
+    """
+    plan, last = [], KICK_WARMUP
+    for lane in KICK_LANES:
+        cycle = KICK_WARMUP
+        for cell in lane:
+            node, _, charge, before, after_, count = KICKS[cell]
+            scale = PERIOD / model.STAGES if cell == "stage" else 1e-9
+            for offset in np.linspace(-before * scale, after_ * scale, count):
+                at = REF_START + cycle * PERIOD + t0_phase + reference[node] + offset
+                plan.append({"cell": cell, "node": node, "charge": charge, "cycle": cycle, "offset": float(offset),
+                             "at": at})
+                last = max(last, cycle)
+                cycle += 2
+    return plan, last + 4
 
 
 def kick_sources(plan):
@@ -429,43 +473,32 @@ def kick_reference(env, folder, vdd, band, volts):
     return edge_offsets(edges, t0[-3]), t0[-3] - (REF_START + (len(t0) - 3) * PERIOD)
 
 
-def kicked_cell(env, folder, vdd, band, volts, cell, reference, t0_phase):
-    """(taus, shifts) of one cell: each kick's time and the victim edge's move.
+def kicked_cells(env, folder, vdd, band, volts):
+    """Sensitivity of every cell's victim edge from one kicked run, as jitter.sensitivity gives it.
 
     The kicked period's victim edge is compared with the mean of the unkicked
     periods on either side.
     """
-    plan, cycles = kick_plan(cell, reference, t0_phase)
-    name = f"kicks_{cell}"
+    reference, t0_phase = kick_reference(env, folder, vdd, band, volts)
+    plan, cycles = kick_plan(reference, t0_phase)
+    name = "kicks"
     run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, cycles, name, kicks=kick_sources(plan),
                                         output=True))
     edges = watched(*wrdata(folder, name), vdd)
     t0 = edges["t0"]
-    taus, shifts = [], []
+    found = {cell: ([], []) for cell in KICKS}
     for kick in plan:
         moves = []
         for neighbour in (kick["cycle"] - 1, kick["cycle"], kick["cycle"] + 1):
             launch = t0[np.argmin(np.abs(t0 - (REF_START + neighbour * PERIOD + t0_phase)))]
-            moves.append(edge_offsets(edges, launch)[VICTIM[cell]])
+            moves.append(edge_offsets(edges, launch)[VICTIM[kick["cell"]]])
+        taus, shifts = found[kick["cell"]]
         taus.append(kick["offset"])
         shifts.append(moves[1] - (moves[0] + moves[2]) / 2)
-    say(f"{cell}: kicks at {KICKS[cell][0]} move {VICTIM[cell]} by {min(shifts) * 1e12:.2f} to "
-        f"{max(shifts) * 1e12:.2f} ps")
-    return taus, shifts
-
-
-def jitter_runs(env, folder, vdd, band, volts):
-    """Delay sensitivities from small charge kicks, one open-loop transient a cell, and each cell's .noise.
-
-    A short run first gives each node's edge time after t0; the kicked runs and
-    the .noise runs then go WORKERS at a time.
-    """
-    reference, t0_phase = kick_reference(env, folder, vdd, band, volts)
-    jobs = [(kicked_cell, env, folder, vdd, band, volts, cell, reference, t0_phase) for cell in KICKS]
-    jobs += [(measure_noise, env, folder, vdd, cell, band, volts) for cell in KICKS]
-    results = parallel(jobs, WORKERS)
-    sensitivities = {cell: jitter.sensitivity(*kicked, KICKS[cell][2]) for cell, kicked in zip(KICKS, results)}
-    return sensitivities, dict(zip(KICKS, results[len(KICKS):]))
+    for cell, (_, shifts) in found.items():
+        say(f"{cell}: kicks at {KICKS[cell][0]} move {VICTIM[cell]} by {min(shifts) * 1e12:.2f} to "
+            f"{max(shifts) * 1e12:.2f} ps")
+    return {cell: jitter.sensitivity(taus, shifts, KICKS[cell][2]) for cell, (taus, shifts) in found.items()}
 
 
 def estimate_jitter(folder, params, band, volts, sensitivities, noises):
@@ -500,16 +533,20 @@ def lock_time(folder, params):
 
 
 def model_figures(env, folder, vdd, params):
-    # The line step and the jitter runs are independent, so they run side by side.
+    # The line step, the kicked runs and the .noise runs are independent.
     band, volts = lock_point(params, PERIOD)
-    (sensitivity, doublet), (sensitivities, noises) = parallel(
-        [(measure_lock_response, env, folder, vdd, params), (jitter_runs, env, folder, vdd, band, volts)], 2)
+    jobs = [(measure_lock_response, env, folder, vdd, params), (kicked_cells, env, folder, vdd, band, volts)]
+    jobs += [(measure_noise, env, folder, vdd, cell, band, volts) for cell in KICKS]
+    results = parallel(jobs, WORKERS)
+    (sensitivity, doublet), sensitivities = results[:2]
+    noises = dict(zip(KICKS, results[2:]))
     params["period_sensitivity"] = sensitivity
     params["doublet"] = doublet
+    params["tuning"] = fixed_point_table(params["tuning"], sensitivity)
     model.save_params(params, folder / "model_params.json")
 
     (k_min, band_min, volts_min, _), (k_max, band_max, volts_max, _) = gain_range(params)
-    static = model.static_error(params, volts)
+    static = model.static_error(params, volts, band)
     result = {
         "line_period_sensitivity": sensitivity,
         "bias_pole_mhz": doublet["pole_hz"] / 1e6,
@@ -517,13 +554,15 @@ def model_figures(env, folder, vdd, params):
         "k_min": k_min, "k_min_band": band_min, "k_min_vctrl_v": volts_min,
         "k_max": k_max, "k_max_band": band_max, "k_max_vctrl_v": volts_max,
         "lock_band": band, "lock_vctrl_v": volts, "k_lock": model.loop_gain(params, band, volts),
-        "icp_ua": model.pump_current(params, volts) * 1e6, "loop_cap_pf": params["loop_cap_f"] * 1e12,
+        "icp_ua": model.pump_current(params, volts, band) * 1e6, "loop_cap_pf": params["loop_cap_f"] * 1e12,
         "static_error_ps": abs(static) * 1e12, "static_error_signed_ps": static * 1e12,
         "spur_dbc": model.spur_dbc(static, FREF),
     }
-    for table in params["pumps"]:
-        fraction = round(100 * table["vctrl_v"] / vdd)
-        result[f"icp_{fraction}pct_ua"] = model.pump_current({"pump": table}) * 1e6
+    for code, tables in enumerate(params["band_pumps"]):
+        for table in tables:
+            fraction = round(100 * table["vctrl_v"] / vdd)
+            label = f"icp_{fraction}pct_ua" if code == 0 else f"icp_code{code}_{fraction}pct_ua"
+            result[label] = model.pump_current({"pump": table}) * 1e6
     result["settle_cycles"] = measure.settling_cycles(
         model.step_errors(params, FREF, band, volts, step_s=STEP, cycles=4 * AFTER_CYCLES), 0)
     rms, parts, _ = estimate_jitter(folder, params, band, volts, sensitivities, noises)
