@@ -84,17 +84,22 @@ cw_fan8   fan8   vss 10f
 .ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1}
 .ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1}
 
-.option method=trap
+.option method=trap klu
 
 * ----------------------------------------------------------------------------- sweep
 * Each run holds vctrl and the band and times the third reference rising edge
 * from t0 to t8, and the pulse's trailing edge after it. Two edges go first
-* so that the bias has absorbed the line's switching charge, and each tap is
-* timed from half a period before its expected crossing. The last period
-* equals the expected delay, so one period is in flight as in lock, and the
-* step limit is D/800, 200 points an output cycle. The delay at vctrl = vdd
+* so that the bias has absorbed the line's switching charge (after a single
+* edge the delay reads about 1 % short), and each tap is timed from half a
+* period before its expected crossing. The last period equals the expected
+* delay, so one period is in flight as in lock. The delay at vctrl = vdd
 * (preset) is timed first.
+*
+* The step limit is D/400, 100 points an output cycle. Against D/800 on the
+* same periods no delay moved by more than 0.02 % and the pattern spur by
+* 0.04 dB, while the run time halved.
 .control
+set num_threads=1
 save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)
 * Results of each analysis are copied into the const plot, which keeps them
 * across runs, and the analysis plot is then dropped.
@@ -125,11 +130,16 @@ while k < npt
   let k = k + 1
 end
 
+* Band capacitor steps in fF, used only to guess the first period of a band
+let cstep    = vector(4)*0
+let cstep[1] = 53
+let cstep[2] = 73
+let cstep[3] = 53
+
 let run  = 0
 let redo = 0
 let unsettled_points = 0
 let dest = 6.6667n
-let dtop = vector(4)*0
 while run < nrun
   if run = 0
     let band  = 0
@@ -151,28 +161,31 @@ while run < nrun
   end
 
   let w0  = 0.5n
-  let w2  = w0 + 0.4*dest
-  let w4  = w0 + dest
-  let w6  = w4 + 0.5*dest
-  let w8  = w4 + dest
-  let w10 = w8 + 0.5*dest
   let w1  = w0 + 100p
+  let w2  = w0 + 0.4*dest
   let w3  = w2 + 100p
+  let w4  = w0 + dest
   let w5  = w4 + 100p
+  let w6  = w4 + 0.5*dest
   let w7  = w6 + 100p
+  let w8  = w4 + dest
   let w9  = w8 + 100p
+  let w10 = w8 + 0.5*dest
   let w11 = w10 + 100p
+
 * The first run's pulses are one 150 MHz period apart, so that the pulse former
 * resets at every corner, and its edges are looked for about a 4 ns delay
   let dwin = dest
   if run = 0
     let dwin = 4n
   end
-  let tstopv = w8 + 0.5n + 1.9*dest
-  let tmaxv  = dwin/800
+  let tstopv = w8 + 2n + 1.7*dest
+  let tmaxv  = dwin/400
   alter vctl dc = $&vcv
   alter @vref[pwl] = [ 0 0 $&w0 0 $&w1 $&vsup $&w2 $&vsup $&w3 0 $&w4 0 $&w5 $&vsup $&w6 $&vsup $&w7 0 $&w8 0 $&w9 $&vsup $&w10 $&vsup $&w11 0 ]
 
+  let edge  = vector(9)*0 - 1
+  let trail = vector(9)*0 - 1
   tran $&tmaxv $&tstopv 0 $&tmaxv
   let td0 = w8 + 0*dwin/8 - 0.5*dwin
   let td1 = w8 + 1*dwin/8 - 0.5*dwin
@@ -201,8 +214,6 @@ while run < nrun
   meas tran f6 when v(t6)=$&const.vh fall=1 td=$&e6
   meas tran f7 when v(t7)=$&const.vh fall=1 td=$&e7
   meas tran f8 when v(t8)=$&const.vh fall=1 td=$&e8
-  let dd = e8 - e0
-  let const.dd[0]   = dd
   let const.edge[0] = e0
   let const.edge[1] = e1
   let const.edge[2] = e2
@@ -223,24 +234,30 @@ while run < nrun
   let const.trail[8] = f8
   destroy $curplot
   setplot const
+  let dd = edge[8] - edge[0]
   echo "run $&run band $&band vctrl $&vcv delay $&dd period $&dest"
 
-* A point runs again, up to four times, until its period is within 0.5 % of the delay,
-* so that the pulse in flight sits where it would in lock
+* A point runs again, up to four times, until its period is within 0.5 % of
+* the delay, so that the pulse in flight sits where it would in lock. A point
+* that still misses, or whose edge was not found, is counted, and its row fails.
   let miss = abs(dd/dest - 1)
-* A point that still misses after its four repeats is counted, and its row fails.
+  if vecmin(edge) < 0 | vecmin(trail) < 0
+    let miss = 1
+    let redo = 4
+    echo "edge not found: band $&band vctrl $&vcv"
+  end
   if run > 0 & redo < 4 & miss > 0.005
     let redo = redo + 1
     let dest = dd
   else
-    if run > 0 & miss > 0.005
+    if miss > 0.005 & (run > 0 | miss = 1)
       let unsettled_points = unsettled_points + 1
       echo "unsettled point: band $&band vctrl $&vcv delay $&dd period $&dest"
     end
     let redo = 0
     if run = 0
       let dmin = dd
-      let dest = 1.8*dd
+      let dest = 1.45*dd
     else
       let slot    = run - 1
       let step    = edge[1,8] - edge[0,7]
@@ -268,17 +285,47 @@ while run < nrun
         let amp = amp2
       end
       let spur[slot] = 20*log10(pi*4*amp/dd)
-      if point = 0
-        let dtop[band] = dd
-        let dest = 1.1*dd
-      else
-        let dest = dd*dd/dline[slot - 1]
-      end
-      if point = npt - 1
-        if band = 0
-          let dest = 1.35*dtop[0]
-        else
-          let dest = 0.95*dtop[band]*dtop[band]/dtop[band - 1]
+
+
+* Period guess for the next point. The stage current, and so 1/D, is close
+* to linear in vctrl, so 1/D is extrapolated along the band, shaped like the
+* band before it. A band's first point follows the capacitor steps.
+      let next  = slot + 1
+      if next < 4*npt
+        let nband = floor(next/npt)
+        let npnt  = next - nband*npt
+        let here  = nband*npt
+        let prev  = here - npt
+        if npnt = 0
+          if nband = 1
+            let dest = 1.36*dline[0]
+          end
+          if nband > 1
+            let dest = dline[prev] + (dline[prev] - dline[prev - npt])*cstep[nband]/cstep[nband - 1]
+          end
+        end
+        if npnt = 1
+          if nband = 0
+            let dest = 1.094*dline[0]
+          else
+            let dest = dline[here]*dline[prev + 1]/dline[prev]
+          end
+        end
+        if npnt > 1
+          let inow = 1/dline[next - 1]
+          let ione = 1/dline[next - 2]
+          if nband = 0
+            if npnt = 2
+              let dest = 1/(2*inow - ione)
+            else
+              let dest = 1/(3*inow - 3*ione + 1/dline[next - 3])
+            end
+          else
+            let ia = 1/dline[prev + npnt]
+            let ib = 1/dline[prev + npnt - 1]
+            let ic = 1/dline[prev + npnt - 2]
+            let dest = 1/(inow + (inow - ione)*(ia - ib)/(ib - ic))
+          end
         end
       end
     end
