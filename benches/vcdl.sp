@@ -95,9 +95,9 @@ cw_fan8   fan8   vss 10f
 * delay, so one period is in flight as in lock. The delay at vctrl = vdd
 * (preset) is timed first.
 *
-* The step limit is D/400, 100 points an output cycle. Against D/800 on the
-* same periods no delay moved by more than 0.02 % and the pattern spur by
-* 0.04 dB, while the run time halved.
+* The step limit is D/320, 80 points an output cycle, as in the loop bench.
+* Against D/800 at tt and D/400 at ff, on the same periods, no delay moved by
+* more than 0.02 % and the pattern spur by no more than 0.1 dB.
 .control
 set num_threads=1
 save v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)
@@ -180,7 +180,7 @@ while run < nrun
     let dwin = 4n
   end
   let tstopv = w8 + 2n + 1.7*dest
-  let tmaxv  = dwin/400
+  let tmaxv  = dwin/320
   alter vctl dc = $&vcv
   alter @vref[pwl] = [ 0 0 $&w0 0 $&w1 $&vsup $&w2 $&vsup $&w3 0 $&w4 0 $&w5 $&vsup $&w6 $&vsup $&w7 0 $&w8 0 $&w9 $&vsup $&w10 $&vsup $&w11 0 ]
 
