@@ -11,10 +11,12 @@ vcdl testbench: delay-line range, bands and overlap
 .include ../spice/vcdl.sp
 
 * ----------------------------------------------------------------------------- parameters
-.param bit0   = 0
-.param bit1   = 0
-.param float0 = {(1 - bit0)*(vdd - 0.5)}
-.param float1 = {(1 - bit1)*(vdd - 0.5)}
+.param bit0    = 0
+.param bit1    = 0
+.param float0  = {(1 - bit0)*(vdd - 0.5)}
+.param float1  = {(1 - bit1)*(vdd - 0.5)}
+.param float3  = {(1 - bit0*bit1)*(vdd - 0.5)}
+.param float3s = {bit1*(1 - bit0)*(vdd - 0.5)}
 
 * ----------------------------------------------------------------------------- supplies and control
 vdd   vdd    0 {vdd}
@@ -73,16 +75,16 @@ cw_fan8   fan8   vss 10f
 * first fall and slow that edge by up to 0.5 ns a stage, so every plate
 * starts at its periodic level instead. The band therefore changes through
 * alterparam and reset.
-.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1}
-.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1}
-.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1}
-.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1}
-.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1}
-.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1}
-.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1}
-.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1}
-.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1}
-.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1}
+.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1} v(xinbuf.bp3)={float3} v(xinbuf.bs3)={float3s}
+.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1} v(xline.xst1.bp3)={float3} v(xline.xst1.bs3)={float3s}
+.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1} v(xline.xst2.bp3)={float3} v(xline.xst2.bs3)={float3s}
+.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1} v(xline.xst3.bp3)={float3} v(xline.xst3.bs3)={float3s}
+.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1} v(xline.xst4.bp3)={float3} v(xline.xst4.bs3)={float3s}
+.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1} v(xline.xst5.bp3)={float3} v(xline.xst5.bs3)={float3s}
+.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1} v(xline.xst6.bp3)={float3} v(xline.xst6.bs3)={float3s}
+.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1} v(xline.xst7.bp3)={float3} v(xline.xst7.bs3)={float3s}
+.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1} v(xline.xst8.bp3)={float3} v(xline.xst8.bs3)={float3s}
+.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1} v(xline.xdst.bp3)={float3} v(xline.xdst.bs3)={float3s}
 
 .option method=trap klu
 
@@ -130,11 +132,12 @@ while k < npt
   let k = k + 1
 end
 
-* Band capacitor steps in fF, used only to guess the first period of a band
+* Band capacitor steps in fF as the ramp sees them, floating plates included,
+* used only to guess the first period of a band
 let cstep    = vector(4)*0
-let cstep[1] = 53
-let cstep[2] = 73
-let cstep[3] = 53
+let cstep[1] = 49
+let cstep[2] = 71
+let cstep[3] = 81
 
 let run  = 0
 let redo = 0

@@ -75,10 +75,10 @@ C {devices/lab_pin.sym} 20 270 2 0 {name=l41 sel=true lab=sn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l42 sel=true lab=vbn}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l43 sel=true lab=vss}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l44 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -100 0 0 {name=CF model=cap_mim_m3_1 W=6.15 L=6.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -100 0 0 {name=CF model=cap_mim_m3_1 W=6.12 L=6.12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 350 -130 0 0 {name=l45 sel=true lab=ramp}
 C {devices/lab_pin.sym} 350 -70 0 0 {name=l46 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CB0 model=cap_mim_m3_1 W=5.02 L=5.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CB0 model=cap_mim_m3_1 W=4.83 L=4.83 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -130 0 0 {name=l47 sel=true lab=ramp}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=l48 sel=true lab=bp0}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MS0 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 720 70 2 0 {name=l49 sel=true lab=bp0}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l50 sel=true lab=b0}
 C {devices/lab_pin.sym} 720 130 2 0 {name=l51 sel=true lab=vss}
 C {devices/lab_pin.sym} 720 100 2 0 {name=l52 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CB1A model=cap_mim_m3_1 W=5.48 L=5.48 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CB1A model=cap_mim_m3_1 W=5.30 L=5.30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -130 0 0 {name=l53 sel=true lab=ramp}
 C {devices/lab_pin.sym} 1000 -70 0 0 {name=l54 sel=true lab=bp1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MS1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1020 70 2 0 {name=l55 sel=true lab=bp1}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l56 sel=true lab=b1}
 C {devices/lab_pin.sym} 1020 130 2 0 {name=l57 sel=true lab=vss}
 C {devices/lab_pin.sym} 1020 100 2 0 {name=l58 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=CB1B model=cap_mim_m3_1 W=5.48 L=5.48 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=CB1B model=cap_mim_m3_1 W=5.30 L=5.30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -130 0 0 {name=l59 sel=true lab=ramp}
 C {devices/lab_pin.sym} 1300 -70 0 0 {name=l60 sel=true lab=bp2}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MS2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -113,3 +113,16 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l70 sel=true lab=ramp}
 C {devices/lab_pin.sym} 1720 130 2 0 {name=l71 sel=true lab=vss}
 C {devices/lab_pin.sym} 1720 100 2 0 {name=l72 sel=true lab=vss}
 T {Stage copy: the devices and sizes of vcdl_stage on its own bias leg and the band, driven by the flip-flop's restored edge as every stage is driven by a tap.} 0 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -100 0 0 {name=CB3 model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -130 0 0 {name=l73 sel=true lab=ramp}
+C {devices/lab_pin.sym} 2300 -70 0 0 {name=l74 sel=true lab=bp3}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MS3A W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 70 2 0 {name=l75 sel=true lab=bp3}
+C {devices/lab_pin.sym} 2280 100 0 0 {name=l76 sel=true lab=b1}
+C {devices/lab_pin.sym} 2320 130 2 0 {name=l77 sel=true lab=bs3}
+C {devices/lab_pin.sym} 2320 100 2 0 {name=l78 sel=true lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=MS3B W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 270 2 0 {name=l79 sel=true lab=bs3}
+C {devices/lab_pin.sym} 2280 300 0 0 {name=l80 sel=true lab=b0}
+C {devices/lab_pin.sym} 2320 330 2 0 {name=l81 sel=true lab=vss}
+C {devices/lab_pin.sym} 2320 300 2 0 {name=l82 sel=true lab=vss}
