@@ -14,13 +14,14 @@ pdcp static error: two tap buffers, comparator and pump, loop capacitor
 .option klu method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 * ---------------------------------------------------------------------------- run plan
-.param per=6.6667n edge=100p start=3n
-.param offa=-40p offb=40p vcfrac=0.5 skew=0 enable=1
+.param vcfrac=0.5
 
 * ---------------------------------------------------------------------------- supplies
+* en, the band bits and both clocks are set in .control before each run,
+* and the feedback clock again while the run is paused.
 vdd vdd 0 {vdd}
 vss vss 0 0
-ven en 0 pwl(0 0 {start+5.5*per} 0 {start+5.5*per+edge} {enable*vdd})
+ven en 0 pwl(0 0 1 0)
 vpre preset 0 0
 vb0 b0 0 0
 vb1 b1 0 0
@@ -30,29 +31,9 @@ vhalf half 0 {vdd/2} ac {MC_MM_SWITCH}
 
 * ---------------------------------------------------------------------------- reference and feedback
 * t0 comes from inbuf, whose copy stage takes a sharp edge. t8 comes from a
-* stage driven by a stage, as in the line. skew moves every fb edge so that
-* t8 meets t0 when the offset is zero; the calibration run sets it. The two
-* paths drift apart by up to 200 ps while the bias settles over the first
-* cycles at 0.2 vdd, and they hold one and two starved stages, so vctrl must
-* not move meanwhile. The pump is therefore enabled only after six cycles.
-vref ckr 0 pulse({vdd} 0 {start} {edge} {edge} {per/2-edge} {per})
-vfb  ckf 0 pwl(0 0
-+ {start+0*per-skew} 0 {start+0*per-skew+edge} {vdd} {start+0*per-skew+per/2} {vdd} {start+0*per-skew+per/2+edge} 0
-+ {start+1*per-skew} 0 {start+1*per-skew+edge} {vdd} {start+1*per-skew+per/2} {vdd} {start+1*per-skew+per/2+edge} 0
-+ {start+2*per-skew} 0 {start+2*per-skew+edge} {vdd} {start+2*per-skew+per/2} {vdd} {start+2*per-skew+per/2+edge} 0
-+ {start+3*per-skew} 0 {start+3*per-skew+edge} {vdd} {start+3*per-skew+per/2} {vdd} {start+3*per-skew+per/2+edge} 0
-+ {start+4*per-skew} 0 {start+4*per-skew+edge} {vdd} {start+4*per-skew+per/2} {vdd} {start+4*per-skew+per/2+edge} 0
-+ {start+5*per-skew} 0 {start+5*per-skew+edge} {vdd} {start+5*per-skew+per/2} {vdd} {start+5*per-skew+per/2+edge} 0
-+ {start+6*per+offa-skew} 0 {start+6*per+offa-skew+edge} {vdd} {start+6*per+offa-skew+per/2} {vdd} {start+6*per+offa-skew+per/2+edge} 0
-+ {start+7*per+offa-skew} 0 {start+7*per+offa-skew+edge} {vdd} {start+7*per+offa-skew+per/2} {vdd} {start+7*per+offa-skew+per/2+edge} 0
-+ {start+8*per+offa-skew} 0 {start+8*per+offa-skew+edge} {vdd} {start+8*per+offa-skew+per/2} {vdd} {start+8*per+offa-skew+per/2+edge} 0
-+ {start+9*per+offa-skew} 0 {start+9*per+offa-skew+edge} {vdd} {start+9*per+offa-skew+per/2} {vdd} {start+9*per+offa-skew+per/2+edge} 0
-+ {start+10*per+offa-skew} 0 {start+10*per+offa-skew+edge} {vdd} {start+10*per+offa-skew+per/2} {vdd} {start+10*per+offa-skew+per/2+edge} 0
-+ {start+11*per+offb-skew} 0 {start+11*per+offb-skew+edge} {vdd} {start+11*per+offb-skew+per/2} {vdd} {start+11*per+offb-skew+per/2+edge} 0
-+ {start+12*per+offb-skew} 0 {start+12*per+offb-skew+edge} {vdd} {start+12*per+offb-skew+per/2} {vdd} {start+12*per+offb-skew+per/2+edge} 0
-+ {start+13*per+offb-skew} 0 {start+13*per+offb-skew+edge} {vdd} {start+13*per+offb-skew+per/2} {vdd} {start+13*per+offb-skew+per/2+edge} 0
-+ {start+14*per+offb-skew} 0 {start+14*per+offb-skew+edge} {vdd} {start+14*per+offb-skew+per/2} {vdd} {start+14*per+offb-skew+per/2+edge} 0
-+ {start+15*per+offb-skew} 0 {start+15*per+offb-skew+edge} {vdd} {start+15*per+offb-skew+per/2} {vdd} {start+15*per+offb-skew+per/2+edge} 0)
+* stage driven by a stage, as in the line.
+vref ckr 0 pwl(0 0 1 0)
+vfb  ckf 0 pwl(0 0 1 0)
 xdrr ckr vss vss vdd vdd dr_r sky130_fd_sc_hd__clkbuf_4
 xdrf ckf vss vss vdd vdd dr_f sky130_fd_sc_hd__clkbuf_4
 cw_dr_r dr_r vss 5f
@@ -135,164 +116,227 @@ cw_nb nb vss 5f
 .ic v(vctrl)={vcfrac*vdd}
 
 * ---------------------------------------------------------------------------- runs
-* A run at zero offset through the settling cycles first finds the skew
-* between the two paths. Edges are picked by time and not by count, because
-* inbuf's pulse former may drop its first pulse while the bias starts.
-* Each run holds one tap offset for five periods. vctrl is read once a
-* period, well away from the pump pulse, and its change over the last three
-* periods of each offset gives the net pump charge. The offset is measured
-* at the tap buffer inputs, where the line's taps are.
+* Each point is one transient that holds vctrl on the loop capacitor. The
+* pump stays disabled for the first 5.5 periods while the bias settles. The
+* run is paused after taps 3 and 4, where the skew between the two paths is
+* measured, and the feedback clock is rewritten so that t8 meets t0. Moving
+* an edge changes the next path delay, so the second pass is needed and some
+* residue is left. One enabled event at zero offset follows, then the held
+* offsets of -40 and +40 ps. The first event of each hold is left out,
+* because part of an event's charge reaches vctrl during the next one. vctrl
+* is read a quarter period before a reference edge, and each offset is
+* measured at the tap buffer inputs, where the line's taps are.
+* Code 0 and code 3 run as separate transients. Switching the band bits with
+* en low moved vctrl by up to 1.3 mV over the next ten periods at tt, more
+* than the charge of a held offset at code 3.
 .control
 set num_threads=1
 save v(t0) v(t8) v(half) v(vctrl)
 let mismatch = @vhalf[acmag]
-let period = 0
-let stop = 0
-let ta = 0
-let tb = 0
-let tc = 0
-let td = 0
-let tx = 0
-let ty = 0
+let supply = @vdd[dc]
 
-* 0.5 vdd
-alterparam vcfrac=0.5
-alterparam per=6.6667n
-alterparam offa=0
-alterparam offb=0
-alterparam skew=0
-reset
-let period = 6.6667n
-let stop = 3n + 6.5 * period
-let tx = 3n + 5.5 * period
-let ty = 3n + 5 * period
-tran 20p $&stop 0 20p
-meas tran rs1 when v(t0)=v(half) rise=1 td=$&tx
-meas tran fs1 when v(t8)=v(half) rise=1 td=$&ty
-let sk1 = fs1 - rs1
-alterparam skew=$&sk1
-alterparam offa=-40p
-alterparam offb=40p
-reset
-let period = 6.6667n
-let stop = 4n + 15 * period
-let ta = 4n + 7.5 * period
-let tb = 4n + 10.5 * period
-let tc = 4n + 11.5 * period
-let td = 4n + 14.5 * period
-tran 20p $&stop 0 20p
-meas tran va1 find v(vctrl) at=$&ta
-meas tran vb1 find v(vctrl) at=$&tb
-meas tran vc1 find v(vctrl) at=$&tc
-meas tran vd1 find v(vctrl) at=$&td
-let tx = 3n + 10.5 * period
-meas tran ra1 when v(t0)=v(half) rise=1 td=$&tx
-let ty = ra1 - period / 2
-meas tran fa1 when v(t8)=v(half) rise=1 td=$&ty
-let tx = 3n + 14.5 * period
-meas tran rb1 when v(t0)=v(half) rise=1 td=$&tx
-let ty = rb1 - period / 2
-meas tran fb1 when v(t8)=v(half) rise=1 td=$&ty
-let dva1 = vb1 - va1
-let dvb1 = vd1 - vc1
-let dta1 = fa1 - ra1
-let dtb1 = fb1 - rb1
-let static_error_ps = 1e12 * (dta1 - dva1 * (dtb1 - dta1) / (dvb1 - dva1))
-print static_error_ps
+* point plan
+* Both ends of the window run code 3 with 75 MHz periods, where the pump
+* has its lowest current and the taps their slowest slopes. A period also
+* lasts twice as long there, so any charge error gives the largest offset.
+let points   = 4
+let fraction = 0 * vector(points)
+let code     = 0 * vector(points)
+let period   = 0 * vector(points)
+let result   = 0 * vector(points)
+let valid    = 0 * vector(points)
+let fraction[0] = 0.5
+let code[0]     = 0
+let period[0]   = 6.6667n
+let fraction[1] = 0.5
+let code[1]     = 3
+let period[1]   = 13.3333n
+let fraction[2] = 0.2
+let code[2]     = 3
+let period[2]   = 13.3333n
+let fraction[3] = 0.8
+let code[3]     = 3
+let period[3]   = 13.3333n
 
-* Mismatch samples are judged on the mid-window error alone, so they end here.
-if mismatch = 0
+* Mismatch samples are judged on the mid-window points alone.
+if mismatch ne 0
+  let points = 2
+end
 
-* 0.2 vdd
-alterparam vcfrac=0.2
-alterparam per=13.3333n
-alterparam offa=0
-alterparam offb=0
-alterparam skew=0
-reset
-let period = 13.3333n
-let stop = 3n + 6.5 * period
-let tx = 3n + 5.5 * period
-let ty = 3n + 5 * period
-tran 20p $&stop 0 20p
-meas tran rs2 when v(t0)=v(half) rise=1 td=$&tx
-meas tran fs2 when v(t8)=v(half) rise=1 td=$&ty
-let sk2 = fs2 - rs2
-alterparam skew=$&sk2
-alterparam offa=-40p
-alterparam offb=40p
-reset
-let period = 13.3333n
-let stop = 4n + 15 * period
-let ta = 4n + 7.5 * period
-let tb = 4n + 10.5 * period
-let tc = 4n + 11.5 * period
-let td = 4n + 14.5 * period
-tran 20p $&stop 0 20p
-meas tran va2 find v(vctrl) at=$&ta
-meas tran vb2 find v(vctrl) at=$&tb
-meas tran vc2 find v(vctrl) at=$&tc
-meas tran vd2 find v(vctrl) at=$&td
-let tx = 3n + 10.5 * period
-meas tran ra2 when v(t0)=v(half) rise=1 td=$&tx
-let ty = ra2 - period / 2
-meas tran fa2 when v(t8)=v(half) rise=1 td=$&ty
-let tx = 3n + 14.5 * period
-meas tran rb2 when v(t0)=v(half) rise=1 td=$&tx
-let ty = rb2 - period / 2
-meas tran fb2 when v(t8)=v(half) rise=1 td=$&ty
-let dva2 = vb2 - va2
-let dvb2 = vd2 - vc2
-let dta2 = fa2 - ra2
-let dtb2 = fb2 - rb2
-let static_error_low_ps = 1e12 * (dta2 - dva2 * (dtb2 - dta2) / (dvb2 - dva2))
-print static_error_low_ps
+let edge   = 100p
+let start  = 3n
+let offa   = -40p
+let offb   = 40p
+let events = 2
+let cycles = 8 + 2 * events
+let fall   = 0 * vector(cycles)
+let rise   = 0 * vector(cycles)
+let shift  = 0 * vector(cycles)
+let wref   = 0 * vector(2 + 8 * cycles)
+let wfb    = 0 * vector(2 + 8 * cycles)
+let wen    = 0 * vector(6)
 
-* 0.8 vdd
-alterparam vcfrac=0.8
-alterparam per=6.6667n
-alterparam offa=0
-alterparam offb=0
-alterparam skew=0
-reset
-let period = 6.6667n
-let stop = 3n + 6.5 * period
-let tx = 3n + 5.5 * period
-let ty = 3n + 5 * period
-tran 20p $&stop 0 20p
-meas tran rs3 when v(t0)=v(half) rise=1 td=$&tx
-meas tran fs3 when v(t8)=v(half) rise=1 td=$&ty
-let sk3 = fs3 - rs3
-alterparam skew=$&sk3
-alterparam offa=-40p
-alterparam offb=40p
-reset
-let period = 6.6667n
-let stop = 4n + 15 * period
-let ta = 4n + 7.5 * period
-let tb = 4n + 10.5 * period
-let tc = 4n + 11.5 * period
-let td = 4n + 14.5 * period
-tran 20p $&stop 0 20p
-meas tran va3 find v(vctrl) at=$&ta
-meas tran vb3 find v(vctrl) at=$&tb
-meas tran vc3 find v(vctrl) at=$&tc
-meas tran vd3 find v(vctrl) at=$&td
-let tx = 3n + 10.5 * period
-meas tran ra3 when v(t0)=v(half) rise=1 td=$&tx
-let ty = ra3 - period / 2
-meas tran fa3 when v(t8)=v(half) rise=1 td=$&ty
-let tx = 3n + 14.5 * period
-meas tran rb3 when v(t0)=v(half) rise=1 td=$&tx
-let ty = rb3 - period / 2
-meas tran fb3 when v(t8)=v(half) rise=1 td=$&ty
-let dva3 = vb3 - va3
-let dvb3 = vd3 - vc3
-let dta3 = fa3 - ra3
-let dtb3 = fb3 - rb3
-let static_error_high_ps = 1e12 * (dta3 - dva3 * (dtb3 - dta3) / (dvb3 - dva3))
-print static_error_high_ps
+let p = 0
+while p < points
 
+* cycle plan
+  let frac = fraction[p]
+  let per = period[p]
+  let bit1 = supply * floor(code[p] / 2)
+  let bit0 = supply * (code[p] - 2 * floor(code[p] / 2))
+  alterparam vcfrac=$&frac
+  reset
+  let c = 0
+  while c < cycles
+    let fall[c] = start + c * per
+    let rise[c] = fall[c] + per / 2
+    let shift[c] = 0
+    let c = c + 1
+  end
+  let ending = start + (cycles + 0.25) * per + 0.2n
+
+* enable and reference clock
+  let wen[2] = rise[5]
+  let wen[4] = rise[5] + edge
+  let wen[5] = supply
+  let wref[1] = supply
+  let c = 0
+  while c < cycles
+    let i = 2 + 8 * c
+    let wref[i]     = fall[c]
+    let wref[i + 1] = supply
+    let wref[i + 2] = fall[c] + edge
+    let wref[i + 3] = 0
+    let wref[i + 4] = rise[c]
+    let wref[i + 5] = 0
+    let wref[i + 6] = rise[c] + edge
+    let wref[i + 7] = supply
+    let c = c + 1
+  end
+
+* Pass 0 starts the run. Passes 1 and 2 measure the skew at taps 3 and 4
+* and move every feedback edge after it.
+  let j = 0
+  while j <= 2
+    if j > 0
+      let k = 2 + j
+      let id = 10 * p + k
+      let tr = rise[k]
+      let tf = rise[k] + shift[k]
+      meas tran cr$&id when v(t0)=v(half) rise=1 td=$&tr
+      meas tran cf$&id when v(t8)=v(half) rise=1 td=$&tf
+      let skew = (cf$&id - tf) - (cr$&id - tr)
+      let c = k + 1
+      while c < cycles
+        let shift[c] = -skew + offa * (c ge 6) * (c lt 7 + events) + offb * (c ge 7 + events)
+        let c = c + 1
+      end
+    end
+
+*   feedback clock
+    let c = 0
+    while c < cycles
+      let i = 2 + 8 * c
+      let tf = rise[c] + shift[c]
+      let wfb[i]     = tf
+      let wfb[i + 1] = 0
+      let wfb[i + 2] = tf + edge
+      let wfb[i + 3] = supply
+      let wfb[i + 4] = tf + per / 2
+      let wfb[i + 5] = supply
+      let wfb[i + 6] = tf + per / 2 + edge
+      let wfb[i + 7] = 0
+      let c = c + 1
+    end
+    alter vfb pwl = [ $&wfb ]
+
+*   pause just before the next feedback edge
+    delete all
+    if j < 2
+      let c = 4 + j
+      let tpause = rise[c] + shift[c] - 0.1 * per
+      stop when time > $&tpause
+    end
+    if j eq 0
+      alter vb0 dc = $&bit0
+      alter vb1 dc = $&bit1
+      alter ven pwl = [ $&wen ]
+      alter vref pwl = [ $&wref ]
+      tran 20p $&ending 0 20p
+    else
+      resume
+    end
+    let j = j + 1
+  end
+
+* held offsets
+  let read = start + 7.25 * per
+  meas tran va$&p find v(vctrl) at=$&read
+  let read = start + (7.25 + events) * per
+  meas tran vb$&p find v(vctrl) at=$&read
+  let read = start + (8.25 + events) * per
+  meas tran vc$&p find v(vctrl) at=$&read
+  let read = start + (8.25 + 2 * events) * per
+  meas tran vd$&p find v(vctrl) at=$&read
+  let id = 100 + 10 * p
+  let sa$&id = 0
+  let sb$&id = 0
+  let n = 0
+  while n < events
+    let next = id + 1
+    let ca = 7 + n
+    let cb = 8 + events + n
+    let tr = rise[ca]
+    let tf = rise[ca] + shift[ca]
+    meas tran ra$&next when v(t0)=v(half) rise=1 td=$&tr
+    meas tran fa$&next when v(t8)=v(half) rise=1 td=$&tf
+    let tr = rise[cb]
+    let tf = rise[cb] + shift[cb]
+    meas tran rb$&next when v(t0)=v(half) rise=1 td=$&tr
+    meas tran fb$&next when v(t8)=v(half) rise=1 td=$&tf
+    let sa$&next = sa$&id + fa$&next - ra$&next
+    let sb$&next = sb$&id + fb$&next - rb$&next
+    let id = next
+    let n = n + 1
+  end
+
+* Every name below is new to this point, so a failed measure leaves the
+* error undefined instead of reusing an older value.
+  let c3 = 10 * p + 3
+  let c4 = 10 * p + 4
+  let dva$&p = vb$&p - va$&p
+  let dvb$&p = vd$&p - vc$&p
+  let dta$&p = sa$&id / events
+  let dtb$&p = sb$&id / events
+  let check$&p = 0 * (cr$&c3 + cf$&c3 + cr$&c4 + cf$&c4)
+  let error$&p = 1e12 * (dta$&p - dva$&p * (dtb$&p - dta$&p) / (dvb$&p - dva$&p)) + check$&p
+  let result[p] = error$&p
+  let valid[p] = 1 + 0 * error$&p
+
+* figures
+  if p eq 0
+    let static_error_code0_ps = error0
+    print static_error_code0_ps
+  end
+  if p eq 1
+    let static_error_code3_ps = error1
+    print static_error_code3_ps
+    if valid[0] eq 1
+      let first = result[0]
+      let static_error_ps = first * (abs(first) ge abs(error1)) + error1 * (abs(first) lt abs(error1))
+      print static_error_ps
+    end
+  end
+  if p eq 2
+    let static_error_low_ps = error2
+    print static_error_low_ps
+  end
+  if p eq 3
+    let static_error_high_ps = error3
+    print static_error_high_ps
+  end
+
+  let p = p + 1
 end
 .endc
 
