@@ -118,10 +118,8 @@ cw_nb nb vss 5f
 * ---------------------------------------------------------------------------- runs
 * Each point is one transient that holds vctrl on the loop capacitor. The
 * pump stays disabled for the first 5.5 periods while the bias settles. The
-* run is paused after taps 3 and 4, where the skew between the two paths is
-* measured, and the feedback clock is rewritten so that t8 meets t0. Moving
-* an edge changes the next path delay, so the second pass is needed and some
-* residue is left. One enabled event at zero offset follows, then the held
+* run is paused after taps 3 and 5, where the skew between the two paths is
+* measured, and the feedback clock is rewritten so that t8 meets t0. One enabled event at zero offset follows, then the held
 * offsets of -40 and +40 ps. The first event of each hold is left out,
 * because part of an event's charge reaches vctrl during the next one. vctrl
 * is read a quarter period before a reference edge, and each offset is
@@ -136,9 +134,11 @@ let mismatch = @vhalf[acmag]
 let supply = @vdd[dc]
 
 * point plan
-* Both ends of the window run code 3 with 75 MHz periods, where the pump
-* has its lowest current and the taps their slowest slopes. A period also
-* lasts twice as long there, so any charge error gives the largest offset.
+* 0.2 vdd runs code 3 with 75 MHz periods, where the pump has its lowest
+* current and the taps their slowest slopes, and a period lasts twice as
+* long, so any charge error gives the largest offset. 0.8 vdd runs code 0
+* with 150 MHz periods, which read the larger error there at ss and ff
+* (-8.2 and -4.0 ps against -7.6 and -1.4 ps in code 3 at 75 MHz).
 let points   = 4
 let fraction = 0 * vector(points)
 let code     = 0 * vector(points)
@@ -155,8 +155,8 @@ let fraction[2] = 0.2
 let code[2]     = 3
 let period[2]   = 13.3333n
 let fraction[3] = 0.8
-let code[3]     = 3
-let period[3]   = 13.3333n
+let code[3]     = 0
+let period[3]   = 6.6667n
 
 * Mismatch samples are judged on the mid-window points alone.
 if mismatch ne 0
@@ -214,12 +214,13 @@ while p < points
     let c = c + 1
   end
 
-* Pass 0 starts the run. Passes 1 and 2 measure the skew at taps 3 and 4
-* and move every feedback edge after it.
+* Pass 0 starts the run. Passes 1 and 2 measure the skew at taps 3 and 5
+* and move every feedback edge after it. Tap 4 is left out, because the
+* first moved edge changes the next path delay by up to 560 ps in code 3.
   let j = 0
   while j <= 2
     if j > 0
-      let k = 2 + j
+      let k = 1 + 2 * j
       let id = 10 * p + k
       let tr = rise[k]
       let tf = rise[k] + shift[k]
@@ -253,7 +254,7 @@ while p < points
 *   pause just before the next feedback edge
     delete all
     if j < 2
-      let c = 4 + j
+      let c = 4 + 2 * j
       let tpause = rise[c] + shift[c] - 0.1 * per
       stop when time > $&tpause
     end
@@ -303,37 +304,47 @@ while p < points
 * Every name below is new to this point, so a failed measure leaves the
 * error undefined instead of reusing an older value.
   let c3 = 10 * p + 3
-  let c4 = 10 * p + 4
+  let c5 = 10 * p + 5
   let dva$&p = vb$&p - va$&p
   let dvb$&p = vd$&p - vc$&p
   let dta$&p = sa$&id / events
   let dtb$&p = sb$&id / events
-  let check$&p = 0 * (cr$&c3 + cf$&c3 + cr$&c4 + cf$&c4)
+  let check$&p = 0 * (cr$&c3 + cf$&c3 + cr$&c5 + cf$&c5)
   let error$&p = 1e12 * (dta$&p - dva$&p * (dtb$&p - dta$&p) / (dvb$&p - dva$&p)) + check$&p
-  let result[p] = error$&p
-  let valid[p] = 1 + 0 * error$&p
+
+* A zero-charge point outside the two held offsets would be an extrapolation
+* over an unknown slope, so that point prints no figure and its row fails.
+  let inside = 0
+  let inside = (1e-12 * error$&p - dta$&p) * (1e-12 * error$&p - dtb$&p) le 0
+  if inside eq 1
+    let result[p] = error$&p
+    let valid[p] = 1
+  end
 
 * figures
-  if p eq 0
-    let static_error_code0_ps = error0
-    print static_error_code0_ps
-  end
-  if p eq 1
-    let static_error_code3_ps = error1
-    print static_error_code3_ps
-    if valid[0] eq 1
-      let first = result[0]
-      let static_error_ps = first * (abs(first) ge abs(error1)) + error1 * (abs(first) lt abs(error1))
-      print static_error_ps
+  if valid[p] eq 1
+    let value = result[p]
+    if p eq 0
+      let static_error_code0_ps = value
+      print static_error_code0_ps
     end
-  end
-  if p eq 2
-    let static_error_low_ps = error2
-    print static_error_low_ps
-  end
-  if p eq 3
-    let static_error_high_ps = error3
-    print static_error_high_ps
+    if p eq 1
+      let static_error_code3_ps = value
+      print static_error_code3_ps
+      if valid[0] eq 1
+        let first = result[0]
+        let static_error_ps = first * (abs(first) ge abs(value)) + value * (abs(first) lt abs(value))
+        print static_error_ps
+      end
+    end
+    if p eq 2
+      let static_error_low_ps = value
+      print static_error_low_ps
+    end
+    if p eq 3
+      let static_error_high_ps = value
+      print static_error_high_ps
+    end
   end
 
   let p = p + 1
