@@ -15,7 +15,7 @@ BENCH     ?= vcdl
 CELLS     := inbuf vcdl_stage tapbuf rbias pdcp loopcap combiner outbuf div2 phsamp vwin
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist sim run test signoff crossings logic logic-synth dev clean
+.PHONY: all venv netlist sim run loop75 test signoff crossings logic logic-synth dev clean
 all: netlist
 
 # Benches call python3 by name, so the environment's interpreter goes first on PATH.
@@ -54,6 +54,11 @@ run: netlist venv
 	    --model build/signoff/dll.sim.model/spec/model/tt --loop build/signoff/dll.sim.loop/spec/loop/tt || status=1; \
 	[ $$status = 0 ] || echo "run: a bench failed or missed a row at tt (its lines above; signoff/pending lists the known misses)"; \
 	exit $$status
+
+# The closed loop and its model at the slow end of the reference range, at
+# typical, outside CI
+loop75: netlist venv
+	DLL_FREF_MHZ=75 signoff sim $(CONFIG) loop --corner tt -j 2 --out build/loop75
 
 # Each block's shortest bench at the corner crossings, outside CI; the table
 # lands in build/crossings/spec/table.md and is recorded in the README.

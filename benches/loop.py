@@ -2,6 +2,7 @@
 # loop.py                  closed loop of dll_core against the loop model
 # =============================================================================
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -11,12 +12,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dllx4 import measure, model  # noqa: E402
-from dllx4.bench import (PERIOD, BenchError, environment, includes, line_lines, line_step, parallel,  # noqa: E402
+from dllx4 import bench, measure, model  # noqa: E402
+from dllx4.bench import (BenchError, environment, includes, line_lines, line_step, parallel,  # noqa: E402
                          measure_pump, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
-FREF = 150e6
+FREF_RANGE = (75e6, 150e6)
+FREF = float(os.environ.get("DLL_FREF_MHZ", "150")) * 1e6
+PERIOD = 1 / FREF
 STEP = 100e-12                 # growth of the reference period at the step
 START_ERROR = 120e-12          # line made this much too fast at the start
 SETTLE_CYCLES = 55
@@ -34,6 +37,10 @@ LINE_CYCLES = 12               # the line settles to 2 ps within about ten perio
 SECANT_STEPS = 2
 WINDOW_MARGIN = 0.05           # vwin hysteresis and offset allowance, V
 SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold
+
+# The pump and line-step decks of dllx4.bench read the period from that module,
+# so it is set to this bench's own before any of them is built.
+bench.PERIOD = PERIOD
 
 # vctrl step of the line: from just above the lock point down past the loop's whole move
 STEP_ABOVE = 5e-3
@@ -105,12 +112,12 @@ def measure_line(env, folder, vdd):
     """Find the fastest band that reaches D = T inside the window, then the lock voltage in it.
 
     Bands are tried from the fastest. Band 0 at the top of the window is the shortest delay
-    there is, which lies between T/2 and T when the reference is in range; every later
+    there is, which lies between half the shortest reference period and T; every later
     point is unwrapped from one with a shorter delay, because D grows by less than T from it.
     D is not linear in vctrl, so the lock voltage is found by false-position steps on measured points.
     """
     low, high = window(vdd)
-    fastest, _ = steady_delay(env, folder, vdd, 0, high, PERIOD / 2)
+    fastest, _ = steady_delay(env, folder, vdd, 0, high, 0.5 / FREF_RANGE[1])
     if fastest > PERIOD:
         raise BenchError(f"the line's shortest delay {fastest * 1e9:.3f} ns exceeds the period")
     table, top = [(0, high, fastest)], fastest
@@ -157,9 +164,10 @@ def lock_params(env, folder, vdd, band, vlock, slope, first_t0, table):
     top = vlock + STEP_ABOVE
     bottom = top - STEP_ABOVE - STEP_SPAN * STEP / abs(slope)
     latency = first_t0 - 1e-9
-    say(f"line step from {top:.3f} to {bottom:.3f} V, and the pump at the lock point")
-    step, (pump, memory, cap) = parallel([(line_step, env, folder, vdd, band, top, bottom, latency, STEP),
-                                          (measure_pump, env, folder, vdd, vlock, "pump_lock")], 2)
+    # These run one after the other on the worker beside the closed loop, so the bench keeps to two cores.
+    say(f"line step from {top:.3f} to {bottom:.3f} V, then the pump at the lock point")
+    step = line_step(env, folder, vdd, band, top, bottom, latency, STEP)
+    pump, memory, cap = measure_pump(env, folder, vdd, vlock, "pump_lock")
 
     points = {top: step["delay_top_s"], bottom: step["delay_bottom_s"]}
     for row_band, volts, delay in table:
@@ -309,12 +317,14 @@ def figures(folder, vdd):
 
 # ----------------------------------------------------------------------------- main
 def main():
+    if not FREF_RANGE[0] <= FREF <= FREF_RANGE[1]:
+        raise BenchError(f"DLL_FREF_MHZ = {FREF / 1e6:g} lies outside 75 to 150 MHz")
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     started = time.monotonic()
 
-    say(f"corner {env['SIGNOFF_CORNER']}: measuring the delay line")
+    say(f"corner {env['SIGNOFF_CORNER']}, {FREF / 1e6:g} MHz: measuring the delay line")
     band, vlock, slope, first_t0, table = measure_line(env, folder, vdd)
     vstart = vlock + START_ERROR / abs(slope)
     say(f"band {band}, lock near {vlock:.3f} V, Kv = {slope * 1e9:.3f} ns/V, start at {vstart:.3f} V")
@@ -347,6 +357,7 @@ def main():
     transistor = result["settle_cycles"]
     result["step_mismatch_pct"] = 100 * abs(result["model_settle_cycles"] - transistor) / transistor
     result["band"] = band
+    result["fref_mhz"] = FREF / 1e6
     result["kv_ns_per_v"] = slope * 1e9
     result["run_minutes"] = (time.monotonic() - started) / 60
     print_figures(result)
