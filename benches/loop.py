@@ -158,8 +158,8 @@ def lock_params(env, folder, vdd, band, vlock, slope, first_t0, table):
     The tuning row of the lock band holds the window ends of the line
     measurement and the two ends of a vctrl step that spans the loop's move
     after the 100 ps step. The same run gives the bias path's lag and the
-    line's period sensitivity. The pump is measured at the lock vctrl. Bands
-    other than the lock band are not measured.
+    line's period sensitivity. The pump is measured at the lock vctrl with
+    the lock band's code. Bands other than the lock band are not measured.
     """
     top = vlock + STEP_ABOVE
     bottom = top - STEP_ABOVE - STEP_SPAN * STEP / abs(slope)
@@ -167,7 +167,7 @@ def lock_params(env, folder, vdd, band, vlock, slope, first_t0, table):
     # These run one after the other on the worker beside the closed loop, so the bench keeps to two cores.
     say(f"line step from {top:.3f} to {bottom:.3f} V, then the pump at the lock point")
     step = line_step(env, folder, vdd, band, top, bottom, latency, STEP)
-    pump, memory, cap = measure_pump(env, folder, vdd, vlock, "pump_lock")
+    pump, memory, cap = measure_pump(env, folder, vdd, vlock, "pump_lock", band)
 
     points = {top: step["delay_top_s"], bottom: step["delay_bottom_s"]}
     for row_band, volts, delay in table:
