@@ -624,3 +624,93 @@ The misses of these runs:
 
 Each stands in the pending list. The comparator, divider, sampler, window and pattern figures hold with margin at
 every crossing.
+
+7. The band-3 capacitor at the crossings
+========================================
+
+The slow end and the band overlap at ff_hot were mended in the delay stage, as the note "vcdl: band 3 does not reach
+300 MHz at ff, 105 °C" describes. Each stage, and the stage copy in inbuf, has a band-3 capacitor of about 35 fF
+behind two series switches (b1 on the plate side, b0 below it), and the band steps were set again: CB0 is about
+49 fF, CB1A and CB1B about 59 fF each and CF about 79 fF. The delay-line bench was made cheaper in the same work. It
+guesses each point's period from the tuning curve, so that most points settle on their first run, its step limit is
+D/320 and each run ends 1.7 periods after the timed launch. On the earlier cells (commit 88db885) it reads every band
+edge of the earlier bench within 0.1 % at tt and ff.
+
+The delay-line bench was run again on the schematic netlists of commit d3ffaaa on 21 December 2026, one point at a
+time with ``signoff sim`` and ``--samples 0``. The crossings were run from ``benches/crossings.toml`` and tt and ss
+from ``signoff/dll.toml``, each with ``--at temp=T --at vdd=V`` set to its own temperature and supply, because
+``signoff sim`` otherwise also runs every corner at the point of the rows fout_low_ff_hot and band_overlap_ff_hot.
+ff_hot has no run of its own. Its figures come from the run of those rows (ff at 105 °C and 1.71 V), which has the
+settings of ff_hot. No other bench was run at the crossings on these cells.
+
+The table gives the rows of the delay-line bench on these cells, with the figures of section 6 in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10 10
+
+   * - Row (figure)
+     - Limit
+     - ss_cold
+     - ff_hot
+     - tt_rc_high
+     - tt_rc_low
+     - tt
+     - ss
+     - ff
+   * - fout_low (vcdl.fout_low_mhz)
+     - ≤ 300 MHz
+     - 142.0 (153.3)
+     - 290.6 (311.6)
+     - 157.8 (170.5)
+     - 268.8 (288.4)
+     - 203.1 (218.7)
+     - 159.7 (172.3)
+     - 266.9 (286.6)
+   * - fout_high (vcdl.fout_high_mhz)
+     - ≥ 600 MHz
+     - 604.4 (604.1)
+     - 1012.2 (1012.0)
+     - 665.5 (664.8)
+     - 999.9 (1000.4)
+     - 811.5 (811.3)
+     - 622.0 (621.8)
+     - 1062.4 (1062.1)
+   * - band_overlap (vcdl.overlap_min_pct)
+     - ≥ 10 %
+     - 36.5 (31.7)
+     - 13.2 (7.6)
+     - 28.6 (23.3)
+     - 29.5 (25.7)
+     - 29.9 (24.9)
+     - 18.3 (12.2)
+     - 35.3 (32.7)
+   * - line_pattern_spur (vcdl.pattern_spur_dbc)
+     - ≤ −35 dBc
+     - −48.0 (−49.2)
+     - −40.3 (−40.6)
+     - −48.4 (−48.8)
+     - −46.4 (−47.0)
+     - −46.5 (−47.9)
+     - −48.3 (−48.3)
+     - −46.5 (−48.3)
+   * - line_points_settled (vcdl.unsettled_points)
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+
+Every figure is within its limit. fout_high, the top of band 0, moves by at most 0.1 % (604.4 MHz at ss_cold against
+604.1), so it keeps the margin that it had. The band-3 capacitor lowers fout_low by about 7 % at every point,
+and the least overlap grows everywhere. The smallest is 13.2 % at ff_hot, between bands 1 and 2, where bands 0 to 3
+cover 723.6 to 1012.2, 530.4 to 755.7, 382.5 to 552.8 and 290.6 to 424.1 MHz.
+
+The pattern spur reads up to 1.8 dB higher than in section 6. The new bench gives the same shift on the earlier cells
+(−46.6 against −47.9 dBc at tt and −46.4 against −48.3 dBc at ff), so the shift follows where the pulse in flight sits
+within the 0.5 % settling rule and does not come from the cells. The rise and fall split, which no row holds, reaches
+10.5 % at ss_cold, 13.0 % at ff_hot and 10.1 % at tt_rc_low, against at most 6.5 % at tt, ss and ff (trailing edges
+slower). Section 6 did not record it at the crossings.
