@@ -52,7 +52,8 @@ document, section 7.
 
 Other benches that load the changed cells were run at tt on the same commit (`signoff sim`, schematic). The combiner
 bench's 30 mismatch samples gave a worst spur of −35.86 dBc (sample 10), against −35.12 dBc on the earlier cells, and
-four output cycles a period at 25 and 75 % duty. The comparator bench gave a static error of −0.5 ps, 9.5 ps at
+four output cycles a period at 25 and 75 % duty, which it also gave at ss and ff. Without mismatch its spur is
+−45.6, −47.2 and −49.5 dBc at tt, ss and ff. The comparator bench gave a static error of −0.5 ps, 9.5 ps at
 0.2 vdd and −4.4 ps at 0.8 vdd, and the bias step bench a settling of 66.3 ns, as before (that row stays missed).
 
 A floor current that does not rise with temperature, the other candidate, was not tried, because it would also move
