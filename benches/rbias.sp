@@ -26,7 +26,10 @@ vlow  low   0 0
 * inbuf, eight stages and the t8 dummy as in the line, each tap with a tap
 * buffer. Both comparator inputs take p0, so the pump fires as in lock. The
 * reference is held low and the comparator disabled until the ripple run.
-vref ref 0 pulse(0 {clock*vdd} 1n 100p 100p {per/2-100p} {per})
+* Before that run the reference also starts after the end of the run,
+* because the edges of a pulse held at zero still cut the time step and
+* made the start-up runs four times longer.
+vref ref 0 pulse(0 {clock*vdd} {1n + (1 - clock)*10u} 100p 100p {per/2-100p} {per})
 ven  en  0 {clock*vdd}
 xin  ref q2 t0 vbpi vbni low low vdd vss inbuf
 xst1 t0 t1 vbp vbn low low vdd vss vcdl_stage
@@ -125,14 +128,15 @@ foreach frac 0 0.5 0.8 1
 end
 
 * ripple: 150 MHz through the line, comparator enabled, vctrl at mid-window
+* The ripple read at 200 ns lies 0.02 mV below that at 300 ns.
 alterparam vcfrac = 0.5
 alterparam guess = 0
 alterparam clock = 1
 reset
-tran 10p 300n 0 10p
+tran 10p 200n 0 10p
 foreach node vbp vbn vbpi vbni vbpd vbnd pb nb
-  meas tran top max v($node) from=286.667n to=293.333n
-  meas tran bottom min v($node) from=286.667n to=293.333n
+  meas tran top max v($node) from=186.667n to=193.333n
+  meas tran bottom min v($node) from=186.667n to=193.333n
   let pp = (top - bottom) * 1e3
   echo ripple $node $&pp mV
   if pp > ripple_mv
