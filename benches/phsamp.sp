@@ -143,6 +143,8 @@ let delta_early = (bound_lo[0] + bound_hi[0])/2*1e12
 let delta_late  = (bound_lo[1] + bound_hi[1])/2*1e12
 
 * ----------------------------------------------------------------------------- readout
+* The readout only reads flags after they settle, so it takes half the points
+* of the threshold runs.
 foreach period 6.667e-9 13.333e-9
   foreach duty 0.25 0.5 0.75
     foreach h 0 1 2
@@ -170,7 +172,7 @@ foreach period 6.667e-9 13.333e-9
       let b3 = b2 + rise
       alter @vs8[pwl] = [ 0 0 $&a0 0 $&a1 $&vsup $&a2 $&vsup $&a3 0 $&b0 0 $&b1 $&vsup $&b2 $&vsup $&b3 0 ]
 
-      let tstep = p/800
+      let tstep = p/400
       let t_a   = start + 150e-12 + rise/2 + settle
       let t_b   = t_a + p
       let t_h   = start + last[$h]*p + rise/2 + settle + 0.5e-9
