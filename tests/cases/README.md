@@ -19,11 +19,10 @@ T/12 and falling at 5T/12, the pulse crosses 0.9 V at 1.05 ns and 4.05 ns in its
 and the supply delivers 1.8 mA, or 3.24 mW.
 
 `model_params_tt.json` holds the loop model's parameters at tt: the tuning curve of every band
-(line delay against vctrl, with the period of each point), the pump charge against phase error of
-every band code at 0.2, 0.5 and 0.8 vdd, the loop capacitance, the window thresholds and the
-sampler thresholds. It is generated. The present copy is the `model_params.json` that the model
-bench (`benches/model.py`, `signoff sim signoff/dll.toml model --corner tt`) wrote on commit
-b84a226, from the schematic with the stepped pump, with only its `source` entry reworded. The
+(line delay against vctrl), the pump charge against phase error, the loop capacitance, the window
+thresholds and the sampler thresholds. It is generated. The present copy is the `model_params.json`
+that the model bench (`benches/model.py`, `signoff sim signoff/dll.toml model --corner tt`) wrote
+in the CI run of commit 2e499e9, from the schematic, with only its `source` entry reworded. The
 model bench writes a file of the same form into its run folder at every corner, and this copy is
 refreshed from the tt run when the circuits change. The logic bench places its window-edge lock
 points from the thresholds in this file, so a refresh does not move them.
