@@ -119,11 +119,12 @@ cw_nb nb vss 5f
 * Each point is one transient that holds vctrl on the loop capacitor. The
 * pump stays disabled for the first 5.5 periods while the bias settles. The
 * run is paused after taps 3 and 5, where the skew between the two paths is
-* measured, and the feedback clock is rewritten so that t8 meets t0. One enabled event at zero offset follows, then the held
-* offsets of -40 and +40 ps. The first event of each hold is left out,
-* because part of an event's charge reaches vctrl during the next one. vctrl
-* is read a quarter period before a reference edge, and each offset is
-* measured at the tap buffer inputs, where the line's taps are.
+* measured, and the feedback clock is rewritten so that t8 meets t0. One
+* enabled event at zero offset follows, then the held offsets of -40 and
+* +40 ps. The first event of each hold is left out, because part of an
+* event's charge reaches vctrl during the next one. vctrl is read a quarter
+* period before a reference edge, and each offset is measured at the tap
+* buffer inputs, where the line's taps are.
 * Code 0 and code 3 run as separate transients. Switching the band bits with
 * en low moved vctrl by up to 1.3 mV over the next ten periods at tt, more
 * than the charge of a held offset at code 3.
@@ -134,11 +135,12 @@ let mismatch = @vhalf[acmag]
 let supply = @vdd[dc]
 
 * point plan
-* 0.2 vdd runs code 3 with 75 MHz periods, where the pump has its lowest
-* current and the taps their slowest slopes, and a period lasts twice as
-* long, so any charge error gives the largest offset. 0.8 vdd runs code 0
-* with 150 MHz periods, which read the larger error there at ss and ff
-* (-8.2 and -4.0 ps against -7.6 and -1.4 ps in code 3 at 75 MHz).
+* 0.2 vdd runs code 0 with 75 MHz periods. Code 3 would give the pump its
+* lowest current there, but its line delay exceeds a 75 MHz period, and
+* inbuf dropped t0 pulses at tt and ss, so the holds had no edge pairs.
+* 0.8 vdd runs code 0 with 150 MHz periods, which read the larger error
+* there at ss and ff (-8.2 and -4.0 ps against -7.6 and -1.4 ps in code 3
+* at 75 MHz).
 let points   = 4
 let fraction = 0 * vector(points)
 let code     = 0 * vector(points)
@@ -152,7 +154,7 @@ let fraction[1] = 0.5
 let code[1]     = 3
 let period[1]   = 13.3333n
 let fraction[2] = 0.2
-let code[2]     = 3
+let code[2]     = 0
 let period[2]   = 13.3333n
 let fraction[3] = 0.8
 let code[3]     = 0
