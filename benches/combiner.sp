@@ -29,6 +29,7 @@ vdiv  vddd   0 {vdd}
 vss   vss    0 0
 vduty dutyn  0 {duty}
 vctl  vctrl  0 {0.5*vdd}
+vmm   mmsw   0 {MC_MM_SWITCH}
 vb0   b0s    0 {bit0*vdd}
 vb1   b1s    0 {bit1*vdd}
 xbb0  b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
@@ -100,23 +101,36 @@ cw_comb   comb   vss 5f
 * to t8, and vctrl for D = T follows from 1/D, which is linear in the stage
 * current. The first band whose lock voltage lies inside the usable window
 * is taken (0 or 1 at 150 MHz, 2 or 3 at 75 MHz). The long run then holds
-* that vctrl for 9.5 periods with 200 points an output cycle.
+* that vctrl for 9.5 periods.
+*
+* A mismatch sample runs both frequencies (band 0 and band 2 at tt) with
+* 200 points an output cycle. The worst sample (seed 17) lies at 150 MHz,
+* but 9 of the 30 are worst at 75 MHz (up to -38.4 dBc, seed 23), and at
+* 100 points the spur of seed 4 moves by 0.09 dB. The duty runs only count
+* output cycles, so they take 100 points an output cycle, and the pattern
+* spur that they print moves by up to 0.9 dB against 200 points.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vdd) v(dutyn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(clk_out)
+save v(vdd) v(dutyn) v(mmsw) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(clk_out)
 save i(vcomb) i(vout) i(vdiv)
 
 setplot const
 let vsup   = 0
 let dfrac  = 0
 let vh     = 0
+let mm     = 0
+let points = 400
 op
 let const.vsup[0]  = v(vdd)
 let const.dfrac[0] = v(dutyn)
+let const.mm[0]    = v(mmsw)
 destroy $curplot
 setplot const
+if mm > 0.5
+  let points = 833
+end
 let vh     = vsup/2
 
 let vlo    = 0.3*vsup + 0.05
@@ -192,7 +206,7 @@ while run < 2
 * long run
   alter vctl dc = $&vcv
   let tstopv = 1n + 9.5*per
-  let tmaxv  = per/833
+  let tmaxv  = per/points
   tran $&tmaxv $&tstopv 0 $&tmaxv
 
 * Five periods settle the bias and the floating band plates. Output edges
