@@ -24,8 +24,9 @@ STEP = 100e-12                 # growth of the reference period at the step
 AFTER_CYCLES = 50
 CLOAD_OUT = "0.5p"
 # Independent runs go WORKERS at a time: the four pump sessions, the four band sweeps and
-# the window run, then the line step, the kicked run and the .noise runs.
-WORKERS = 2
+# the window run, then the line step, the kicked run and the .noise runs. The pump sessions
+# set the wall time, so all of them start at once.
+WORKERS = 8
 
 # line measurement
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
