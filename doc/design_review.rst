@@ -235,3 +235,114 @@ limit was eased. Where a row is still missed it stands in the pending list with 
      - make test runs every configuration in signoff/. The measurement code returns its first paired edge.
        The combiner bench computes the three powers through one define.
      - make test; tests/test_measure.py.
+
+4. Review of the second release
+===============================
+
+The second release was run whole from a clean clone and its loop waveforms were measured again apart from the
+project's code. The cases below came from those runs and from a reading of the changed plan against the measured
+facts. Each fix is named with the run that covers it; the runs are schematic runs through ``signoff sim`` on
+21 December 2026 unless the row says otherwise. Rows that are still missed stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - The model gave K up to 0.217 at tt (band 3, 0.8 vdd) and 0.250 at ff (band 2, 0.26 vdd). The pump
+       followed the stage current but not the band capacitance, so K roughly doubled from band 0 to band 3
+       at the same vctrl.
+     - blocks loop_gain_max
+     - b0 and b1 switch units of pdcp's pump mirror. The reference leg into pbig is five equal units, two
+       always on, one gated off by b0 and two by b1, so codes 0 to 3 carry 1, 0.8, 0.6 and 0.4 of the code-0
+       current (0.80, 0.60 and 0.40 within 2 % at tt, ss and ff in a DC run). The units' gates are switched
+       between nb and vss, so no switch carries mirror current. The switch sits in pdcp and not in rbias,
+       because pb and nb also bias the idle buffer and the replica amplifier, whose bandwidth, slew and
+       offset must not change with the band, and because rbias's own leg currents set how fast vbp and vbn
+       settle. The replica source mirrors the same diode, so sourced and sunk currents stay equal in every
+       code.
+     - model bench rows loop_gain_min and loop_gain_max: K from 0.060 to 0.117 at tt, 0.058 to 0.108 at ss
+       and 0.057 to 0.153 at ff (commit b84a226, delay line before R29).
+   * - R27
+     - A whole run cost 364 CPU-minutes (48.6 minutes on eight cores), so a two-core machine would need over
+       three hours against CI's two.
+     - blocks landing on a smaller machine
+     - Each bench was made cheaper where a side-by-side run showed no figure move: the delay-line bench times
+       each point from its tuning curve and runs at D/320 (about 2.5 CPU-minutes a corner instead of 8 to
+       10), the comparator bench runs one transient a point, the model bench runs its four kicked cells in
+       one transient, the rbias, phsamp and bias-step benches stop their runs sooner, and the combiner's duty
+       runs count cycles at 100 points an output cycle. The README keeps a budget table by bench.
+     - timed clean-clone CI run, README section 5. The 200 CPU-minute budget is not met yet (pending
+       ci_budget).
+   * - R28
+     - The pump-mirror fault had release = true, because it repeats the model bench at every corner, so CI
+       never showed that loop_gain_min catches it.
+     - degrades fault coverage
+     - Not fixed. The model bench still costs 37 to 47 CPU-minutes a corner with the pump measured at every
+       band code, so the fault would add about 120 CPU-minutes to every CI run. It stays at release.
+     - patched copy, model bench at tt: k_min 0.018 against 0.03, caught (commit b84a226). Pending
+       fault_circuit_gain.
+   * - R29
+     - At ff, 105 °C and 1.71 V the slowest band reached only 311.6 MHz and bands 0 and 1 overlapped by
+       7.6 %, so a 75 MHz reference could not lock at a point inside the specification's ranges.
+     - blocks lock at a legal operating point
+     - Each stage and inbuf's copy stage carry a band-3 capacitor (CB3) switched through two series NMOS
+       devices, gated by b1 on the plate side and by b0, so bands 0 to 2 see only a floating plate. CB0 and
+       CB1 were trimmed so that each band reaches above the slow end of the band before it, and CF so that
+       band 0 keeps its delay. The case is kept as own rows.
+     - delay-line bench rows fout_low_ff_hot (290.6 MHz) and band_overlap_ff_hot (13.2 %) at ff with 105 °C
+       and 1.71 V, and the crossings of "dll_x4 at the corner crossings", section 7.
+   * - R30
+     - At 150 MHz every corner locks in band 0, so bands 1 to 3 and the pump's band step never ran in the
+       closed transistor loop.
+     - degrades coverage
+     - The loop bench takes its reference frequency from DLL_FREF_MHZ, and ``make loop75`` runs it at 75 MHz,
+       outside CI.
+     - make loop75 at tt: lock in band 2 at 0.736 V, static error 18.4 ps, settling 14.7 cycles on
+       transistors against 21.6 in the model (commit d43557f). See R32.
+   * - R31
+     - The listed levers could not reach the budget: the model fault repeats the model bench three times and
+       the drawn comparator adds 33 extracted runs.
+     - blocks the budget
+     - The budget table charges every fault with its bench at every corner and the drawn comparator with its
+       33 runs, as estimates beside the measured benches.
+     - README section 5.
+   * - R32
+     - The stepped pump as first written could not be built or checked: powers of 0.8 are not whole units,
+       pb and nb would lose the bias of the idle buffer and the replica amplifier, no bench set a band code
+       on the pump, and the model would have assumed the ratio.
+     - degrades k rows, pdcp_static_error
+     - Whole units, switched in pdcp only (R26). The comparator bench runs code 0 with 150 MHz slopes and
+       code 3 with 75 MHz slopes at every corner, mismatch samples included. The model bench measures the
+       pump charge of every code at 0.2, 0.5 and 0.8 vdd and takes each band's own table. At 75 MHz the
+       model settles 47 % slower than the transistors (failure note "Loop model: the 100 ps step at 75 MHz
+       settled 47 % slower than on transistors with the stepped pump"), so the model's agreement at the slow
+       end is not met yet.
+     - comparator bench; model bench rows; make loop75. Pending model_75mhz.
+   * - R33
+     - The model was compared with the transistors only at 150 MHz in band 0, where the bias lag does
+       little.
+     - degrades model_agreement at the slow end
+     - The 100 ps step at 75 MHz on transistors at tt (R30), recorded beside the model's. The difference
+       comes from the in-lock error moving with the step and from a pump charge at code 2 about 20 % below
+       the transistors', not from the bias pole-zero pair.
+     - make loop75, recorded in the README. Pending model_75mhz.
+   * - R34
+     - A cheaper comparator sample must not drop its worst case: the tap buffers' share of the error is about
+       twice as large at 75 MHz slopes, and the lowest pump code has the least current.
+     - degrades pdcp_static_error
+     - Every sample runs code 0 at 150 MHz and code 3 at 75 MHz, and static_error_ps is the worse of the
+       two. The full sweep of 0.2 and 0.8 vdd under mismatch, outside CI, comes with the comparator's
+       repairs before it is drawn.
+     - comparator bench with 30 samples. Pending pdcp_low_mismatch.
+   * - R35
+     - The budget was claimed before the work that it must hold (the drawn comparator, three more faults,
+       the flow and the RTL in the loop).
+     - degrades the budget
+     - The budget table lists those items as estimates, and each later change measures the whole run again.
+     - timed clean-clone CI run at every release.
