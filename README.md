@@ -11,7 +11,9 @@ The loop is set apart by its symmetric charge-pump phase comparator (pdcp). Its 
 and loads, its two inputs come through identical squaring tap buffers, and the pump steers currents that always
 flow, either to vctrl or to an idle node held at vctrl by a buffer, with a replica amplifier that equalises the
 sourced and sunk currents. The in-lock error, which sets the reference spur of a DLL synthesizer, then stays small
-without trim. The control logic dll_ctrl presets the line, searches the four delay bands, declares lock and loss of
+without trim. The pump current steps with the band code (1, 0.8, 0.6 and 0.4 of its band-0 value in bands 0 to 3),
+because the band capacitors raise the line's delay gain but not the stage current that the pump follows, so the loop
+gain stays within its range in every band. The control logic dll_ctrl presets the line, searches the four delay bands, declares lock and loss of
 lock, and holds a small APB register block.
 
 ## 1. Block diagram
@@ -161,10 +163,12 @@ is listed in `signoff/pending`, with its reason, and the part is not released wh
 comparator is drawn.
 
 The planted faults are patches under tests/faults/ that signoff applies to a copy. The logic fault (a lock declared
-after 31 clean cycles) must fail logic_bench in every run. The circuit fault (the pump mirror copying one to one, so
-that K falls to about a quarter) must fail loop_gain_min, and runs only with `--release`, because it repeats the
-model bench at every corner. On a patched copy of this release's tree the model bench at tt gave k_min = 0.020
-against the 0.03 limit (`signoff sim`, schematic, 21 December 2026); ss and ff were not run.
+after 31 clean cycles) must fail logic_bench in every run. The circuit fault (every unit of the pump mirror thinned
+so that it copies the reference leg one to one, and K falls to about a quarter in every band) must fail
+loop_gain_min. It still runs only with `--release`, because it repeats the model bench at every corner, about 120
+CPU-minutes that the CI budget cannot hold (section 5). On a patched copy of the stepped-pump tree the model bench at
+tt gave k_min = 0.018 against the 0.03 limit (`signoff sim`, schematic, commit b84a226, 21 December 2026); ss and ff
+were not run.
 
 ## 5. Use
 
@@ -174,11 +178,12 @@ from its xschem schematic and calls `make test`.
 
 | Command | What it does |
 |---|---|
-| `make run` | The delay line, the model and the closed loop on transistors at typical, their figures, and the plots in doc/plots/; it exits non-zero while a row misses at typical (today loop_gain_max, listed in signoff/pending) |
+| `make run` | The delay line, the model and the closed loop on transistors at typical, their figures, and the plots in doc/plots/; it exits non-zero while a row misses at typical |
 | `make test` | pytest on the measurement code and the model, then `signoff run` whole on every configuration in signoff/, then the pending list |
 | `make sim BENCH=vcdl CORNER=ss` | One bench at one corner |
 | `make logic`, `make logic-synth` | The logic bench (cocotb on Icarus around the loop model), and a Yosys synthesis check of dll_ctrl |
 | `make crossings` | Each block's shortest bench at the corner crossings (outside CI), recorded in doc/crossings.rst |
+| `make loop75` | The loop bench at tt with a 75 MHz reference, its 100 ps step on transistors beside the model's (outside CI) |
 | `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
 | `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
 
@@ -216,7 +221,7 @@ Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
 ## 7. Loop bench
 
 The loop bench (`benches/loop.py`, bench `loop`) runs the whole transistor deck of `dll_core` at 150 MHz into
-0.5 pF, with kit buffers on band, preset and en and a kit clock buffer on the reference. It first measures the delay
+0.5 pF (at another reference from 75 to 150 MHz when DLL_FREF_MHZ is set, which CI never does), with kit buffers on band, preset and en and a kit clock buffer on the reference. It first measures the delay
 line at the corner through the same cell netlist: band 0 at the top of the usable window, then each band at both
 ends until one brackets D = T, then two false-position steps towards the lock voltage. It starts the loop with vctrl
 offset so that the line is at least 100 ps too fast, lets en rise just after a t0 edge once the line runs steadily,
@@ -224,7 +229,8 @@ settles for 55 cycles, holds 32, grows the reference period by 100 ps and runs 5
 
 Beside the closed loop, which needs only the band and the start point, it measures the blocks again at the lock
 point for the loop model. An open-line run steps vctrl from 5 mV above the lock voltage down past the loop's move
-after a 100 ps step, then grows the period by 100 ps. The pump run is made at the lock vctrl. The model built from these runs takes the same
+after a 100 ps step, then grows the period by 100 ps. The pump run is made at the lock vctrl and the lock band's
+code. These block runs go one after the other, beside the closed loop. The model built from these runs takes the same
 100 ps step at 150 MHz, and both settling times follow the same 90 % to 10 % rule.
 
 | Figure | Definition |
@@ -246,14 +252,19 @@ control left to refine the edges.
 
 The model bench (`benches/model.py`, bench `model`) measures the blocks at its corner through the same cell netlists
 and runs the sampled loop model of `dllx4/model.py`, u2(n) = u2(n−1) + K·u1(n) with K = Icp·|Kv|/C. It measures the
-line delay of every band over 0.2 to 0.85 vdd (each delay taken once D has settled, paired at a gap left in the
-reference), the pump charge against phase error at 0.2, 0.5 and 0.8 vdd, each with a held 100 ps error and the
-capacitance on vctrl, the window thresholds, and the line's response to a vctrl step and a period step at the 150 MHz
-lock point. The sampler thresholds are the phsamp bench's design value. Each band's sweep is a chain of runs, each
-run timed from the delays before it; the four chains, the pump runs and the window run go side by side, and so do
-the line-step runs and the jitter runs after them. A line run lasts 16 periods (13 launches before the
-marker gap), because in the runs of 24 periods of the CI run of 1a90728, 83 of the 84 delays met the 3 ps settling
-test by the tenth launch (the other by the fifteenth); a run that has not settled is made again at 32 periods.
+line delay of every band over 0.2 to 0.85 vdd and at vdd (each delay taken once D has settled, paired at a gap left
+in the reference), the pump charge against phase error of every band code at 0.2, 0.5 and 0.8 vdd, each with a held
+100 ps error and the capacitance on vctrl, the window thresholds, and the line's response to a vctrl step and a
+period step at the 150 MHz lock point. The sampler thresholds are the phsamp bench's design value. K in each band
+takes that band's own pump tables, so no current ratio is assumed.
+
+Each band's sweep is a chain of runs, each run's period predicted from the delay before it. A line run lasts 13
+periods (26 when D is still moving), because the runs of the earlier bench met the 3 ps settling test by the ninth
+launch. A point that the loop can lock to is taken within 5 % of D = T and moved onto D = T by the measured dD/dT; a
+point faster than any lock is taken at the shortest lock period. A vctrl staircase in one deck was tried and dropped,
+because after each step D kept moving for longer than a fresh run takes to settle. The four pump sessions (one a
+code, one transient a vctrl), the band sweeps and the window run go side by side, and so do the line step, the kicked
+run and the .noise runs after them.
 
 | Figure | Definition |
 |---|---|
@@ -265,7 +276,8 @@ test by the tenth launch (the other by the fifteenth); a run that has not settle
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate. .noise
 gives the device noise at the first switching node of the stage, tap buffer, combiner and output buffer, held at its
-switching point. Small charge kicks at those nodes, one transient a cell, give each node's delay sensitivity. The result is
+switching point. Small charge kicks at those nodes give each node's delay sensitivity. They are made in one
+transient, with cells whose victim edges never meet kicked in the same period. The result is
 shaped by the loop's transfer for line noise, (1 − z⁻¹)/(1 − (1 − K)z⁻¹), and integrated over 10 kHz to 75 MHz.
 The jitter of a noiseless transient is never given as random jitter.
 
