@@ -266,8 +266,8 @@ facts. Each fix is named with the run that covers it; the runs are schematic run
        offset must not change with the band, and because rbias's own leg currents set how fast vbp and vbn
        settle. The replica source mirrors the same diode, so sourced and sunk currents stay equal in every
        code.
-     - model bench rows loop_gain_min and loop_gain_max: K from 0.060 to 0.117 at tt, 0.058 to 0.108 at ss
-       and 0.057 to 0.153 at ff (commit b84a226, delay line before R29).
+     - model bench rows loop_gain_min and loop_gain_max: K from 0.066 to 0.113 at tt, 0.058 to 0.107 at ss
+       and 0.058 to 0.178 at ff (commit a0dfd68, with the delay line of R29).
    * - R27
      - A whole run cost 364 CPU-minutes (48.6 minutes on eight cores), so a two-core machine would need over
        three hours against CI's two.

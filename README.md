@@ -187,20 +187,18 @@ from its xschem schematic and calls `make test`.
 | `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
 | `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
 
-A whole `.ci/run` on a clean clone of commit 2e499e9 took 57 minutes on this 8-core machine on 21 December 2026,
-and one of commit 1a90728 took 66 minutes, over the 45 minutes aimed at: the loop corners took 23.8, 22.4 and 31.0
-minutes and the model bench, which the row order starts after the 60 mismatch samples, began about 30 minutes in
-and ran 28 to 34. For this release the model bench runs each line point for 16 periods instead of 24, its band
-sweeps beside its pump and window runs, and its line-step run beside its jitter runs; the loop bench runs its model
-block runs beside the closed loop. A whole `.ci/run` on a clean clone of commit 755400c with an empty HOME
-(CI=true) then took 66 minutes here as well (11:59 to 13:05 UTC, 21 December 2026; SIGNOFF OPEN, exit 0, 31 of 36
-spec items passed, every failure on the pending list, the logic fault caught). The machine was saturated from the
-start to about 55 minutes, so the extra threads stretched every run: the delay-line runs took 13 minutes a corner
-(10 before), the loop corners 23.1, 23.2 and 35.9 minutes (ff over the 30 that a corner may take), rbias 16 minutes
-a corner (11 before), and the model bench started 33 minutes in and ran 27.9, 27.3 and 30.7 minutes. The cuts in
-CPU time did not shorten the whole run, which stays at 66 minutes against the 45 aimed at (listed as ci_time in
-signoff/pending). The commits after 755400c change only documents (this README and a design-failure note), the
-wording of the pending list, whose keys are unchanged, and the Makefile's `run` target, which CI does not call.
+A whole CI run must stay within 200 CPU-minutes (user plus system time of everything that `.ci/run` starts), so
+that it also fits CI's two hours on a two-core machine, and is aimed at 30 minutes on eight cores. It does not today.
+The table below gives each bench's CPU-minutes (user plus system, one ngspice thread a run) from `/usr/bin/time`
+around `signoff sim` on the cells of this release, schematic, 21 December 2026, with the machine shared by other
+runs, so single figures vary by up to about 20 %. Each row is charged with every run that a whole CI run makes of
+its bench.
+
+| Bench | tt | ss | ff | Other runs | Runs a CI run | CPU-minutes |
+|---|---|---|---|---|---|---|
+@@BUDGET@@
+
+@@CIRUN@@
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
