@@ -196,7 +196,36 @@ its bench.
 
 | Bench | tt | ss | ff | Other runs | Runs a CI run | CPU-minutes |
 |---|---|---|---|---|---|---|
-@@BUDGET@@
+| loop | 24.3 | 23.3 | 30.8 | | 3 | 78.4 |
+| model | 38.9 | 36.6 | 47.1 | | 3 | 122.6 |
+| vcdl | 2.4 | 2.7 | 3.2 | 3.8 at ff, 105 °C, 1.71 V (rows fout_low_ff_hot, band_overlap_ff_hot) | 4 | 12.1 |
+| pdcp | 3.5 | 3.5 | 3.5 | 1.93 a mismatch sample, 30 at tt | 33 | 68.4 |
+| combiner | 3.5 | 3.5 | 3.5 | both duties at each corner; 1.54 a mismatch sample, 30 at tt | 36 | 56.7 |
+| rbias | 2.0 | 2.0 | 2.0 | | 3 | 6.0 |
+| biasstep | 1.3 | 1.3 | 1.3 | band codes 0 and 3 in each run | 3 | 4.0 |
+| phsamp | 0.8 | 0.8 | 0.8 | | 3 | 2.4 |
+| div2 | 0.6 | 0.6 | 0.6 | | 3 | 1.8 |
+| vwin | 0.1 | 0.1 | 0.1 | | 3 | 0.2 |
+| logic | 1.3 | | | the logic fault runs it once more | 2 | 2.7 |
+| set-up and pytest | | | | Python environment, netlists, 129 tests | 1 | 0.6 |
+| **measured, a whole run** | | | | | | **356** |
+| pump-mirror fault in CI (estimate) | | | | the model bench at every corner | 3 | 123 |
+| drawn comparator, pdcp.toml (estimate) | | | | 3 corners and 30 samples on the extracted netlist, about 1.3 times the schematic's cost | 33 | 89 |
+| extracted comparator in dll.toml (estimate) | | | | about 30 % more for the comparator bench and 5 % more for the loop | | 24 |
+| comparator and layout faults (estimate) | | | | each a comparator row at 3 corners | 6 | 27 |
+| stock flow for dll_ctrl (estimate) | | | | slow and fast corners, a small block on sky130hd | 1 | 8 |
+| RTL in the loop (estimate) | | | | d_cosim with Icarus, about 10 % more for the loop | 3 | 8 |
+| **estimated, a whole run with the later work** | | | | | | **635** |
+
+Both totals are far over the 200 CPU-minutes (pending ci_budget). This release measures more than the last for
+about the same cost: the model bench now measures the pump at every band code (twelve pump transients instead of
+three, about 17 CPU-minutes a corner), and every comparator sample runs code 3 with 75 MHz periods beside code 0.
+The cuts made here pay for those: the delay-line bench fell from 8 to 10 CPU-minutes a corner to 2.4 to 3.8, the
+comparator's corner run from 5 to 3.5, the model's four kicked transients became one, and the rbias, phsamp,
+bias-step and duty runs stop sooner. What is left to cut, each measured here, is the model bench's 28 line points
+(about 28 s each) and twelve pump transients (about 88 s each), which make up about 80 % of it, the comparator and
+combiner samples (1.9 and 1.5 CPU-minutes each, 30 of each, and the comparator's twice once it is drawn), and the
+loop, whose settling, hold and step windows stay as they are.
 
 @@CIRUN@@
 
