@@ -339,7 +339,8 @@ facts. Each fix is named with the run that covers it; the runs are schematic run
      - Every sample runs code 0 at 150 MHz and code 3 at 75 MHz, and static_error_ps is the worse of the
        two. The full sweep of 0.2 and 0.8 vdd under mismatch, outside CI, comes with the comparator's
        repairs before it is drawn.
-     - comparator bench with 30 samples. Pending pdcp_low_mismatch.
+     - comparator bench with 30 samples at tt: mean −1.6 ps, σ 9.0 ps, 3σ band −28.5 to +25.4 ps (commit
+       a0dfd68). Pending pdcp_low_mismatch.
    * - R35
      - The budget was claimed before the work that it must hold (the drawn comparator, three more faults,
        the flow and the RTL in the loop).
