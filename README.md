@@ -36,96 +36,99 @@ lock, and holds a small APB register block.
 ## 2. Results
 
 Every figure below is from ngspice on the schematic netlists (no layout is drawn yet) through `signoff`, on
-21 December 2026, on the circuits of this release, unless its row says otherwise. This release takes over the delay
-stage and rbias of the trial branch starve2 (the NMOS starve device at W 12 L 2, its replicas at L 2, the vbn leg at
-8 I), so the figures come from `signoff sim signoff/dll.toml BENCH --corner C` runs on trees with those cells. The
-loop figures come from the loop bench on commit 8d944f8, whose script ran the model's block runs before the closed
-loop; this release runs them side by side, and a rerun at tt on the earlier cells printed the same figures as
-before. The model figures come from the model bench of this release, on commit e3a4855 at tt and 4d0ae22 at ss and
-ff (the same scripts and cells). The delay line at tt, the comparator with its 30 mismatch samples, the combiner
-at 25 and 75 % duty, the divider, the samplers, the window, rbias, and the bias step at ss and ff come from runs on
-commit 9bfd812; the delay line at ss and ff from runs on 84d84ac, and the bias step at tt and the combiner's 30
-mismatch samples from runs on the trial branch, each with the cells and benches of this release (the delay-line
-bench has since gained only the count of unsettled points). The model figures are the model's, from block
-measurements on the schematic. The clean-clone CI run of commit 755400c (section 5) printed every figure of the
-table again. A row that is missed stands in `signoff/pending` with its reason.
+21 December 2026, on the circuits of this release: the pump mirror stepped by the band code and the band-3
+capacitor in every stage. The loop, model and comparator figures come from `signoff sim` runs of commit a0dfd68 (the
+loop's on c99c323, whose cells and loop bench are the same), the other block figures from runs of the same cells and
+benches on the branches merged into it, and the clean-clone CI run of commit d6ac489 (section 5) printed the table
+again. Model figures are the model's, from block measurements on the schematic. A row that is missed stands in
+`signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met |
-| static_error | loop.static_error_ps | ≤ 20 ps | 6.1 | 7.4 | 12.0 | met |
-| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | 6.1 | | | met |
-| spur | loop.spur_dbc | ≤ −35 dBc | −49.8 | −49.5 | −41.8 | met |
+| static_error | loop.static_error_ps | ≤ 20 ps | 4.9 | 7.3 | 11.8 | met |
+| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | 4.9 | | | met |
+| spur | loop.spur_dbc | ≤ −35 dBc | −51.8 | −53.0 | −41.7 | met |
 | duty | loop.duty_pct | 45 to 55 % | 52.3 | 53.7 | 51.6 | met |
-| power | loop.power_mw | ≤ 6 mW at tt | 4.44 | (4.17) | (5.41) | met |
-| power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.44 | | | missed |
-| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 8.8 | 10.6 | 1.0 | met |
-| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 218.7 | 172.3 | 286.6 | met |
-| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 811.3 | 621.8 | 1062.1 | met |
-| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 24.9 | 12.2 | 32.7 | met |
-| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −47.9 | −48.3 | −48.3 | met |
-| line_points_settled | vcdl.unsettled_points (read from the runs' repeat lines; the counter came after them) | 0 | 0 | 0 | 0 | met |
-| pdcp_static_error_corners | pdcp.static_error_ps | ±30 ps | −0.9 | −4.2 | −3.6 | met |
-| pdcp_error_low, _high | pdcp.static_error_low_ps (75 MHz), _high_ps, at 0.2 and 0.8 vdd | ±30 ps | 9.3, −4.4 | 3.5, −8.2 | 5.9, −4.0 | met |
-| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −19.0 to 15.3 (mean −1.9, σ 5.7) | | | met |
+| power | loop.power_mw | ≤ 6 mW at tt | 4.46 | (4.19) | (5.33) | met |
+| power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.46 | | | missed |
+| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 12.2 | 11.0 | 4.6 | met |
+| loop_gain_min | model.k_min | ≥ 0.03 | 0.066 | 0.058 | 0.058 | met |
+| loop_gain_max | model.k_max | ≤ 0.2 | 0.113 | 0.107 | 0.178 | met |
+| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 1.91 | 1.70 | 1.79 | met |
+| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 2.23 | 1.65 | 2.99 | met |
+| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 203.1 | 159.7 | 266.9 | met |
+| fout_low_ff_hot | vcdl.fout_low_mhz at ff, 105 °C, 1.71 V | ≤ 300 MHz | | | 290.6 | met |
+| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 811.5 | 622.0 | 1062.4 | met |
+| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 29.9 | 18.3 | 35.3 | met |
+| band_overlap_ff_hot | vcdl.overlap_min_pct at ff, 105 °C, 1.71 V | ≥ 10 % | | | 13.2 | met |
+| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −46.5 | −48.3 | −46.5 | met |
+| line_points_settled | vcdl.unsettled_points | 0 | 0 | 0 | 0 | met |
+| pdcp_static_error_corners | pdcp.static_error_ps, worse of code 0 at 150 MHz and code 3 at 75 MHz | ±30 ps | −2.0 | −2.7 | −4.5 | met |
+| pdcp_error_low, _high | pdcp.static_error_low_ps (0.2 vdd, 75 MHz), _high_ps (0.8 vdd, 150 MHz), code 0 | ±30 ps | −0.5, −4.6 | 0.5, −7.9 | −1.3, −4.0 | met |
+| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −28.5 to 25.4 (mean −1.6, σ 9.0) | | | met |
 | output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | 4, 4 | 4, 4 | 4, 4 | met |
-| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −35.12 (none of 30 above) | | | met |
+| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −35.86 (none of 30 above) | | | met |
 | divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
-| loop_gain_min | model.k_min | ≥ 0.03 | 0.081 | 0.058 | 0.097 | met |
-| loop_gain_max | model.k_max | ≤ 0.2 | 0.217 | 0.175 | 0.250 | missed at tt and ff |
-| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 1.91 | 1.70 | 1.78 | met |
-| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 1.81 | 1.49 | 2.08 | met |
-| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus, 23 cases; run on commit 32cdf14) | 0, 0 | 0, 0 | | | met, met |
+| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus, 23 cases) | 0, 0 | 0, 0 | | | met, met |
 | sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
 | sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 74, 74 | 110, 110 | 62, 62 | met |
 | window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
 | bias_start | rbias.start_ns | ≤ 1000 ns | 615 | 701 | 534 | met |
 | bias_wrong_points | rbias.wrong_points | 0 | 0 | 0 | 0 | met |
-| bias_settle | biasstep.settle_ns | ≤ 20 ns | 66.3 | 93.7 | 51.3 | missed |
+| bias_settle | biasstep.settle_ns, band codes 0 and 3 | ≤ 20 ns | 66.3 | 93.7 | 51.3 | missed |
 
-The power at ss and ff is printed but only held at tt. The output duty no longer follows the stages' rise and fall
-split, because every output edge comes from a rising tap edge. The delay-line bench still prints the split, −0.1 to
-6.3 % at tt, −0.4 to 4.7 % at ss and 0.9 to 6.4 % at ff (trailing edges mostly slower). Without mismatch the
-combiner bench's tap pattern gives a spur of −45.5 dBc at tt, −47.3 at ss and −48.9 at ff, at 150 MHz.
+The power at ss and ff is printed but only held at tt. Without mismatch the combiner bench's tap pattern gives a spur
+of −45.7 dBc at tt, −47.1 at ss and −48.2 at ff at 150 MHz (duty 25 %). The comparator's 30 samples are worse than on
+the earlier line (σ 7.0 ps), because band 3's added capacitor slows code 3's tap edges, so the row holds by 1.5 ps.
 
-At tt the closed loop starts 96 ps from lock (line too fast) and settles as a first-order loop with no creep. The
-100 ps step settles from 90 % to 10 % in 24.1 cycles at tt, 34.7 at ss and 19.2 at ff. The comparator pins balance
-3.6 ps apart at tt while the taps sit 6.1 ps apart. The loop runs on commit 8d944f8 took 20.7, 19.9 and 27.3 minutes
-at tt, ss and ff on a machine running about ten other simulations, of which 5.4 to 7.1 minutes went to the block
-runs for the model before the closed loop started; the loop bench of this release runs those beside the closed loop.
+At 150 MHz the loop locks in band 0 at tt and ss and in band 1 at ff, where band 0's slow end now lies just short of
+the period (5.95 ns at the bottom of the window), so the closed transistor loop runs a stepped pump code at one corner
+of every CI run. It starts 94, 92 and 143 ps from lock (line too fast) and settles as a first-order loop. The 100 ps
+step settles from 90 % to 10 % in 25.3, 35.2 and 24.7 cycles on transistors and in 22.2, 39.0 and 25.8 in the model
+that the loop bench builds from its own runs at the lock point. The comparator pins balance 2.4, 5.7 and 9.6 ps apart
+while the taps sit 4.9, 7.3 and 11.8 ps apart.
 
-The model takes the pump current at the operating vctrl from pump runs at 0.2, 0.5 and 0.8 vdd, because the pump's
-bias follows the stage current (36.3, 67.4 and 86.8 µA at tt). Each pump run holds a 100 ps error for twelve events
-after its table. Part of each event's charge reaches vctrl over the next events, so the model carries that memory as a
-pole-zero pair and scales the table to the steady charge. An open-line run at the lock point steps vctrl and then the
-reference period. It gives the bias path's lag (a pole of 11 to 17 MHz, so the line answers about one launch late)
-and dD/dT (−0.015 to −0.021), and the model applies both. The loop bench builds the model from its own runs at the
-lock point. Its 100 ps step settles in 22.0, 38.4 and 19.0 cycles against 24.1, 34.7 and 19.2 on transistors, a
-difference of 8.8, 10.6 and 1.0 %. The greatest loop gain is 0.217 at tt, in band 3 at 0.8 vdd, where the line's
-delay gain rises steeply towards vdd, and 0.250 at ff, in band 2 at 0.26 vdd, where the pump keeps 56 µA; at ss it
-is 0.175 (band 2 at 0.8 vdd). K roughly doubles from band 0 to band 3 at the same vctrl, because the pump's bias
-follows the stage current but not the band capacitors; on the model, a pump current stepped by 0.8 a band would
-keep K within 0.058 to 0.174 at every corner (a calculation on the CI run's parameters, not a circuit run; failure
-note "Loop: gain above 0.2 a cycle in the slow bands"). At the 150 MHz lock point the model bench puts K at 0.081, 0.057 and 0.100, and the
-model's in-lock error from the pump's measured offset at 1.2, 6.2 and 3.8 ps. The jitter estimate is dominated by
-the stages. A model bench run took 16.2, 15.0 and 19.2 minutes at tt, ss and ff with about ten other simulations on
-the machine.
+The model bench measures the pump of every band code at 0.2, 0.5 and 0.8 vdd. At mid-window and tt it reads 67.1,
+56.2, 41.9 and 27.6 µA for codes 0 to 3 (the charge-based figures, which include the pump's memory, so their ratios
+differ from the 1, 0.8, 0.6 and 0.4 of the mirror's DC currents). K then lies between 0.066 and 0.113 at tt, 0.058 and
+0.107 at ss, and 0.058 and 0.178 at ff (band 1 at 0.38 V). At the 150 MHz lock point the model puts K at 0.081, 0.057
+and 0.081 and the in-lock error from the pump's measured offset at 1.2, 6.2 and 8.0 ps. The bias path's lag (a pole
+of 11 to 17 MHz) and dD/dT (−0.016 to −0.022) come from the line-step run and are applied in the model. The jitter
+estimate is dominated by the stages.
 
-The block benches were also run once at the corner crossings that the specification's ranges allow (ss at −40 °C,
-ff at 105 °C and 1.71 V, tt with passives high and low), outside CI with `make crossings`, on 21 December 2026 on the
-schematic. doc/crossings.rst gives the settings, every figure and every miss. Three misses came from the benches (the
-delay-line bench's first run at ss_cold, its pattern figure following the pulse in flight, and the sampler bench's
-start state at ss_cold); those benches were repaired and rerun at every crossing and corner. Every block bench was run
-at the four crossings again on the cells of this release (commit e3a4855; "dll_x4 at the corner crossings", section
-"The present cells at the crossings"). There the
-line's slow end misses 300 MHz at ff_hot (311.6 MHz), the band overlap misses 10 % at ff_hot (7.6 %, between bands 0
-and 1, above 600 MHz), the combiner bench's lock-voltage search fails at ss_cold (a trial delay of more than two periods), the
-bias start-up misses at ss_cold (1357 ns) and the bias settling misses at every crossing; each stands in
-signoff/pending.
+### 2.1 The loop at 75 MHz
 
-The plots below are made by `python -m dllx4.plots` from the runs named above on the cells of this release: the
-delay-line runs at tt, ss and ff, the loop run at tt (commit 8d944f8) and the model run at tt (commit e3a4855), all
-on the schematic.
+`make loop75` runs the loop bench at tt with a 75 MHz reference (outside CI). On the stepped pump (commit d43557f,
+schematic, 21 December 2026, before the band-3 capacitor) it locks in band 2 at 0.736 V with a static error of
+18.4 ps, a spur of −46.5 dBc and a duty of 51.1 %. The table below puts its 100 ps step beside the model's, with the
+same bench on the unstepped pump for comparison.
+
+| Pump | Transistors, cycles | Model, cycles | Difference | Static error | Model K |
+|---|---|---|---|---|---|
+| Stepped, code 2 | 14.7 | 21.6 | 46.7 % | 18.4 ps | 0.073 |
+| Unstepped | 9.3 | 11.1 | 19.0 % | 10.8 ps | 0.129 |
+
+The model misses the 20 % that model_agreement allows at 150 MHz. On transistors the in-lock error moves from −18.4
+to −9.2 ps with the step, which ends the 10 % count early (measured against its own final level the transistor loop
+settles in 18.2 cycles, 18 % from the model), and the transistor error decays 10.6 % a cycle against the model's
+9.7 %, which about 20 % more pump charge at code 2 would give. The bias path's pole-zero pair is not the cause (failure
+note "Loop model: the 100 ps step at 75 MHz settled 47 % slower than on transistors with the stepped pump"). Both
+items and the 18.4 ps error stand in signoff/pending (model_75mhz, static_error_75mhz).
+
+### 2.2 Crossings
+
+The block benches were run once at the corner crossings that the specification's ranges allow (ss at −40 °C, ff at
+105 °C and 1.71 V, tt with passives high and low), outside CI with `make crossings`, on the schematic; doc/crossings.rst
+gives the settings, every figure and every miss. On the cells of this release the delay-line bench was run again at
+every crossing ("dll_x4 at the corner crossings", section 7): band 3 now reaches 290.6 MHz at ff_hot and the least
+overlap there is 13.2 %, so both former misses are met and kept as own rows at ff with 105 °C and 1.71 V. The other
+blocks were last run at the crossings on commit e3a4855, before the stepped pump and the band-3 capacitor. There the
+combiner bench's lock-voltage search failed at ss_cold (a trial delay of more than two periods), the bias start-up
+missed at ss_cold (1357 ns) and the bias settling missed at every crossing; each stands in signoff/pending.
+
+The plots below are made by `python -m dllx4.plots` from the delay-line runs at tt, ss and ff, the loop run at tt and
+the model run at tt named above, all on the schematic of this release.
 
 ![Tuning curves](doc/plots/tuning.png)
 
