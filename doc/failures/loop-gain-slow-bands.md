@@ -30,5 +30,8 @@ comparator bench at tt, code 0, gave −0.44, 9.33 and −4.44 ps (commit 259174
 Scaling each band's range in the table above by its measured step, the least step for the low end and the
 greatest for the high end, gives K from 0.057 to 0.130 at tt, 0.058 to 0.109 at ss and 0.046 to 0.176 at ff, the
 largest in band 1 at ff and the least in band 3 at ff. This is a calculation, not a model bench run.
-The model bench still measures the pump in band 0 only, so its k_min and k_max will not show the steps until its
-pump runs are made in each band.
+
+The model bench now measures the pump of every band code at 0.2, 0.5 and 0.8 vdd, and K in each band takes that
+band's own tables. With the band-3 capacitor of the slow-end fix it gives K from 0.066 to 0.113 at tt, 0.058 to 0.107
+at ss and 0.058 to 0.178 at ff (band 1 at 0.38 V), so loop_gain_min and loop_gain_max are met at every corner
+(`signoff sim`, schematic, commit a0dfd68, 21 December 2026).
