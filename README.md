@@ -230,7 +230,15 @@ bias-step and duty runs stop sooner. What is left to cut, each measured here, is
 combiner samples (1.9 and 1.5 CPU-minutes each, 30 of each, and the comparator's twice once it is drawn), and the
 loop, whose settling, hold and step windows stay as they are.
 
-@@CIRUN@@
+A whole `.ci/run` on a clean clone of commit d6ac489 with an empty HOME (CI=true) ran here from 21:50 to 22:43 UTC on
+21 December 2026: 53.1 minutes and 410.7 CPU-minutes (24 540 s of user and 103 s of system time from `/usr/bin/time`
+around the whole script), exit 0, pytest 129 passed, SIGNOFF OPEN with 34 of 38 spec items passed (bias_settle and
+the three flow rows failed, all on the pending list) and the logic fault caught. It printed every figure of the
+results table. The whole run costs more than the table's sum, because the model bench's eight workers at three
+corners and the other benches ran up to 30 simulations on eight cores, which stretches each one (single model runs
+under that load took 50 to 58 CPU-minutes a corner against 37 to 47 at about seven). It is over both the 200
+CPU-minutes and the 40 minutes, and would not fit two cores in CI's two hours. The commits after d6ac489 change only
+documents (this README with its plots, the pending list's reasons and a design-failure note).
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
