@@ -195,9 +195,9 @@ def measure_band(env, folder, vdd, band):
     return band, rows
 
 
-def at_fixed_point(delay, period):
-    """D where it equals the period, from D at a nearby period and the nominal dD/dT."""
-    return (delay - LINE_SENSITIVITY_GUESS * period) / (1 - LINE_SENSITIVITY_GUESS)
+def at_fixed_point(delay, period, sensitivity=LINE_SENSITIVITY_GUESS):
+    """D where it equals the period, from D at a nearby period and dD/dT (the nominal one unless given)."""
+    return (delay - sensitivity * period) / (1 - sensitivity)
 
 
 def tuning_table(results):
@@ -216,7 +216,7 @@ def fixed_point_table(tuning, sensitivity):
     def moved(delay, period):
         if abs(delay / period - 1) >= LINE_CORRECTABLE:
             return delay
-        return (delay - sensitivity * period) / (1 - sensitivity)
+        return at_fixed_point(delay, period, sensitivity)
 
     delays = [[moved(delay, period) for delay, period in zip(row, periods)]
               for row, periods in zip(tuning["delay_s"], tuning["period_s"])]
