@@ -182,13 +182,17 @@ def pump_deck(env, vdd, volts, name, band=0):
              ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
              ".control"]
     for index, level in enumerate(levels):
-        target = f"{name}.txt" if len(levels) == 1 else f"{name}_{index}.txt"
         lines += [f"alter vset dc = {level:.5f}",
                   f"tran 20p {REF_START + cycles * PERIOD:.6e} 0 20p",
-                  f"wrdata {target} v(t0) v(t8) v(vctrl)",
+                  f"wrdata {pump_target(name, index, len(levels))}.txt v(t0) v(t8) v(vctrl)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", offsets
+
+
+def pump_target(name, index, count):
+    """Data file stem of the index-th of count pump transients in one session."""
+    return name if count == 1 else f"{name}_{index}"
 
 
 def measure_pump(env, folder, vdd, volts, name="pump", band=0):
@@ -208,7 +212,7 @@ def measure_pumps(env, folder, vdd, volts, name, band=0):
     run_ngspice(folder, name, text)
     results = []
     for index in range(len(volts)):
-        target = name if len(volts) == 1 else f"{name}_{index}"
+        target = pump_target(name, index, len(volts))
         time_, columns = wrdata(folder, target)
         half = vdd / 2
         t0 = measure.rising_edges(time_, columns[0], half)
