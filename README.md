@@ -237,8 +237,11 @@ the three flow rows failed, all on the pending list) and the logic fault caught.
 results table. The whole run costs more than the table's sum, because the model bench's eight workers at three
 corners and the other benches ran up to 30 simulations on eight cores, which stretches each one (single model runs
 under that load took 50 to 58 CPU-minutes a corner against 37 to 47 at about seven). It is over both the 200
-CPU-minutes and the 40 minutes, and would not fit two cores in CI's two hours. The commits after d6ac489 change only
-documents (this README with its plots, the pending list's reasons and a design-failure note).
+CPU-minutes and the 40 minutes, and would not fit two cores in CI's two hours. The commits after d6ac489 change documents
+(this README with its plots, the pending list's reasons and a design-failure note) and, in two commits, the Python of
+the model and pump benches: one fixed-point formula where there were two, and one rule for the pump's data file
+names. The pump decks they write were compared as text with the earlier code and are the same, and pytest passes;
+the whole run was not repeated on them.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
