@@ -240,8 +240,9 @@ under that load took 50 to 58 CPU-minutes a corner against 37 to 47 at about sev
 CPU-minutes and the 40 minutes, and would not fit two cores in CI's two hours. The commits after d6ac489 change documents
 (this README with its plots, the pending list's reasons and a design-failure note) and, in two commits, the Python of
 the model and pump benches: one fixed-point formula where there were two, and one rule for the pump's data file
-names. The pump decks they write were compared as text with the earlier code and are the same, and pytest passes;
-the whole run was not repeated on them.
+names. The pump decks they write were compared as text with the earlier code and are the same, pytest passes, and
+`make run` from a fresh clone of 280e875 with an empty HOME printed the same delay-line and model figures at tt as the
+CI run; the whole run was not repeated on them.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
