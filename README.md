@@ -241,8 +241,8 @@ CPU-minutes and the 40 minutes, and would not fit two cores in CI's two hours. T
 (this README with its plots, the pending list's reasons and a design-failure note) and, in two commits, the Python of
 the model and pump benches: one fixed-point formula where there were two, and one rule for the pump's data file
 names. The pump decks they write were compared as text with the earlier code and are the same, pytest passes, and
-`make run` from a fresh clone of 280e875 with an empty HOME printed the same delay-line and model figures at tt as the
-CI run; the whole run was not repeated on them.
+`make run` from a fresh clone of 280e875 with an empty HOME (27.8 minutes, 67.8 CPU-minutes, exit 0) printed the
+same delay-line, model and loop figures at tt as the CI run; the whole CI run was not repeated on them.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
