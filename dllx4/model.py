@@ -393,6 +393,8 @@ class LoopModel:
             zero = doublet.get("zero_hz")
             self.doublet = (doublet["pole_hz"] / zero if zero else 0.0, doublet["pole_hz"])
         self.pump_slow = 0.0
+        self.memory_key = None
+        self.memory_share = None
 
     # ------------------------------------------------------------------ state
     @property
@@ -455,10 +457,14 @@ class LoopModel:
         return self.outputs()
 
     def _pump(self, charge, period):
-        memory = pump_memory(self.params, self.band)
-        if not memory:
+        # looked up again only when the band or the period changes
+        if self.memory_key != (self.band, period):
+            memory = pump_memory(self.params, self.band)
+            self.memory_key = (self.band, period)
+            self.memory_share = doublet_share(memory, period) if memory else None
+        if self.memory_share is None:
             return charge
-        ratio, decay = doublet_share(memory, period)
+        ratio, decay = self.memory_share
         self.pump_slow, delivered = memory_step(self.pump_slow, charge, ratio, decay)
         return delivered
 
