@@ -493,6 +493,24 @@ def test_band_memory_is_the_middle_table_of_its_code():
     assert model.pump_memory(params, 0)["pole_hz"] == 9e6
 
 
+def test_band_change_takes_the_new_band_memory():
+    params = band_pump_params(scales=(1.0, 1.0, 1.0, 1.0))
+    params["band_pumps"][1][0]["pump_doublet"] = {"pole_hz": 5e6, "zero_hz": 10e6}
+    loop = model.LoopModel(params, FREF)
+    model.start_lock(loop, 0, 0.9)
+    loop.step(0, 0, 1)
+    assert loop.memory_share is None
+
+    # r = 0.5 in band 1, so the first event after the change brings 0.5 + 0.5 (1 - a) of its charge
+    loop.shift_phase(-100e-12)
+    before = loop.vctrl
+    loop.step(1, 0, 1)
+    ratio, decay = model.doublet_share({"pole_hz": 5e6, "zero_hz": 10e6}, PERIOD)
+    assert loop.memory_share == pytest.approx((ratio, decay), rel=1e-12)
+    table = model.pump_charge(params, loop.last_error, before, 1)
+    assert (loop.vctrl - before) * params["loop_cap_f"] == pytest.approx((0.5 + 0.5 * (1 - decay)) * table, rel=1e-9)
+
+
 @pytest.mark.parametrize("damage", ["short", "order", "sign", "no_vctrl"])
 def test_garbled_band_pumps_fail(damage):
     params = band_pump_params()
