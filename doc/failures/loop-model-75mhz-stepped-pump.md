@@ -1,28 +1,40 @@
-# Loop model: the 100 ps step at 75 MHz settled 47 % slower than on transistors with the stepped pump
+# Loop model: the 100 ps step at 75 MHz settled 53 % slower than on transistors with the stepped pump
 
 ## Cause
-The loop bench at 75 MHz (`make loop75`, tt, schematic, commit d43557f with the pump mirror stepped by band code,
-21 December 2026) locks in band 2 at 0.736 V. The transistor loop settled the 100 ps step in 14.7 cycles and the
-model in 21.6, so step_mismatch_pct read 46.7 %. The same bench on the unstepped pump (commit d915f32) gave 9.3 and
-11.1 cycles (19.0 %).
+The loop bench at 75 MHz (`make loop75`, tt, schematic, commit 10bdb45 with the band-3 capacitor, 22 December
+2026) locks in band 2 at 0.7066 V with an error of −18.6 ps at the taps and −16.1 ps at the comparator pins. The
+transistor loop settled the 100 ps step in 14.6 cycles and the model in 22.3, so step_mismatch_pct read 52.6 %. On
+commit d43557f, before the band-3 capacitor, the same bench gave 14.7 and 21.6 cycles.
 
-Two terms make up the difference.
+The model's blocks agree with the loop's own cycles. Over the loop's move after the step (0.7066 to 0.6968 V) the
+model's line gives 111.2 ps of delay against 110.4 ps on transistors. Driven by the transistor error sequence, the
+model's pump delivers 14.84 fC over the first six events against 14.88 fC on the loop capacitor, and held steps of
+±100 ps in a longer pump run give 0.030 and 0.033 fC/ps, against 0.029 to 0.030 fC/ps fitted to the loop's
+events between −110 and −20 ps.
 
-- The in-lock error of the transistor loop is −18.4 ps before the step (vctrl 0.736 V) and −9.2 ps after it
-  (0.726 V). The settling count is taken against the error before the step, so the transistor response enters its
-  10 % band about 9 ps early. Against its own final level it settles in 18.2 cycles, 18 % from the model. The model
-  does not carry this error, because its pump run at the lock vctrl balances at +0.7 ps (−4.9 ps on the unstepped
-  pump, whose loop moved from −10.8 to −8.5 ps).
-- Towards its final level the transistor error falls by 10.6 % a cycle and the model's by 9.7 %. The model's pump
-  current at code 2 is 25.0 µA, 0.565 of the unstepped run's 44.3 µA. The model gives 14.5 cycles with its pump
-  charge scaled by 1.4 and 17.5 cycles with a scale of 1.2.
+The difference lies in where the pump balances in the loop. After the step the transistor error stops at −8.2 ps,
+10.4 ps above its in-lock value, and the count of cycles, which is taken against the error before the step, ends
+early (17.5 cycles against the final level). Two more runs of the loop deck show that this is not a static function
+of vctrl or of the period. Without a step the error holds −18.5 ± 0.5 ps for 100 cycles. After a step of −100 ps,
+with vctrl rising by 8.5 mV, the error also stalls near −9 ps for about 15 cycles and then creeps back past −16 ps
+by the end of the run. So after a run of large events of either sign the pump in the loop balances about 0.3 fC an
+event away from its resting value for tens of cycles.
 
-The bias path's pole-zero pair is not the cause. Both runs share the same line-step run (pole 10.0 MHz, no zero),
-and the model without the bias lag settles in 23.3 cycles, slower still. The pump's own pole-zero pair at code 2
-(19.8 and 47.2 MHz, against 7.4 and 9.8 MHz unstepped) moves the model by 0.3 cycles when the unstepped pair is put
-in its place.
+The pump run does not show this. Over 20 events at zero offset it balances at about −2 ps (+0.055 fC an event), and
+after held steps of either sign its charge at zero offset returns to within about 0.1 fC of that level in 8 events.
+The model, which takes the pump from this run, has one balance and cannot follow the loop's. Carrying the loop's two
+balances as pump tables at 0.7066 and 0.6968 V (a check only, with figures of the closed loop) gives 18.4 cycles, so
+a balance that moves with vctrl explains about half of the gap, and the rest comes from the balance moving in time
+after the large events.
+
+The runs were made on the schematic at tt with the loop bench's cells and decks, outside signoff: the loop deck
+without the step and with a −100 ps step (about 1210 s of CPU each), and the pump deck at 0.7066 V and code 2 with 20
+events at zero offset, 12 at ±100 ps and 50 at zero offset (310 s each).
 
 ## Fix
-Not made. The model needs the in-lock error at the lock band's code as a function of vctrl, which the pump run does
-not show, and about 20 % more pump charge at code 2 than the held step gives. Note also that the static error at
-75 MHz grew from 10.8 to 18.4 ps with the stepped pump, against the 20 ps limit of static_error.
+Not made. The model cannot take the pump's balance from the closed loop, and no block run measures it in the loop's
+surroundings. A pump run that drives the comparator from the real input buffer and line, and holds zero offset for
+at least 40 events after the held step, is needed to show whether the loop's balance and its slow move can be
+measured at block level. An open-loop run of the core with the pump on a separate node was tried once, but vctrl and
+the pump's output drifted 5 to 9 mV apart during it, so its balance could not be read. The static error at 75 MHz
+is 18.6 ps against the 20 ps limit of static_error.
