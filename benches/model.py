@@ -25,20 +25,27 @@ AFTER_CYCLES = 50
 CLOAD_OUT = "0.5p"
 # Independent runs go WORKERS at a time: the four pump sessions, the four band sweeps and
 # the window run, then the line step, the kicked run and the .noise runs. The pump sessions
-# set the wall time, so all of them start at once.
-WORKERS = 8
+# are the longest, so they start first.
+WORKERS = 2
 
 # line measurement
 # The delay falls steeply above 0.8 vdd, so 0.85 vdd is measured to keep the slope at 0.8 vdd local.
 LINE_FRACTIONS = (1.0, 0.85, 0.8, 0.7, 0.55, 0.4, 0.2)
 LINE_STEPS_PER_DELAY = 300
-LINE_CYCLES = (13, 26)         # a run, then a longer one when D is still moving; D settles by about the ninth launch
-LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by 1.4 ps
+# With the floating plates preset, D approaches its settled value geometrically from the third
+# launch on, so launches 2 to 4 give it by extrapolation. The last launch of a run only keeps an
+# edge in flight behind the one before it, as in lock. The longer run is kept for a point that
+# does not converge that way.
+LINE_CYCLES = (6, 11)
+LINE_TAIL = 1.6                # periods simulated after the last launch; D plus the inbuf latency must fit
+LINE_SETTLED = 3e-12           # successive D closer than this count as settled; band 3 wanders by up to 2.4 ps
+LINE_RATIO_MAX = 0.7           # largest ratio of successive moves that is extrapolated
 LINE_PRESET_GUESS = 3.3e-9     # band 0 delay at vctrl = vdd at tt, only to size the first period
 LINE_BAND_RATIO = 1.35         # rough delay ratio of neighbouring bands
 LINE_FIRST_SPAN = 1.3          # the first period errs long, because a period well short of D loses pulses
 # Nominal growth of D from one point to the next (tt, every band within 2 %), to set each period.
 LINE_GROWTH = (None, 1.22, 1.093, 1.11, 1.17, 1.215, 1.43)
+LINE_GROWTH_LOCKED = 1.34      # the same where the point at vdd is taken at D = T (bands 2 and 3 at tt)
 LINE_CORRECTABLE = 0.05        # D this close to its period is moved onto D = T by dD/dT, not run again
 LINE_FIXED_POINT_RUNS = 2
 LINE_SENSITIVITY_GUESS = -0.018
@@ -59,26 +66,25 @@ KICKS = {                      # kicked node, its name inside the cell, charge, 
     "combiner": ("xcomb.tn0",      "tn0", 0.5e-15, 0.3, 0.15, 6),
     "outbuf":   ("xout.ob1",       "ob1", 1e-15,   0.3, 0.15, 6),
 }
-VICTIM = {"stage": "t8", "tapbuf": "p8", "combiner": "clk_out", "outbuf": "clk_out"}
-# Cells of different lanes are kicked in the same period, because their victim edges never
-# meet: a stage kick moves t8 and the later taps, a combiner or output buffer kick only the
-# clk_out edge of t0, and a tap buffer kick only p8.
-KICK_LANES = (("stage", "tapbuf"), ("combiner", "outbuf"))
-KICK_WARMUP = 10
+VICTIM = {"stage": ("t8", "t0"), "tapbuf": ("p8", "t8"), "combiner": ("comb", "t0"), "outbuf": ("clk_out", "comb")}
+# Each cell's victim edge is timed from the edge that drives the cell (victim, base), so that
+# every cell is kicked in the same periods. A kick moves its own victim and the edges after it,
+# never the base of another cell in that period.
+KICK_LANES = (("stage",), ("tapbuf",), ("combiner",), ("outbuf",))
+KICK_WARMUP = 6                # the plates start at their periodic level, so D is within 2 ps by then
 NOISE_DECADES = (1e3, 1e10)
 
 # ----------------------------------------------------------------------------- line
-def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False, marker=None):
+def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False, stop=None):
     """inbuf, the line with every tap load, and rbias at a fixed vctrl, in open loop.
 
     The blocks behind the tap buffers do not load the taps and are left out,
-    except the output chain when its edges are wanted. With marker, that
-    reference pulse is left out, so that the gap names the t8 edge of each launch.
+    except the output chain when its edges are wanted. The run ends at stop,
+    or after the last period.
     """
     step = period / (LINE_STEPS_PER_DELAY if not output else 4 * 200)
-    stop = REF_START + (cycles + (2 if marker is not None else 0)) * period
-    skipped = () if marker is None else (marker,)
-    edges = [REF_START + cycle * period for cycle in range(cycles) if cycle not in skipped]
+    stop = stop or REF_START + cycles * period
+    edges = [REF_START + cycle * period for cycle in range(cycles)]
     lines = ["* dll_x4 line at a fixed vctrl", *includes(env),
              f"vip vdd_ip 0 {vdd}",
              f"vtb vdd_tb 0 {vdd}",
@@ -100,39 +106,64 @@ def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=Fals
         vectors = " ".join(f"v({node})" for node in WATCHED)
     else:
         lines.append("ccomb comb 0 20f")
+    lines += floating_plates(band, vdd)
     lines += list(kicks)
     lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def last_gap(edges, period):
-    """Index of the first edge after the last interval longer than 1.5 periods."""
-    gaps = np.flatnonzero(np.diff(edges) > 1.5 * period)
-    if not len(gaps):
-        raise BenchError("the marker gap is missing from an edge train")
-    return int(gaps[-1]) + 1
+def floating_plates(band, vdd):
+    """Start every open band capacitor's bottom plate at its periodic level.
+
+    From a DC start the plate sits at 0 V under a high tap, and the first
+    falls drive it below ground until the switch junction clamps. D then
+    creeps for tens of launches before it settles.
+    """
+    bit0, bit1 = band & 1, band >> 1
+    high = vdd - 0.5
+    levels = {"bp0": (1 - bit0) * high, "bp1": (1 - bit1) * high, "bp2": (1 - bit1) * high,
+              "bp3": (1 - bit0 * bit1) * high, "bs3": bit1 * (1 - bit0) * high}
+    cells = ["xinbuf", *(f"xline.xst{stage}" for stage in range(1, model.STAGES + 1)), "xline.xdst"]
+    return [".ic " + " ".join(f"v({cell}.{plate})={level:.4f}" for plate, level in levels.items()) for cell in cells]
 
 
-def line_delays(time_, t0_wave, t8_wave, vdd, period):
-    """D of every launch before the marker gap.
+def line_delays(time_, t0_wave, t8_wave, vdd, period, launches):
+    """D of every launch but the last, or an empty array when the line lost an edge.
 
-    The line may drop its first launches while the bias starts, so edges are
-    paired by the gap that the missing reference pulse leaves in t0 and t8.
+    The plates start at their periodic level, so every launch reaches t8 and
+    the edges pair in order. The last launch has no edge behind it in the
+    line, which moves its t8 edge.
     """
     t0 = measure.rising_edges(time_, t0_wave, vdd / 2)
     t8 = measure.rising_edges(time_, t8_wave, vdd / 2)
-    if len(t0) < 4 or len(t8) < 2:
-        return np.array([]), t0
-    after0, after8 = last_gap(t0, period), last_gap(t8, period)
-    shift = after8 - after0
-    # The launch just before the gap has no edge behind it in the line, which moves its t8 edge.
-    launches = [index for index in range(after0 - 1) if 0 <= index + shift < len(t8)]
-    return np.array([t8[index + shift] - t0[index] for index in launches]), t0
+    if len(t0) != launches or len(t8) != launches:
+        return np.array([])
+    delays = t8[:-1] - t0[:-1]
+    if np.any(delays <= 0) or np.ptp(delays[1:]) > period / 4:
+        return np.array([])
+    return delays
+
+
+def converged(delays):
+    """Settled D from the last three launches, or None while D still moves.
+
+    Moves that shrink by a steady ratio are summed to their limit. Other
+    moves below LINE_SETTLED are taken as the step's noise.
+    """
+    if len(delays) < 3:
+        return None
+    first, second = np.diff(delays[-3:])
+    if first and 0 < second / first < LINE_RATIO_MAX:
+        ratio = second / first
+        return float(delays[-1] + second * ratio / (1 - ratio))
+    if max(abs(first), abs(second)) < LINE_SETTLED:
+        return float(delays[-1])
+    return None
 
 
 def settled_delay(env, folder, vdd, band, volts, period):
-    """D once successive launches agree within LINE_SETTLED, and the run's period.
+    """D once the launches have converged, and the run's period.
 
     A line that drops its pulses (period well below D) is run again at twice
     the period. A line that never settles fails.
@@ -141,19 +172,16 @@ def settled_delay(env, folder, vdd, band, volts, period):
     delays = np.array([])
     for cycles in LINE_CYCLES:
         for _ in range(3):
-            deck = line_deck(env, vdd, band, volts, period, cycles, name, marker=cycles - 2)
-            run_ngspice(folder, name, deck)
+            stop = REF_START + (cycles - 1 + LINE_TAIL) * period
+            run_ngspice(folder, name, line_deck(env, vdd, band, volts, period, cycles, name, stop=stop))
             time_, columns = wrdata(folder, name)
-            try:
-                delays, t0 = line_delays(time_, columns[0], columns[1], vdd, period)
-            except BenchError:
-                delays = np.array([])
+            delays = line_delays(time_, columns[0], columns[1], vdd, period, cycles)
             if len(delays) >= 3:
                 break
             period *= 2
-        if len(delays) >= 3 and np.all(np.abs(np.diff(delays[-3:])) < LINE_SETTLED):
-            first = float(t0[0] - (REF_START + period / 2))
-            return float(delays[-1]), first, period
+        delay = converged(delays)
+        if delay is not None:
+            return delay, period
     moves = ", ".join(f"{value * 1e12:.1f}" for value in np.diff(delays[-4:])) if len(delays) > 1 else "none"
     raise BenchError(f"{name}: D never settled within {LINE_CYCLES[-1]} cycles (last moves {moves} ps)")
 
@@ -162,6 +190,8 @@ def predicted_period(rows, index, vdd, band):
     """Period for the next point: D at the last point times the nominal growth of D to this vctrl."""
     if not index:
         return LINE_FIRST_SPAN * LINE_PRESET_GUESS * LINE_BAND_RATIO ** band * (1.8 / vdd) ** 2
+    if index == 1 and rows[-1][1] >= LOCK_RANGE[0]:
+        return rows[-1][1] * LINE_GROWTH_LOCKED
     return rows[-1][1] * LINE_GROWTH[index]
 
 
@@ -180,12 +210,12 @@ def measure_band(env, folder, vdd, band):
     for index, fraction in enumerate(LINE_FRACTIONS):
         volts = fraction * vdd
         period = max(predicted_period(rows, index, vdd, band), LOCK_RANGE[0])
-        delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
+        delay, period = settled_delay(env, folder, vdd, band, volts, period)
         for _ in range(LINE_FIXED_POINT_RUNS):
             if delay < LOCK_RANGE[0] or abs(delay / period - 1) < LINE_CORRECTABLE:
                 break
             period = max(at_fixed_point(delay, period), LOCK_RANGE[0])
-            delay, _, period = settled_delay(env, folder, vdd, band, volts, period)
+            delay, period = settled_delay(env, folder, vdd, band, volts, period)
         else:
             if delay >= LOCK_RANGE[0] and abs(delay / period - 1) >= LINE_CORRECTABLE:
                 raise BenchError(f"band {band}, vctrl {volts:.3f} V: D = {delay * 1e9:.3f} ns stays "
@@ -466,7 +496,11 @@ def kick_sources(plan):
 
 
 def kick_reference(env, folder, vdd, band, volts):
-    """Each watched node's edge time after t0 in steady running, and t0's phase to the reference."""
+    """Each watched node's edge time after t0 in steady running, and t0's phase to the reference.
+
+    The kicks are placed from these times. Their own times are taken from
+    the kicked run itself.
+    """
     name = "kick_ref"
     run_ngspice(folder, name, line_deck(env, vdd, band, volts, PERIOD, KICK_WARMUP, name, output=True))
     edges = watched(*wrdata(folder, name), vdd)
@@ -489,15 +523,21 @@ def kicked_cells(env, folder, vdd, band, volts):
     t0 = edges["t0"]
     found = {cell: ([], []) for cell in KICKS}
     for kick in plan:
-        moves = []
+        victim, base = VICTIM[kick["cell"]]
+        launches, offsets = [], []
         for neighbour in (kick["cycle"] - 1, kick["cycle"], kick["cycle"] + 1):
             launch = t0[np.argmin(np.abs(t0 - (REF_START + neighbour * PERIOD + t0_phase)))]
-            moves.append(edge_offsets(edges, launch)[VICTIM[kick["cell"]]])
+            launches.append(launch)
+            offsets.append({"t0": 0.0, **edge_offsets(edges, launch)})
+        moves = [offset[victim] - offset[base] for offset in offsets]
+        # the kick's time from the kicked node's crossing, which the neighbours give from the base edge
+        crossing = np.mean([offset[kick["node"]] - offset[base] for offset in (offsets[0], offsets[2])])
         taus, shifts = found[kick["cell"]]
-        taus.append(kick["offset"])
+        taus.append(kick["at"] - (launches[1] + offsets[1][base] + crossing))
         shifts.append(moves[1] - (moves[0] + moves[2]) / 2)
     for cell, (_, shifts) in found.items():
-        say(f"{cell}: kicks at {KICKS[cell][0]} move {VICTIM[cell]} by {min(shifts) * 1e12:.2f} to "
+        victim, base = VICTIM[cell]
+        say(f"{cell}: kicks at {KICKS[cell][0]} move {victim} after {base} by {min(shifts) * 1e12:.2f} to "
             f"{max(shifts) * 1e12:.2f} ps")
     return {cell: jitter.sensitivity(taus, shifts, KICKS[cell][2]) for cell, (taus, shifts) in found.items()}
 
