@@ -73,6 +73,8 @@ VICTIM = {"stage": ("t8", "t0"), "tapbuf": ("p8", "t8"), "combiner": ("comb", "t
 KICK_LANES = (("stage",), ("tapbuf",), ("combiner",), ("outbuf",))
 KICK_WARMUP = 6                # the plates start at their periodic level, so D is within 2 ps by then
 NOISE_DECADES = (1e3, 1e10)
+NOISE_COARSE = 0.05            # V, a whole number of NOISE_FINE steps
+NOISE_FINE = 0.005
 
 # ----------------------------------------------------------------------------- line
 def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=False, stop=None):
@@ -409,10 +411,18 @@ def noise_deck(env, vdd, cell, band, volts, name):
     lines = [f"* dll_x4 {cell} noise at its switching point", *includes(env),
              f"vip vdd_ip 0 {vdd}", f"vin in 0 {vdd / 2}", f"iinj 0 {node} dc 0 ac 1", *body,
              ".control",
-             f"dc vin 0 {vdd} 5m",
+             # A coarse sweep brackets the switching point and a fine one on the same grid finds it,
+             # because every point of the stage's sweep needs gmin stepping.
+             f"dc vin 0 {vdd} {NOISE_COARSE}",
+             f"meas dc vcoarse find v(in) when v({node})={vdd / 2}",
+             f"let vlow = {NOISE_COARSE} * floor(vcoarse / {NOISE_COARSE}) - {NOISE_FINE}",
+             f"let vhigh = vlow + {NOISE_COARSE + 2 * NOISE_FINE}",
+             f"dc vin $&vlow $&vhigh {NOISE_FINE}",
              f"meas dc vswitch find v(in) when v({node})={vdd / 2}",
              "let vset = vswitch",
              "alter vin dc = $&vset",
+             # the noise plots are numbered after the plots in memory
+             "destroy all",
              f"noise v({node}) iinj dec 10 {low:g} {high:g}",
              "setplot noise1",
              f"wrdata {name}.txt inoise_spectrum",
