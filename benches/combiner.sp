@@ -13,12 +13,14 @@ combiner testbench: output cycles a reference period and edge pattern
 .include ../spice/vcdl.sp
 
 * ----------------------------------------------------------------------------- parameters
-.param duty   = 0.5
-.param tedge  = 100p
-.param bit0   = 0
-.param bit1   = 0
-.param float0 = {(1 - bit0)*(vdd - 0.5)}
-.param float1 = {(1 - bit1)*(vdd - 0.5)}
+.param duty    = 0.5
+.param tedge   = 100p
+.param bit0    = 0
+.param bit1    = 0
+.param float0  = {(1 - bit0)*(vdd - 0.5)}
+.param float1  = {(1 - bit1)*(vdd - 0.5)}
+.param float3  = {(1 - bit0*bit1)*(vdd - 0.5)}
+.param float3s = {bit1*(1 - bit0)*(vdd - 0.5)}
 
 * ----------------------------------------------------------------------------- supplies and control
 * The combiner, outbuf and div2 have supplies of their own for their power.
@@ -81,17 +83,18 @@ cw_comb   comb   vss 5f
 
 * ----------------------------------------------------------------------------- floating plates
 * Off band capacitors start at their periodic level, as in the delay-line
-* testbench, so the band changes through alterparam and reset.
-.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1}
-.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1}
-.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1}
-.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1}
-.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1}
-.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1}
-.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1}
-.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1}
-.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1}
-.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1}
+* testbench, band 3's plate and its series switch node included. The band
+* therefore changes through alterparam and reset.
+.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1} v(xinbuf.bp3)={float3} v(xinbuf.bs3)={float3s}
+.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1} v(xline.xst1.bp3)={float3} v(xline.xst1.bs3)={float3s}
+.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1} v(xline.xst2.bp3)={float3} v(xline.xst2.bs3)={float3s}
+.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1} v(xline.xst3.bp3)={float3} v(xline.xst3.bs3)={float3s}
+.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1} v(xline.xst4.bp3)={float3} v(xline.xst4.bs3)={float3s}
+.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1} v(xline.xst5.bp3)={float3} v(xline.xst5.bs3)={float3s}
+.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1} v(xline.xst6.bp3)={float3} v(xline.xst6.bs3)={float3s}
+.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1} v(xline.xst7.bp3)={float3} v(xline.xst7.bs3)={float3s}
+.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1} v(xline.xst8.bp3)={float3} v(xline.xst8.bs3)={float3s}
+.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1} v(xline.xdst.bp3)={float3} v(xline.xdst.bs3)={float3s}
 
 .option method=trap
 
