@@ -143,6 +143,7 @@ let vtry[0] = 0.4*vsup
 let vtry[1] = 0.6*vsup
 let dtry   = vector(2)*0
 let dnow   = 0
+let edge   = 0
 let fref   = vector(2)
 let fref[0] = 150e6
 let fref[1] = 75e6
@@ -166,14 +167,30 @@ while run < 2
     reset
     alter @vref[pulse] = [ 0 $&vsup 1n 100p 100p $&hi $&per ]
 * The second wavefront leaves t8 within 2.5 periods in every band tried
-* (slowest at ss, 0.4 vdd), so the run ends a period after that.
+* (slowest at ss, 0.4 vdd), so 3.5 periods bound the run. It is left paused
+* at the second rise of t8, which is all that the search reads.
     let tstopv = 1n + 3.5*per
     let tmaxv  = per/200
     let point  = 0
     while point < 2
       let vcv = vtry[point]
       alter vctl dc = $&vcv
+      delete all
+      stop when v(t8) < $&const.vh
       tran $&tmaxv $&tstopv 0 $&tmaxv
+* pause at each crossing of t8 up to its second rise
+      let const.edge[0] = 0
+      while const.edge < 3
+        delete all
+        if const.edge = 1
+          stop when v(t8) < $&const.vh
+        else
+          stop when v(t8) > $&const.vh
+        end
+        resume
+        let const.edge[0] = const.edge + 1
+      end
+      delete all
       meas tran a2 when v(t0)=$&const.vh rise=2
       meas tran b2 when v(t8)=$&const.vh rise=2
       let const.dnow[0] = b2 - a2
