@@ -107,11 +107,10 @@ cw_comb   comb   vss 5f
 * that vctrl for 9.5 periods.
 *
 * A mismatch sample runs both frequencies (band 0 and band 2 at tt) with
-* 200 points an output cycle. The worst sample (seed 17) lies at 150 MHz,
-* but 9 of the 30 are worst at 75 MHz (up to -38.4 dBc, seed 23), and at
-* 100 points the spur of seed 4 moves by 0.09 dB. The duty runs only count
-* output cycles, so they take 100 points an output cycle, and the pattern
-* spur that they print moves by up to 0.9 dB against 200 points.
+* 200 points an output cycle. The worst sample (seed 10) lies at 75 MHz,
+* where 100 points moved the spur of seed 4 by 0.8 dB. The duty runs only
+* count output cycles, so they take 100 points an output cycle, and the
+* pattern spur that they print moves by up to 0.9 dB against 200 points.
 .control
 set wr_singlescale
 set wr_vecnames
