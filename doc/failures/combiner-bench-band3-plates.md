@@ -22,5 +22,6 @@ two periods (signoff's tt sample decks run by ngspice, old deck of commit 10bdb4
 | 23 | −42.76 / −42.77 dBc | −42.83 / −42.82 dBc | −42.50 / −42.53 dBc | −41.95 / −41.96 dBc |
 
 Over 30 samples (signoff sim at tt, commit 209de02) the worst spur is −35.80 dBc at seed 10, which read −35.86 dBc
-before, so spur_mismatch still holds by 0.8 dB. The 150 MHz pattern still differs by up to 0.17 dB between the last
-four and the last two periods, as before the fix.
+before, so spur_mismatch still holds by 0.8 dB. At 150 MHz the spur over the last two periods still differs from
+the one over the last four by up to 0.46 dB (seed 4, 0.43 dB before the fix), so the pattern there is no better
+settled than before.
