@@ -13,12 +13,14 @@ combiner testbench: output cycles a reference period and edge pattern
 .include ../spice/vcdl.sp
 
 * ----------------------------------------------------------------------------- parameters
-.param duty   = 0.5
-.param tedge  = 100p
-.param bit0   = 0
-.param bit1   = 0
-.param float0 = {(1 - bit0)*(vdd - 0.5)}
-.param float1 = {(1 - bit1)*(vdd - 0.5)}
+.param duty    = 0.5
+.param tedge   = 100p
+.param bit0    = 0
+.param bit1    = 0
+.param float0  = {(1 - bit0)*(vdd - 0.5)}
+.param float1  = {(1 - bit1)*(vdd - 0.5)}
+.param float3  = {(1 - bit0*bit1)*(vdd - 0.5)}
+.param float3s = {bit1*(1 - bit0)*(vdd - 0.5)}
 
 * ----------------------------------------------------------------------------- supplies and control
 * The combiner, outbuf and div2 have supplies of their own for their power.
@@ -81,17 +83,18 @@ cw_comb   comb   vss 5f
 
 * ----------------------------------------------------------------------------- floating plates
 * Off band capacitors start at their periodic level, as in the delay-line
-* testbench, so the band changes through alterparam and reset.
-.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1}
-.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1}
-.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1}
-.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1}
-.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1}
-.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1}
-.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1}
-.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1}
-.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1}
-.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1}
+* testbench, band 3's plate and its series switch node included. The band
+* therefore changes through alterparam and reset.
+.ic v(xinbuf.bp0)={float0} v(xinbuf.bp1)={float1} v(xinbuf.bp2)={float1} v(xinbuf.bp3)={float3} v(xinbuf.bs3)={float3s}
+.ic v(xline.xst1.bp0)={float0} v(xline.xst1.bp1)={float1} v(xline.xst1.bp2)={float1} v(xline.xst1.bp3)={float3} v(xline.xst1.bs3)={float3s}
+.ic v(xline.xst2.bp0)={float0} v(xline.xst2.bp1)={float1} v(xline.xst2.bp2)={float1} v(xline.xst2.bp3)={float3} v(xline.xst2.bs3)={float3s}
+.ic v(xline.xst3.bp0)={float0} v(xline.xst3.bp1)={float1} v(xline.xst3.bp2)={float1} v(xline.xst3.bp3)={float3} v(xline.xst3.bs3)={float3s}
+.ic v(xline.xst4.bp0)={float0} v(xline.xst4.bp1)={float1} v(xline.xst4.bp2)={float1} v(xline.xst4.bp3)={float3} v(xline.xst4.bs3)={float3s}
+.ic v(xline.xst5.bp0)={float0} v(xline.xst5.bp1)={float1} v(xline.xst5.bp2)={float1} v(xline.xst5.bp3)={float3} v(xline.xst5.bs3)={float3s}
+.ic v(xline.xst6.bp0)={float0} v(xline.xst6.bp1)={float1} v(xline.xst6.bp2)={float1} v(xline.xst6.bp3)={float3} v(xline.xst6.bs3)={float3s}
+.ic v(xline.xst7.bp0)={float0} v(xline.xst7.bp1)={float1} v(xline.xst7.bp2)={float1} v(xline.xst7.bp3)={float3} v(xline.xst7.bs3)={float3s}
+.ic v(xline.xst8.bp0)={float0} v(xline.xst8.bp1)={float1} v(xline.xst8.bp2)={float1} v(xline.xst8.bp3)={float3} v(xline.xst8.bs3)={float3s}
+.ic v(xline.xdst.bp0)={float0} v(xline.xdst.bp1)={float1} v(xline.xdst.bp2)={float1} v(xline.xdst.bp3)={float3} v(xline.xdst.bs3)={float3s}
 
 .option method=trap
 
@@ -104,11 +107,10 @@ cw_comb   comb   vss 5f
 * that vctrl for 9.5 periods.
 *
 * A mismatch sample runs both frequencies (band 0 and band 2 at tt) with
-* 200 points an output cycle. The worst sample (seed 17) lies at 150 MHz,
-* but 9 of the 30 are worst at 75 MHz (up to -38.4 dBc, seed 23), and at
-* 100 points the spur of seed 4 moves by 0.09 dB. The duty runs only count
-* output cycles, so they take 100 points an output cycle, and the pattern
-* spur that they print moves by up to 0.9 dB against 200 points.
+* 200 points an output cycle. The worst sample (seed 10) lies at 75 MHz,
+* where 100 points moved the spur of seed 4 by 0.8 dB. The duty runs only
+* count output cycles, so they take 100 points an output cycle, and the
+* pattern spur that they print moves by up to 0.9 dB against 200 points.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -140,6 +142,7 @@ let vtry[0] = 0.4*vsup
 let vtry[1] = 0.6*vsup
 let dtry   = vector(2)*0
 let dnow   = 0
+let edge   = 0
 let fref   = vector(2)
 let fref[0] = 150e6
 let fref[1] = 75e6
@@ -163,14 +166,30 @@ while run < 2
     reset
     alter @vref[pulse] = [ 0 $&vsup 1n 100p 100p $&hi $&per ]
 * The second wavefront leaves t8 within 2.5 periods in every band tried
-* (slowest at ss, 0.4 vdd), so the run ends a period after that.
+* (slowest at ss, 0.4 vdd), so 3.5 periods bound the run. It is left paused
+* at the second rise of t8, which is all that the search reads.
     let tstopv = 1n + 3.5*per
     let tmaxv  = per/200
     let point  = 0
     while point < 2
       let vcv = vtry[point]
       alter vctl dc = $&vcv
+      delete all
+      stop when v(t8) < $&const.vh
       tran $&tmaxv $&tstopv 0 $&tmaxv
+* pause at each crossing of t8 up to its second rise
+      let const.edge[0] = 0
+      while const.edge < 3
+        delete all
+        if const.edge = 1
+          stop when v(t8) < $&const.vh
+        else
+          stop when v(t8) > $&const.vh
+        end
+        resume
+        let const.edge[0] = const.edge + 1
+      end
+      delete all
       meas tran a2 when v(t0)=$&const.vh rise=2
       meas tran b2 when v(t8)=$&const.vh rise=2
       let const.dnow[0] = b2 - a2
