@@ -105,8 +105,11 @@ def check_pump(table, name):
         raise ModelError(f"{name}: needs numeric error_s and charge_c") from None
     if error.ndim != 1 or error.size < 2 or charge.shape != error.shape or np.any(np.diff(error) <= 0):
         raise ModelError(f"{name}: error_s must increase and charge_c must match it")
-    if np.any(np.diff(charge) >= 0):
-        raise ModelError(f"{name}: the charge must fall as the error grows (u1 > 0 pulls vctrl down)")
+    # A broken pump can measure a local rise, where the loop gain turns negative; the model takes it as
+    # measured, so that the gain rows show it. Only a table that rises from end to end has the wrong sign.
+    if not charge[0] > charge[-1]:
+        raise ModelError(f"{name}: the charge must fall from the most negative error to the most positive "
+                         "(u1 > 0 pulls vctrl down)")
 
 
 # ----------------------------------------------------------------------------- block curves

@@ -164,6 +164,16 @@ def test_pump_table_of_wrong_sign_at_one_vctrl_fails():
         model.check_params(params)
 
 
+def test_pump_table_with_a_local_rise_gives_negative_gain_there():
+    params = two_pump_params()
+    # falls from end to end, rises by 0.4 fC across zero error
+    params["pumps"][0] = {"vctrl_v": 0.5, "error_s": [-200e-12, -20e-12, 20e-12, 200e-12],
+                          "charge_c": [4e-15, -0.2e-15, 0.2e-15, -4e-15]}
+    model.check_params(params)
+    assert model.pump_current(params, 0.5) == pytest.approx(-10e-6, rel=1e-6)
+    assert model.loop_gain(params, 0, 0.5) < 0
+
+
 # ----------------------------------------------------------------------------- bias path
 def test_fit_recovers_a_doublet():
     doublet = {"pole_hz": 8e6, "zero_hz": 20e6}
