@@ -32,7 +32,7 @@ PIN_LOAD = "2f"
 CLOCK_ROOT_LOAD = "20f"
 EN_AFTER_T0 = 1.0e-9           # en rises this long after a t0 edge
 EN_WAIT_CYCLES = 3             # of steady running before en rises
-LINE_STEP = 10e-12
+LINE_STEP = PERIOD / 4 / POINTS_PER_OUTPUT_CYCLE
 LINE_CYCLES = 12               # the line settles to 2 ps within about ten periods
 SECANT_STEPS = 2
 WINDOW_MARGIN = 0.05           # vwin hysteresis and offset allowance, V
@@ -85,8 +85,8 @@ def line_deck(env, vdd, band, volts, name):
     stop = LINE_CYCLES * PERIOD
     reference = f"vref refsrc 0 pulse(0 {vdd} 1n 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
     lines = ["* dll_x4 line measurement", *includes(env),
-             *line_lines(vdd, band, reference, f"vvc vctrl 0 {volts}"),
-             f".tran {LINE_STEP} {stop} 0 {LINE_STEP}",
+             bench.LINE_OPTIONS, *line_lines(vdd, band, reference, f"vvc vctrl 0 {volts}"),
+             f".tran {LINE_STEP:.4e} {stop} 0 {LINE_STEP:.4e}",
              ".control", "run", f"wrdata {name}.txt v(t0) v(t8)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -166,7 +166,7 @@ def lock_params(env, folder, vdd, band, vlock, slope, first_t0, table):
     latency = first_t0 - 1e-9
     # These run one after the other on the worker beside the closed loop, so the bench keeps to two cores.
     say(f"line step from {top:.3f} to {bottom:.3f} V, then the pump at the lock point")
-    step = line_step(env, folder, vdd, band, top, bottom, latency, STEP)
+    step = line_step(env, folder, vdd, band, top, bottom, latency, STEP, time_step=LINE_STEP)
     pump, memory, cap = measure_pump(env, folder, vdd, vlock, "pump_lock", band)
 
     points = {top: step["delay_top_s"], bottom: step["delay_bottom_s"]}

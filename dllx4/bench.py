@@ -279,6 +279,8 @@ def pump_figures(t0, t8, time_, vctrl, offsets, name="pump"):
 
 # ----------------------------------------------------------------------------- line
 LINE_TIME_STEP = 10e-12
+# KLU reads the same edges as the default solver on the line decks, in about 0.9 of the time.
+LINE_OPTIONS = ".option klu"
 STEP_SETTLE = 10               # launches before vctrl steps
 STEP_WATCH = 12                # launches watched after each step
 STEP_AVERAGE = 4               # launches averaged for a settled delay
@@ -312,16 +314,17 @@ def launch_delays(t0, t8, period):
     return np.array(delays)
 
 
-def line_step(env, folder, vdd, band, top, bottom, latency, step_s, name="line_step"):
+def line_step(env, folder, vdd, band, top, bottom, latency, step_s, name="line_step", time_step=LINE_TIME_STEP):
     """Delay response of the open line to a vctrl step, then to a period step.
 
     vctrl falls from top to bottom just before the t0 edge of launch
     STEP_SETTLE, as the pump moves it in lock, and STEP_WATCH launches later
     the reference period grows by step_s. latency is the time from a
     reference edge at the source to its t0 edge, found by a short run first
-    when not given. Returns the settled delays at top (period T), at bottom
-    (T) and at bottom (T + step_s), and the share of the delay change that
-    each launch after the vctrl step shows.
+    when not given. time_step is the largest step of the run. Returns the
+    settled delays at top (period T), at bottom (T) and at bottom
+    (T + step_s), and the share of the delay change that each launch after
+    the vctrl step shows.
     """
     if latency is None:
         latency = t0_latency(env, folder, vdd, band, top, f"{name}_latency")
@@ -332,15 +335,15 @@ def line_step(env, folder, vdd, band, top, bottom, latency, step_s, name="line_s
     vctrl = f"vvc vctrl 0 pwl(0 {top:.5f} {stepped - 100e-12:.6e} {top:.5f} {stepped:.6e} {bottom:.5f})"
     t0, t8 = run_line(env, folder, name, "line delay after a vctrl step and a period step", vdd, band,
                       pwl_pulses("vref", "refsrc", rises[:-1], np.diff(rises) / 2, vdd), vctrl,
-                      rises[-1] + latency, ("t0", "t8"))
+                      rises[-1] + latency, ("t0", "t8"), time_step)
     return step_figures(t0, t8, rises[:launches] + latency, name)
 
 
-def run_line(env, folder, name, title, vdd, band, reference, vctrl, stop, taps):
+def run_line(env, folder, name, title, vdd, band, reference, vctrl, stop, taps, time_step=LINE_TIME_STEP):
     """Run the open line of line_lines until stop, and return the rising edges of the named taps."""
     vectors = " ".join(f"v({tap})" for tap in taps)
-    lines = [f"* dll_x4 {title}", *includes(env), *line_lines(vdd, band, reference, vctrl),
-             f".tran {LINE_TIME_STEP} {stop:.6e} 0 {LINE_TIME_STEP}",
+    lines = [f"* dll_x4 {title}", *includes(env), LINE_OPTIONS, *line_lines(vdd, band, reference, vctrl),
+             f".tran {time_step:.4e} {stop:.6e} 0 {time_step:.4e}",
              ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     run_ngspice(folder, name, "\n".join(lines) + "\n")
     time_, columns = wrdata(folder, name)
