@@ -85,7 +85,7 @@ def line_deck(env, vdd, band, volts, name):
     stop = LINE_CYCLES * PERIOD
     reference = f"vref refsrc 0 pulse(0 {vdd} 1n 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
     lines = ["* dll_x4 line measurement", *includes(env),
-             bench.LINE_OPTIONS, *line_lines(vdd, band, reference, f"vvc vctrl 0 {volts}"),
+             bench.SOLVER, *line_lines(vdd, band, reference, f"vvc vctrl 0 {volts}"),
              f".tran {LINE_STEP:.4e} {stop} 0 {LINE_STEP:.4e}",
              ".control", "run", f"wrdata {name}.txt v(t0) v(t8)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -229,7 +229,7 @@ def run_loop(env, folder, vdd, band, vstart, first_t0):
     rise = first_t0 + EN_WAIT_CYCLES * PERIOD + EN_AFTER_T0
     en = f"ven ensrc 0 pwl(0 0 {rise:.4e} 0 {rise + 100e-12:.4e} {vdd})"
     reference = pwl_pulses("vref", "refsrc", 1e-9 + edges[:-1], np.diff(edges) / 2, vdd)
-    lines = ["* dll_x4 closed loop", *includes(env, core=True)]
+    lines = ["* dll_x4 closed loop", *includes(env, core=True), bench.SOLVER]
     lines += bench_lines(vdd, band, "vpre presetsrc 0 0", en, reference)
     lines += [f".ic v(vctrl)={vstart:.5f}",
               ".save v(xdut.t0) v(xdut.t8) v(xdut.p0) v(xdut.p8) v(clk_out) v(clk_div2) v(vctrl)"

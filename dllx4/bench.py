@@ -22,6 +22,9 @@ REF_START = 1e-9
 REF_EDGE = 100e-12
 PROGRESS_SECONDS = 120
 
+# KLU reads the same edges as the default solver on the line and closed-loop decks, in less time.
+SOLVER = ".option klu"
+
 # The one rbias instance of every deck
 RBIAS = "xbias vctrl vbp vbn vbpi vbni vbpd vbnd pb nb vdd_ip 0 rbias"
 
@@ -279,8 +282,6 @@ def pump_figures(t0, t8, time_, vctrl, offsets, name="pump"):
 
 # ----------------------------------------------------------------------------- line
 LINE_TIME_STEP = 10e-12
-# KLU reads the same edges as the default solver on the line decks, in about 0.9 of the time.
-LINE_OPTIONS = ".option klu"
 STEP_SETTLE = 10               # launches before vctrl steps
 STEP_WATCH = 12                # launches watched after each step
 STEP_AVERAGE = 4               # launches averaged for a settled delay
@@ -342,7 +343,7 @@ def line_step(env, folder, vdd, band, top, bottom, latency, step_s, name="line_s
 def run_line(env, folder, name, title, vdd, band, reference, vctrl, stop, taps, time_step=LINE_TIME_STEP):
     """Run the open line of line_lines until stop, and return the rising edges of the named taps."""
     vectors = " ".join(f"v({tap})" for tap in taps)
-    lines = [f"* dll_x4 {title}", *includes(env), LINE_OPTIONS, *line_lines(vdd, band, reference, vctrl),
+    lines = [f"* dll_x4 {title}", *includes(env), SOLVER, *line_lines(vdd, band, reference, vctrl),
              f".tran {time_step:.4e} {stop:.6e} 0 {time_step:.4e}",
              ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     run_ngspice(folder, name, "\n".join(lines) + "\n")
