@@ -283,10 +283,11 @@ facts. Each fix is named with the run that covers it; the runs are schematic run
      - The pump-mirror fault had release = true, because it repeats the model bench at every corner, so CI
        never showed that loop_gain_min catches it.
      - degrades fault coverage
-     - Not fixed. The model bench still costs 37 to 47 CPU-minutes a corner with the pump measured at every
-       band code, so the fault would add about 120 CPU-minutes to every CI run. It stays at release.
-     - patched copy, model bench at tt: k_min 0.018 against 0.03, caught (commit b84a226). Pending
-       fault_circuit_gain.
+     - The fault runs in every CI run. The model bench's line points and kicked run were made cheaper (22 to
+       31 CPU-minutes a corner against 37 to 47), and the model takes a measured pump table with a local rise,
+       which the thinned mirror gives at ff, instead of stopping.
+     - patched copies, model bench: k_min 0.0184 at tt and 0.0159 at ss (commit 5771a78), 0.0160 at ff
+       (commit c4b7d89), against 0.03; the faults check of the clean-clone CI run (README section 5).
    * - R29
      - At ff, 105 °C and 1.71 V the slowest band reached only 311.6 MHz and bands 0 and 1 overlapped by
        7.6 %, so a 75 MHz reference could not lock at a point inside the specification's ranges.
@@ -320,18 +321,21 @@ facts. Each fix is named with the run that covers it; the runs are schematic run
      - Whole units, switched in pdcp only (R26). The comparator bench runs code 0 with 150 MHz slopes and
        code 3 with 75 MHz slopes at every corner, mismatch samples included. The model bench measures the
        pump charge of every code at 0.2, 0.5 and 0.8 vdd and takes each band's own table. At 75 MHz the
-       model settles 47 % slower than the transistors (failure note "Loop model: the 100 ps step at 75 MHz
-       settled 47 % slower than on transistors with the stepped pump"), so the model's agreement at the slow
+       model settles 53 % slower than the transistors (failure note "Loop model: the 100 ps step at 75 MHz
+       settled 53 % slower than on transistors with the stepped pump"), so the model's agreement at the slow
        end is not met yet.
      - comparator bench; model bench rows; make loop75. Pending model_75mhz.
    * - R33
      - The model was compared with the transistors only at 150 MHz in band 0, where the bias lag does
        little.
      - degrades model_agreement at the slow end
-     - The 100 ps step at 75 MHz on transistors at tt (R30), recorded beside the model's. The difference
-       comes from the in-lock error moving with the step and from a pump charge at code 2 about 20 % below
-       the transistors', not from the bias pole-zero pair.
-     - make loop75, recorded in the README. Pending model_75mhz.
+     - The 100 ps step at 75 MHz on transistors at tt (R30), recorded beside the model's. The model's line,
+       capacitor and pump strength agree with the loop's own cycles within 5 %. The difference comes from
+       where the pump balances in the loop (−18.6 ps at rest, near −8 ps for tens of cycles after a step of
+       either sign, against −2 ps in the pump run), which no block run measures. The bias pole-zero pair and
+       the pump charge at code 2 were ruled out. The model is not corrected.
+     - make loop75 at tt on commit 10bdb45: 14.6 cycles on transistors, 22.3 in the model (52.6 %).
+       Pending model_75mhz.
    * - R34
      - A cheaper comparator sample must not drop its worst case: the tap buffers' share of the error is about
        twice as large at 75 MHz slopes, and the lowest pump code has the least current.

@@ -99,22 +99,25 @@ estimate is dominated by the stages.
 
 ### 2.1 The loop at 75 MHz
 
-`make loop75` runs the loop bench at tt with a 75 MHz reference (outside CI). On the stepped pump (commit d43557f,
-schematic, 21 December 2026, before the band-3 capacitor) it locks in band 2 at 0.736 V with a static error of
-18.4 ps, a spur of −46.5 dBc and a duty of 51.1 %. The table below puts its 100 ps step beside the model's, with the
-same bench on the unstepped pump for comparison.
+`make loop75` runs the loop bench at tt with a 75 MHz reference (outside CI). On the cells of this release (commit
+10bdb45, schematic, 22 December 2026, 31.7 CPU-minutes) it locks in band 2 at 0.7066 V with a static error of 18.6 ps
+(16.1 ps at the comparator pins), a spur of −45.9 dBc, a duty of 51.1 % and 3.07 mW. The table below puts its 100 ps
+step beside the model's, with the earlier runs for comparison.
 
-| Pump | Transistors, cycles | Model, cycles | Difference | Static error | Model K |
+| Run | Transistors, cycles | Model, cycles | Difference | Static error | Model K |
 |---|---|---|---|---|---|
-| Stepped, code 2 | 14.7 | 21.6 | 46.7 % | 18.4 ps | 0.073 |
-| Unstepped | 9.3 | 11.1 | 19.0 % | 10.8 ps | 0.129 |
+| Stepped pump, band-3 capacitor (10bdb45), code 2 | 14.6 | 22.3 | 52.6 % | 18.6 ps | 0.072 |
+| Stepped pump (d43557f), code 2 | 14.7 | 21.6 | 46.7 % | 18.4 ps | 0.073 |
+| Unstepped pump (d915f32) | 9.3 | 11.1 | 19.0 % | 10.8 ps | 0.129 |
 
-The model misses the 20 % that model_agreement allows at 150 MHz. On transistors the in-lock error moves from −18.4
-to −9.2 ps with the step, which ends the 10 % count early (measured against its own final level the transistor loop
-settles in 18.2 cycles, 18 % from the model), and the transistor error decays 10.6 % a cycle against the model's
-9.7 %, which about 20 % more pump charge at code 2 would give. The bias path's pole-zero pair is not the cause (failure
-note "Loop model: the 100 ps step at 75 MHz settled 47 % slower than on transistors with the stepped pump"). Both
-items and the 18.4 ps error stand in signoff/pending (model_75mhz, static_error_75mhz).
+The model misses the 20 % that model_agreement allows at 150 MHz. Its line, capacitor and pump strength agree with
+the loop's own cycles within 5 %: driven by the transistor error sequence, the model's pump delivers 14.84 fC over the
+first six events against 14.88 fC on the loop capacitor. The difference lies in where the pump balances. In the loop
+it balances at −18.6 ps at rest and near −8 ps for tens of cycles after a step of either sign, while the pump run
+balances near −2 ps, so the transistor count, taken against the error before the step, ends early (17.5 cycles
+against its final level). No block run measures this balance, so the model does not carry it (failure note "Loop
+model: the 100 ps step at 75 MHz settled 53 % slower than on transistors with the stepped pump"). Both items and the
+18.6 ps error stand in signoff/pending (model_75mhz, static_error_75mhz).
 
 ### 2.2 Crossings
 
@@ -168,10 +171,13 @@ comparator is drawn.
 The planted faults are patches under tests/faults/ that signoff applies to a copy. The logic fault (a lock declared
 after 31 clean cycles) must fail logic_bench in every run. The circuit fault (every unit of the pump mirror thinned
 so that it copies the reference leg one to one, and K falls to about a quarter in every band) must fail
-loop_gain_min. It still runs only with `--release`, because it repeats the model bench at every corner, about 120
-CPU-minutes that the CI budget cannot hold (section 5). On a patched copy of the stepped-pump tree the model bench at
-tt gave k_min = 0.018 against the 0.03 limit (`signoff sim`, schematic, commit b84a226, 21 December 2026); ss and ff
-were not run.
+loop_gain_min, and it runs in every CI run. It repeats the model bench at every corner, the only bench that prints
+k_min. On patched copies of this release the model bench gave k_min = 0.0184 at tt and 0.0159 at ss against the 0.03
+limit (`signoff sim`, schematic, commit 5771a78, 22 December 2026). At ff that run stopped in the model's check of
+its pump tables, because the thinned mirror at code 2 and 0.2 vdd delivers more charge at +34 ps than at zero error.
+The model now takes such a table as measured, so that a broken pump shows as a low or negative K instead of a bench
+that stops, and a table whose charge rises from end to end is still refused. On that model the patched copy gave
+k_min = 0.0160 at ff (band 3 at 1.30 V; commit c4b7d89, 20.8 CPU-minutes).
 
 ## 5. Use
 
@@ -286,10 +292,14 @@ code. These block runs go one after the other, beside the closed loop. The model
 | model_settle_cycles | The model's 90 % to 10 % settling of the same step, from parameters that this bench measured at the lock point |
 | step_mismatch_pct | 100·\|model_settle_cycles − settle_cycles\| / settle_cycles |
 
-Integration is trap with a largest step of 20.8 ps (80 points an output cycle), and ngspice's error control adds steps
-at every edge. Edge timing would normally be integrated at 200 points an output cycle, but at that step one corner took
-about an hour on one core, twice the 30 minutes that a corner may take in CI, so the step was widened and the error
-control left to refine the edges.
+Integration is trap with a largest step of 20.8 ps (80 points an output cycle) and the KLU solver, and ngspice's error
+control adds steps at every edge. Edge timing would normally be integrated at 200 points an output cycle, but at that
+step one corner took about an hour on one core, twice the 30 minutes that a corner may take in CI, so the step was
+widened and the error control left to refine the edges. A largest step of 41.7 ps moved the static error at tt from
+4.86 to 9.29 ps and the spur from −51.8 to −45.6 dBc, so it is not used. The open-line runs before the loop take the
+same step (D/320 at the lock period) with KLU, which moved no delay by more than 1.3 ps against the 10 ps step of
+the earlier bench; run back to back at tt and ff, every printed figure of the two benches agreed within 0.04 ps,
+0.01 dB and 0.01 cycles (schematic, commits 10bdb45 and 57cc8df, 22 December 2026).
 ## 8. Model bench
 
 The model bench (`benches/model.py`, bench `model`) measures the blocks at its corner through the same cell netlists
@@ -300,13 +310,15 @@ in the reference), the pump charge against phase error of every band code at 0.2
 period step at the 150 MHz lock point. The sampler thresholds are the phsamp bench's design value. K in each band
 takes that band's own pump tables, so no current ratio is assumed.
 
-Each band's sweep is a chain of runs, each run's period predicted from the delay before it. A line run lasts 13
-periods (26 when D is still moving), because the runs of the earlier bench met the 3 ps settling test by the ninth
-launch. A point that the loop can lock to is taken within 5 % of D = T and moved onto D = T by the measured dD/dT; a
-point faster than any lock is taken at the shortest lock period. A vctrl staircase in one deck was tried and dropped,
-because after each step D kept moving for longer than a fresh run takes to settle. The four pump sessions (one a
-code, one transient a vctrl), the band sweeps and the window run go side by side, and so do the line step, the kicked
-run and the .noise runs after them.
+Each band's sweep is a chain of runs, each run's period predicted from the delay before it. Every line deck starts
+the open band capacitors' bottom plates at their periodic level, as the delay-line bench does, because from a DC start
+D crept for 10 to 20 launches. A run then makes six launches, and D approaches its settled value geometrically from
+the third, so the last three give it by summing their shrinking moves (moves under 3 ps are taken as settled); an
+11-launch run is kept for a point that does not converge that way. A point that the loop can lock to is taken within
+5 % of D = T and moved onto D = T by the measured dD/dT; a point faster than any lock is taken at the shortest lock
+period. A vctrl staircase in one deck was tried and dropped, because after each step D kept moving for longer than a
+fresh run takes to settle. The four pump sessions (one a code, one transient a vctrl) start first, two runs at a
+time, then the band sweeps and the window run, then the line step, the kicked run and the .noise runs.
 
 | Figure | Definition |
 |---|---|
@@ -319,7 +331,8 @@ run and the .noise runs after them.
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate. .noise
 gives the device noise at the first switching node of the stage, tap buffer, combiner and output buffer, held at its
 switching point. Small charge kicks at those nodes give each node's delay sensitivity. They are made in one
-transient, with cells whose victim edges never meet kicked in the same period. The result is
+transient, every cell kicked in the same periods, with each victim edge timed from the edge that drives its cell
+(t8 from t0, p8 from t8, the combiner output from t0, clk_out from the combiner output). The result is
 shaped by the loop's transfer for line noise, (1 − z⁻¹)/(1 − (1 − K)z⁻¹), and integrated over 10 kHz to 75 MHz.
 The jitter of a noiseless transient is never given as random jitter.
 
