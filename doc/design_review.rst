@@ -277,8 +277,10 @@ facts. Each fix is named with the run that covers it; the runs are schematic run
        10), the comparator bench runs one transient a point, the model bench runs its four kicked cells in
        one transient, the rbias, phsamp and bias-step benches stop their runs sooner, and the combiner's duty
        runs count cycles at 100 points an output cycle. The README keeps a budget table by bench.
-     - timed clean-clone CI run, README section 5. The 200 CPU-minute budget is not met yet (pending
-       ci_budget).
+     - timed clean-clone CI runs, README section 5: 410.7 CPU-minutes and 53.1 minutes on d6ac489, then,
+       with the model bench's line points from six launches on preset band plates, its cells kicked in the
+       same periods, KLU and D/320 in the loop bench's line runs and the pump-mirror fault added, 265.1
+       CPU-minutes and 37.4 minutes on 322417c. The 200 CPU-minute budget is not met yet (pending ci_budget).
    * - R28
      - The pump-mirror fault had release = true, because it repeats the model bench at every corner, so CI
        never showed that loop_gain_min catches it.

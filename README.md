@@ -35,13 +35,10 @@ lock, and holds a small APB register block.
 
 ## 2. Results
 
-Every figure below is from ngspice on the schematic netlists (no layout is drawn yet) through `signoff`, on
-21 December 2026, on the circuits of this release: the pump mirror stepped by the band code and the band-3
-capacitor in every stage. The loop, model and comparator figures come from `signoff sim` runs of commit a0dfd68 (the
-loop's on c99c323, whose cells and loop bench are the same), the other block figures from runs of the same cells and
-benches on the branches merged into it, and the clean-clone CI run of commit d6ac489 (section 5) printed the table
-again. Model figures are the model's, from block measurements on the schematic. A row that is missed stands in
-`signoff/pending` with its reason.
+Every figure below is from ngspice on the schematic netlists (no layout is drawn yet) through `signoff`, in the
+clean-clone CI run of commit 322417c on 22 December 2026 (section 5), on the circuits of this release: the pump
+mirror stepped by the band code and the band-3 capacitor in every stage. Model figures are the model's, from block
+measurements on the schematic. A row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +49,7 @@ again. Model figures are the model's, from block measurements on the schematic. 
 | duty | loop.duty_pct | 45 to 55 % | 52.3 | 53.7 | 51.6 | met |
 | power | loop.power_mw | ≤ 6 mW at tt | 4.46 | (4.19) | (5.33) | met |
 | power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.46 | | | missed |
-| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 12.2 | 11.0 | 4.6 | met |
+| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 12.2 | 11.3 | 4.6 | met |
 | loop_gain_min | model.k_min | ≥ 0.03 | 0.066 | 0.058 | 0.058 | met |
 | loop_gain_max | model.k_max | ≤ 0.2 | 0.113 | 0.107 | 0.178 | met |
 | jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 1.91 | 1.70 | 1.79 | met |
@@ -68,7 +65,7 @@ again. Model figures are the model's, from block measurements on the schematic. 
 | pdcp_error_low, _high | pdcp.static_error_low_ps (0.2 vdd, 75 MHz), _high_ps (0.8 vdd, 150 MHz), code 0 | ±30 ps | −0.5, −4.6 | 0.5, −7.9 | −1.3, −4.0 | met |
 | pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −28.5 to 25.4 (mean −1.6, σ 9.0) | | | met |
 | output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | 4, 4 | 4, 4 | 4, 4 | met |
-| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −35.86 (none of 30 above) | | | met |
+| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −35.80 (seed 10, 75 MHz; none of 30 above) | | | met |
 | divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
 | logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus, 23 cases) | 0, 0 | 0, 0 | | | met, met |
 | sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
@@ -84,8 +81,8 @@ the earlier line (σ 7.0 ps), because band 3's added capacitor slows code 3's ta
 
 At 150 MHz the loop locks in band 0 at tt and ss and in band 1 at ff, where band 0's slow end now lies just short of
 the period (5.95 ns at the bottom of the window), so the closed transistor loop runs a stepped pump code at one corner
-of every CI run. It starts 94, 92 and 143 ps from lock (line too fast) and settles as a first-order loop. The 100 ps
-step settles from 90 % to 10 % in 25.3, 35.2 and 24.7 cycles on transistors and in 22.2, 39.0 and 25.8 in the model
+of every CI run. It starts 93, 94 and 143 ps from lock (line too fast) and settles as a first-order loop. The 100 ps
+step settles from 90 % to 10 % in 25.3, 35.2 and 24.7 cycles on transistors and in 22.2, 39.1 and 25.8 in the model
 that the loop bench builds from its own runs at the lock point. The comparator pins balance 2.4, 5.7 and 9.6 ps apart
 while the taps sit 4.9, 7.3 and 11.8 ps apart.
 
@@ -94,7 +91,7 @@ The model bench measures the pump of every band code at 0.2, 0.5 and 0.8 vdd. At
 differ from the 1, 0.8, 0.6 and 0.4 of the mirror's DC currents). K then lies between 0.066 and 0.113 at tt, 0.058 and
 0.107 at ss, and 0.058 and 0.178 at ff (band 1 at 0.38 V). At the 150 MHz lock point the model puts K at 0.081, 0.057
 and 0.081 and the in-lock error from the pump's measured offset at 1.2, 6.2 and 8.0 ps. The bias path's lag (a pole
-of 11 to 17 MHz) and dD/dT (−0.016 to −0.022) come from the line-step run and are applied in the model. The jitter
+of 11 to 17 MHz) and dD/dT (−0.016 to −0.024) come from the line-step run and are applied in the model. The jitter
 estimate is dominated by the stages.
 
 ### 2.1 The loop at 75 MHz
@@ -131,7 +128,7 @@ combiner bench's lock-voltage search failed at ss_cold (a trial delay of more th
 missed at ss_cold (1357 ns) and the bias settling missed at every crossing; each stands in signoff/pending.
 
 The plots below are made by `python -m dllx4.plots` from the delay-line runs at tt, ss and ff, the loop run at tt and
-the model run at tt named above, all on the schematic of this release.
+the model run at tt of the clean-clone CI run of commit 322417c, all on the schematic of this release.
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -198,57 +195,56 @@ from its xschem schematic and calls `make test`.
 
 A whole CI run must stay within 200 CPU-minutes (user plus system time of everything that `.ci/run` starts), so
 that it also fits CI's two hours on a two-core machine, and is aimed at 30 minutes on eight cores. It does not today.
+
+A whole `.ci/run` on a clean clone of commit 322417c with an empty HOME (CI=true) ran here from 02:33 to 03:10 UTC on
+22 December 2026, with nothing else running: 37.4 minutes and 265.1 CPU-minutes (15 829 s of user and 75 s of system
+time from `/usr/bin/time` around the whole script), exit 0, pytest 131 passed, SIGNOFF OPEN with 34 of 38 spec items
+passed (bias_settle and the three flow rows failed, all on the pending list), and both faults caught (the logic fault
+and the pump-mirror fault, 620 s for the faults check). It printed every figure of the results table. The run of the
+earlier release (commit d6ac489, 21 December 2026) took 53.1 minutes and 410.7 CPU-minutes without the pump-mirror
+fault. The wall time is now within the 40 minutes; the CPU time is not within 200.
+
 The table below gives each bench's CPU-minutes (user plus system, one ngspice thread a run) from `/usr/bin/time`
-around `signoff sim` on the cells of this release, schematic, 21 December 2026, with the machine shared by other
-runs, so single figures vary by up to about 20 %. Each row is charged with every run that a whole CI run makes of
-its bench.
+around `signoff sim` on the cells and benches of this release, schematic, 22 December 2026, except where a cell names
+an earlier run. The machine was shared with other runs, and a bench's CPU time moves by up to about half with the load
+(the loop bench took 9.9 CPU-minutes at tt at a load of 4 to 5 and 15.4 at 7), so the sum of the table is higher than
+the whole run above. Each row is charged with every run that a whole CI run makes of its bench.
 
 | Bench | tt | ss | ff | Other runs | Runs a CI run | CPU-minutes |
 |---|---|---|---|---|---|---|
-| loop | 24.3 | 23.3 | 30.8 | | 3 | 78.4 |
-| model | 38.9 | 36.6 | 47.1 | | 3 | 122.6 |
-| vcdl | 2.4 | 2.7 | 3.2 | 3.8 at ff, 105 °C, 1.71 V (rows fout_low_ff_hot, band_overlap_ff_hot) | 4 | 12.1 |
-| pdcp | 3.5 | 3.5 | 3.5 | 1.93 a mismatch sample, 30 at tt | 33 | 68.4 |
-| combiner | 3.5 | 3.5 | 3.5 | both duties at each corner; 1.54 a mismatch sample, 30 at tt | 36 | 56.7 |
-| rbias | 2.0 | 2.0 | 2.0 | | 3 | 6.0 |
-| biasstep | 1.3 | 1.3 | 1.3 | band codes 0 and 3 in each run | 3 | 4.0 |
-| phsamp | 0.8 | 0.8 | 0.8 | | 3 | 2.4 |
-| div2 | 0.6 | 0.6 | 0.6 | | 3 | 1.8 |
-| vwin | 0.1 | 0.1 | 0.1 | | 3 | 0.2 |
-| logic | 1.3 | | | the logic fault runs it once more | 2 | 2.7 |
-| set-up and pytest | | | | Python environment, netlists, 129 tests | 1 | 0.6 |
-| **measured, a whole run** | | | | | | **356** |
-| pump-mirror fault in CI (estimate) | | | | the model bench at every corner | 3 | 123 |
+| loop | 9.9 | (23.3 on the earlier bench) | 12.0 | | 3 | about 33 |
+| model | 20.8 | 23.9 | 21.9 | | 3 | 66.6 |
+| pump-mirror fault | 19.3 | 17.8 | 20.8 | the model bench on the patched copy | 3 | 57.9 |
+| vcdl | 2.4 | 2.7 | 3.2 | 3.8 at ff, 105 °C, 1.71 V (21 December) | 4 | 12.1 |
+| pdcp | 3.6 | 3.6 | 3.6 | 1.93 a mismatch sample, 30 at tt (21 December) | 33 | 68.8 |
+| combiner | 2.8 | 2.8 | 2.8 | both duties at each corner; 1.13 a mismatch sample, 30 at tt | 36 | 42.2 |
+| rbias | 2.4 | 2.4 | 2.4 | | 3 | 7.2 |
+| biasstep | 1.3 | 1.3 | 1.3 | band codes 0 and 3 in each run (21 December) | 3 | 4.0 |
+| phsamp | 0.8 | 0.8 | 0.8 | (21 December) | 3 | 2.4 |
+| div2 | 0.6 | 0.6 | 0.6 | (21 December) | 3 | 1.8 |
+| vwin | 0.1 | 0.1 | 0.1 | (21 December) | 3 | 0.2 |
+| logic | 1.0 | | | the logic fault runs it once more | 2 | 2.0 |
+| set-up and pytest | | | | Python environment, netlists, 131 tests | 1 | 0.6 |
+| **sum of the single runs** | | | | | | **about 299** |
+| **measured, the whole CI run of 322417c** | | | | | | **265.1** |
 | drawn comparator, pdcp.toml (estimate) | | | | 3 corners and 30 samples on the extracted netlist, about 1.3 times the schematic's cost | 33 | 89 |
 | extracted comparator in dll.toml (estimate) | | | | about 30 % more for the comparator bench and 5 % more for the loop | | 24 |
-| comparator and layout faults (estimate) | | | | each a comparator row at 3 corners | 6 | 27 |
+| comparator and layout faults (estimate) | | | | a comparator row at 3 corners, and DRC and LVS of the drawn block | 4 | 15 |
 | stock flow for dll_ctrl (estimate) | | | | slow and fast corners, a small block on sky130hd | 1 | 8 |
-| RTL in the loop (estimate) | | | | d_cosim with Icarus, about 10 % more for the loop | 3 | 8 |
-| **estimated, a whole run with the later work** | | | | | | **635** |
+| RTL in the loop (estimate) | | | | d_cosim with Icarus, about 10 % more for the loop | 3 | 4 |
+| **estimated, a whole run with the later work** | | | | | | **about 405** |
 
-Both totals are far over the 200 CPU-minutes (pending ci_budget). This release measures more than the last for
-about the same cost: the model bench now measures the pump at every band code (twelve pump transients instead of
-three, about 17 CPU-minutes a corner), and every comparator sample runs code 3 with 75 MHz periods beside code 0.
-The cuts made here pay for those: the delay-line bench fell from 8 to 10 CPU-minutes a corner to 2.4 to 3.8, the
-comparator's corner run from 5 to 3.5, the model's four kicked transients became one, and the rbias, phsamp,
-bias-step and duty runs stop sooner. What is left to cut, each measured here, is the model bench's 28 line points
-(about 28 s each) and twelve pump transients (about 88 s each), which make up about 80 % of it, the comparator and
-combiner samples (1.9 and 1.5 CPU-minutes each, 30 of each, and the comparator's twice once it is drawn), and the
-loop, whose settling, hold and step windows stay as they are.
-
-A whole `.ci/run` on a clean clone of commit d6ac489 with an empty HOME (CI=true) ran here from 21:50 to 22:43 UTC on
-21 December 2026: 53.1 minutes and 410.7 CPU-minutes (24 540 s of user and 103 s of system time from `/usr/bin/time`
-around the whole script), exit 0, pytest 129 passed, SIGNOFF OPEN with 34 of 38 spec items passed (bias_settle and
-the three flow rows failed, all on the pending list) and the logic fault caught. It printed every figure of the
-results table. The whole run costs more than the table's sum, because the model bench's eight workers at three
-corners and the other benches ran up to 30 simulations on eight cores, which stretches each one (single model runs
-under that load took 50 to 58 CPU-minutes a corner against 37 to 47 at about seven). It is over both the 200
-CPU-minutes and the 40 minutes, and would not fit two cores in CI's two hours. The commits after d6ac489 change documents
-(this README with its plots, the pending list's reasons and a design-failure note) and, in two commits, the Python of
-the model and pump benches: one fixed-point formula where there were two, and one rule for the pump's data file
-names. The pump decks they write were compared as text with the earlier code and are the same, pytest passes, and
-`make run` from a fresh clone of 280e875 with an empty HOME (27.8 minutes, 67.8 CPU-minutes, exit 0) printed the
-same delay-line, model and loop figures at tt as the CI run; the whole CI run was not repeated on them.
+Both totals are over the 200 CPU-minutes (pending ci_budget, with its attempts). This release cut the model bench from
+37 to 47 CPU-minutes a corner to 21 to 24, by starting the band plates of every line deck at their periodic level
+and taking each line point from six launches, and by kicking every cell in the same periods. The loop bench's line
+runs use KLU and D/320, and the combiner's lock search stops at t8's second rise. Each change was run side by side
+with the bench before it on the same tree, and no printed figure moved beyond its noise (model figures within 0.3 %,
+loop figures within 0.04 ps, 0.01 dB and 0.01 cycles). What remains is set by what the rows measure. The model's twelve
+pump transients (about 19 CPU-minutes a corner) are held to a 20 ps step by ngspice's error control, and a 30 ps or
+40 ps limit moved Icp by +5 % and −9 %. The comparator and combiner samples (1.9 and 1.1 CPU-minutes each, 30 of each)
+are error-controlled near 15 ps, and a coarser combiner step moved a sample's spur by 0.84 dB. The closed loop's
+fixed 20.8 ps step moved the static error from 4.86 to 9.29 ps when doubled. The pump-mirror fault, which CI now runs,
+costs the model bench at every corner again.
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb). ngspice 45, xschem, Icarus
 Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
