@@ -202,7 +202,10 @@ time from `/usr/bin/time` around the whole script), exit 0, pytest 131 passed, S
 passed (bias_settle and the three flow rows failed, all on the pending list), and both faults caught (the logic fault
 and the pump-mirror fault, 620 s for the faults check). It printed every figure of the results table. The run of the
 earlier release (commit d6ac489, 21 December 2026) took 53.1 minutes and 410.7 CPU-minutes without the pump-mirror
-fault. The wall time is now within the 40 minutes; the CPU time is not within 200.
+fault. The wall time is now within the 40 minutes; the CPU time is not within 200. `make run` from a fresh clone of
+aaef346 (the CI commit with later changes to documents and the pending list only) with an empty HOME built its own
+environment and printed the same delay-line, model and loop figures at tt as the CI run: exit 0, 17.2 minutes and
+28.3 CPU-minutes.
 
 The table below gives each bench's CPU-minutes (user plus system, one ngspice thread a run) from `/usr/bin/time`
 around `signoff sim` on the cells and benches of this release, schematic, 22 December 2026, except where a cell names
