@@ -25,9 +25,7 @@ ven en 0 pwl(0 0 1 0)
 vpre preset 0 0
 vb0 b0 0 0
 vb1 b1 0 0
-* vhalf's AC magnitude carries the kit's mismatch switch into .control,
-* where a .param can't be read. No analysis here uses it.
-vhalf half 0 {vdd/2} ac {MC_MM_SWITCH}
+vhalf half 0 {vdd/2}
 
 * ---------------------------------------------------------------------------- reference and feedback
 * t0 comes from inbuf, whose copy stage takes a sharp edge. t8 comes from a
@@ -130,17 +128,16 @@ cw_nb nb vss 5f
 * than the charge of a held offset at code 3.
 .control
 set num_threads=1
-save v(t0) v(t8) v(half) v(vctrl)
-let mismatch = @vhalf[acmag]
+save v(t0) v(t8) v(p0) v(p8) v(half) v(vctrl) v(xpd.up) v(xpd.dn)
 let supply = @vdd[dc]
 
 * point plan
-* 0.2 vdd runs code 0 with 75 MHz periods. Code 3 would give the pump its
-* lowest current there, but its line delay exceeds a 75 MHz period, and
-* inbuf dropped t0 pulses at tt and ss, so the holds had no edge pairs.
-* 0.8 vdd runs code 0 with 150 MHz periods, which read the larger error
-* there at ss and ff (-8.2 and -4.0 ps against -7.6 and -1.4 ps in code 3
-* at 75 MHz).
+* Points 0 and 1 are the mid-window points of the static error. Points 2
+* and 3 sit at the ends of the tracking range, on the lock points whose
+* error spread was the largest over a sweep of every band and vctrl (code 1
+* at 0.2 vdd and code 3 at 0.8 vdd, both at 75 MHz). Code 0 at 0.2 and
+* 0.8 vdd is no lock point of any band. Every corner and every mismatch
+* sample runs all four, unless pdcp_mid_window is set.
 let points   = 4
 let fraction = 0 * vector(points)
 let code     = 0 * vector(points)
@@ -154,14 +151,13 @@ let fraction[1] = 0.5
 let code[1]     = 3
 let period[1]   = 13.3333n
 let fraction[2] = 0.2
-let code[2]     = 0
+let code[2]     = 1
 let period[2]   = 13.3333n
 let fraction[3] = 0.8
-let code[3]     = 0
-let period[3]   = 6.6667n
+let code[3]     = 3
+let period[3]   = 13.3333n
 
-* Mismatch samples are judged on the mid-window points alone.
-if mismatch ne 0
+if $?pdcp_mid_window
   let points = 2
 end
 
@@ -284,6 +280,8 @@ while p < points
   let id = 100 + 10 * p
   let sa$&id = 0
   let sb$&id = 0
+  let wu$&id = 0
+  let wd$&id = 0
   let n = 0
   while n < events
     let next = id + 1
@@ -299,6 +297,32 @@ while p < points
     meas tran fb$&next when v(t8)=v(half) rise=1 td=$&tf
     let sa$&next = sa$&id + fa$&next - ra$&next
     let sb$&next = sb$&id + fb$&next - rb$&next
+    if p < 2
+      let ea = ra$&next
+      let eb = fa$&next
+      let ec = rb$&next
+      let ed = fb$&next
+      meas tran pa$&next when v(p0)=v(half) rise=1 td=$&ea
+      meas tran qa$&next when v(p8)=v(half) rise=1 td=$&eb
+      meas tran ua$&next when v(xpd.up)=v(half) rise=1 td=$&ea
+      meas tran da$&next when v(xpd.dn)=v(half) rise=1 td=$&eb
+      meas tran pb$&next when v(p0)=v(half) rise=1 td=$&ec
+      meas tran qb$&next when v(p8)=v(half) rise=1 td=$&ed
+      meas tran ub$&next when v(xpd.up)=v(half) rise=1 td=$&ec
+      meas tran db$&next when v(xpd.dn)=v(half) rise=1 td=$&ed
+      let ea = ua$&next
+      let eb = da$&next
+      let ec = ub$&next
+      let ed = db$&next
+      meas tran uc$&next when v(xpd.up)=v(half) fall=1 td=$&ea
+      meas tran dc$&next when v(xpd.dn)=v(half) fall=1 td=$&eb
+      meas tran ud$&next when v(xpd.up)=v(half) fall=1 td=$&ec
+      meas tran dd$&next when v(xpd.dn)=v(half) fall=1 td=$&ed
+      let pina = qa$&next - pa$&next
+      let pinb = qb$&next - pb$&next
+      let wu$&next = wu$&id + uc$&next - ua$&next - pina * (pina gt 0) + ud$&next - ub$&next - pinb * (pinb gt 0)
+      let wd$&next = wd$&id + dc$&next - da$&next + pina * (pina lt 0) + dd$&next - db$&next + pinb * (pinb lt 0)
+    end
     let id = next
     let n = n + 1
   end
@@ -337,6 +361,21 @@ while p < points
         let first = result[0]
         let static_error_ps = first * (abs(first) ge abs(value)) + value * (abs(first) lt abs(value))
         print static_error_ps
+      end
+    end
+    if p < 2
+      let width_up = 1e12 * wu$&id / (2 * events)
+      let width_dn = 1e12 * wd$&id / (2 * events)
+      if p eq 0
+        let up_width_code0_ps = width_up
+        let dn_width_code0_ps = width_dn
+        print up_width_code0_ps
+        print dn_width_code0_ps
+      else
+        let up_width_code3_ps = width_up
+        let dn_width_code3_ps = width_dn
+        print up_width_code3_ps
+        print dn_width_code3_ps
       end
     end
     if p eq 2
