@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dllx4 import bench, measure, model  # noqa: E402
-from dllx4.bench import (BenchError, environment, includes, line_lines, line_step, parallel,  # noqa: E402
-                         measure_pump, print_figures, pwl_pulses, run_ngspice, say, wrdata)
+from dllx4.bench import (BenchError, environment, floating_plates, includes, line_lines, line_step,  # noqa: E402
+                         measure_pump, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF_RANGE = (75e6, 150e6)
@@ -22,7 +22,7 @@ FREF = float(os.environ.get("DLL_FREF_MHZ", "150")) * 1e6
 PERIOD = 1 / FREF
 STEP = 100e-12                 # growth of the reference period at the step
 START_ERROR = 120e-12          # line made this much too fast at the start
-SETTLE_CYCLES = 55
+SETTLE_CYCLES = 100
 HOLD_CYCLES = 32
 AFTER_CYCLES = 50
 POINTS_PER_OUTPUT_CYCLE = 80
@@ -37,6 +37,12 @@ LINE_CYCLES = 12               # the line settles to 2 ps within about ten perio
 SECANT_STEPS = 2
 WINDOW_MARGIN = 0.05           # vwin hysteresis and offset allowance, V
 SAMPLER_THRESHOLD = 80e-12     # phsamp design threshold
+
+# At ngspice's default reltol of 1e-3 the pump balances up to 6 ps away from where it does at 1e-4, the
+# comparator bench's tolerance. The loop settles at the default and runs its last FINE_CYCLES of settling,
+# the hold window and the step at FINE_RELTOL.
+FINE_RELTOL = 1e-4
+FINE_CYCLES = 35
 
 # The pump and line-step decks of dllx4.bench read the period from that module,
 # so it is set to this bench's own before any of them is built.
@@ -223,6 +229,7 @@ def run_loop(env, folder, vdd, band, vstart, first_t0):
     cycles = SETTLE_CYCLES + HOLD_CYCLES + AFTER_CYCLES
     edges = reference_edges(cycles)
     stop = 1e-9 + edges[-1]
+    fine = 1e-9 + edges[SETTLE_CYCLES - FINE_CYCLES]
     step = PERIOD / 4 / POINTS_PER_OUTPUT_CYCLE
     # en rises just after a t0 edge once the line runs steadily, so the comparator's first
     # event is a t8 edge. The reference source starts as in the line measurement.
@@ -231,11 +238,22 @@ def run_loop(env, folder, vdd, band, vstart, first_t0):
     reference = pwl_pulses("vref", "refsrc", 1e-9 + edges[:-1], np.diff(edges) / 2, vdd)
     lines = ["* dll_x4 closed loop", *includes(env, core=True), bench.SOLVER]
     lines += bench_lines(vdd, band, "vpre presetsrc 0 0", en, reference)
-    lines += [f".ic v(vctrl)={vstart:.5f}",
+    lines += [f".ic v(vctrl)={vstart:.5f}", *floating_plates(band, vdd, "xdut."),
               ".save v(xdut.t0) v(xdut.t8) v(xdut.p0) v(xdut.p8) v(clk_out) v(clk_div2) v(vctrl)"
               " v(early) v(late) v(hm2) v(hm3) v(vc_lo) v(vc_hi) i(vip)",
-              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".end"]
-    seconds = run_ngspice(folder, "loop", "\n".join(lines) + "\n", raw=folder / "loop.raw", length=stop)
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
+
+    # The tolerance changes in a paused run. A .tran started by a tran command keeps its own copy of the
+    # options, and ngspice -r with a control section runs the whole transient again, so neither is used.
+    lines += [".control",
+              f"stop when time > {fine:.6e}",
+              "run",
+              f"option reltol={FINE_RELTOL:g}",
+              "delete all",
+              "resume",
+              "write loop.raw",
+              ".endc", ".end"]
+    seconds = run_ngspice(folder, "loop", "\n".join(lines) + "\n")
     return seconds, edges
 
 

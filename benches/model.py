@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dllx4 import jitter, measure, model  # noqa: E402
-from dllx4.bench import (PERIOD, RBIAS, REF_START, BenchError, band_bits, environment, includes,  # noqa: E402
-                         line_step, measure_pumps, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
+from dllx4.bench import (PERIOD, RBIAS, REF_START, BenchError, band_bits, environment, floating_plates,  # noqa: E402
+                         includes, line_step, measure_pumps, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF = 150e6
@@ -113,21 +113,6 @@ def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=Fals
     lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               ".control", "run", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def floating_plates(band, vdd):
-    """Start every open band capacitor's bottom plate at its periodic level.
-
-    From a DC start the plate sits at 0 V under a high tap, and the first
-    falls drive it below ground until the switch junction clamps. D then
-    creeps for tens of launches before it settles.
-    """
-    bit0, bit1 = band & 1, band >> 1
-    high = vdd - 0.5
-    levels = {"bp0": (1 - bit0) * high, "bp1": (1 - bit1) * high, "bp2": (1 - bit1) * high,
-              "bp3": (1 - bit0 * bit1) * high, "bs3": bit1 * (1 - bit0) * high}
-    cells = ["xinbuf", *(f"xline.xst{stage}" for stage in range(1, model.STAGES + 1)), "xline.xdst"]
-    return [".ic " + " ".join(f"v({cell}.{plate})={level:.4f}" for plate, level in levels.items()) for cell in cells]
 
 
 def line_delays(time_, t0_wave, t8_wave, vdd, period, launches):

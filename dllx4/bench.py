@@ -306,6 +306,23 @@ def line_lines(vdd, band, ref_source, vctrl_source):
             "ccomb comb 0 20f"]
 
 
+def floating_plates(band, vdd, prefix=""):
+    """Start every open band capacitor's bottom plate at its periodic level.
+
+    From a DC start the plate sits at 0 V under a high tap, and the first
+    falls drive it below ground until the switch junction clamps. D then
+    creeps for tens of launches before it settles. prefix is the instance
+    path of the line's parent (for example "xdut.").
+    """
+    bit0, bit1 = band & 1, band >> 1
+    high = vdd - 0.5
+    levels = {"bp0": (1 - bit0) * high, "bp1": (1 - bit1) * high, "bp2": (1 - bit1) * high,
+              "bp3": (1 - bit0 * bit1) * high, "bs3": bit1 * (1 - bit0) * high}
+    cells = ["xinbuf", *(f"xline.xst{stage}" for stage in range(1, model.STAGES + 1)), "xline.xdst"]
+    return [".ic " + " ".join(f"v({prefix}{cell}.{plate})={level:.4f}" for plate, level in levels.items())
+            for cell in cells]
+
+
 def launch_delays(t0, t8, period):
     """D of every t0 edge: the one t8 edge between half a period and one and a half periods after it."""
     delays = []
