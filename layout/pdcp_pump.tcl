@@ -1,0 +1,774 @@
+# ---------------------------------------------------------------------------
+# pdcp_pump.tcl: charge pump cell of pdcp in Magic
+# ---------------------------------------------------------------------------
+
+namespace eval pump {
+    variable dev
+    variable rows {}
+    variable ops {}
+    variable stubs {}
+    variable points {}
+    variable ports {vdd vss vctrl upml upil dnmh dnih b0 b1 pb nb}
+    variable cache [dict create]
+    variable cursor 0
+    variable row_now {}
+}
+
+# ---------------------------------------------------------------------------
+# Grid and painting
+# ---------------------------------------------------------------------------
+
+proc pump::g {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc pump::rect {layer x0 y0 x1 y1} {
+    set xa [expr {min($x0, $x1)}]
+    set xb [expr {max($x0, $x1)}]
+    set ya [expr {min($y0, $y1)}]
+    set yb [expr {max($y0, $y1)}]
+    box values [g $xa] [g $ya] [g $xb] [g $yb]
+    paint $layer
+}
+
+proc pump::square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc pump::via1_at {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc pump::via2_at {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    square via2 $x $y 0.28
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+}
+
+# ---------------------------------------------------------------------------
+# Device geometry of the kit's MOS gencell (guard ring off)
+# ---------------------------------------------------------------------------
+
+proc pump::pitch {name} {
+    variable dev
+    return [expr {[dict get $dev($name) l] + 0.29}]
+}
+
+proc pump::stripe_x {name i} {
+    variable dev
+    set d $dev($name)
+    return [expr {[dict get $d x] + ($i - [dict get $d nf] / 2.0) * [pitch $name]}]
+}
+
+proc pump::gate_x {name k} {
+    return [expr {[stripe_x $name $k] + [pitch $name] / 2.0}]
+}
+
+# Gate pad rows sit further out on the pfet than on the nfet.
+proc pump::pad_bottom {name} {
+    variable dev
+    set d $dev($name)
+    set gp [expr {[dict get $d kind] eq "p" ? 0.235 : 0.19}]
+    return [expr {[dict get $d w] / 2.0 + $gp - 0.03}]
+}
+
+proc pump::pad_half {name} {
+    variable dev
+    set l [dict get $dev($name) l]
+    return [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+}
+
+# ---------------------------------------------------------------------------
+# Rows and placement
+# ---------------------------------------------------------------------------
+
+# Row: kind p or n, tallest finger, tap strip above, below or none.
+proc pump::row {name kind wmax tap {start 0}} {
+    variable rows
+    variable cursor
+    variable row_now
+    lappend rows [list $name $kind $wmax $tap]
+    set cursor $start
+    set row_now $name
+}
+
+proc pump::place {name kind w l nf {gap 1.2}} {
+    variable dev
+    variable cursor
+    variable row_now
+    set half [expr {$nf * ($l + 0.29) / 2.0 + 0.145}]
+    set x [expr {$cursor + $gap + $half}]
+    set dev($name) [dict create kind $kind w $w l $l nf $nf x $x row $row_now]
+    set cursor [expr {$x + $half}]
+}
+
+proc pump::skip {dx} {
+    variable cursor
+    set cursor [expr {$cursor + $dx}]
+}
+
+# ---------------------------------------------------------------------------
+# Connections (recorded with row-relative heights, drawn later)
+# ---------------------------------------------------------------------------
+
+# Terminal to the channel above (up) or below (dn) its row.
+# Stripe terminals are s0 .. sN, gate terminals g0 .. gN; a gate may jog
+# sideways on metal1 by dx before it rises.
+proc pump::t {name term net dir {dx 0}} {
+    variable dev
+    variable stubs
+    set d $dev($name)
+    set w [dict get $d w]
+    set sign [expr {$dir eq "up" ? 1 : -1}]
+    set index [string range $term 1 end]
+    if {[string index $term 0] eq "s"} {
+        set x [stripe_x $name $index]
+        set y [expr {$sign * ($w / 2.0 - 0.16)}]
+        lappend stubs [list $net [dict get $d row] $dir $x $y m1]
+    } else {
+        set x [gate_x $name $index]
+        set yb [expr {$sign * [pad_bottom $name]}]
+        set y [expr {$yb + $sign * 0.16}]
+        if {$dx != 0} {
+            op m1 $x [expr {$yb}] [expr {$x + $dx}] [expr {$yb + $sign * 0.23}] [dict get $d row]
+            set x [expr {$x + $dx}]
+        }
+        lappend stubs [list $net [dict get $d row] $dir $x $y m1]
+    }
+}
+
+# Metal1 bar over the gate pads k0 .. k1 on the top or bottom side.
+proc pump::bar {name k0 k1 side} {
+    variable dev
+    set d $dev($name)
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    set yb [expr {$sign * [pad_bottom $name]}]
+    set h [pad_half $name]
+    set x0 [expr {[gate_x $name $k0] - $h}]
+    set x1 [expr {[gate_x $name $k1] + $h}]
+    op m1 $x0 $yb $x1 [expr {$yb + $sign * 0.32}] [dict get $d row]
+}
+
+# Gate pad k tied to stripe i (dummies and diodes).
+proc pump::tie {name k i side} {
+    variable dev
+    set d $dev($name)
+    set w [dict get $d w]
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    set xs [stripe_x $name $i]
+    set xg [gate_x $name $k]
+    set yb [expr {$sign * [pad_bottom $name]}]
+    set reach [expr {$w < 1.5 ? $w : 0.3}]
+    if {$xg > $xs} {
+        set x1 [expr {min($xg, $xs + [pitch $name] - 0.115 - 0.17)}]
+        op m1 [expr {$xs - 0.115}] [expr {$sign * ($w / 2.0 - $reach)}] $x1 [expr {$yb + $sign * 0.23}] [dict get $d row]
+    } else {
+        set x0 [expr {max($xg, $xs - [pitch $name] + 0.115 + 0.17)}]
+        op m1 $x0 [expr {$sign * ($w / 2.0 - $reach)}] [expr {$xs + 0.115}] [expr {$yb + $sign * 0.23}] [dict get $d row]
+    }
+}
+
+# Metal1 across the body from stripe i0 to stripe i1.
+proc pump::join_sd {name i0 i1} {
+    variable dev
+    op m1 [expr {[stripe_x $name $i0] - 0.115}] -0.15 [expr {[stripe_x $name $i1] + 0.115}] 0.15 \
+        [dict get $dev($name) row]
+}
+
+# Metal1 over a whole single-finger device, joining drain, source and gate.
+proc pump::short {name side} {
+    variable dev
+    set d $dev($name)
+    set w [dict get $d w]
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    set yb [expr {$sign * [pad_bottom $name]}]
+    op m1 [expr {[stripe_x $name 0] - 0.115}] [expr {$sign * ($w / 2.0 - min(0.3, $w / 2.0))}] \
+        [expr {[stripe_x $name [dict get $d nf]] + 0.115}] [expr {$yb + $sign * 0.23}] [dict get $d row]
+}
+
+proc pump::op {layer x0 y0 x1 y1 row {row1 {}}} {
+    variable ops
+    if {$row1 eq {}} {set row1 $row}
+    lappend ops [list $layer $x0 $y0 $row $x1 $y1 $row1]
+}
+
+# A point where a net's riser is reached on metal1 (taps and gate slabs).
+proc pump::point {net x y row} {
+    variable points
+    lappend points [list $net $x $y $row]
+}
+
+# ---------------------------------------------------------------------------
+# Channels, heights and drawing
+# ---------------------------------------------------------------------------
+
+proc pump::row_index {name} {
+    variable rows
+    set i 0
+    foreach r $rows {
+        if {[lindex $r 0] eq $name} {return $i}
+        incr i
+    }
+    error "no row $name"
+}
+
+proc pump::channel_of {row dir} {
+    set i [row_index $row]
+    return [expr {$dir eq "up" ? $i : $i + 1}]
+}
+
+proc pump::build {cellname caps} {
+    variable rows
+    variable stubs
+    variable ops
+    variable points
+    variable ports
+    variable dev
+    variable cache
+
+    # Track order: upper row only, shared, lower row only
+    set nchan [expr {[llength $rows] + 1}]
+    for {set c 0} {$c < $nchan} {incr c} {
+        set from_above($c) {}
+        set from_below($c) {}
+    }
+    foreach s $stubs {
+        lassign $s net row dir
+        set c [channel_of $row $dir]
+        if {$dir eq "dn"} {lappend from_above($c) $net} else {lappend from_below($c) $net}
+    }
+    set last [expr {$nchan - 1}]
+    foreach cap $caps {
+        lassign $cap name size top bottom
+        lappend from_above($last) $top $bottom
+    }
+    for {set c 0} {$c < $nchan} {incr c} {
+        set a [lsort -unique $from_above($c)]
+        set b [lsort -unique $from_below($c)]
+        set order {}
+        foreach n $a {if {$n ni $b} {lappend order $n}}
+        foreach n $a {if {$n in $b} {lappend order $n}}
+        foreach n $b {if {$n ni $a} {lappend order $n}}
+        set tracks($c) $order
+    }
+
+    for {set c 0} {$c < $nchan} {incr c} {puts "pump: channel $c: $tracks($c)"}
+
+    # Nets that need a riser
+    set count [dict create]
+    for {set c 0} {$c < $nchan} {incr c} {
+        foreach n $tracks($c) {dict incr count $n}
+    }
+    set risers {}
+    dict for {n k} $count {
+        if {$k > 1 || $n in $ports} {lappend risers $n}
+    }
+    foreach p $points {
+        if {[lindex $p 0] ni $risers} {lappend risers [lindex $p 0]}
+    }
+    foreach n $ports {
+        if {$n ni $risers} {lappend risers $n}
+    }
+    set risers [lsort $risers]
+    set k 0
+    foreach n $risers {
+        set riser_x($n) [expr {0.6 + $k * 0.8}]
+        incr k
+    }
+    set x0 [expr {0.6 + $k * 0.8 + 0.6}]
+
+    # Heights from the bottom up
+    set cap_height 0
+    foreach cap $caps {set cap_height [expr {max($cap_height, [lindex $cap 1])}]}
+    set y [expr {$cap_height > 0 ? $cap_height + 2.2 : 0.5}]
+    for {set c $last} {$c >= 0} {incr c -1} {
+        set n [llength $tracks($c)]
+        set chan_bottom($c) $y
+        for {set j 0} {$j < $n} {incr j} {
+            set track_y($c,[lindex $tracks($c) [expr {$n - 1 - $j}]]) [expr {$y + 0.5 + $j * 0.8}]
+        }
+        set y [expr {$y + ($n > 0 ? 0.2 + $n * 0.8 : 0.3)}]
+        set chan_top($c) $y
+        if {$c > 0} {
+            lassign [lindex $rows [expr {$c - 1}]] name kind wmax tap
+            set below [expr {$wmax / 2.0 + 0.75 + ($tap eq "dn" ? 1.0 : 0)}]
+            set above [expr {$wmax / 2.0 + 0.75 + ($tap eq "up" ? 1.0 : 0)}]
+            set row_y($name) [expr {$y + $below}]
+            set row_bottom($name) $y
+            set y [expr {$y + $below + $above}]
+            set row_top($name) $y
+        }
+    }
+    set y_top [expr {$y + 0.5}]
+    foreach r $rows {puts "pump: row [lindex $r 0] y $row_y([lindex $r 0])"}
+
+    # Row ends
+    foreach r $rows {set row_end([lindex $r 0]) 0}
+    foreach name [array names dev] {
+        set d $dev($name)
+        set r [dict get $d row]
+        set e [expr {[dict get $d x] + [dict get $d nf] * ([dict get $d l] + 0.29) / 2.0 + 0.145}]
+        set row_end($r) [expr {max($row_end($r), $e)}]
+    }
+    set x_end 0
+    foreach r [array names row_end] {set x_end [expr {max($x_end, $row_end($r) + $x0)}]}
+
+    # The kit's generators need Magic's default units and snap.
+    set old_units [lindex [units] 0]
+    set old_snap [snap]
+    units default
+    snap lambda
+    foreach name [lsort [array names dev]] {
+        set d $dev($name)
+        set key [list [dict get $d kind] [dict get $d w] [dict get $d l] [dict get $d nf]]
+        if {![dict exists $cache $key]} {
+            set fet [expr {[dict get $d kind] eq "p" ? "pfet" : "nfet"}]
+            dict set cache $key [magic::gencell_makecell sky130::sky130_fd_pr__${fet}_01v8 \
+                w [dict get $d w] l [dict get $d l] nf [dict get $d nf] guard 0]
+        }
+    }
+    foreach cap $caps {
+        set key [list mim [lindex $cap 1]]
+        if {![dict exists $cache $key]} {
+            dict set cache $key [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+                w [lindex $cap 1] l [lindex $cap 1]]
+        }
+    }
+    cellname create $cellname
+    load $cellname
+    units microns
+    snap internal
+    box values 0 0 0 0
+
+    # Devices
+    foreach name [lsort [array names dev]] {
+        set d $dev($name)
+        set key [list [dict get $d kind] [dict get $d w] [dict get $d l] [dict get $d nf]]
+        getcell [dict get $cache $key] child 0 0 parent [g [expr {$x0 + [dict get $d x]}]] \
+            [g $row_y([dict get $d row])]
+        identify $name
+    }
+
+    # Gate pads under the minimum metal1 area get a patch
+    foreach name [array names dev] {
+        set d $dev($name)
+        set h [pad_half $name]
+        if {2 * $h * 0.23 >= 0.083} continue
+        set yb [pad_bottom $name]
+        for {set k 0} {$k < [dict get $d nf]} {incr k} {
+            set x [expr {$x0 + [gate_x $name $k]}]
+            set yc $row_y([dict get $d row])
+            rect m1 [expr {$x - $h}] [expr {$yc + $yb}] [expr {$x + $h}] [expr {$yc + $yb + 0.3}]
+            rect m1 [expr {$x - $h}] [expr {$yc - $yb}] [expr {$x + $h}] [expr {$yc - $yb - 0.3}]
+        }
+    }
+
+    # Wells and taps
+    set p_top -1e9
+    set p_bottom 1e9
+    foreach r $rows {
+        lassign $r name kind wmax tap
+        if {$kind eq "p"} {
+            set p_top [expr {max($p_top, $row_top($name))}]
+            set p_bottom [expr {min($p_bottom, $row_bottom($name))}]
+        }
+        if {$tap eq "none"} continue
+        set sign [expr {$tap eq "up" ? 1 : -1}]
+        set yt [expr {$row_y($name) + $sign * ($wmax / 2.0 + 1.25)}]
+        set xa [expr {$x0 + 0.2}]
+        set xb [expr {$x0 + $row_end($name)}]
+        set diff [expr {$kind eq "p" ? "nsd" : "psd"}]
+        set cont [expr {$kind eq "p" ? "nsc" : "psc"}]
+        set net [expr {$kind eq "p" ? "vdd" : "vss"}]
+        rect $diff $xa [expr {$yt - 0.205}] $xb [expr {$yt + 0.205}]
+        rect li [expr {$xa + 0.04}] [expr {$yt - 0.165}] [expr {$xb - 0.04}] [expr {$yt + 0.165}]
+        rect $cont [expr {$xa + 0.12}] [expr {$yt - 0.085}] [expr {$xb - 0.12}] [expr {$yt + 0.085}]
+        rect mcon [expr {$xa + 0.2}] [expr {$yt - 0.085}] [expr {$xb - 0.2}] [expr {$yt + 0.085}]
+        rect m1 [expr {$xa + 0.14}] [expr {$yt - 0.145}] [expr {$xb - 0.14}] [expr {$yt + 0.145}]
+        lappend joins [list $net $xa $yt]
+    }
+    if {$p_top > $p_bottom} {
+        rect nwell [expr {$x0 - 0.2}] [expr {$p_bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$p_top + 0.1}]
+    }
+
+    # Recorded metal
+    foreach o $ops {
+        lassign $o layer xa ya ra xb yb rb
+        rect $layer [expr {$x0 + $xa}] [expr {$row_y($ra) + $ya}] [expr {$x0 + $xb}] [expr {$row_y($rb) + $yb}]
+    }
+    foreach p $points {
+        lassign $p net x yy r
+        lappend joins [list $net [expr {$x0 + $x}] [expr {$row_y($r) + $yy}]]
+    }
+
+    # Stubs
+    set drawn {}
+    foreach s $stubs {
+        lassign $s net row dir x yy
+        set c [channel_of $row $dir]
+        set x [expr {$x0 + $x}]
+        set yv [expr {$row_y($row) + $yy}]
+        set yt $track_y($c,$net)
+        via1_at $x $yv
+        rect m2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] $yt
+        via2_at $x $yt
+        lappend reach($c,$net) $x
+        lappend drawn [list $net $x [expr {min($yv, $yt)}] [expr {max($yv, $yt)}]]
+    }
+    foreach a $drawn {
+        foreach b $drawn {
+            if {[lindex $a 0] eq [lindex $b 0]} continue
+            if {abs([lindex $a 1] - [lindex $b 1]) < 0.42 && [lindex $a 2] < [lindex $b 3] + 0.3 && [lindex $b 2] < [lindex $a 3] + 0.3} {
+                puts stderr "pump: stub clash $a / $b"
+            }
+        }
+    }
+
+    # Capacitors below the last channel
+    set xc [expr {$x0 + 1.0}]
+    foreach cap $caps {
+        lassign $cap name size top bottom
+        set key [list mim $size]
+        set cx [expr {$xc + $size / 2.0 + 0.2}]
+        set cy [expr {$cap_height / 2.0 + 0.5}]
+        getcell [dict get $cache $key] child 0 0 parent [g $cx] [g $cy]
+        identify $name
+        # Top plate and bottom plate contact strip, from the generator's fixed box
+        lassign [cellname list property [dict get $cache $key] FIXED_BBOX] fx0 fy0 fx1 fy1
+        set plate_x [expr {$cx + ($fx0 + $fx1) / 2.0}]
+        set plate_top [expr {$cy + $fy1 - 0.4}]
+        set strip_x [expr {$cx + $fx1 + 1.2}]
+        set strip_top [expr {$cy + $fy1 - 0.06}]
+        foreach {net xx yfrom} [list $top $plate_x [expr {$plate_top - 0.4}] $bottom $strip_x [expr {$strip_top - 0.4}]] {
+            set yt $track_y($last,$net)
+            rect m4 [expr {$xx - 0.2}] $yfrom [expr {$xx + 0.2}] [expr {$yt + 0.2}]
+            square via3 $xx $yt 0.32
+            lappend reach($last,$net) $xx
+        }
+        set xc [expr {$xc + $size + 4.5}]
+    }
+
+    # Tracks and risers
+    for {set c 0} {$c < $nchan} {incr c} {
+        foreach net $tracks($c) {
+            set xs $reach($c,$net)
+            if {[info exists riser_x($net)]} {lappend xs $riser_x($net)}
+            set yt $track_y($c,$net)
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            rect m3 $xa [expr {$yt - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.2}]
+            if {$net ni $ports} {
+                box values [g $xa] [g [expr {$yt - 0.2}]] [g [expr {$xa + 0.3}]] [g [expr {$yt + 0.2}]]
+                label $net e m3
+            }
+            if {[info exists riser_x($net)]} {
+                lappend riser_y($net) $yt
+                via2_at $riser_x($net) $yt
+            }
+        }
+    }
+    if {[info exists joins]} {
+        foreach j $joins {
+            lassign $j net x yy
+            set xr $riser_x($net)
+            rect m1 [expr {$xr - 0.13}] [expr {$yy - 0.16}] [expr {$x + 0.3}] [expr {$yy + 0.16}]
+            via1_at $xr $yy
+            lappend riser_y($net) $yy
+        }
+    }
+    foreach net $risers {
+        set ys $riser_y($net)
+        if {$net in $ports} {lappend ys $y_top}
+        set xr $riser_x($net)
+        rect m2 [expr {$xr - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$xr + 0.2}] [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports} {
+            box values [g [expr {$xr - 0.2}]] [g [expr {$y_top - 0.4}]] [g [expr {$xr + 0.2}]] [g $y_top]
+            label $net n m2
+            port make
+        }
+    }
+    units $old_units
+    snap $old_snap
+    return [list $x0 $x_end $y_top]
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan of the pump cell
+# ---------------------------------------------------------------------------
+
+proc pump::stripes {name dir nets} {
+    set i 0
+    foreach net $nets {
+        if {$net ne "-"} {t $name s$i $net $dir}
+        incr i
+    }
+}
+
+proc pump::draw {{cellname pdcp_pump}} {
+    variable dev
+
+    # Mirror family, upper half (MP40 pbig, MP41 ps, MP42 rps)
+    row ma p 8 up
+    place MA p 8 4 22 0
+    set nets {vdd vdd}
+    foreach d {pbig ps rps pbig ps rps pbig ps rps pbig} {lappend nets $d vdd}
+    lappend nets vdd
+    stripes MA up $nets
+    bar MA 1 20 dn
+    tie MA 0 0 up
+    tie MA 21 22 up
+
+    # Mirror family, lower half, offset by half a finger
+    row mb p 8 dn 2.145
+    place MB p 8 4 21 0
+    set nets {vdd vdd}
+    foreach d {rps ps pbig rps ps pbig rps ps pbig} {lappend nets $d vdd}
+    lappend nets pbig pbig
+    stripes MB dn $nets
+    bar MB 1 20 up
+    tie MB 0 0 dn
+    set h [pad_half MA]
+    op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 20] + $h}] [pad_bottom MB] ma mb
+    point pbig [expr {[gate_x MB 1] - $h}] -4.9 ma
+
+    # Idle buffer input pair MP61/MP62 (ABBA), MP72, cascodes MP66/MP67
+    row bp p 8 up 3.215
+    place G1 p 8 4 18 0
+    set nets {btp btp}
+    foreach d {bga bgb bgb bga bga bgb bgb bga} {lappend nets $d btp}
+    lappend nets btp
+    stripes G1 dn $nets
+    set k 1
+    foreach d {idle vctrl vctrl idle idle vctrl vctrl idle} {
+        bar G1 $k [expr {$k + 1}] up
+        t G1 g$k $d up [expr {[pitch G1] / 2.0}]
+        incr k 2
+    }
+    tie G1 0 0 up
+    tie G1 17 18 up
+    place P72 p 8 0.5 4 1.5
+    stripes P72 dn {vdd idle vdd idle vdd}
+    bar P72 0 3 up
+    t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
+    place P66 p 8 0.5 1 1.5
+    stripes P66 dn {boa bfa}
+    t P66 g0 bcp up
+    place P67 p 8 0.5 1 1.2
+    stripes P67 dn {bo1 bfb}
+    t P67 g0 bcp up
+
+    # Idle buffer loads MP63/MP64 and diode MP65, common centroid over two rows
+    row la p 8 up
+    place LA p 8 8 8 0
+    stripes LA up {vdd vdd bfa vdd bfb vdd bpt vdd vdd}
+    bar LA 1 6 dn
+    tie LA 0 0 up
+    tie LA 7 8 up
+    row lb p 8 dn
+    place LB p 8 8 8 0
+    stripes LB dn {vdd vdd bpt vdd bfb vdd bfa vdd vdd}
+    bar LB 1 6 up
+    tie LB 0 0 dn
+    tie LB 7 8 dn
+    set h [pad_half LA]
+    op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
+    point bpt [expr {[gate_x LA 1] - $h}] -4.9 la
+
+    # Small pfets: switch quad with dummies, replica switch, code inverters, bias, replica amplifier
+    row sp p 6 up
+    place DP1 p 6 0.15 1 0
+    short DP1 up
+    t DP1 s0 vdd up
+    place P32 p 6 0.15 1
+    join_sd P32 0 1
+    t P32 s0 idle up
+    t P32 g0 dnmh dn
+    place P33 p 6 0.15 1
+    join_sd P33 0 1
+    t P33 s0 idle up
+    t P33 g0 dnih dn
+    place P31 p 6 0.15 1
+    stripes P31 up {idle ps}
+    t P31 g0 upil dn
+    place P30 p 6 0.15 1
+    stripes P30 up {ps vctrl}
+    t P30 g0 upml dn
+    place DP2 p 6 0.15 1
+    short DP2 up
+    t DP2 s0 vdd up
+    place P43 p 6 0.15 1 2.0
+    stripes P43 up {rps rep}
+    t P43 g0 vss dn
+    place P86 p 1 0.15 1 2.0
+    stripes P86 up {vdd b0n}
+    t P86 g0 b0 dn
+    place P87 p 1 0.15 1
+    stripes P87 up {vdd b1n}
+    t P87 g0 b1 dn
+    place P60 p 4 1 1
+    stripes P60 up {vdd btp}
+    t P60 g0 pb dn
+    place P5271 p 2 1 2
+    stripes P5271 up {tpr vdd bcn}
+    bar P5271 0 1 dn
+    t P5271 g0 pb dn
+    place P70 p 1 8 1
+    stripes P70 up {vdd bcp}
+    tie P70 0 1 dn
+    place P5051 p 4 1 2
+    t P5051 s0 ear dn
+    t P5051 s1 tpr up
+    t P5051 s2 ebr dn
+    t P5051 g0 rep dn
+    t P5051 g1 vctrl dn
+    place P5355 p 2 1 2
+    stripes P5355 up {- vdd ndrv}
+    bar P5355 0 1 dn
+    tie P5355 0 0 dn
+    t P5355 g0 dar dn
+    place P5458 p 2 1 2
+    stripes P5458 up {- vdd}
+    t P5458 s2 fbr dn
+    bar P5458 0 1 dn
+    tie P5458 0 0 dn
+    t P5458 g0 dbr dn
+    place P5657 p 2 1 2
+    stripes P5657 up {- vdd ndrv}
+    bar P5657 0 1 dn
+    tie P5657 0 0 dn
+    t P5657 g0 far dn
+
+    # Small nfets, gates aligned with the pfet switch quad above
+    row sn n 3 dn
+    place DN1 n 3 0.15 1 0
+    short DN1 dn
+    t DN1 s0 vss dn
+    place N30 n 3 0.15 1
+    stripes N30 dn {ns vctrl}
+    t N30 g0 dnmh up
+    place N31 n 3 0.15 1
+    stripes N31 dn {ns idle}
+    t N31 g0 dnih up
+    place N33 n 3 0.15 1
+    join_sd N33 0 1
+    t N33 s0 idle dn
+    t N33 g0 upil up
+    place N32 n 3 0.15 1
+    join_sd N32 0 1
+    t N32 s0 idle dn
+    t N32 g0 upml up
+    place DN2 n 3 0.15 1
+    short DN2 dn
+    t DN2 s0 vss dn
+    place N43 n 3 0.15 1 3.0
+    stripes N43 dn {rns rep}
+    t N43 g0 vdd up
+    place N82 n 1 0.15 1 1.5
+    stripes N82 dn {nb0 nb}
+    t N82 g0 b0n up
+    place N83 n 1 0.15 1
+    stripes N83 dn {nb1 nb}
+    t N83 g0 b1n up
+    place N84 n 0.42 0.15 1
+    stripes N84 dn {vss nb0}
+    t N84 g0 b0 up
+    place N85 n 0.42 0.15 1
+    stripes N85 dn {vss nb1}
+    t N85 g0 b1 up
+    place N86 n 0.42 0.15 1
+    stripes N86 dn {vss b0n}
+    t N86 g0 b0 up
+    place N87 n 0.42 0.15 1
+    stripes N87 dn {vss b1n}
+    t N87 g0 b1 up
+    place N71 n 0.7 8 1
+    stripes N71 dn {vss bcn}
+    tie N71 0 1 up
+    place N60 n 2 1 1
+    stripes N60 dn {vss btn}
+    t N60 g0 nb up
+    place N65 n 1 1 3
+    stripes N65 dn {bpt vss bpt vss}
+    bar N65 0 2 up
+    t N65 g1 nb up
+    place N7052 n 1 1 2
+    stripes N7052 dn {bcp vss tnr}
+    bar N7052 0 1 up
+    t N7052 g0 nb up
+    place N5051 n 2 1 2
+    t N5051 s0 dar up
+    t N5051 s1 tnr dn
+    t N5051 s2 dbr up
+    t N5051 g0 rep up
+    t N5051 g1 vctrl up
+    place N5355 n 1 1 2
+    stripes N5355 dn {- vss ndrv}
+    bar N5355 0 1 up
+    tie N5355 0 0 up
+    t N5355 g0 ear up
+    place N5456 n 1 1 2
+    stripes N5456 dn {- vss}
+    t N5456 s2 far up
+    bar N5456 0 1 up
+    tie N5456 0 0 up
+    t N5456 g0 ebr up
+    place N5857 n 1 1 2
+    stripes N5857 dn {- vss ndrv}
+    bar N5857 0 1 up
+    tie N5857 0 0 up
+    t N5857 g0 fbr up
+
+    # Pump nfet mirrors MN41/MN42 and idle buffer input pair MN61/MN62 (ABBA)
+    row bn n 8 dn
+    place NA n 8 4 14 0
+    set nets {vss vss}
+    foreach d {ns rns rns ns ns rns} {lappend nets $d vss}
+    lappend nets vss
+    stripes NA dn $nets
+    bar NA 1 12 up
+    tie NA 0 0 dn
+    tie NA 13 14 dn
+    t NA g6 ndrv up
+    place NB n 8 4 10 1.5
+    set nets {btn btn}
+    foreach d {bfa bfb bfb bfa} {lappend nets $d btn}
+    lappend nets btn
+    stripes NB dn $nets
+    set k 1
+    foreach d {idle vctrl vctrl idle} {
+        bar NB $k [expr {$k + 1}] up
+        t NB g$k $d up [expr {[pitch NB] / 2.0}]
+        incr k 2
+    }
+    tie NB 0 0 up
+    tie NB 9 10 up
+
+    # Bias mirror MN80/MN40/MN81/MN72 in one finger row, buffer stage MN66..MN69
+    row mn n 8 dn
+    place MM n 1 1 34 0
+    set nets {vss vss}
+    foreach d {pbig pbig pbig pbig pbig pbig pbig pbig pbig pbig idle idle idle idle idle idle} {lappend nets $d vss}
+    lappend nets vss
+    stripes MM dn $nets
+    foreach {k0 k1 net} {1 4 nb0 5 12 nb 13 20 nb1 21 32 nb} {
+        bar MM $k0 $k1 up
+        t MM g$k0 $net up [expr {[pitch MM] / 2.0}]
+    }
+    tie MM 0 0 up
+    tie MM 33 34 up
+    place N6667 n 8 8 2 1.5
+    stripes N6667 dn {bga vss bgb}
+    bar N6667 0 1 up
+    t N6667 g0 boa up
+    place N68 n 4 0.5 1 1.5
+    stripes N68 dn {bga boa}
+    t N68 g0 bcn up
+    place N69 n 4 0.5 1 1.2
+    stripes N69 dn {bgb bo1}
+    t N69 g0 bcn up
+
+    return [build $cellname {{XC3 24 idle bo1} {XC1 10 ndrv rep} {XC2 10 idle vss}}]
+}
