@@ -15,7 +15,7 @@ BENCH     ?= vcdl
 CELLS     := inbuf vcdl_stage tapbuf rbias pdcp loopcap combiner outbuf div2 phsamp vwin
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist sim run loop75 test signoff crossings logic logic-synth dev clean
+.PHONY: all venv netlist layout layout-plot sim run loop75 test signoff crossings logic logic-synth dev clean
 all: netlist
 
 # Benches call python3 by name, so the environment's interpreter goes first on PATH.
@@ -40,6 +40,20 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
+
+# ----------------------------------------------------------------------------- layout
+# Magic draws pdcp from layout/pdcp.tcl in build/layout, where it also leaves
+# the device cells. Magic keeps going after a Tcl error, so its log is searched.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/netlist/pdcp.spice
+	@mkdir -p build/layout
+	rm -f build/layout/pdcp.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pdcp.tcl </dev/null >pdcp.log 2>&1
+	@if grep -q "^Error" build/layout/pdcp.log || [ ! -s build/layout/pdcp.gds ]; then grep -B2 -A8 "^Error" build/layout/pdcp.log; echo "layout: Magic failed, see build/layout/pdcp.log"; exit 1; fi
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/pdcp_plot.py build/layout/pdcp.gds doc/plots/pdcp_layout.png
 
 # ----------------------------------------------------------------------------- benches
 sim: netlist venv

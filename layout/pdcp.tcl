@@ -638,6 +638,149 @@ proc pdcp::straps {channel} {
     return $strapped($channel)
 }
 
+# ----------------------------------------------------------------------------- top cell
+# The front end sits over the pump with its axis on the axis of the pump's switch
+# inputs.  Each net between them, and each supply, runs down on m4, across on m3
+# in the gap between the two cells, and down on m4 again.
+
+namespace eval pdcp {
+    variable crossing {upml upil dnmh dnih}
+    variable pumpports {b0 b1 pb nb vctrl}
+    variable gappitch 1.0
+}
+
+# Port rectangles of a saved cell, {net {layer x1 y1 x2 y2}} in um
+proc pdcp::ports {cell} {
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    set scale 1.0
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} { set scale [expr {$numerator / double($denominator)}] }
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 net]} {
+            set um [expr {$scale * 0.01}]
+            dict set result $net [list $layer [expr {$x1 * $um}] [expr {$y1 * $um}] [expr {$x2 * $um}] [expr {$y2 * $um}]]
+        }
+    }
+    return $result
+}
+
+proc pdcp::bbox {cell} {
+    load $cell
+    select top cell
+    set result {}
+    foreach value [select bbox] { lappend result [expr {$value / 200.0}] }
+    select clear
+    return $result
+}
+
+# Rectangle of a port, moved by (dx, dy)
+proc pdcp::moved {port dx dy} {
+    lassign $port layer x1 y1 x2 y2
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# From a port rectangle up to m4 at its centre
+proc pdcp::rise {port} {
+    lassign $port layer x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    set from [level $layer]
+    if {$from < 4} { stack $x $y $from 4 }
+    return [list $x $y]
+}
+
+# Down from a at m4 to the gap at height y, across on m3 and down to b
+proc pdcp::link {a b y width} {
+    lassign $a xa ya
+    lassign $b xb yb
+    vwire metal4 $xa $ya $y $width
+    vwire metal4 $xb $y $yb $width
+    hwire metal3 $xa $xb $y $width
+    square metal3 $xa $y 0.5
+    square metal3 $xb $y 0.5
+    via 3 $xa $y
+    via 3 $xb $y
+}
+
+proc pdcp::top {{cell pdcp}} {
+    variable crossing
+    variable pumpports
+    variable gappitch
+    variable mirror
+
+    set frame [front]
+    pump
+    set fp [ports pdcp_front]
+    set pp [ports pdcp_pump]
+    lassign [bbox pdcp_pump] px1 py1 px2 py2
+    lassign [bbox pdcp_front] fx1 fy1 fx2 fy2
+
+    # Routes across the gap and their heights
+    set routes {}
+    foreach net $crossing { lappend routes [list $net [dict get $fp $net] [dict get $pp $net]] }
+    set axis [expr {([lindex [dict get $pp upml] 1] + [lindex [dict get $pp upml] 3] \
+        + [lindex [dict get $pp dnmh] 1] + [lindex [dict get $pp dnmh] 3]) / 4.0}]
+    set spans [dict create]
+    foreach route $routes {
+        lassign $route net f p
+        set xf [expr {([lindex $f 1] + [lindex $f 3]) / 2.0 + $axis}]
+        set xp [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
+        dict set spans $net [list [expr {min($xf, $xp) - 0.5}] [expr {max($xf, $xp) + 0.5}]]
+    }
+    set supplies [dict create vdd [list [dict get $frame left] [dict get $frame vdd]] \
+                              vss [list [dict get $frame right] [dict get $frame vss]]]
+    foreach net {vdd vss} {
+        lassign [dict get $supplies $net] xs ys
+        set xs [expr {$xs + ($net eq "vdd" ? 0.6 : -0.6) + $axis}]
+        set p [dict get $pp $net]
+        set xp [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
+        dict set spans $net [list [expr {min($xs, $xp) - 0.8}] [expr {max($xs, $xp) + 0.8}]]
+    }
+    set tracks [pack $spans $mirror 0.3]
+    set depth 0
+    foreach {net t} $tracks { set depth [expr {max($depth, $t + 1)}] }
+    set gap [expr {$gappitch * ($depth + 1) + 0.5}]
+    set dy [expr {$py2 + $gap - $fy1}]
+
+    load $cell
+    box values 0 0 0 0
+    getcell pdcp_pump child 0 0 parent 0 0
+    identify pump
+    box values 0 0 0 0
+    getcell pdcp_front child 0 0 parent [u $axis] [u $dy]
+    identify front
+
+    # Crossing nets and supplies
+    foreach net [concat $crossing {vdd vss}] {
+        set y [expr {$py2 + $gap - $gappitch * (1 + [dict get $tracks $net])}]
+        set p [rise [dict get $pp $net]]
+        if {$net in {vdd vss}} {
+            lassign [dict get $supplies $net] xs ys
+            set xs [expr {$xs + ($net eq "vdd" ? 0.6 : -0.6) + $axis}]
+            set ys [expr {$ys + $dy}]
+            stack $xs $ys 1 4
+            link [list $xs $ys] $p $y 0.4
+        } else {
+            set f [moved [dict get $fp $net] $axis $dy]
+            link [rise $f] $p $y 0.4
+        }
+    }
+
+    # Ports of the block, in the schematic's order
+    foreach net {ref fb en} {
+        set port [moved [dict get $fp $net] $axis $dy]
+        pin $net {*}$port
+    }
+    foreach net $pumpports {
+        pin $net {*}[dict get $pp $net]
+    }
+    pin vdd {*}[moved [dict get $fp vdd] $axis $dy]
+    pin vss {*}[moved [dict get $fp vss] $axis $dy]
+    save $cell
+}
+
 # ----------------------------------------------------------------------------- build
 # PDCP_CELLS=front or pump draws one part alone; the default is the whole cell.
 
