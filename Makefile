@@ -48,7 +48,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/netlist/pdcp.spice
 	@mkdir -p build/layout
-	rm -f build/layout/pdcp.gds
+	rm -f build/layout/*.gds build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pdcp.tcl </dev/null >pdcp.log 2>&1
 	@if grep -q "^Error" build/layout/pdcp.log || [ ! -s build/layout/pdcp.gds ]; then grep -B2 -A8 "^Error" build/layout/pdcp.log; echo "layout: Magic failed, see build/layout/pdcp.log"; exit 1; fi
 

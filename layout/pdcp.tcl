@@ -62,6 +62,18 @@ proc pdcp::pin {net layer x1 y1 x2 y2} {
     port make
 }
 
+# An empty cell of that name.  A cell read from disk can bring another grid
+# scale with it, so nothing is read from an earlier run.
+proc pdcp::fresh {cell} {
+    if {$cell ni [cellname list allcells]} { cellname create $cell }
+    load $cell
+    box values -20000000 -20000000 20000000 20000000
+    select area
+    delete
+    select clear
+    box values 0 0 0 0
+}
+
 # ----------------------------------------------------------------------------- vias
 # Cut sizes as Magic draws them, with pads that meet the enclosure and area rules
 # of both metals.  Level 0 is li to m1, 1 is m1 to m2, and so on up to m4.
@@ -358,8 +370,7 @@ proc pdcp::front {{cell pdcp_front}} {
     variable cpitch
     variable mirror
 
-    load $cell
-    box values 0 0 0 0
+    fresh $cell
 
     # Column places, mirrored about x = 0
     set columns {}
@@ -744,8 +755,7 @@ proc pdcp::top {{cell pdcp}} {
     set gap [expr {$gappitch * ($depth + 1) + 0.5}]
     set dy [expr {$py2 + $gap - $fy1}]
 
-    load $cell
-    box values 0 0 0 0
+    fresh $cell
     getcell pdcp_pump child 0 0 parent 0 0
     identify pump
     box values 0 0 0 0
