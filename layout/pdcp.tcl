@@ -67,6 +67,7 @@ proc pdcp::pin {net layer x1 y1 x2 y2} {
 proc pdcp::fresh {cell} {
     if {$cell ni [cellname list allcells]} { cellname create $cell }
     load $cell
+    units internal
     box values -20000000 -20000000 20000000 20000000
     select area
     delete
@@ -679,6 +680,7 @@ proc pdcp::ports {cell} {
 
 proc pdcp::bbox {cell} {
     load $cell
+    units internal
     select top cell
     set result {}
     foreach value [select bbox] { lappend result [expr {$value / 200.0}] }
@@ -692,11 +694,16 @@ proc pdcp::moved {port dx dy} {
     return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# From a port rectangle up to m4 at its centre
-proc pdcp::rise {port} {
+# From a port rectangle up to m4 at its centre, or lift um above its top edge
+# so that the vias keep clear of the cell's own wiring
+proc pdcp::rise {port {lift 0}} {
     lassign $port layer x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     set y [expr {($y1 + $y2) / 2.0}]
+    if {$lift > 0} {
+        set y [expr {$y2 + $lift - 0.3}]
+        rect $layer $x1 $y1 $x2 [expr {$y2 + $lift}]
+    }
     set from [level $layer]
     if {$from < 4} { stack $x $y $from 4 }
     return [list $x $y]
@@ -722,7 +729,8 @@ proc pdcp::top {{cell pdcp}} {
     variable mirror
 
     set frame [front]
-    pump
+    if {[info commands ::pdcp::pump] ne {}} { pdcp::pump } else { pump::draw pdcp_pump }
+    units internal
     set fp [ports pdcp_front]
     set pp [ports pdcp_pump]
     lassign [bbox pdcp_pump] px1 py1 px2 py2
@@ -744,7 +752,7 @@ proc pdcp::top {{cell pdcp}} {
                               vss [list [dict get $frame right] [dict get $frame vss]]]
     foreach net {vdd vss} {
         lassign [dict get $supplies $net] xs ys
-        set xs [expr {$xs + ($net eq "vdd" ? 0.6 : -0.6) + $axis}]
+        set xs [expr {$xs + ($net eq "vdd" ? -0.8 : 0.8) + $axis}]
         set p [dict get $pp $net]
         set xp [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
         dict set spans $net [list [expr {min($xs, $xp) - 0.8}] [expr {max($xs, $xp) + 0.8}]]
@@ -752,7 +760,7 @@ proc pdcp::top {{cell pdcp}} {
     set tracks [pack $spans $mirror 0.3]
     set depth 0
     foreach {net t} $tracks { set depth [expr {max($depth, $t + 1)}] }
-    set gap [expr {$gappitch * ($depth + 1) + 0.5}]
+    set gap [expr {$gappitch * ($depth + 1) + 1.5}]
     set dy [expr {$py2 + $gap - $fy1}]
 
     fresh $cell
@@ -765,11 +773,12 @@ proc pdcp::top {{cell pdcp}} {
     # Crossing nets and supplies
     foreach net [concat $crossing {vdd vss}] {
         set y [expr {$py2 + $gap - $gappitch * (1 + [dict get $tracks $net])}]
-        set p [rise [dict get $pp $net]]
+        set p [rise [dict get $pp $net] 1.0]
         if {$net in {vdd vss}} {
             lassign [dict get $supplies $net] xs ys
-            set xs [expr {$xs + ($net eq "vdd" ? 0.6 : -0.6) + $axis}]
+            set xs [expr {$xs + ($net eq "vdd" ? -0.8 : 0.8) + $axis}]
             set ys [expr {$ys + $dy}]
+            hwire metal1 $xs [expr {$xs + ($net eq "vdd" ? 1.0 : -1.0)}] $ys 0.8
             stack $xs $ys 1 4
             link [list $xs $ys] $p $y 0.4
         } else {
