@@ -729,7 +729,12 @@ proc pdcp::top {{cell pdcp}} {
     variable mirror
 
     set frame [front]
+    # The pump's script works in microns
+    units microns
+    snap internal
     if {[info commands ::pdcp::pump] ne {}} { pdcp::pump } else { pump::draw pdcp_pump }
+    load pdcp_pump
+    save pdcp_pump
     units internal
     set fp [ports pdcp_front]
     set pp [ports pdcp_pump]
