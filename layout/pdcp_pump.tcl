@@ -9,6 +9,8 @@ namespace eval pump {
     variable stubs {}
     variable points {}
     variable ports {vdd vss vctrl upml upil dnmh dnih b0 b1 pb nb}
+    variable lifted {upml upil dnmh dnih}
+    variable verbose 0
     variable cache [dict create]
     variable cursor 0
     variable row_now {}
@@ -18,22 +20,13 @@ namespace eval pump {
 # Grid and painting
 # ---------------------------------------------------------------------------
 
-proc pump::g {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
+# The common procs of pdcp.tcl paint in um on Magic's internal grid.
 proc pump::rect {layer x0 y0 x1 y1} {
-    set xa [expr {min($x0, $x1)}]
-    set xb [expr {max($x0, $x1)}]
-    set ya [expr {min($y0, $y1)}]
-    set yb [expr {max($y0, $y1)}]
-    box values [g $xa] [g $ya] [g $xb] [g $yb]
-    paint $layer
+    pdcp::rect $layer $x0 $y0 $x1 $y1
 }
 
 proc pump::square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    pdcp::square $layer $x $y $size
 }
 
 proc pump::via1_at {x y} {
@@ -226,6 +219,8 @@ proc pump::build {cellname caps} {
     variable ops
     variable points
     variable ports
+    variable lifted
+    variable verbose
     variable dev
     variable cache
 
@@ -255,7 +250,9 @@ proc pump::build {cellname caps} {
         set tracks($c) $order
     }
 
-    for {set c 0} {$c < $nchan} {incr c} {puts "pump: channel $c: $tracks($c)"}
+    if {$verbose} {
+        for {set c 0} {$c < $nchan} {incr c} {puts "pump: channel $c: $tracks($c)"}
+    }
 
     # Nets that need a riser
     set count [dict create]
@@ -264,13 +261,13 @@ proc pump::build {cellname caps} {
     }
     set risers {}
     dict for {n k} $count {
-        if {$k > 1 || $n in $ports} {lappend risers $n}
+        if {$k > 1 || ($n in $ports && $n ni $lifted)} {lappend risers $n}
     }
     foreach p $points {
         if {[lindex $p 0] ni $risers} {lappend risers [lindex $p 0]}
     }
     foreach n $ports {
-        if {$n ni $risers} {lappend risers $n}
+        if {$n ni $risers && $n ni $lifted} {lappend risers $n}
     }
     set risers [lsort $risers]
     set k 0
@@ -303,7 +300,9 @@ proc pump::build {cellname caps} {
         }
     }
     set y_top [expr {$y + 0.5}]
-    foreach r $rows {puts "pump: row [lindex $r 0] y $row_y([lindex $r 0])"}
+    if {$verbose} {
+        foreach r $rows {puts "pump: row [lindex $r 0] y $row_y([lindex $r 0])"}
+    }
 
     # Row ends
     foreach r $rows {set row_end([lindex $r 0]) 0}
@@ -326,8 +325,8 @@ proc pump::build {cellname caps} {
         set key [list [dict get $d kind] [dict get $d w] [dict get $d l] [dict get $d nf]]
         if {![dict exists $cache $key]} {
             set fet [expr {[dict get $d kind] eq "p" ? "pfet" : "nfet"}]
-            dict set cache $key [magic::gencell_makecell sky130::sky130_fd_pr__${fet}_01v8 \
-                w [dict get $d w] l [dict get $d l] nf [dict get $d nf] guard 0]
+            dict set cache $key [pdcp::devcell sky130_fd_pr__${fet}_01v8 \
+                [dict get $d w] [dict get $d l] [dict get $d nf]]
         }
     }
     foreach cap $caps {
@@ -337,18 +336,17 @@ proc pump::build {cellname caps} {
                 w [lindex $cap 1] l [lindex $cap 1]]
         }
     }
-    cellname create $cellname
-    load $cellname
-    units microns
+    pdcp::fresh $cellname
+    units internal
     snap internal
-    box values 0 0 0 0
 
     # Devices
     foreach name [lsort [array names dev]] {
         set d $dev($name)
         set key [list [dict get $d kind] [dict get $d w] [dict get $d l] [dict get $d nf]]
-        getcell [dict get $cache $key] child 0 0 parent [g [expr {$x0 + [dict get $d x]}]] \
-            [g $row_y([dict get $d row])]
+        box values 0 0 0 0
+        getcell [dict get $cache $key] child 0 0 parent [pdcp::u [expr {$x0 + [dict get $d x]}]] \
+            [pdcp::u $row_y([dict get $d row])]
         identify $name
     }
 
@@ -434,10 +432,12 @@ proc pump::build {cellname caps} {
         set key [list mim $size]
         set cx [expr {$xc + $size / 2.0 + 0.2}]
         set cy [expr {$cap_height / 2.0 + 0.5}]
-        getcell [dict get $cache $key] child 0 0 parent [g $cx] [g $cy]
+        box values 0 0 0 0
+        getcell [dict get $cache $key] child 0 0 parent [pdcp::u $cx] [pdcp::u $cy]
         identify $name
         # Top plate and bottom plate contact strip, from the generator's fixed box
         lassign [cellname list property [dict get $cache $key] FIXED_BBOX] fx0 fy0 fx1 fy1
+        foreach v {fx0 fy0 fx1 fy1} {set $v [expr {[set $v] / 200.0}]}
         set plate_x [expr {$cx + ($fx0 + $fx1) / 2.0}]
         set plate_top [expr {$cy + $fy1 - 0.4}]
         set strip_x [expr {$cx + $fx1 + 1.2}]
@@ -457,11 +457,19 @@ proc pump::build {cellname caps} {
             set xs $reach($c,$net)
             if {[info exists riser_x($net)]} {lappend xs $riser_x($net)}
             set yt $track_y($c,$net)
-            set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            rect m3 $xa [expr {$yt - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.2}]
+            set xs [lsort -real $xs]
+            set xa [expr {[lindex $xs 0] - 0.2}]
+            set xb [expr {max([lindex $xs end] + 0.2, $xa + 0.8)}]
+            rect m3 $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]
             if {$net ni $ports} {
-                box values [g $xa] [g [expr {$yt - 0.2}]] [g [expr {$xa + 0.3}]] [g [expr {$yt + 0.2}]]
-                label $net e m3
+                set xm [expr {[llength $xs] > 1 ? ([lindex $xs 0] + [lindex $xs 1]) / 2.0 : $xb - 0.2}]
+                pdcp::tag $net metal3 $xm $yt
+            }
+            if {$net in $lifted} {
+                set xl [tcl::mathfunc::max {*}$reach($c,$net)]
+                rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xl + 0.2}] $y_top
+                square via3 $xl $yt 0.32
+                pdcp::pin $net metal4 [expr {$xl - 0.2}] [expr {$y_top - 0.4}] [expr {$xl + 0.2}] $y_top
             }
             if {[info exists riser_x($net)]} {
                 lappend riser_y($net) $yt
@@ -485,9 +493,7 @@ proc pump::build {cellname caps} {
         rect m2 [expr {$xr - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [expr {$xr + 0.2}] [tcl::mathfunc::max {*}$ys]
         if {$net in $ports} {
-            box values [g [expr {$xr - 0.2}]] [g [expr {$y_top - 0.4}]] [g [expr {$xr + 0.2}]] [g $y_top]
-            label $net n m2
-            port make
+            pdcp::pin $net metal2 [expr {$xr - 0.2}] [expr {$y_top - 0.4}] [expr {$xr + 0.2}] $y_top
         }
     }
     units $old_units
@@ -510,11 +516,11 @@ proc pump::stripes {name dir nets} {
 proc pump::draw {{cellname pdcp_pump}} {
     variable dev
 
-    # Mirror family, upper half (MP40 pbig, MP41 ps, MP42 rps)
+    # Mirror family, upper half (MP40 pbig, MP41 pm, MP42 rpm)
     row ma p 8 up
     place MA p 8 4 22 0
     set nets {vdd vdd}
-    foreach d {pbig ps rps pbig ps rps pbig ps rps pbig} {lappend nets $d vdd}
+    foreach d {pbig pm rpm pbig pm rpm pbig pm rpm pbig} {lappend nets $d vdd}
     lappend nets vdd
     stripes MA up $nets
     bar MA 1 20 dn
@@ -525,7 +531,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     row mb p 8 dn 2.145
     place MB p 8 4 21 0
     set nets {vdd vdd}
-    foreach d {rps ps pbig rps ps pbig rps ps pbig} {lappend nets $d vdd}
+    foreach d {rpm pm pbig rpm pm pbig rpm pm pbig} {lappend nets $d vdd}
     lappend nets pbig pbig
     stripes MB dn $nets
     bar MB 1 20 up
@@ -559,6 +565,14 @@ proc pump::draw {{cellname pdcp_pump}} {
     place P67 p 8 0.5 1 1.2
     stripes P67 dn {bo1 bfb}
     t P67 g0 bcp up
+    place P44 p 8 0.5 2 1.5
+    stripes P44 up {ps pm ps}
+    bar P44 0 1 dn
+    t P44 g0 pcas dn
+    place P45 p 8 0.5 2 1.5
+    stripes P45 up {rps rpm rps}
+    bar P45 0 1 dn
+    t P45 g0 pcas dn
 
     # Idle buffer loads MP63/MP64 and diode MP65, common centroid over two rows
     row la p 8 up
@@ -615,9 +629,16 @@ proc pump::draw {{cellname pdcp_pump}} {
     stripes P5271 up {tpr vdd bcn}
     bar P5271 0 1 dn
     t P5271 g0 pb dn
-    place P70 p 1 8 1
+    place P70 p 2 16 1
     stripes P70 up {vdd bcp}
     tie P70 0 1 dn
+    place P46 p 0.7 4 1
+    stripes P46 up {vdd pcas}
+    tie P46 0 1 dn
+    place P47 p 2 1 1
+    t P47 s0 vdd up
+    t P47 s1 ncas dn
+    t P47 g0 pb dn
     place P5051 p 4 1 2
     t P5051 s0 ear dn
     t P5051 s1 tpr up
@@ -690,6 +711,12 @@ proc pump::draw {{cellname pdcp_pump}} {
     place N60 n 2 1 1
     stripes N60 dn {vss btn}
     t N60 g0 nb up
+    place N46 n 1 1 1
+    stripes N46 dn {vss pcas}
+    t N46 g0 nb up
+    place N47 n 0.5 6 1
+    stripes N47 dn {vss ncas}
+    tie N47 0 1 up
     place N65 n 1 1 3
     stripes N65 dn {bpt vss bpt vss}
     bar N65 0 2 up
@@ -725,7 +752,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     row bn n 8 dn
     place NA n 8 4 14 0
     set nets {vss vss}
-    foreach d {ns rns rns ns ns rns} {lappend nets $d vss}
+    foreach d {nm rnm rnm nm nm rnm} {lappend nets $d vss}
     lappend nets vss
     stripes NA dn $nets
     bar NA 1 12 up
@@ -745,6 +772,14 @@ proc pump::draw {{cellname pdcp_pump}} {
     }
     tie NB 0 0 up
     tie NB 9 10 up
+    place N44 n 4 0.5 2 1.5
+    stripes N44 dn {ns nm ns}
+    bar N44 0 1 up
+    t N44 g0 ncas up
+    place N45 n 4 0.5 2 1.5
+    stripes N45 dn {rns rnm rns}
+    bar N45 0 1 up
+    t N45 g0 ncas up
 
     # Bias mirror MN80/MN40/MN81/MN72 in one finger row, buffer stage MN66..MN69
     row mn n 8 dn
