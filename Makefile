@@ -100,9 +100,21 @@ signoff: netlist venv
 # ----------------------------------------------------------------------------- tests
 # Every configuration runs whole; a FAIL of any fails the target, after the
 # pending list is printed.
-test: netlist venv
+# The configurations run side by side, the drawn block's on two cores, and
+# their logs are printed whole after both have ended.
+test: netlist venv layout
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/test
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cores=6; [ $$name = dll ] || cores=2; \
+	    ( signoff run -j $$cores $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status ) & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "---------------- signoff run $$config"; cat build/test/$$name.log; \
+	    [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; \
 	echo "---------------- signoff/pending"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------- clean
