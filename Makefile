@@ -15,7 +15,7 @@ BENCH     ?= vcdl
 CELLS     := inbuf vcdl_stage tapbuf rbias pdcp loopcap combiner outbuf div2 phsamp vwin
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist layout layout-plot sim run loop75 test signoff crossings logic logic-synth dev clean
+.PHONY: all venv netlist layout layout-plot sim run loop75 pdcp-sweep test signoff crossings logic logic-synth dev clean
 all: netlist
 
 # Benches call python3 by name, so the environment's interpreter goes first on PATH.
@@ -80,6 +80,11 @@ CROSSINGS        := ss_cold,ff_hot,tt_rc_high,tt_rc_low
 CROSSING_BENCHES := vcdl pdcp combiner div2 phsamp vwin rbias biasstep
 crossings: netlist venv
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+
+# The comparator under mismatch at ten lock points, on the schematic, outside
+# CI; the table is recorded in doc/pdcp_sweep.rst.
+pdcp-sweep: netlist venv
+	signoff sim benches/pdcp_sweep.toml pdcp --corner tt --schematic -j 3 --out build/pdcp_sweep
 
 # ----------------------------------------------------------------------------- logic
 logic: venv

@@ -137,8 +137,12 @@ let supply = @vdd[dc]
 * error spread was the largest over a sweep of every band and vctrl (code 1
 * at 0.2 vdd and code 3 at 0.8 vdd, both at 75 MHz). Code 0 at 0.2 and
 * 0.8 vdd is no lock point of any band. Every corner and every mismatch
-* sample runs all four, unless pdcp_mid_window is set.
+* sample runs all four, unless pdcp_mid_window is set. The sweep that
+* chose them (make pdcp-sweep, outside CI) adds six more lock points.
 let points   = 4
+if $?pdcp_sweep
+  let points = 10
+end
 let fraction = 0 * vector(points)
 let code     = 0 * vector(points)
 let period   = 0 * vector(points)
@@ -156,6 +160,26 @@ let period[2]   = 13.3333n
 let fraction[3] = 0.8
 let code[3]     = 3
 let period[3]   = 13.3333n
+if $?pdcp_sweep
+  let fraction[4] = 0.2
+  let code[4]     = 0
+  let period[4]   = 6.6667n
+  let fraction[5] = 0.8
+  let code[5]     = 0
+  let period[5]   = 6.6667n
+  let fraction[6] = 0.8
+  let code[6]     = 1
+  let period[6]   = 6.6667n
+  let fraction[7] = 0.8
+  let code[7]     = 1
+  let period[7]   = 13.3333n
+  let fraction[8] = 0.2
+  let code[8]     = 2
+  let period[8]   = 13.3333n
+  let fraction[9] = 0.8
+  let code[9]     = 2
+  let period[9]   = 13.3333n
+end
 
 if $?pdcp_mid_window
   let points = 2
@@ -385,6 +409,10 @@ while p < points
     if p eq 3
       let static_error_high_ps = value
       print static_error_high_ps
+    end
+    if p gt 3
+      let sweep$&p = value
+      print sweep$&p
     end
   end
 
