@@ -33,5 +33,11 @@ schematic, main's comparator, 22 December 2026).
 | settle_cycles | 25.3 | 24.9 | 35.2 | 37.2 | 24.7 | 27.6 |
 | step_mismatch_pct | 12.2 | 10.9 | 11.3 | 5.1 | 4.6 | 6.4 |
 
-The closed loop now runs 182 cycles, 117 of them at the finer tolerance, and the bench took 17.7, 15.9 and 22.7
-CPU-minutes at tt, ss and ff on a machine loaded with 5 to 9 runs.
+The closed loop now runs 182 cycles, 117 of them at the finer tolerance, against 137 at the default before. The bench
+took 17.7, 15.9 and 22.7 CPU-minutes at tt, ss and ff on a machine loaded with 5 to 9 runs, and the bench of main
+took 13.5 CPU-minutes at ff in the same hour (11.777 ps, −41.7 dBc, as in the CI run).
+
+A cheaper split was tried at ff: 100 cycles at the default and only the hold window and the step at 1e-4. The loop
+was still moving when the window was read (−9.26 ps over its first 16 cycles, −6.43 ps over the last 16), so it
+printed 6.43 ps and −47.1 dBc against 5.36 ps and −51.3 dBc, for 21.7 CPU-minutes against 22.7. It was dropped. Most
+of the cost lies in the 117 finer cycles, and each cycle cut from them moves the figures that the rows read.
