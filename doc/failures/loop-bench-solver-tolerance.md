@@ -40,4 +40,4 @@ took 13.5 CPU-minutes at ff in the same hour (11.777 ps, −41.7 dBc, as in the 
 A cheaper split was tried at ff: 100 cycles at the default and only the hold window and the step at 1e-4. The loop
 was still moving when the window was read (−9.26 ps over its first 16 cycles, −6.43 ps over the last 16), so it
 printed 6.43 ps and −47.1 dBc against 5.36 ps and −51.3 dBc, for 21.7 CPU-minutes against 22.7. It was dropped. Most
-of the cost lies in the 117 finer cycles, and each cycle cut from them moves the figures that the rows read.
+of the cost lies in the 117 finer cycles, and shortening them moved the figures that the rows read.
