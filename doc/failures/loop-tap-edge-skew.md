@@ -19,10 +19,23 @@ the taps and pins (22 December 2026). The bench's pin balance is its tap balance
 | ff, 1, 0.862 V | 10.0 ps | 4.0 ps | 2.37 ps | 1.11 ps | −5.36 ps | −5.50 ps | −2.99 ps | −4.39 ps |
 
 At tt the pins agree within 0.2 ps, so there the whole difference at the taps is the tap buffers'. At ss and ff the
-pins still differ by 1.4 ps, with opposite signs, and that part was not traced. With two more loaded stages ahead of
-the bench's stage 7 at tt, t8's edge became 6.9 ps slower than t0, the tap buffers differed by 1.88 ps and the bench's
-taps balanced at −2.94 ps.
+pins differ by 1.4 ps, with opposite signs. Held offsets of ±10 ps instead of ±40 ps moved the bench by 0.02 ps at
+ss and 0.09 ps at ff, so the bench's interpolation is not the cause.
+
+With two more stages ahead of the bench's stage 7, loaded like taps, the bench comes closer to the loop. The next
+table gives the same figures for that deck.
+
+| Corner | t8 edge slower than t0 | Tap buffers | Taps | Pins |
+|---|---|---|---|---|
+| tt | 6.9 ps | 1.88 ps | −2.94 ps | −1.06 ps |
+| ss | 4.7 ps | 1.39 ps | −3.74 ps | −2.35 ps |
+| ff | 6.6 ps | 1.74 ps | −4.74 ps | −3.00 ps |
+
+Its pins then agree with the loop's within 0.03 ps at tt and ff, and its taps within 0.62 ps there. At ss the pins still
+differ by 1.4 ps, which was not traced.
 
 ## Fix
-Not made yet. The bench would see most of the skew with a longer stage chain ahead of t8, and the circuit would lose
-it if t0's edge matched a line stage's, for example through a copy stage in inbuf that is driven by a stage-like edge.
+Not made yet. The comparator bench would see most of the skew with the longer stage chain ahead of t8, but its rows
+(the corners, the window ends and the 30 mismatch samples) have not been run on that deck. The circuit would lose the
+skew if t0's edge matched a line stage's, for example through a copy stage in inbuf that is driven by a stage-like
+edge.
