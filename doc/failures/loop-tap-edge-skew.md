@@ -35,7 +35,10 @@ Its pins then agree with the loop's within 0.03 ps at tt and ff, and its taps wi
 differ by 1.4 ps, which was not traced.
 
 ## Fix
-Not made yet. The comparator bench would see most of the skew with the longer stage chain ahead of t8, but its rows
-(the corners, the window ends and the 30 mismatch samples) have not been run on that deck. The circuit would lose the
+Not made yet. The comparator bench would see most of the skew with the longer stage chain ahead of t8, but the whole
+bench failed on that deck (`signoff sim` of the bench at tt, ss and ff with 30 samples, 22 December 2026): 12 of the
+30 samples and the ss run printed no figure for code 3 at 75 MHz, and the ss run none for 0.2 vdd either, so the
+chain was not kept. The cause was not traced. The four stages take about half a 75 MHz period at code 3, which the
+bench's skew passes may not allow for. The circuit would lose the
 skew if t0's edge matched a line stage's, for example through a copy stage in inbuf that is driven by a stage-like
 edge.
