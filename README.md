@@ -272,7 +272,9 @@ The loop bench (`benches/loop.py`, bench `loop`) runs the whole transistor deck 
 line at the corner through the same cell netlist: band 0 at the top of the usable window, then each band at both
 ends until one brackets D = T, then two false-position steps towards the lock voltage. It starts the loop with vctrl
 offset so that the line is at least 100 ps too fast, lets en rise just after a t0 edge once the line runs steadily,
-settles for 55 cycles, holds 32, grows the reference period by 100 ps and runs 50 more cycles.
+settles for 100 cycles, holds 32, grows the reference period by 100 ps and runs 50 more cycles. The last 35 settling
+cycles, the hold window and the step run at a relative tolerance of 1e-4, as the comparator bench does, and the band
+plates that float start at their periodic level.
 
 Beside the closed loop, which needs only the band and the start point, it measures the blocks again at the lock
 point for the loop model. An open-line run steps vctrl from 5 mV above the lock voltage down past the loop's move
@@ -299,6 +301,16 @@ widened and the error control left to refine the edges. A largest step of 41.7 p
 same step (D/320 at the lock period) with KLU, which moved no delay by more than 1.3 ps against the 10 ps step of
 the earlier bench; run back to back at tt and ff, every printed figure of the two benches agreed within 0.04 ps,
 0.01 dB and 0.01 cycles (schematic, commits 10bdb45 and 57cc8df, 22 December 2026).
+
+The relative tolerance is ngspice's default 1e-3 until 35 cycles before the hold window, and 1e-4 from there on. The
+deck starts its transient with `run`, pauses, sets the option and resumes, because a transient started by a `tran`
+command ignores an option changed while it is paused (tests/test_ngspice_pause.py). At the default tolerance the ff
+loop balanced 5 to 6 ps away from where it settles at 1e-4, and at ss the hold window was not settled after 55 cycles.
+With the change the static error at the taps went from 4.86, 7.33 and 11.78 ps to 3.56, 5.56 and 5.36 ps at tt, ss
+and ff, and the ff spur from −41.7 to −51.3 dBc, for about 1.7 times the CPU time of the closed loop (schematic
+comparator, commit 370cd1b, 22 December 2026). Running only the hold and the step at 1e-4 left the ff error 1.07 ps
+higher, so the longer span is kept.
+
 ## 8. Model bench
 
 The model bench (`benches/model.py`, bench `model`) measures the blocks at its corner through the same cell netlists
