@@ -7,10 +7,12 @@ period. An edge combiner turns the eight rising tap edges into four output cycle
 leaves into a 0.5 pF fabric load, whatever the reference duty. A TSPC divider gives the
 divide-by-two logic clock. Supply is 1.8 V ±5 % and the temperature range is −40 to 105 °C.
 
-The loop is set apart by its symmetric charge-pump phase comparator (pdcp). Its UP and DN paths have the same gates
-and loads, its two inputs come through identical squaring tap buffers, and the pump steers currents that always
-flow, either to vctrl or to an idle node held at vctrl by a buffer, with a replica amplifier that equalises the
-sourced and sunk currents. The in-lock error, which sets the reference spur of a DLL synthesizer, then stays small
+The loop is set apart by its symmetric charge-pump phase comparator (pdcp). Its two flip-flop paths, their phase
+splitters and their input tap buffers are identical, and they are drawn as mirror images. The UP overlap latch and
+switch are the complements of the DN ones (a NOR driving PMOS switches against a NAND driving NMOS switches), with
+dummy gates that give each latch output the same load (section 9). The pump steers currents that always flow, either
+to vctrl or to an idle node held at vctrl by a buffer, through cascoded mirrors, with a replica amplifier that
+equalises the sourced and sunk currents. The in-lock error, which sets the reference spur of a DLL synthesizer, then stays small
 without trim. The pump current steps with the band code (1, 0.8, 0.6 and 0.4 of its band-0 value in bands 0 to 3),
 because the band capacitors raise the line's delay gain but not the stage current that the pump follows, so the loop
 gain stays within its range in every band. The control logic dll_ctrl presets the line, searches the four delay bands, declares lock and loss of
