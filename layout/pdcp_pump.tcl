@@ -188,14 +188,14 @@ proc pump::op {layer x0 y0 x1 y1 row {row1 {}}} {
     lappend ops [list $layer $x0 $y0 $row $x1 $y1 $row1]
 }
 
-# A point where a net's riser is reached on metal1 (taps and gate slabs).
-proc pump::point {net x y row} {
+# Metal1 from lo to hi at height y that its net's riser reaches (gate slabs).
+proc pump::point {net lo hi y row} {
     variable points
-    lappend points [list $net $x $y $row]
+    lappend points [list $net $lo $hi $y $row]
 }
 
 # ---------------------------------------------------------------------------
-# Channels, heights and drawing
+# Channels, risers and drawing
 # ---------------------------------------------------------------------------
 
 proc pump::row_index {name} {
@@ -213,6 +213,10 @@ proc pump::channel_of {row dir} {
     return [expr {$dir eq "up" ? $i : $i + 1}]
 }
 
+proc pump::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
 proc pump::build {cellname caps} {
     variable rows
     variable stubs
@@ -224,98 +228,7 @@ proc pump::build {cellname caps} {
     variable dev
     variable cache
 
-    # Track order: upper row only, shared, lower row only
-    set nchan [expr {[llength $rows] + 1}]
-    for {set c 0} {$c < $nchan} {incr c} {
-        set from_above($c) {}
-        set from_below($c) {}
-    }
-    foreach s $stubs {
-        lassign $s net row dir
-        set c [channel_of $row $dir]
-        if {$dir eq "dn"} {lappend from_above($c) $net} else {lappend from_below($c) $net}
-    }
-    set last [expr {$nchan - 1}]
-    foreach cap $caps {
-        lassign $cap name size top bottom
-        lappend from_above($last) $top $bottom
-    }
-    for {set c 0} {$c < $nchan} {incr c} {
-        set a [lsort -unique $from_above($c)]
-        set b [lsort -unique $from_below($c)]
-        set order {}
-        foreach n $a {if {$n ni $b} {lappend order $n}}
-        foreach n $a {if {$n in $b} {lappend order $n}}
-        foreach n $b {if {$n ni $a} {lappend order $n}}
-        set tracks($c) $order
-    }
-
-    if {$verbose} {
-        for {set c 0} {$c < $nchan} {incr c} {puts "pump: channel $c: $tracks($c)"}
-    }
-
-    # Nets that need a riser
-    set count [dict create]
-    for {set c 0} {$c < $nchan} {incr c} {
-        foreach n $tracks($c) {dict incr count $n}
-    }
-    set risers {}
-    dict for {n k} $count {
-        if {$k > 1 || ($n in $ports && $n ni $lifted)} {lappend risers $n}
-    }
-    foreach p $points {
-        if {[lindex $p 0] ni $risers} {lappend risers [lindex $p 0]}
-    }
-    foreach n $ports {
-        if {$n ni $risers && $n ni $lifted} {lappend risers $n}
-    }
-    set risers [lsort $risers]
-    set k 0
-    foreach n $risers {
-        set riser_x($n) [expr {0.6 + $k * 0.8}]
-        incr k
-    }
-    set x0 [expr {0.6 + $k * 0.8 + 0.6}]
-
-    # Heights from the bottom up
-    set cap_height 0
-    foreach cap $caps {set cap_height [expr {max($cap_height, [lindex $cap 1])}]}
-    set y [expr {$cap_height > 0 ? $cap_height + 2.2 : 0.5}]
-    for {set c $last} {$c >= 0} {incr c -1} {
-        set n [llength $tracks($c)]
-        set chan_bottom($c) $y
-        for {set j 0} {$j < $n} {incr j} {
-            set track_y($c,[lindex $tracks($c) [expr {$n - 1 - $j}]]) [expr {$y + 0.5 + $j * 0.8}]
-        }
-        set y [expr {$y + ($n > 0 ? 0.2 + $n * 0.8 : 0.3)}]
-        set chan_top($c) $y
-        if {$c > 0} {
-            lassign [lindex $rows [expr {$c - 1}]] name kind wmax tap
-            set below [expr {$wmax / 2.0 + 0.75 + ($tap eq "dn" ? 1.0 : 0)}]
-            set above [expr {$wmax / 2.0 + 0.75 + ($tap eq "up" ? 1.0 : 0)}]
-            set row_y($name) [expr {$y + $below}]
-            set row_bottom($name) $y
-            set y [expr {$y + $below + $above}]
-            set row_top($name) $y
-        }
-    }
-    set y_top [expr {$y + 0.5}]
-    if {$verbose} {
-        foreach r $rows {puts "pump: row [lindex $r 0] y $row_y([lindex $r 0])"}
-    }
-
-    # Row ends
-    foreach r $rows {set row_end([lindex $r 0]) 0}
-    foreach name [array names dev] {
-        set d $dev($name)
-        set r [dict get $d row]
-        set e [expr {[dict get $d x] + [dict get $d nf] * ([dict get $d l] + 0.29) / 2.0 + 0.145}]
-        set row_end($r) [expr {max($row_end($r), $e)}]
-    }
-    set x_end 0
-    foreach r [array names row_end] {set x_end [expr {max($x_end, $row_end($r) + $x0)}]}
-
-    # The kit's generators need Magic's default units and snap.
+    # Device and capacitor cells, drawn in Magic's default units and snap
     set old_units [lindex [units] 0]
     set old_snap [snap]
     units default
@@ -340,6 +253,147 @@ proc pump::build {cellname caps} {
     units internal
     snap internal
 
+    set x0 0.6
+    set nchan [expr {[llength $rows] + 1}]
+    set last [expr {$nchan - 1}]
+
+    # Capacitors sit in a row under the last channel
+    set cap_height 0
+    foreach cap $caps {set cap_height [expr {max($cap_height, [lindex $cap 1])}]}
+    set xc [expr {$x0 + 1.0}]
+    set cap_plates {}
+    foreach cap $caps {
+        lassign $cap name size top bottom
+        set cx [expr {$xc + $size / 2.0 + 1.0}]
+        set cy [expr {$cap_height / 2.0 + 0.5}]
+        lassign [cellname list property [dict get $cache [list mim $size]] FIXED_BBOX] fx0 fy0 fx1 fy1
+        foreach v {fx0 fy0 fx1 fy1} {set $v [expr {[set $v] / 200.0}]}
+        set plate_x [expr {$cx + ($fx0 + $fx1) / 2.0}]
+        set strip_x [expr {$cx + $fx1 + 1.2}]
+        lappend cap_plates [list $name $size $cx $cy $top $plate_x [expr {$cy + $fy1 - 0.4}] \
+            $bottom $strip_x [expr {$cy + $fy1 - 0.06}]]
+        set xc [expr {$cx + $fx1 + 2.0 + 2.0}]
+    }
+
+    # Terminal positions of every net, channel by channel
+    set terminals [dict create]
+    foreach s $stubs {
+        lassign $s net row dir x
+        set c [channel_of $row $dir]
+        dict lappend terminals $net [list $c [expr {$x0 + $x}] $dir]
+    }
+    foreach cp $cap_plates {
+        lassign $cp name size cx cy top tx ty bottom bx by
+        dict lappend terminals $top [list $last $tx dn]
+        dict lappend terminals $bottom [list $last $bx dn]
+    }
+
+    # Risers on m4 for nets in more than one channel, ports and tap or slab points
+    set lift_x [dict create]
+    dict for {net list} $terminals {
+        if {$net in $lifted} {
+            set xs {}
+            foreach term $list {lappend xs [lindex $term 1]}
+            dict set lift_x $net [tcl::mathfunc::max {*}$xs]
+        }
+    }
+    set wanted [dict create]
+    dict for {net list} $terminals {
+        if {$net in $lifted} continue
+        set chans {}
+        set xs {}
+        foreach term $list {lappend chans [lindex $term 0]; lappend xs [lindex $term 1]}
+        if {[llength [lsort -unique $chans]] > 1 || $net in $ports} {
+            dict set wanted $net [mean $xs]
+        }
+    }
+    foreach p $points {
+        lassign $p net lo hi
+        if {![dict exists $wanted $net]} {
+            dict set wanted $net [expr {$x0 + ($lo + $hi) / 2.0}]
+        }
+    }
+    set order {}
+    dict for {net x} $wanted {lappend order [list $net $x]}
+    set taken [dict values $lift_x]
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net x
+        set x [expr {round(max($x, $x0 + 1.0) * 10) / 10.0}]
+        for {set k 0} {1} {incr k} {
+            set try [expr {$x + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
+            set free 1
+            foreach t $taken {if {abs($t - $try) < 0.8} {set free 0}}
+            if {$free && $try > $x0 + 0.5} break
+        }
+        set riser_x($net) $try
+        lappend taken $try
+    }
+
+    # Tracks: nets from the row above first, shared nets, then nets from the row below
+    for {set c 0} {$c < $nchan} {incr c} {
+        set above($c) {}
+        set below($c) {}
+    }
+    dict for {net list} $terminals {
+        foreach term $list {
+            lassign $term c x dir
+            lappend span($c,$net) $x
+            if {$dir eq "dn"} {lappend above($c) $net} else {lappend below($c) $net}
+        }
+    }
+    for {set c 0} {$c < $nchan} {incr c} {
+        set a [lsort -unique $above($c)]
+        set b [lsort -unique $below($c)]
+        set order {}
+        foreach n $a {if {$n ni $b} {lappend order $n}}
+        foreach n $a {if {$n in $b} {lappend order $n}}
+        foreach n $b {if {$n ni $a} {lappend order $n}}
+        set spans {}
+        foreach n $order {
+            set xs $span($c,$n)
+            if {[info exists riser_x($n)]} {lappend xs $riser_x($n)}
+            set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $lo + 0.8)}]
+            lappend spans $n [list $lo $hi]
+        }
+        set tracks($c) [pdcp::pack $spans {} 0.4]
+        set spans_of($c) $spans
+        set depth($c) 0
+        dict for {n k} $tracks($c) {set depth($c) [expr {max($depth($c), $k + 1)}]}
+        if {$verbose} {puts "pump: channel $c: $depth($c) tracks for [llength $order] nets"}
+    }
+
+    # Heights from the bottom up
+    set y [expr {$cap_height > 0 ? $cap_height + 2.2 : 0.5}]
+    for {set c $last} {$c >= 0} {incr c -1} {
+        set n $depth($c)
+        dict for {net k} $tracks($c) {
+            set track_y($c,$net) [expr {$y + 0.5 + ($n - 1 - $k) * 0.8}]
+        }
+        set y [expr {$y + ($n > 0 ? 0.2 + $n * 0.8 : 0.3)}]
+        if {$c > 0} {
+            lassign [lindex $rows [expr {$c - 1}]] name kind wmax tap
+            set down [expr {$wmax / 2.0 + 0.75 + ($tap eq "dn" ? 1.0 : 0)}]
+            set up [expr {$wmax / 2.0 + 0.75 + ($tap eq "up" ? 1.0 : 0)}]
+            set row_y($name) [expr {$y + $down}]
+            set row_bottom($name) $y
+            set y [expr {$y + $down + $up}]
+            set row_top($name) $y
+        }
+    }
+    set y_top [expr {$y + 0.5}]
+
+    # Row ends
+    foreach r $rows {set row_end([lindex $r 0]) 0}
+    foreach name [array names dev] {
+        set d $dev($name)
+        set r [dict get $d row]
+        set e [expr {[dict get $d x] + [dict get $d nf] * ([dict get $d l] + 0.29) / 2.0 + 0.145}]
+        set row_end($r) [expr {max($row_end($r), $e)}]
+    }
+    set x_end 0
+    foreach r [array names row_end] {set x_end [expr {max($x_end, $row_end($r) + $x0)}]}
+
     # Devices
     foreach name [lsort [array names dev]] {
         set d $dev($name)
@@ -356,9 +410,9 @@ proc pump::build {cellname caps} {
         set h [pad_half $name]
         if {2 * $h * 0.23 >= 0.083} continue
         set yb [pad_bottom $name]
+        set yc $row_y([dict get $d row])
         for {set k 0} {$k < [dict get $d nf]} {incr k} {
             set x [expr {$x0 + [gate_x $name $k]}]
-            set yc $row_y([dict get $d row])
             rect m1 [expr {$x - $h}] [expr {$yc + $yb}] [expr {$x + $h}] [expr {$yc + $yb + 0.3}]
             rect m1 [expr {$x - $h}] [expr {$yc - $yb}] [expr {$x + $h}] [expr {$yc - $yb - 0.3}]
         }
@@ -367,6 +421,7 @@ proc pump::build {cellname caps} {
     # Wells and taps
     set p_top -1e9
     set p_bottom 1e9
+    set joins {}
     foreach r $rows {
         lassign $r name kind wmax tap
         if {$kind eq "p"} {
@@ -386,7 +441,7 @@ proc pump::build {cellname caps} {
         rect $cont [expr {$xa + 0.12}] [expr {$yt - 0.085}] [expr {$xb - 0.12}] [expr {$yt + 0.085}]
         rect mcon [expr {$xa + 0.2}] [expr {$yt - 0.085}] [expr {$xb - 0.2}] [expr {$yt + 0.085}]
         rect m1 [expr {$xa + 0.14}] [expr {$yt - 0.145}] [expr {$xb - 0.14}] [expr {$yt + 0.145}]
-        lappend joins [list $net $xa $yt]
+        lappend joins [list $net [expr {$xa + 0.14}] [expr {$xb - 0.14}] $yt]
     }
     if {$p_top > $p_bottom} {
         rect nwell [expr {$x0 - 0.2}] [expr {$p_bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$p_top + 0.1}]
@@ -398,8 +453,8 @@ proc pump::build {cellname caps} {
         rect $layer [expr {$x0 + $xa}] [expr {$row_y($ra) + $ya}] [expr {$x0 + $xb}] [expr {$row_y($rb) + $yb}]
     }
     foreach p $points {
-        lassign $p net x yy r
-        lappend joins [list $net [expr {$x0 + $x}] [expr {$row_y($r) + $yy}]]
+        lassign $p net lo hi yy r
+        lappend joins [list $net [expr {$x0 + $lo}] [expr {$x0 + $hi}] [expr {$row_y($r) + $yy}]]
     }
 
     # Stubs
@@ -413,92 +468,92 @@ proc pump::build {cellname caps} {
         via1_at $x $yv
         rect m2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] $yt
         via2_at $x $yt
-        lappend reach($c,$net) $x
         lappend drawn [list $net $x [expr {min($yv, $yt)}] [expr {max($yv, $yt)}]]
+    }
+
+    # Tap strips and gate slabs up to their risers
+    # The stack goes where no stub crosses, and m3 runs over to the riser.
+    foreach j $joins {
+        lassign $j net lo hi yy
+        set xr $riser_x($net)
+        for {set k 0} {1} {incr k} {
+            set xs [expr {$xr + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+            set free [expr {$xs > $lo + 0.2 && $xs < $hi - 0.2}]
+            foreach b $drawn {
+                if {abs($xs - [lindex $b 1]) < 0.5 && [lindex $b 2] < $yy + 0.5 && $yy - 0.5 < [lindex $b 3]} {set free 0}
+            }
+            if {$free} break
+        }
+        via1_at $xs $yy
+        via2_at $xs $yy
+        rect m3 [expr {min($xs, $xr) - 0.25}] [expr {$yy - 0.25}] [expr {max($xs, $xr) + 0.25}] [expr {$yy + 0.25}]
+        square via3 $xr $yy 0.32
+        lappend riser_y($net) $yy
+        lappend drawn [list $net $xs [expr {$yy - 0.2}] [expr {$yy + 0.2}]]
     }
     foreach a $drawn {
         foreach b $drawn {
-            if {[lindex $a 0] eq [lindex $b 0]} continue
+            if {$a eq $b || ([lindex $a 0] eq [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < 0.01)} continue
             if {abs([lindex $a 1] - [lindex $b 1]) < 0.42 && [lindex $a 2] < [lindex $b 3] + 0.3 && [lindex $b 2] < [lindex $a 3] + 0.3} {
-                puts stderr "pump: stub clash $a / $b"
+                puts stderr "pump: m2 clash $a / $b"
             }
         }
     }
 
-    # Capacitors below the last channel
-    set xc [expr {$x0 + 1.0}]
-    foreach cap $caps {
-        lassign $cap name size top bottom
-        set key [list mim $size]
-        set cx [expr {$xc + $size / 2.0 + 0.2}]
-        set cy [expr {$cap_height / 2.0 + 0.5}]
+    # Capacitors
+    foreach cp $cap_plates {
+        lassign $cp name size cx cy top tx ty bottom bx by
         box values 0 0 0 0
-        getcell [dict get $cache $key] child 0 0 parent [pdcp::u $cx] [pdcp::u $cy]
+        getcell [dict get $cache [list mim $size]] child 0 0 parent [pdcp::u $cx] [pdcp::u $cy]
         identify $name
-        # Top plate and bottom plate contact strip, from the generator's fixed box
-        lassign [cellname list property [dict get $cache $key] FIXED_BBOX] fx0 fy0 fx1 fy1
-        foreach v {fx0 fy0 fx1 fy1} {set $v [expr {[set $v] / 200.0}]}
-        set plate_x [expr {$cx + ($fx0 + $fx1) / 2.0}]
-        set plate_top [expr {$cy + $fy1 - 0.4}]
-        set strip_x [expr {$cx + $fx1 + 1.2}]
-        set strip_top [expr {$cy + $fy1 - 0.06}]
-        foreach {net xx yfrom} [list $top $plate_x [expr {$plate_top - 0.4}] $bottom $strip_x [expr {$strip_top - 0.4}]] {
+        foreach {net xx yfrom} [list $top $tx $ty $bottom $bx $by] {
             set yt $track_y($last,$net)
-            rect m4 [expr {$xx - 0.2}] $yfrom [expr {$xx + 0.2}] [expr {$yt + 0.2}]
+            rect m4 [expr {$xx - 0.2}] [expr {$yfrom - 0.4}] [expr {$xx + 0.2}] [expr {$yt + 0.2}]
             square via3 $xx $yt 0.32
-            lappend reach($last,$net) $xx
         }
-        set xc [expr {$xc + $size + 4.5}]
     }
 
-    # Tracks and risers
+    # Tracks, risers and ports
     for {set c 0} {$c < $nchan} {incr c} {
-        foreach net $tracks($c) {
-            set xs $reach($c,$net)
-            if {[info exists riser_x($net)]} {lappend xs $riser_x($net)}
+        foreach {net lohi} $spans_of($c) {
+            lassign $lohi lo hi
             set yt $track_y($c,$net)
-            set xs [lsort -real $xs]
-            set xa [expr {[lindex $xs 0] - 0.2}]
-            set xb [expr {max([lindex $xs end] + 0.2, $xa + 0.8)}]
-            rect m3 $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]
+            rect m3 $lo [expr {$yt - 0.2}] $hi [expr {$yt + 0.2}]
             if {$net ni $ports} {
-                set xm [expr {[llength $xs] > 1 ? ([lindex $xs 0] + [lindex $xs 1]) / 2.0 : $xb - 0.2}]
+                set xs [lsort -real $span($c,$net)]
+                set xm [expr {[llength $xs] > 1 ? ([lindex $xs 0] + [lindex $xs 1]) / 2.0 : $hi - 0.2}]
                 pdcp::tag $net metal3 $xm $yt
             }
+            if {[info exists riser_x($net)]} {
+                square via3 $riser_x($net) $yt 0.32
+                lappend riser_y($net) $yt
+            }
             if {$net in $lifted} {
-                set xl [tcl::mathfunc::max {*}$reach($c,$net)]
+                set xl [dict get $lift_x $net]
                 rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xl + 0.2}] $y_top
                 square via3 $xl $yt 0.32
                 pdcp::pin $net metal4 [expr {$xl - 0.2}] [expr {$y_top - 0.4}] [expr {$xl + 0.2}] $y_top
             }
-            if {[info exists riser_x($net)]} {
-                lappend riser_y($net) $yt
-                via2_at $riser_x($net) $yt
-            }
         }
     }
-    if {[info exists joins]} {
-        foreach j $joins {
-            lassign $j net x yy
-            set xr $riser_x($net)
-            rect m1 [expr {$xr - 0.13}] [expr {$yy - 0.16}] [expr {$x + 0.3}] [expr {$yy + 0.16}]
-            via1_at $xr $yy
-            lappend riser_y($net) $yy
-        }
-    }
-    foreach net $risers {
+    foreach net [lsort [array names riser_x]] {
         set ys $riser_y($net)
         if {$net in $ports} {lappend ys $y_top}
         set xr $riser_x($net)
-        rect m2 [expr {$xr - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-            [expr {$xr + 0.2}] [tcl::mathfunc::max {*}$ys]
+        rect m4 [expr {$xr - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$xr + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         if {$net in $ports} {
-            pdcp::pin $net metal2 [expr {$xr - 0.2}] [expr {$y_top - 0.4}] [expr {$xr + 0.2}] $y_top
+            pdcp::pin $net metal4 [expr {$xr - 0.2}] [expr {$y_top - 0.4}] [expr {$xr + 0.2}] $y_top
         }
     }
+    if {$verbose} {
+        foreach r $rows {puts "pump: row [lindex $r 0] y $row_y([lindex $r 0])"}
+        foreach net [lsort [array names riser_x]] {puts "pump: riser $net x $riser_x($net)"}
+    }
+
     units $old_units
     snap $old_snap
-    return [list $x0 $x_end $y_top]
+    return [list $x_end $y_top]
 }
 
 # ---------------------------------------------------------------------------
@@ -538,7 +593,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie MB 0 0 dn
     set h [pad_half MA]
     op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 20] + $h}] [pad_bottom MB] ma mb
-    point pbig [expr {[gate_x MB 1] - $h}] -4.9 ma
+    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 20] + $h}] -4.9 ma
 
     # Idle buffer input pair MP61/MP62 (ABBA), MP72, cascodes MP66/MP67
     row bp p 8 up 3.215
@@ -589,7 +644,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie LB 7 8 dn
     set h [pad_half LA]
     op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
-    point bpt [expr {[gate_x LA 1] - $h}] -4.9 la
+    point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] -4.9 la
 
     # Small pfets: switch quad with dummies, replica switch, code inverters, bias, replica amplifier
     row sp p 6 up
