@@ -98,9 +98,9 @@ proc pump::place {name kind w l nf {gap 1.2}} {
     set cursor [expr {$x + $half}]
 }
 
-proc pump::skip {dx} {
+proc pump::at {x} {
     variable cursor
-    set cursor [expr {$cursor + $dx}]
+    set cursor $x
 }
 
 # ---------------------------------------------------------------------------
@@ -494,7 +494,7 @@ proc pump::build {cellname caps} {
     foreach a $drawn {
         foreach b $drawn {
             if {$a eq $b || ([lindex $a 0] eq [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < 0.01)} continue
-            if {abs([lindex $a 1] - [lindex $b 1]) < 0.42 && [lindex $a 2] < [lindex $b 3] + 0.3 && [lindex $b 2] < [lindex $a 3] + 0.3} {
+            if {abs([lindex $a 1] - [lindex $b 1]) < 0.405 && [lindex $a 2] < [lindex $b 3] + 0.3 && [lindex $b 2] < [lindex $a 3] + 0.3} {
                 puts stderr "pump: m2 clash $a / $b"
             }
         }
@@ -560,6 +560,14 @@ proc pump::build {cellname caps} {
 # Floorplan of the pump cell
 # ---------------------------------------------------------------------------
 
+# Stripe nets of a finger row: an outer dummy stripe, then source and drain in
+# turn, then the given tail.
+proc pump::fingers {source drains tail} {
+    set nets [list $source $source]
+    foreach d $drains {lappend nets $d $source}
+    return [concat [lrange $nets 0 end-1] $tail]
+}
+
 proc pump::stripes {name dir nets} {
     set i 0
     foreach net $nets {
@@ -571,55 +579,43 @@ proc pump::stripes {name dir nets} {
 proc pump::draw {{cellname pdcp_pump}} {
     variable dev
 
-    # Mirror family, upper half (MP40 pbig, MP41 pm, MP42 rpm)
-    row ma p 8 up
-    place MA p 8 4 22 0
-    set nets {vdd vdd}
-    foreach d {pbig pm rpm pbig pm rpm pbig pm rpm pbig} {lappend nets $d vdd}
-    lappend nets vdd
-    stripes MA up $nets
-    bar MA 1 20 dn
+    # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
+    row m1 p 8 up
+    place MA p 8 4 16 0
+    stripes MA up [fingers vdd {pbig pm rpm pbig rpm pm pbig} {vdd vdd}]
+    bar MA 1 14 dn
     tie MA 0 0 up
-    tie MA 21 22 up
+    tie MA 15 16 up
 
-    # Mirror family, lower half, offset by half a finger
-    row mb p 8 dn 2.145
-    place MB p 8 4 21 0
-    set nets {vdd vdd}
-    foreach d {rpm pm pbig rpm pm pbig rpm pm pbig} {lappend nets $d vdd}
-    lappend nets pbig pbig
-    stripes MB dn $nets
-    bar MB 1 20 up
+    # Second row, half a finger to the right, shares the gate slab
+    row m2 p 8 dn 2.145
+    place MB p 8 4 16 0
+    stripes MB dn [fingers vdd {pm rpm pbig pm pbig rpm pm} {vdd vdd}]
+    bar MB 1 14 up
     tie MB 0 0 dn
+    tie MB 15 16 dn
     set h [pad_half MA]
-    op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 20] + $h}] [pad_bottom MB] ma mb
-    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 20] + $h}] -4.9 ma
+    op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 14] + $h}] [pad_bottom MB] m1 m2
+    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 14] + $h}] -4.9 m1
 
-    # Idle buffer input pair MP61/MP62 (ABBA), MP72, cascodes MP66/MP67
-    row bp p 8 up 3.215
-    place G1 p 8 4 18 0
-    set nets {btp btp}
-    foreach d {bga bgb bgb bga bga bgb bgb bga} {lappend nets $d btp}
-    lappend nets btp
-    stripes G1 dn $nets
-    set k 1
-    foreach d {idle vctrl vctrl idle idle vctrl vctrl idle} {
-        bar G1 $k [expr {$k + 1}] up
-        t G1 g$k $d up [expr {[pitch G1] / 2.0}]
-        incr k 2
+    # Third row ends in MP40's odd finger, whose outer dummy sits on pbig
+    row m3 p 8 up 1.0
+    place MC p 8 4 13 0
+    stripes MC dn [fingers vdd {rpm pbig pm rpm pbig} {vdd pbig pbig}]
+    bar MC 1 12 up
+    tie MC 0 0 up
+    t MC g6 pbig up
+
+    # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), MP44/MP45 cascodes
+    row g1 p 8 up
+    place GA p 8 4 10 0
+    stripes GA dn [fingers btp {bga bgb bgb bga} {btp btp}]
+    foreach {k d} {1 idle 3 vctrl 5 vctrl 7 idle} {
+        bar GA $k [expr {$k + 1}] up
+        t GA g$k $d up [expr {[pitch GA] / 2.0}]
     }
-    tie G1 0 0 up
-    tie G1 17 18 up
-    place P72 p 8 0.5 4 1.5
-    stripes P72 dn {vdd idle vdd idle vdd}
-    bar P72 0 3 up
-    t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
-    place P66 p 8 0.5 1 1.5
-    stripes P66 dn {boa bfa}
-    t P66 g0 bcp up
-    place P67 p 8 0.5 1 1.2
-    stripes P67 dn {bo1 bfb}
-    t P67 g0 bcp up
+    tie GA 0 0 up
+    tie GA 9 10 up
     place P44 p 8 0.5 2 1.5
     stripes P44 up {ps pm ps}
     bar P44 0 1 dn
@@ -628,6 +624,26 @@ proc pump::draw {{cellname pdcp_pump}} {
     stripes P45 up {rps rpm rps}
     bar P45 0 1 dn
     t P45 g0 pcas dn
+    place P72 p 8 0.5 4 1.5
+    stripes P72 dn {vdd idle vdd idle vdd}
+    bar P72 0 3 up
+    t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
+
+    row g2 p 8 up 2.145
+    place GB p 8 4 10 0
+    stripes GB dn [fingers btp {bgb bga bga bgb} {btp btp}]
+    foreach {k d} {1 vctrl 3 idle 5 idle 7 vctrl} {
+        bar GB $k [expr {$k + 1}] up
+        t GB g$k $d up [expr {[pitch GB] / 2.0}]
+    }
+    tie GB 0 0 up
+    tie GB 9 10 up
+    place P66 p 8 0.5 1 1.5
+    stripes P66 dn {boa bfa}
+    t P66 g0 bcp up
+    place P67 p 8 0.5 1 1.2
+    stripes P67 dn {bo1 bfb}
+    t P67 g0 bcp up
 
     # Idle buffer loads MP63/MP64 and diode MP65, common centroid over two rows
     row la p 8 up
@@ -646,9 +662,27 @@ proc pump::draw {{cellname pdcp_pump}} {
     op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
     point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] -4.9 la
 
-    # Small pfets: switch quad with dummies, replica switch, code inverters, bias, replica amplifier
+    # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
     row sp p 6 up
-    place DP1 p 6 0.15 1 0
+    place P70 p 2 16 1 0
+    stripes P70 up {vdd bcp}
+    tie P70 0 1 dn
+    place P46 p 0.7 4 1
+    stripes P46 up {vdd pcas}
+    tie P46 0 1 dn
+    place P47 p 2 1 1
+    t P47 s0 vdd up
+    t P47 s1 ncas dn
+    t P47 g0 pb dn
+    place P60 p 4 1 1
+    stripes P60 up {vdd btp}
+    t P60 g0 pb dn
+    place P5271 p 2 1 2
+    stripes P5271 up {tpr vdd bcn}
+    bar P5271 0 1 dn
+    t P5271 g0 pb dn
+    at 36
+    place DP1 p 6 0.15 1
     short DP1 up
     t DP1 s0 vdd up
     place P32 p 6 0.15 1
@@ -677,23 +711,6 @@ proc pump::draw {{cellname pdcp_pump}} {
     place P87 p 1 0.15 1
     stripes P87 up {vdd b1n}
     t P87 g0 b1 dn
-    place P60 p 4 1 1
-    stripes P60 up {vdd btp}
-    t P60 g0 pb dn
-    place P5271 p 2 1 2
-    stripes P5271 up {tpr vdd bcn}
-    bar P5271 0 1 dn
-    t P5271 g0 pb dn
-    place P70 p 2 16 1
-    stripes P70 up {vdd bcp}
-    tie P70 0 1 dn
-    place P46 p 0.7 4 1
-    stripes P46 up {vdd pcas}
-    tie P46 0 1 dn
-    place P47 p 2 1 1
-    t P47 s0 vdd up
-    t P47 s1 ncas dn
-    t P47 g0 pb dn
     place P5051 p 4 1 2
     t P5051 s0 ear dn
     t P5051 s1 tpr up
@@ -717,9 +734,30 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie P5657 0 0 dn
     t P5657 g0 far dn
 
-    # Small nfets, gates aligned with the pfet switch quad above
+    # Small nfets, switch quad under the pfet quad so that each gate pair meets on one track
     row sn n 3 dn
-    place DN1 n 3 0.15 1 0
+    place N71 n 0.7 8 1 0
+    stripes N71 dn {vss bcn}
+    tie N71 0 1 up
+    place N47 n 0.5 6 1
+    stripes N47 dn {vss ncas}
+    tie N47 0 1 up
+    place N60 n 2 1 1
+    stripes N60 dn {vss btn}
+    t N60 g0 nb up
+    place N46 n 1 1 1
+    stripes N46 dn {vss pcas}
+    t N46 g0 nb up
+    place N65 n 1 1 3
+    stripes N65 dn {bpt vss bpt vss}
+    bar N65 0 2 up
+    t N65 g1 nb up
+    place N7052 n 1 1 2
+    stripes N7052 dn {bcp vss tnr}
+    bar N7052 0 1 up
+    t N7052 g0 nb up
+    at 36
+    place DN1 n 3 0.15 1
     short DN1 dn
     t DN1 s0 vss dn
     place N30 n 3 0.15 1
@@ -742,44 +780,6 @@ proc pump::draw {{cellname pdcp_pump}} {
     place N43 n 3 0.15 1 3.0
     stripes N43 dn {rns rep}
     t N43 g0 vdd up
-    place N82 n 1 0.15 1 1.5
-    stripes N82 dn {nb0 nb}
-    t N82 g0 b0n up
-    place N83 n 1 0.15 1
-    stripes N83 dn {nb1 nb}
-    t N83 g0 b1n up
-    place N84 n 0.42 0.15 1
-    stripes N84 dn {vss nb0}
-    t N84 g0 b0 up
-    place N85 n 0.42 0.15 1
-    stripes N85 dn {vss nb1}
-    t N85 g0 b1 up
-    place N86 n 0.42 0.15 1
-    stripes N86 dn {vss b0n}
-    t N86 g0 b0 up
-    place N87 n 0.42 0.15 1
-    stripes N87 dn {vss b1n}
-    t N87 g0 b1 up
-    place N71 n 0.7 8 1
-    stripes N71 dn {vss bcn}
-    tie N71 0 1 up
-    place N60 n 2 1 1
-    stripes N60 dn {vss btn}
-    t N60 g0 nb up
-    place N46 n 1 1 1
-    stripes N46 dn {vss pcas}
-    t N46 g0 nb up
-    place N47 n 0.5 6 1
-    stripes N47 dn {vss ncas}
-    tie N47 0 1 up
-    place N65 n 1 1 3
-    stripes N65 dn {bpt vss bpt vss}
-    bar N65 0 2 up
-    t N65 g1 nb up
-    place N7052 n 1 1 2
-    stripes N7052 dn {bcp vss tnr}
-    bar N7052 0 1 up
-    t N7052 g0 nb up
     place N5051 n 2 1 2
     t N5051 s0 dar up
     t N5051 s1 tnr dn
@@ -803,30 +803,14 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie N5857 0 0 up
     t N5857 g0 fbr up
 
-    # Pump nfet mirrors MN41/MN42 and idle buffer input pair MN61/MN62 (ABBA)
+    # Pump nfet mirrors MN41/MN42 and their cascodes MN44/MN45
     row bn n 8 dn
     place NA n 8 4 14 0
-    set nets {vss vss}
-    foreach d {nm rnm rnm nm nm rnm} {lappend nets $d vss}
-    lappend nets vss
-    stripes NA dn $nets
+    stripes NA dn [fingers vss {nm rnm rnm nm nm rnm} {vss vss}]
     bar NA 1 12 up
     tie NA 0 0 dn
     tie NA 13 14 dn
     t NA g6 ndrv up
-    place NB n 8 4 10 1.5
-    set nets {btn btn}
-    foreach d {bfa bfb bfb bfa} {lappend nets $d btn}
-    lappend nets btn
-    stripes NB dn $nets
-    set k 1
-    foreach d {idle vctrl vctrl idle} {
-        bar NB $k [expr {$k + 1}] up
-        t NB g$k $d up [expr {[pitch NB] / 2.0}]
-        incr k 2
-    }
-    tie NB 0 0 up
-    tie NB 9 10 up
     place N44 n 4 0.5 2 1.5
     stripes N44 dn {ns nm ns}
     bar N44 0 1 up
@@ -836,13 +820,39 @@ proc pump::draw {{cellname pdcp_pump}} {
     bar N45 0 1 up
     t N45 g0 ncas up
 
+    # Idle buffer input pair MN61/MN62 (ABBA) and the code switches
+    row nb n 8 dn
+    place NB n 8 4 10 0
+    stripes NB dn [fingers btn {bfa bfb bfb bfa} {btn btn}]
+    foreach {k d} {1 idle 3 vctrl 5 vctrl 7 idle} {
+        bar NB $k [expr {$k + 1}] up
+        t NB g$k $d up [expr {[pitch NB] / 2.0}]
+    }
+    tie NB 0 0 up
+    tie NB 9 10 up
+    place N82 n 1 0.15 1 1.5
+    stripes N82 dn {nb0 nb}
+    t N82 g0 b0n up
+    place N83 n 1 0.15 1
+    stripes N83 dn {nb1 nb}
+    t N83 g0 b1n up
+    place N84 n 0.42 0.15 1
+    stripes N84 dn {vss nb0}
+    t N84 g0 b0 up
+    place N85 n 0.42 0.15 1
+    stripes N85 dn {vss nb1}
+    t N85 g0 b1 up
+    place N86 n 0.42 0.15 1
+    stripes N86 dn {vss b0n}
+    t N86 g0 b0 up
+    place N87 n 0.42 0.15 1
+    stripes N87 dn {vss b1n}
+    t N87 g0 b1 up
+
     # Bias mirror MN80/MN40/MN81/MN72 in one finger row, buffer stage MN66..MN69
     row mn n 8 dn
     place MM n 1 1 34 0
-    set nets {vss vss}
-    foreach d {pbig pbig pbig pbig pbig pbig pbig pbig pbig pbig idle idle idle idle idle idle} {lappend nets $d vss}
-    lappend nets vss
-    stripes MM dn $nets
+    stripes MM dn [fingers vss {pbig pbig pbig pbig pbig pbig pbig pbig pbig pbig idle idle idle idle idle idle} {vss vss}]
     foreach {k0 k1 net} {1 4 nb0 5 12 nb 13 20 nb1 21 32 nb} {
         bar MM $k0 $k1 up
         t MM g$k0 $net up [expr {[pitch MM] / 2.0}]
