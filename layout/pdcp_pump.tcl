@@ -1,26 +1,39 @@
-# ---------------------------------------------------------------------------
-# pdcp_pump.tcl: charge pump cell of pdcp in Magic
-# ---------------------------------------------------------------------------
+# =============================================================================
+# pdcp_pump.tcl            Magic layout of the pdcp charge pump
+# =============================================================================
 
 namespace eval pump {
+    variable ports    {vdd vss vctrl upml upil dnmh dnih b0 b1 pb nb}
+    variable lifted   {upml upil dnmh dnih}
+    variable verbose  0
+    variable cache    [dict create]
     variable dev
-    variable rows {}
-    variable ops {}
-    variable stubs {}
-    variable points {}
-    variable ports {vdd vss vctrl upml upil dnmh dnih b0 b1 pb nb}
-    variable lifted {upml upil dnmh dnih}
-    variable verbose 0
-    variable cache [dict create]
-    variable cursor 0
-    variable row_now {}
+    array set dev {}
+    variable rows     {}
+    variable ops      {}
+    variable stubs    {}
+    variable points   {}
+    variable cursor   0
+    variable row_now  {}
 }
 
-# ---------------------------------------------------------------------------
-# Grid and painting
-# ---------------------------------------------------------------------------
+proc pump::reset {} {
+    variable dev
+    variable rows
+    variable ops
+    variable stubs
+    variable points
+    array unset dev
+    array set dev {}
+    set rows {}
+    set ops {}
+    set stubs {}
+    set points {}
+}
 
+# ----------------------------------------------------------------------------- paint
 # The common procs of pdcp.tcl paint in um on Magic's internal grid.
+
 proc pump::rect {layer x0 y0 x1 y1} {
     pdcp::rect $layer $x0 $y0 $x1 $y1
 }
@@ -41,9 +54,9 @@ proc pump::via2_at {x y} {
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
 }
 
-# ---------------------------------------------------------------------------
-# Device geometry of the kit's MOS gencell (guard ring off)
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------- device geometry
+# Finger stripes and gate pads of the kit's MOS cell without a guard ring, about
+# its centre.
 
 proc pump::pitch {name} {
     variable dev
@@ -74,11 +87,9 @@ proc pump::pad_half {name} {
     return [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
 }
 
-# ---------------------------------------------------------------------------
-# Rows and placement
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------- rows and placement
 
-# Row: kind p or n, tallest finger, tap strip above, below or none.
+# Row of one well type, tallest finger w, tap strip up, dn or none
 proc pump::row {name kind wmax tap {start 0}} {
     variable rows
     variable cursor
@@ -103,13 +114,11 @@ proc pump::at {x} {
     set cursor $x
 }
 
-# ---------------------------------------------------------------------------
-# Connections (recorded with row-relative heights, drawn later)
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------- connections
+# Heights are kept about the row centre and drawn once the channels are sized.
 
-# Terminal to the channel above (up) or below (dn) its row.
-# Stripe terminals are s0 .. sN, gate terminals g0 .. gN; a gate may jog
-# sideways on metal1 by dx before it rises.
+# Terminal s<i> (stripe) or g<k> (gate pad) to its channel, up or dn.  A gate
+# may first jog dx along its pad row.
 proc pump::t {name term net dir {dx 0}} {
     variable dev
     variable stubs
@@ -120,7 +129,7 @@ proc pump::t {name term net dir {dx 0}} {
     if {[string index $term 0] eq "s"} {
         set x [stripe_x $name $index]
         set y [expr {$sign * ($w / 2.0 - 0.16)}]
-        lappend stubs [list $net [dict get $d row] $dir $x $y m1]
+        lappend stubs [list $net [dict get $d row] $dir $x $y]
     } else {
         set x [gate_x $name $index]
         set yb [expr {$sign * [pad_bottom $name]}]
@@ -129,11 +138,11 @@ proc pump::t {name term net dir {dx 0}} {
             op m1 $x [expr {$yb}] [expr {$x + $dx}] [expr {$yb + $sign * 0.23}] [dict get $d row]
             set x [expr {$x + $dx}]
         }
-        lappend stubs [list $net [dict get $d row] $dir $x $y m1]
+        lappend stubs [list $net [dict get $d row] $dir $x $y]
     }
 }
 
-# Metal1 bar over the gate pads k0 .. k1 on the top or bottom side.
+# Gate bar over pads k0 .. k1
 proc pump::bar {name k0 k1 side} {
     variable dev
     set d $dev($name)
@@ -145,7 +154,7 @@ proc pump::bar {name k0 k1 side} {
     op m1 $x0 $yb $x1 [expr {$yb + $sign * 0.32}] [dict get $d row]
 }
 
-# Gate pad k tied to stripe i (dummies and diodes).
+# Gate pad k tied to stripe i
 proc pump::tie {name k i side} {
     variable dev
     set d $dev($name)
@@ -164,14 +173,14 @@ proc pump::tie {name k i side} {
     }
 }
 
-# Metal1 across the body from stripe i0 to stripe i1.
+# Source and drain joined across the body
 proc pump::join_sd {name i0 i1} {
     variable dev
     op m1 [expr {[stripe_x $name $i0] - 0.115}] -0.15 [expr {[stripe_x $name $i1] + 0.115}] 0.15 \
         [dict get $dev($name) row]
 }
 
-# Metal1 over a whole single-finger device, joining drain, source and gate.
+# Drain, gate and source in one (dummies)
 proc pump::short {name side} {
     variable dev
     set d $dev($name)
@@ -188,15 +197,15 @@ proc pump::op {layer x0 y0 x1 y1 row {row1 {}}} {
     lappend ops [list $layer $x0 $y0 $row $x1 $y1 $row1]
 }
 
-# Metal1 from lo to hi at height y that its net's riser reaches (gate slabs).
+# Metal1 span that its net's riser must reach (gate slabs)
 proc pump::point {net lo hi y row} {
     variable points
     lappend points [list $net $lo $hi $y $row]
 }
 
-# ---------------------------------------------------------------------------
-# Channels, risers and drawing
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------- channels, risers and drawing
+# Every row has a channel of m3 tracks above and below it.  Terminals reach their
+# track on m2, and nets in more than one channel, ports and taps meet an m4 riser.
 
 proc pump::row_index {name} {
     variable rows
@@ -556,12 +565,9 @@ proc pump::build {cellname caps} {
     return [list $x_end $y_top]
 }
 
-# ---------------------------------------------------------------------------
-# Floorplan of the pump cell
-# ---------------------------------------------------------------------------
+# ----------------------------------------------------------------------------- floorplan
 
-# Stripe nets of a finger row: an outer dummy stripe, then source and drain in
-# turn, then the given tail.
+# Stripe nets: outer dummy stripe, source and drains in turn, then the tail
 proc pump::fingers {source drains tail} {
     set nets [list $source $source]
     foreach d $drains {lappend nets $d $source}
@@ -577,7 +583,7 @@ proc pump::stripes {name dir nets} {
 }
 
 proc pump::draw {{cellname pdcp_pump}} {
-    variable dev
+    reset
 
     # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
     row m1 p 8 up
@@ -871,4 +877,9 @@ proc pump::draw {{cellname pdcp_pump}} {
     t N69 g0 bcn up
 
     return [build $cellname {{XC3 24 idle bo1} {XC1 10 ndrv rep} {XC2 10 idle vss}}]
+}
+
+# Entry point for pdcp.tcl
+proc pdcp::pump {} {
+    pump::draw pdcp_pump
 }

@@ -1,0 +1,12 @@
+# pdcp pump layout: end dummies on the gate bar stayed in the netlist
+
+## Cause
+The first pump layout tied the gates of the end dummies of the large mirror rows to the row's gate bar, while their
+source and drain sat on the supply. Such a finger (vdd, pbig, vdd on the mirror family, vss, ndrv, vss on MN41/MN42)
+is not shorted, so LVS kept it as a device of its own. The pump cell alone extracted 76 devices against the
+schematic's 69 after merging. Only a finger whose drain, gate and source share one net is dropped as a dummy.
+
+## Fix
+The gate bars now stop one finger short of each end, and every end dummy has its gate pad tied to its outer stripe,
+so its drain, gate and source are on one net. The pump cell alone then matched the schematic's 69 devices, and the
+whole pdcp passed signoff's LVS.
