@@ -254,8 +254,7 @@ proc pump::build {cellname caps} {
     foreach cap $caps {
         set key [list mim [lindex $cap 1]]
         if {![dict exists $cache $key]} {
-            dict set cache $key [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-                w [lindex $cap 1] l [lindex $cap 1]]
+            dict set cache $key [pdcp::devcell sky130_fd_pr__cap_mim_m3_1 [lindex $cap 1] [lindex $cap 1] 1]
         }
     }
     pdcp::fresh $cellname
