@@ -6,6 +6,8 @@ namespace eval pump {
     variable ports    {vdd vss vctrl upml upil dnmh dnih b0 b1 pb nb}
     variable lifted   {upml upil dnmh dnih}
     variable verbose  0
+    variable margin   0.6
+    variable pitch    0.7
     variable cache    [dict create]
     variable dev
     array set dev {}
@@ -234,6 +236,8 @@ proc pump::build {cellname caps} {
     variable ports
     variable lifted
     variable verbose
+    variable margin
+    variable pitch
     variable dev
     variable cache
 
@@ -376,13 +380,13 @@ proc pump::build {cellname caps} {
     for {set c $last} {$c >= 0} {incr c -1} {
         set n $depth($c)
         dict for {net k} $tracks($c) {
-            set track_y($c,$net) [expr {$y + 0.5 + ($n - 1 - $k) * 0.8}]
+            set track_y($c,$net) [expr {$y + 0.45 + ($n - 1 - $k) * $pitch}]
         }
-        set y [expr {$y + ($n > 0 ? 0.2 + $n * 0.8 : 0.3)}]
+        set y [expr {$y + ($n > 0 ? 0.2 + $n * $pitch : 0.3)}]
         if {$c > 0} {
             lassign [lindex $rows [expr {$c - 1}]] name kind wmax tap
-            set down [expr {$wmax / 2.0 + 0.75 + ($tap eq "dn" ? 1.0 : 0)}]
-            set up [expr {$wmax / 2.0 + 0.75 + ($tap eq "up" ? 1.0 : 0)}]
+            set down [expr {$wmax / 2.0 + $margin + ($tap eq "dn" ? 0.85 : 0)}]
+            set up [expr {$wmax / 2.0 + $margin + ($tap eq "up" ? 0.85 : 0)}]
             set row_y($name) [expr {$y + $down}]
             set row_bottom($name) $y
             set y [expr {$y + $down + $up}]
@@ -438,7 +442,7 @@ proc pump::build {cellname caps} {
         }
         if {$tap eq "none"} continue
         set sign [expr {$tap eq "up" ? 1 : -1}]
-        set yt [expr {$row_y($name) + $sign * ($wmax / 2.0 + 1.25)}]
+        set yt [expr {$row_y($name) + $sign * ($wmax / 2.0 + $margin + 0.45)}]
         set xa [expr {$x0 + 0.2}]
         set xb [expr {$x0 + $row_end($name)}]
         set diff [expr {$kind eq "p" ? "nsd" : "psd"}]
@@ -582,6 +586,7 @@ proc pump::stripes {name dir nets} {
 }
 
 proc pump::draw {{cellname pdcp_pump}} {
+    variable margin
     reset
 
     # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
@@ -601,7 +606,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie MB 15 16 dn
     set h [pad_half MA]
     op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 14] + $h}] [pad_bottom MB] m1 m2
-    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 14] + $h}] -4.9 m1
+    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 14] + $h}] [expr {-4.15 - $margin}] m1
 
     # Third row ends in MP40's odd finger, whose outer dummy sits on pbig
     row m3 p 8 up 1.0
@@ -665,7 +670,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie LB 7 8 dn
     set h [pad_half LA]
     op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
-    point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] -4.9 la
+    point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] [expr {-4.15 - $margin}] la
 
     # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
     row sp p 6 up
