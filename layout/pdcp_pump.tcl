@@ -325,17 +325,20 @@ proc pump::build {cellname caps} {
             dict set wanted $net [expr {$x0 + ($lo + $hi) / 2.0}]
         }
     }
+    # No riser runs beside the switch inputs, so that UP and DN see the same neighbours.
     set order {}
     dict for {net x} $wanted {lappend order [list $net $x]}
-    set taken [dict values $lift_x]
+    set taken {}
+    set keep_lo [expr {[tcl::mathfunc::min {*}[dict values $lift_x]] - 4.0}]
+    set keep_hi [expr {[tcl::mathfunc::max {*}[dict values $lift_x]] + 4.0}]
     foreach item [lsort -real -index 1 $order] {
         lassign $item net x
         set x [expr {round(max($x, $x0 + 1.0) * 10) / 10.0}]
         for {set k 0} {1} {incr k} {
             set try [expr {$x + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
-            set free 1
+            set free [expr {$try > $x0 + 0.5 && ($try < $keep_lo || $try > $keep_hi)}]
             foreach t $taken {if {abs($t - $try) < 0.8} {set free 0}}
-            if {$free && $try > $x0 + 0.5} break
+            if {$free} break
         }
         set riser_x($net) $try
         lappend taken $try
