@@ -325,12 +325,18 @@ proc pump::build {cellname caps} {
             dict set wanted $net [expr {$x0 + ($lo + $hi) / 2.0}]
         }
     }
-    # No riser runs beside the switch inputs, so that UP and DN see the same neighbours.
-    set order {}
-    dict for {net x} $wanted {lappend order [list $net $x]}
-    set taken {}
+    # No riser runs beside the switch inputs, so that UP and DN see the same
+    # neighbours.  The supplies flank them, vdd on the left and vss on the right.
     set keep_lo [expr {[tcl::mathfunc::min {*}[dict values $lift_x]] - 4.0}]
     set keep_hi [expr {[tcl::mathfunc::max {*}[dict values $lift_x]] + 4.0}]
+    set riser_x(vdd) [expr {round(($keep_lo - 0.8) * 10) / 10.0}]
+    set riser_x(vss) [expr {round(($keep_hi + 0.8) * 10) / 10.0}]
+    set taken [list $riser_x(vdd) $riser_x(vss)]
+    foreach cp $cap_plates {lappend taken [lindex $cp 5] [lindex $cp 8]}
+    set order {}
+    dict for {net x} $wanted {
+        if {$net ni {vdd vss}} {lappend order [list $net $x]}
+    }
     foreach item [lsort -real -index 1 $order] {
         lassign $item net x
         set x [expr {round(max($x, $x0 + 1.0) * 10) / 10.0}]
@@ -356,26 +362,36 @@ proc pump::build {cellname caps} {
             if {$dir eq "dn"} {lappend above($c) $net} else {lappend below($c) $net}
         }
     }
+    # Each group is packed on tracks of its own, so that a stub from above never
+    # passes a stub from below on its way to a lower track.
     for {set c 0} {$c < $nchan} {incr c} {
         set a [lsort -unique $above($c)]
         set b [lsort -unique $below($c)]
-        set order {}
-        foreach n $a {if {$n ni $b} {lappend order $n}}
-        foreach n $a {if {$n in $b} {lappend order $n}}
-        foreach n $b {if {$n ni $a} {lappend order $n}}
-        set spans {}
-        foreach n $order {
-            set xs $span($c,$n)
-            if {[info exists riser_x($n)]} {lappend xs $riser_x($n)}
-            set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $lo + 0.8)}]
-            lappend spans $n [list $lo $hi]
-        }
-        set tracks($c) [pdcp::pack $spans {} 0.4]
-        set spans_of($c) $spans
+        set groups [list {} {} {}]
+        foreach n $a {lset groups [expr {$n in $b}] end+1 $n}
+        foreach n $b {if {$n ni $a} {lset groups 2 end+1 $n}}
+        set tracks($c) [dict create]
+        set spans_of($c) {}
         set depth($c) 0
-        dict for {n k} $tracks($c) {set depth($c) [expr {max($depth($c), $k + 1)}]}
-        if {$verbose} {puts "pump: channel $c: $depth($c) tracks for [llength $order] nets"}
+        foreach group $groups {
+            set spans {}
+            foreach n $group {
+                set xs $span($c,$n)
+                if {[info exists riser_x($n)]} {lappend xs $riser_x($n)}
+                set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+                set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $lo + 0.8)}]
+                lappend spans $n [list $lo $hi]
+            }
+            set packed [pdcp::pack $spans {} 0.4]
+            set used 0
+            dict for {n k} $packed {
+                dict set tracks($c) $n [expr {$depth($c) + $k}]
+                set used [expr {max($used, $k + 1)}]
+            }
+            set depth($c) [expr {$depth($c) + $used}]
+            lappend spans_of($c) {*}$spans
+        }
+        if {$verbose} {puts "pump: channel $c: $depth($c) tracks for [llength [lsort -unique [concat $a $b]]] nets"}
     }
 
     # Heights from the bottom up
