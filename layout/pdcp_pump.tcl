@@ -608,6 +608,150 @@ proc pump::draw {{cellname pdcp_pump}} {
     variable margin
     reset
 
+    # The switch rows are the top rows, next to the front end.  Their inputs
+    # rose over the whole pump before, and that load moved the extracted
+    # static error by about +15 ps.
+    # Small nfets, switch quad over the pfet quad
+    row sn n 3 dn
+    place N71 n 0.7 8 1 0
+    stripes N71 dn {vss bcn}
+    tie N71 0 1 up
+    place N47 n 0.5 6 1
+    stripes N47 dn {vss ncas}
+    tie N47 0 1 up
+    place N60 n 2 1 1
+    stripes N60 dn {vss btn}
+    t N60 g0 nb up
+    place N46 n 1 1 1
+    stripes N46 dn {vss pcas}
+    t N46 g0 nb up
+    place N65 n 1 1 3
+    stripes N65 dn {bpt vss bpt vss}
+    bar N65 0 2 up
+    t N65 g1 nb up
+    place N7052 n 1 1 2
+    stripes N7052 dn {bcp vss tnr}
+    bar N7052 0 1 up
+    t N7052 g0 nb up
+    at 36
+    place DN1 n 3 0.15 1
+    short DN1 dn
+    t DN1 s0 vss dn
+    place N30 n 3 0.15 1
+    stripes N30 dn {ns vctrl}
+    t N30 g0 dnmh up
+    place N31 n 3 0.15 1
+    stripes N31 dn {ns idle}
+    t N31 g0 dnih up
+    place N33 n 3 0.15 1
+    join_sd N33 0 1
+    t N33 s0 idle dn
+    t N33 g0 upil up
+    place N32 n 3 0.15 1
+    join_sd N32 0 1
+    t N32 s0 idle dn
+    t N32 g0 upml up
+    place DN2 n 3 0.15 1
+    short DN2 dn
+    t DN2 s0 vss dn
+    place N43 n 3 0.15 1 3.0
+    stripes N43 dn {rns rep}
+    t N43 g0 vdd up
+    place N5051 n 2 1 2
+    t N5051 s0 dar up
+    t N5051 s1 tnr dn
+    t N5051 s2 dbr up
+    t N5051 g0 rep up
+    t N5051 g1 vctrl up
+    place N5355 n 1 1 2
+    stripes N5355 dn {- vss ndrv}
+    bar N5355 0 1 up
+    tie N5355 0 0 up
+    t N5355 g0 ear up
+    place N5456 n 1 1 2
+    stripes N5456 dn {- vss}
+    t N5456 s2 far up
+    bar N5456 0 1 up
+    tie N5456 0 0 up
+    t N5456 g0 ebr up
+    place N5857 n 1 1 2
+    stripes N5857 dn {- vss ndrv}
+    bar N5857 0 1 up
+    tie N5857 0 0 up
+    t N5857 g0 fbr up
+
+    # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
+    row sp p 6 up
+    place P70 p 2 16 1 0
+    stripes P70 up {vdd bcp}
+    tie P70 0 1 dn
+    place P46 p 0.7 4 1
+    stripes P46 up {vdd pcas}
+    tie P46 0 1 dn
+    place P47 p 2 1 1
+    t P47 s0 vdd up
+    t P47 s1 ncas dn
+    t P47 g0 pb dn
+    place P60 p 4 1 1
+    stripes P60 up {vdd btp}
+    t P60 g0 pb dn
+    place P5271 p 2 1 2
+    stripes P5271 up {tpr vdd bcn}
+    bar P5271 0 1 dn
+    t P5271 g0 pb dn
+    at 36
+    place DP1 p 6 0.15 1
+    short DP1 up
+    t DP1 s0 vdd up
+    place P32 p 6 0.15 1
+    join_sd P32 0 1
+    t P32 s0 idle up
+    t P32 g0 dnmh dn
+    place P33 p 6 0.15 1
+    join_sd P33 0 1
+    t P33 s0 idle up
+    t P33 g0 dnih dn
+    place P31 p 6 0.15 1
+    stripes P31 up {idle ps}
+    t P31 g0 upil dn
+    place P30 p 6 0.15 1
+    stripes P30 up {ps vctrl}
+    t P30 g0 upml dn
+    place DP2 p 6 0.15 1
+    short DP2 up
+    t DP2 s0 vdd up
+    place P43 p 6 0.15 1 2.0
+    stripes P43 up {rps rep}
+    t P43 g0 vss dn
+    place P86 p 1 0.15 1 2.0
+    stripes P86 up {vdd b0n}
+    t P86 g0 b0 dn
+    place P87 p 1 0.15 1
+    stripes P87 up {vdd b1n}
+    t P87 g0 b1 dn
+    place P5051 p 4 1 2
+    t P5051 s0 ear dn
+    t P5051 s1 tpr up
+    t P5051 s2 ebr dn
+    t P5051 g0 rep dn
+    t P5051 g1 vctrl dn
+    place P5355 p 2 1 2
+    stripes P5355 up {- vdd ndrv}
+    bar P5355 0 1 dn
+    tie P5355 0 0 dn
+    t P5355 g0 dar dn
+    place P5458 p 2 1 2
+    stripes P5458 up {- vdd}
+    t P5458 s2 fbr dn
+    bar P5458 0 1 dn
+    tie P5458 0 0 dn
+    t P5458 g0 dbr dn
+    place P5657 p 2 1 2
+    stripes P5657 up {- vdd ndrv}
+    bar P5657 0 1 dn
+    tie P5657 0 0 dn
+    t P5657 g0 far dn
+
     # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
     row m1 p 8 up
     place MA p 8 4 16 0
@@ -690,147 +834,6 @@ proc pump::draw {{cellname pdcp_pump}} {
     set h [pad_half LA]
     op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
     point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] [expr {-4.15 - $margin}] la
-
-    # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
-    row sp p 6 up
-    place P70 p 2 16 1 0
-    stripes P70 up {vdd bcp}
-    tie P70 0 1 dn
-    place P46 p 0.7 4 1
-    stripes P46 up {vdd pcas}
-    tie P46 0 1 dn
-    place P47 p 2 1 1
-    t P47 s0 vdd up
-    t P47 s1 ncas dn
-    t P47 g0 pb dn
-    place P60 p 4 1 1
-    stripes P60 up {vdd btp}
-    t P60 g0 pb dn
-    place P5271 p 2 1 2
-    stripes P5271 up {tpr vdd bcn}
-    bar P5271 0 1 dn
-    t P5271 g0 pb dn
-    at 36
-    place DP1 p 6 0.15 1
-    short DP1 up
-    t DP1 s0 vdd up
-    place P32 p 6 0.15 1
-    join_sd P32 0 1
-    t P32 s0 idle up
-    t P32 g0 dnmh dn
-    place P33 p 6 0.15 1
-    join_sd P33 0 1
-    t P33 s0 idle up
-    t P33 g0 dnih dn
-    place P31 p 6 0.15 1
-    stripes P31 up {idle ps}
-    t P31 g0 upil dn
-    place P30 p 6 0.15 1
-    stripes P30 up {ps vctrl}
-    t P30 g0 upml dn
-    place DP2 p 6 0.15 1
-    short DP2 up
-    t DP2 s0 vdd up
-    place P43 p 6 0.15 1 2.0
-    stripes P43 up {rps rep}
-    t P43 g0 vss dn
-    place P86 p 1 0.15 1 2.0
-    stripes P86 up {vdd b0n}
-    t P86 g0 b0 dn
-    place P87 p 1 0.15 1
-    stripes P87 up {vdd b1n}
-    t P87 g0 b1 dn
-    place P5051 p 4 1 2
-    t P5051 s0 ear dn
-    t P5051 s1 tpr up
-    t P5051 s2 ebr dn
-    t P5051 g0 rep dn
-    t P5051 g1 vctrl dn
-    place P5355 p 2 1 2
-    stripes P5355 up {- vdd ndrv}
-    bar P5355 0 1 dn
-    tie P5355 0 0 dn
-    t P5355 g0 dar dn
-    place P5458 p 2 1 2
-    stripes P5458 up {- vdd}
-    t P5458 s2 fbr dn
-    bar P5458 0 1 dn
-    tie P5458 0 0 dn
-    t P5458 g0 dbr dn
-    place P5657 p 2 1 2
-    stripes P5657 up {- vdd ndrv}
-    bar P5657 0 1 dn
-    tie P5657 0 0 dn
-    t P5657 g0 far dn
-
-    # Small nfets, switch quad under the pfet quad so that each gate pair meets on one track
-    row sn n 3 dn
-    place N71 n 0.7 8 1 0
-    stripes N71 dn {vss bcn}
-    tie N71 0 1 up
-    place N47 n 0.5 6 1
-    stripes N47 dn {vss ncas}
-    tie N47 0 1 up
-    place N60 n 2 1 1
-    stripes N60 dn {vss btn}
-    t N60 g0 nb up
-    place N46 n 1 1 1
-    stripes N46 dn {vss pcas}
-    t N46 g0 nb up
-    place N65 n 1 1 3
-    stripes N65 dn {bpt vss bpt vss}
-    bar N65 0 2 up
-    t N65 g1 nb up
-    place N7052 n 1 1 2
-    stripes N7052 dn {bcp vss tnr}
-    bar N7052 0 1 up
-    t N7052 g0 nb up
-    at 36
-    place DN1 n 3 0.15 1
-    short DN1 dn
-    t DN1 s0 vss dn
-    place N30 n 3 0.15 1
-    stripes N30 dn {ns vctrl}
-    t N30 g0 dnmh up
-    place N31 n 3 0.15 1
-    stripes N31 dn {ns idle}
-    t N31 g0 dnih up
-    place N33 n 3 0.15 1
-    join_sd N33 0 1
-    t N33 s0 idle dn
-    t N33 g0 upil up
-    place N32 n 3 0.15 1
-    join_sd N32 0 1
-    t N32 s0 idle dn
-    t N32 g0 upml up
-    place DN2 n 3 0.15 1
-    short DN2 dn
-    t DN2 s0 vss dn
-    place N43 n 3 0.15 1 3.0
-    stripes N43 dn {rns rep}
-    t N43 g0 vdd up
-    place N5051 n 2 1 2
-    t N5051 s0 dar up
-    t N5051 s1 tnr dn
-    t N5051 s2 dbr up
-    t N5051 g0 rep up
-    t N5051 g1 vctrl up
-    place N5355 n 1 1 2
-    stripes N5355 dn {- vss ndrv}
-    bar N5355 0 1 up
-    tie N5355 0 0 up
-    t N5355 g0 ear up
-    place N5456 n 1 1 2
-    stripes N5456 dn {- vss}
-    t N5456 s2 far up
-    bar N5456 0 1 up
-    tie N5456 0 0 up
-    t N5456 g0 ebr up
-    place N5857 n 1 1 2
-    stripes N5857 dn {- vss ndrv}
-    bar N5857 0 1 up
-    tie N5857 0 0 up
-    t N5857 g0 fbr up
 
     # Pump nfet mirrors MN41/MN42 and their cascodes MN44/MN45
     row bn n 8 dn
