@@ -612,7 +612,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     # rose over the whole pump before, and that load moved the extracted
     # static error by about +15 ps.
     # Small nfets, switch quad over the pfet quad
-    row sn n 3 dn
+    row sn n 4 dn
     place N71 n 0.7 8 1 0
     stripes N71 dn {vss bcn}
     tie N71 0 1 up
@@ -654,6 +654,11 @@ proc pump::draw {{cellname pdcp_pump}} {
     place DN2 n 3 0.15 1
     short DN2 dn
     t DN2 s0 vss dn
+    # The cascode sits beside its switches, so that ns stays short
+    place N44 n 4 0.5 2 1.2
+    stripes N44 dn {ns nm ns}
+    bar N44 0 1 up
+    t N44 g0 ncas up
     place N43 n 3 0.15 1 3.0
     stripes N43 dn {rns rep}
     t N43 g0 vdd up
@@ -681,7 +686,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     t N5857 g0 fbr up
 
     # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
-    row sp p 6 up
+    row sp p 8 up
     place P70 p 2 16 1 0
     stripes P70 up {vdd bcp}
     tie P70 0 1 dn
@@ -720,6 +725,11 @@ proc pump::draw {{cellname pdcp_pump}} {
     place DP2 p 6 0.15 1
     short DP2 up
     t DP2 s0 vdd up
+    # The cascode sits beside its switches, so that ps stays short
+    place P44 p 8 0.5 2 1.2
+    stripes P44 up {ps pm ps}
+    bar P44 0 1 dn
+    t P44 g0 pcas dn
     place P43 p 6 0.15 1 2.0
     stripes P43 up {rps rep}
     t P43 g0 vss dn
@@ -789,10 +799,6 @@ proc pump::draw {{cellname pdcp_pump}} {
     }
     tie GA 0 0 up
     tie GA 9 10 up
-    place P44 p 8 0.5 2 1.5
-    stripes P44 up {ps pm ps}
-    bar P44 0 1 dn
-    t P44 g0 pcas dn
     place P45 p 8 0.5 2 1.5
     stripes P45 up {rps rpm rps}
     bar P45 0 1 dn
@@ -843,10 +849,6 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie NA 0 0 dn
     tie NA 13 14 dn
     t NA g6 ndrv up
-    place N44 n 4 0.5 2 1.5
-    stripes N44 dn {ns nm ns}
-    bar N44 0 1 up
-    t N44 g0 ncas up
     place N45 n 4 0.5 2 1.5
     stripes N45 dn {rns rnm rns}
     bar N45 0 1 up
