@@ -610,7 +610,7 @@ proc pump::draw {{cellname pdcp_pump}} {
 
     # The switch rows are the top rows, next to the front end.  Their inputs
     # rose over the whole pump before, and that load moved the extracted
-    # static error by about +15 ps.
+    # static error at mid-window by 15 to 20 ps.
     # Small nfets, switch quad over the pfet quad
     row sn n 4 dn
     place N71 n 0.7 8 1 0
