@@ -635,7 +635,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie MC 0 0 up
     t MC g6 pbig up
 
-    # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), MP44/MP45 cascodes
+    # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), pump cascodes, MP72
     row g1 p 8 up
     place GA p 8 4 10 0
     stripes GA dn [fingers btp {bga bgb bgb bga} {btp btp}]
@@ -658,6 +658,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     bar P72 0 3 up
     t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
 
+    # Second half of the pair, half a finger over, and the buffer's MP66/MP67
     row g2 p 8 up 2.145
     place GB p 8 4 10 0
     stripes GB dn [fingers btp {bgb bga bga bgb} {btp btp}]
