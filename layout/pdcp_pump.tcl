@@ -5,6 +5,7 @@
 namespace eval pump {
     variable ports    {vdd vss vctrl upml upil dnmh dnih b0 b1 pb nb}
     variable lifted   {upml upil dnmh dnih}
+    variable quiet    {vctrl}
     variable verbose  0
     variable margin   0.6
     variable pitch    0.7
@@ -235,6 +236,7 @@ proc pump::build {cellname caps} {
     variable points
     variable ports
     variable lifted
+    variable quiet
     variable verbose
     variable margin
     variable pitch
@@ -331,23 +333,27 @@ proc pump::build {cellname caps} {
     set keep_hi [expr {[tcl::mathfunc::max {*}[dict values $lift_x]] + 4.0}]
     set riser_x(vdd) [expr {round(($keep_lo - 0.8) * 10) / 10.0}]
     set riser_x(vss) [expr {round(($keep_hi + 0.8) * 10) / 10.0}]
-    set taken [list $riser_x(vdd) $riser_x(vss)]
-    foreach cp $cap_plates {lappend taken [lindex $cp 5] [lindex $cp 8]}
+    # vctrl goes first and keeps its neighbours three pitches away.
+    set taken [list $riser_x(vdd) vdd $riser_x(vss) vss]
+    foreach cp $cap_plates {lappend taken [lindex $cp 5] cap [lindex $cp 8] cap}
     set order {}
     dict for {net x} $wanted {
-        if {$net ni {vdd vss}} {lappend order [list $net $x]}
+        if {$net ni {vdd vss}} {lappend order [list $net [expr {$net in $quiet ? -1e6 : $x}] $x]}
     }
     foreach item [lsort -real -index 1 $order] {
-        lassign $item net x
+        lassign $item net rank x
         set x [expr {round(max($x, $x0 + 1.0) * 10) / 10.0}]
         for {set k 0} {1} {incr k} {
             set try [expr {$x + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
             set free [expr {$try > $x0 + 0.5 && ($try < $keep_lo || $try > $keep_hi)}]
-            foreach t $taken {if {abs($t - $try) < 0.8} {set free 0}}
+            foreach {t other} $taken {
+                set space [expr {($net in $quiet || $other in $quiet) && $other ni {vdd vss} ? 2.4 : 0.8}]
+                if {abs($t - $try) < $space} {set free 0}
+            }
             if {$free} break
         }
         set riser_x($net) $try
-        lappend taken $try
+        lappend taken $try $net
     }
 
     # Tracks: nets from the row above first, shared nets, then nets from the row below
@@ -449,16 +455,22 @@ proc pump::build {cellname caps} {
         }
     }
 
-    # Wells and taps
-    set p_top -1e9
-    set p_bottom 1e9
+    # Wells over each run of pfet rows, and taps
+    set wells {}
+    set previous n
+    foreach r $rows {
+        lassign $r name kind
+        if {$kind eq "p" && $previous ne "p"} {lappend wells [list $row_top($name) $row_bottom($name)]}
+        if {$kind eq "p"} {lset wells end 1 $row_bottom($name)}
+        set previous $kind
+    }
+    foreach well $wells {
+        lassign $well top bottom
+        rect nwell [expr {$x0 - 0.2}] [expr {$bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$top + 0.1}]
+    }
     set joins {}
     foreach r $rows {
         lassign $r name kind wmax tap
-        if {$kind eq "p"} {
-            set p_top [expr {max($p_top, $row_top($name))}]
-            set p_bottom [expr {min($p_bottom, $row_bottom($name))}]
-        }
         if {$tap eq "none"} continue
         set sign [expr {$tap eq "up" ? 1 : -1}]
         set yt [expr {$row_y($name) + $sign * ($wmax / 2.0 + $margin + 0.45)}]
@@ -473,9 +485,6 @@ proc pump::build {cellname caps} {
         rect mcon [expr {$xa + 0.2}] [expr {$yt - 0.085}] [expr {$xb - 0.2}] [expr {$yt + 0.085}]
         rect m1 [expr {$xa + 0.14}] [expr {$yt - 0.145}] [expr {$xb - 0.14}] [expr {$yt + 0.145}]
         lappend joins [list $net [expr {$xa + 0.14}] [expr {$xb - 0.14}] $yt]
-    }
-    if {$p_top > $p_bottom} {
-        rect nwell [expr {$x0 - 0.2}] [expr {$p_bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$p_top + 0.1}]
     }
 
     # Recorded metal
@@ -607,90 +616,6 @@ proc pump::stripes {name dir nets} {
 proc pump::draw {{cellname pdcp_pump}} {
     variable margin
     reset
-
-    # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
-    row m1 p 8 up
-    place MA p 8 4 16 0
-    stripes MA up [fingers vdd {pbig pm rpm pbig rpm pm pbig} {vdd vdd}]
-    bar MA 1 14 dn
-    tie MA 0 0 up
-    tie MA 15 16 up
-
-    # Second row, half a finger to the right, shares the gate slab
-    row m2 p 8 dn 2.145
-    place MB p 8 4 16 0
-    stripes MB dn [fingers vdd {pm rpm pbig pm pbig rpm pm} {vdd vdd}]
-    bar MB 1 14 up
-    tie MB 0 0 dn
-    tie MB 15 16 dn
-    set h [pad_half MA]
-    op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 14] + $h}] [pad_bottom MB] m1 m2
-    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 14] + $h}] [expr {-4.15 - $margin}] m1
-
-    # Third row ends in MP40's odd finger, whose outer dummy sits on pbig
-    row m3 p 8 up 1.0
-    place MC p 8 4 13 0
-    stripes MC dn [fingers vdd {rpm pbig pm rpm pbig} {vdd pbig pbig}]
-    bar MC 1 12 up
-    tie MC 0 0 up
-    t MC g6 pbig up
-
-    # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), pump cascodes, MP72
-    row g1 p 8 up
-    place GA p 8 4 10 0
-    stripes GA dn [fingers btp {bga bgb bgb bga} {btp btp}]
-    foreach {k d} {1 idle 3 vctrl 5 vctrl 7 idle} {
-        bar GA $k [expr {$k + 1}] up
-        t GA g$k $d up [expr {[pitch GA] / 2.0}]
-    }
-    tie GA 0 0 up
-    tie GA 9 10 up
-    place P44 p 8 0.5 2 1.5
-    stripes P44 up {ps pm ps}
-    bar P44 0 1 dn
-    t P44 g0 pcas dn
-    place P45 p 8 0.5 2 1.5
-    stripes P45 up {rps rpm rps}
-    bar P45 0 1 dn
-    t P45 g0 pcas dn
-    place P72 p 8 0.5 4 1.5
-    stripes P72 dn {vdd idle vdd idle vdd}
-    bar P72 0 3 up
-    t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
-
-    # Second half of the pair, half a finger over, and the buffer's MP66/MP67
-    row g2 p 8 up 2.145
-    place GB p 8 4 10 0
-    stripes GB dn [fingers btp {bgb bga bga bgb} {btp btp}]
-    foreach {k d} {1 vctrl 3 idle 5 idle 7 vctrl} {
-        bar GB $k [expr {$k + 1}] up
-        t GB g$k $d up [expr {[pitch GB] / 2.0}]
-    }
-    tie GB 0 0 up
-    tie GB 9 10 up
-    place P66 p 8 0.5 1 1.5
-    stripes P66 dn {boa bfa}
-    t P66 g0 bcp up
-    place P67 p 8 0.5 1 1.2
-    stripes P67 dn {bo1 bfb}
-    t P67 g0 bcp up
-
-    # Idle buffer loads MP63/MP64 and diode MP65, common centroid over two rows
-    row la p 8 up
-    place LA p 8 8 8 0
-    stripes LA up {vdd vdd bfa vdd bfb vdd bpt vdd vdd}
-    bar LA 1 6 dn
-    tie LA 0 0 up
-    tie LA 7 8 up
-    row lb p 8 dn
-    place LB p 8 8 8 0
-    stripes LB dn {vdd vdd bpt vdd bfb vdd bfa vdd vdd}
-    bar LB 1 6 up
-    tie LB 0 0 dn
-    tie LB 7 8 dn
-    set h [pad_half LA]
-    op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
-    point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] [expr {-4.15 - $margin}] la
 
     # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
     row sp p 6 up
@@ -832,6 +757,90 @@ proc pump::draw {{cellname pdcp_pump}} {
     bar N5857 0 1 up
     tie N5857 0 0 up
     t N5857 g0 fbr up
+
+    # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
+    row m1 p 8 up
+    place MA p 8 4 16 0
+    stripes MA up [fingers vdd {pbig pm rpm pbig rpm pm pbig} {vdd vdd}]
+    bar MA 1 14 dn
+    tie MA 0 0 up
+    tie MA 15 16 up
+
+    # Second row, half a finger to the right, shares the gate slab
+    row m2 p 8 dn 2.145
+    place MB p 8 4 16 0
+    stripes MB dn [fingers vdd {pm rpm pbig pm pbig rpm pm} {vdd vdd}]
+    bar MB 1 14 up
+    tie MB 0 0 dn
+    tie MB 15 16 dn
+    set h [pad_half MA]
+    op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 14] + $h}] [pad_bottom MB] m1 m2
+    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 14] + $h}] [expr {-4.15 - $margin}] m1
+
+    # Third row ends in MP40's odd finger, whose outer dummy sits on pbig
+    row m3 p 8 up 1.0
+    place MC p 8 4 13 0
+    stripes MC dn [fingers vdd {rpm pbig pm rpm pbig} {vdd pbig pbig}]
+    bar MC 1 12 up
+    tie MC 0 0 up
+    t MC g6 pbig up
+
+    # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), pump cascodes, MP72
+    row g1 p 8 up
+    place GA p 8 4 10 0
+    stripes GA dn [fingers btp {bga bgb bgb bga} {btp btp}]
+    foreach {k d} {1 idle 3 vctrl 5 vctrl 7 idle} {
+        bar GA $k [expr {$k + 1}] up
+        t GA g$k $d up [expr {[pitch GA] / 2.0}]
+    }
+    tie GA 0 0 up
+    tie GA 9 10 up
+    place P44 p 8 0.5 2 1.5
+    stripes P44 up {ps pm ps}
+    bar P44 0 1 dn
+    t P44 g0 pcas dn
+    place P45 p 8 0.5 2 1.5
+    stripes P45 up {rps rpm rps}
+    bar P45 0 1 dn
+    t P45 g0 pcas dn
+    place P72 p 8 0.5 4 1.5
+    stripes P72 dn {vdd idle vdd idle vdd}
+    bar P72 0 3 up
+    t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
+
+    # Second half of the pair, half a finger over, and the buffer's MP66/MP67
+    row g2 p 8 up 2.145
+    place GB p 8 4 10 0
+    stripes GB dn [fingers btp {bgb bga bga bgb} {btp btp}]
+    foreach {k d} {1 vctrl 3 idle 5 idle 7 vctrl} {
+        bar GB $k [expr {$k + 1}] up
+        t GB g$k $d up [expr {[pitch GB] / 2.0}]
+    }
+    tie GB 0 0 up
+    tie GB 9 10 up
+    place P66 p 8 0.5 1 1.5
+    stripes P66 dn {boa bfa}
+    t P66 g0 bcp up
+    place P67 p 8 0.5 1 1.2
+    stripes P67 dn {bo1 bfb}
+    t P67 g0 bcp up
+
+    # Idle buffer loads MP63/MP64 and diode MP65, common centroid over two rows
+    row la p 8 up
+    place LA p 8 8 8 0
+    stripes LA up {vdd vdd bfa vdd bfb vdd bpt vdd vdd}
+    bar LA 1 6 dn
+    tie LA 0 0 up
+    tie LA 7 8 up
+    row lb p 8 dn
+    place LB p 8 8 8 0
+    stripes LB dn {vdd vdd bpt vdd bfb vdd bfa vdd vdd}
+    bar LB 1 6 up
+    tie LB 0 0 dn
+    tie LB 7 8 dn
+    set h [pad_half LA]
+    op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
+    point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] [expr {-4.15 - $margin}] la
 
     # Pump nfet mirrors MN41/MN42 and their cascodes MN44/MN45
     row bn n 8 dn
