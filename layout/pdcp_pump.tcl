@@ -5,6 +5,7 @@
 namespace eval pump {
     variable ports    {vdd vss vctrl upml upil dnmh dnih b0 b1 pb nb}
     variable lifted   {upml upil dnmh dnih}
+    variable quiet    {vctrl}
     variable verbose  0
     variable margin   0.6
     variable pitch    0.7
@@ -235,6 +236,7 @@ proc pump::build {cellname caps} {
     variable points
     variable ports
     variable lifted
+    variable quiet
     variable verbose
     variable margin
     variable pitch
@@ -331,23 +333,27 @@ proc pump::build {cellname caps} {
     set keep_hi [expr {[tcl::mathfunc::max {*}[dict values $lift_x]] + 4.0}]
     set riser_x(vdd) [expr {round(($keep_lo - 0.8) * 10) / 10.0}]
     set riser_x(vss) [expr {round(($keep_hi + 0.8) * 10) / 10.0}]
-    set taken [list $riser_x(vdd) $riser_x(vss)]
-    foreach cp $cap_plates {lappend taken [lindex $cp 5] [lindex $cp 8]}
+    # vctrl goes first and keeps its neighbours three pitches away.
+    set taken [list $riser_x(vdd) vdd $riser_x(vss) vss]
+    foreach cp $cap_plates {lappend taken [lindex $cp 5] cap [lindex $cp 8] cap}
     set order {}
     dict for {net x} $wanted {
-        if {$net ni {vdd vss}} {lappend order [list $net $x]}
+        if {$net ni {vdd vss}} {lappend order [list $net [expr {$net in $quiet ? -1e6 : $x}] $x]}
     }
     foreach item [lsort -real -index 1 $order] {
-        lassign $item net x
+        lassign $item net rank x
         set x [expr {round(max($x, $x0 + 1.0) * 10) / 10.0}]
         for {set k 0} {1} {incr k} {
             set try [expr {$x + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
             set free [expr {$try > $x0 + 0.5 && ($try < $keep_lo || $try > $keep_hi)}]
-            foreach t $taken {if {abs($t - $try) < 0.8} {set free 0}}
+            foreach {t other} $taken {
+                set space [expr {($net in $quiet || $other in $quiet) && $other ni {vdd vss} ? 2.4 : 0.8}]
+                if {abs($t - $try) < $space} {set free 0}
+            }
             if {$free} break
         }
         set riser_x($net) $try
-        lappend taken $try
+        lappend taken $try $net
     }
 
     # Tracks: nets from the row above first, shared nets, then nets from the row below
@@ -449,16 +455,22 @@ proc pump::build {cellname caps} {
         }
     }
 
-    # Wells and taps
-    set p_top -1e9
-    set p_bottom 1e9
+    # Wells over each run of pfet rows, and taps
+    set wells {}
+    set previous n
+    foreach r $rows {
+        lassign $r name kind
+        if {$kind eq "p" && $previous ne "p"} {lappend wells [list $row_top($name) $row_bottom($name)]}
+        if {$kind eq "p"} {lset wells end 1 $row_bottom($name)}
+        set previous $kind
+    }
+    foreach well $wells {
+        lassign $well top bottom
+        rect nwell [expr {$x0 - 0.2}] [expr {$bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$top + 0.1}]
+    }
     set joins {}
     foreach r $rows {
         lassign $r name kind wmax tap
-        if {$kind eq "p"} {
-            set p_top [expr {max($p_top, $row_top($name))}]
-            set p_bottom [expr {min($p_bottom, $row_bottom($name))}]
-        }
         if {$tap eq "none"} continue
         set sign [expr {$tap eq "up" ? 1 : -1}]
         set yt [expr {$row_y($name) + $sign * ($wmax / 2.0 + $margin + 0.45)}]
@@ -473,9 +485,6 @@ proc pump::build {cellname caps} {
         rect mcon [expr {$xa + 0.2}] [expr {$yt - 0.085}] [expr {$xb - 0.2}] [expr {$yt + 0.085}]
         rect m1 [expr {$xa + 0.14}] [expr {$yt - 0.145}] [expr {$xb - 0.14}] [expr {$yt + 0.145}]
         lappend joins [list $net [expr {$xa + 0.14}] [expr {$xb - 0.14}] $yt]
-    }
-    if {$p_top > $p_bottom} {
-        rect nwell [expr {$x0 - 0.2}] [expr {$p_bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$p_top + 0.1}]
     }
 
     # Recorded metal
@@ -608,83 +617,6 @@ proc pump::draw {{cellname pdcp_pump}} {
     variable margin
     reset
 
-    # The switch rows are the top rows, next to the front end.  Their inputs
-    # rose over the whole pump before, and that load moved the extracted
-    # static error at mid-window by 15 to 20 ps.
-    # Small nfets, switch quad over the pfet quad
-    row sn n 4 dn
-    place N71 n 0.7 8 1 0
-    stripes N71 dn {vss bcn}
-    tie N71 0 1 up
-    place N47 n 0.5 6 1
-    stripes N47 dn {vss ncas}
-    tie N47 0 1 up
-    place N60 n 2 1 1
-    stripes N60 dn {vss btn}
-    t N60 g0 nb up
-    place N46 n 1 1 1
-    stripes N46 dn {vss pcas}
-    t N46 g0 nb up
-    place N65 n 1 1 3
-    stripes N65 dn {bpt vss bpt vss}
-    bar N65 0 2 up
-    t N65 g1 nb up
-    place N7052 n 1 1 2
-    stripes N7052 dn {bcp vss tnr}
-    bar N7052 0 1 up
-    t N7052 g0 nb up
-    at 36
-    place DN1 n 3 0.15 1
-    short DN1 dn
-    t DN1 s0 vss dn
-    place N30 n 3 0.15 1
-    stripes N30 dn {ns vctrl}
-    t N30 g0 dnmh up
-    place N31 n 3 0.15 1
-    stripes N31 dn {ns idle}
-    t N31 g0 dnih up
-    place N33 n 3 0.15 1
-    join_sd N33 0 1
-    t N33 s0 idle dn
-    t N33 g0 upil up
-    place N32 n 3 0.15 1
-    join_sd N32 0 1
-    t N32 s0 idle dn
-    t N32 g0 upml up
-    place DN2 n 3 0.15 1
-    short DN2 dn
-    t DN2 s0 vss dn
-    # The cascode sits beside its switches, so that ns stays short
-    place N44 n 4 0.5 2 1.2
-    stripes N44 dn {ns nm ns}
-    bar N44 0 1 up
-    t N44 g0 ncas up
-    place N43 n 3 0.15 1 3.0
-    stripes N43 dn {rns rep}
-    t N43 g0 vdd up
-    place N5051 n 2 1 2
-    t N5051 s0 dar up
-    t N5051 s1 tnr dn
-    t N5051 s2 dbr up
-    t N5051 g0 rep up
-    t N5051 g1 vctrl up
-    place N5355 n 1 1 2
-    stripes N5355 dn {- vss ndrv}
-    bar N5355 0 1 up
-    tie N5355 0 0 up
-    t N5355 g0 ear up
-    place N5456 n 1 1 2
-    stripes N5456 dn {- vss}
-    t N5456 s2 far up
-    bar N5456 0 1 up
-    tie N5456 0 0 up
-    t N5456 g0 ebr up
-    place N5857 n 1 1 2
-    stripes N5857 dn {- vss ndrv}
-    bar N5857 0 1 up
-    tie N5857 0 0 up
-    t N5857 g0 fbr up
-
     # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
     row sp p 8 up
     place P70 p 2 16 1 0
@@ -762,6 +694,80 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie P5657 0 0 dn
     t P5657 g0 far dn
 
+    # Small nfets, switch quad under the pfet quad so that each gate pair meets on one track
+    row sn n 4 dn
+    place N71 n 0.7 8 1 0
+    stripes N71 dn {vss bcn}
+    tie N71 0 1 up
+    place N47 n 0.5 6 1
+    stripes N47 dn {vss ncas}
+    tie N47 0 1 up
+    place N60 n 2 1 1
+    stripes N60 dn {vss btn}
+    t N60 g0 nb up
+    place N46 n 1 1 1
+    stripes N46 dn {vss pcas}
+    t N46 g0 nb up
+    place N65 n 1 1 3
+    stripes N65 dn {bpt vss bpt vss}
+    bar N65 0 2 up
+    t N65 g1 nb up
+    place N7052 n 1 1 2
+    stripes N7052 dn {bcp vss tnr}
+    bar N7052 0 1 up
+    t N7052 g0 nb up
+    at 36
+    place DN1 n 3 0.15 1
+    short DN1 dn
+    t DN1 s0 vss dn
+    place N30 n 3 0.15 1
+    stripes N30 dn {ns vctrl}
+    t N30 g0 dnmh up
+    place N31 n 3 0.15 1
+    stripes N31 dn {ns idle}
+    t N31 g0 dnih up
+    place N33 n 3 0.15 1
+    join_sd N33 0 1
+    t N33 s0 idle dn
+    t N33 g0 upil up
+    place N32 n 3 0.15 1
+    join_sd N32 0 1
+    t N32 s0 idle dn
+    t N32 g0 upml up
+    place DN2 n 3 0.15 1
+    short DN2 dn
+    t DN2 s0 vss dn
+    # The cascode sits beside its switches, so that ns stays short
+    place N44 n 4 0.5 2 1.2
+    stripes N44 dn {ns nm ns}
+    bar N44 0 1 up
+    t N44 g0 ncas up
+    place N43 n 3 0.15 1 3.0
+    stripes N43 dn {rns rep}
+    t N43 g0 vdd up
+    place N5051 n 2 1 2
+    t N5051 s0 dar up
+    t N5051 s1 tnr dn
+    t N5051 s2 dbr up
+    t N5051 g0 rep up
+    t N5051 g1 vctrl up
+    place N5355 n 1 1 2
+    stripes N5355 dn {- vss ndrv}
+    bar N5355 0 1 up
+    tie N5355 0 0 up
+    t N5355 g0 ear up
+    place N5456 n 1 1 2
+    stripes N5456 dn {- vss}
+    t N5456 s2 far up
+    bar N5456 0 1 up
+    tie N5456 0 0 up
+    t N5456 g0 ebr up
+    place N5857 n 1 1 2
+    stripes N5857 dn {- vss ndrv}
+    bar N5857 0 1 up
+    tie N5857 0 0 up
+    t N5857 g0 fbr up
+
     # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
     row m1 p 8 up
     place MA p 8 4 16 0
@@ -789,7 +795,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     tie MC 0 0 up
     t MC g6 pbig up
 
-    # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), MP44/MP45 cascodes
+    # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), pump cascodes, MP72
     row g1 p 8 up
     place GA p 8 4 10 0
     stripes GA dn [fingers btp {bga bgb bgb bga} {btp btp}]
@@ -808,6 +814,7 @@ proc pump::draw {{cellname pdcp_pump}} {
     bar P72 0 3 up
     t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
 
+    # Second half of the pair, half a finger over, and the buffer's MP66/MP67
     row g2 p 8 up 2.145
     place GB p 8 4 10 0
     stripes GB dn [fingers btp {bgb bga bga bgb} {btp btp}]
