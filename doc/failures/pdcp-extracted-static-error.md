@@ -30,13 +30,14 @@ does not matter at mid-window, but it does at 0.8 vdd in code 3, where halving t
 from -19.8 to -13.7 ps.
 
 ## Fix
-The switch rows are now the top rows of the pump, directly under the front end, which cut the switch inputs to about
-21 fF each. The cascodes MP44 and MN44 were moved beside their switches, which cut ps from 23 to 11 fF and ns from 30
-to 8 fF, while pm and nm, which stay nearly still, took the longer routes. DRC (Magic and KLayout) stays clean and LVS
-matched, with the area at 18650 um2 (78.5 x 237.6 um).
+The switch rows are now the top rows of the pump, directly under the front end (the pump's own branch made the
+same move at the same time, and the merge keeps its version with its vctrl riser spacing). The switch inputs came down to
+about 19 fF each. The cascodes MP44 and MN44 were then moved beside their switches, which cut ps from 23 to 11 fF and
+ns from 30 to 10 fF, while pm and nm, which stay nearly still, took the longer routes. DRC (Magic and KLayout) stays
+clean and LVS matched, with the area at 17980 um2 (75.0 x 239.7 um) on the merge 08d270b.
 
-The mid-window points now come within 2.4 ps of the schematic at tt. Note that the switch inputs still carry about
-21 fF each, so the match rests partly on their shift cancelling that of the front end's up and dn nets, which was not
+The mid-window points now come within 1 ps of the schematic at tt. Note that the switch inputs still carry about
+19 fF each, so the match rests partly on their shift cancelling that of the front end's up and dn nets, which was not
 split again after the fix. The window-edge points are still off, most at 0.8 vdd.
 
 ## Runs
@@ -54,3 +55,5 @@ and code 3 at 0.5 vdd, code 1 at 0.2 vdd and code 3 at 0.8 vdd) in ps.
 | 5632f99, switch rows on top                 | ss     |  -0.63 |  -4.28 |  9.14 | -23.13 |
 | 5632f99, switch rows on top                 | ff     |  -5.82 |  -5.29 |  3.40 | -16.41 |
 | 253d97c, cascodes beside the switches       | tt     |  -2.20 |  -4.90 |  2.29 | -13.39 |
+| 253d97c, cascodes beside the switches       | ss     |   0.71 |  -3.62 |  7.22 | -15.87 |
+| 253d97c, cascodes beside the switches       | ff     |  -7.27 |  -8.57 | -3.05 | -12.03 |
