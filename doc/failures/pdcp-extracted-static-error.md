@@ -30,8 +30,8 @@ does not matter at mid-window, but it does at 0.8 vdd in code 3, where halving t
 from -19.8 to -13.7 ps.
 
 ## Fix
-The switch rows are now the top rows of the pump, directly under the front end (the pump's own branch made the
-same move at the same time, and the merge keeps its version with its vctrl riser spacing). The switch inputs came down to
+The switch rows are now the top rows of the pump, directly under the front end (the pump's own branch made the same
+move at the same time, and the merge keeps its version with its vctrl riser spacing). The switch inputs came down to
 about 19 fF each. The cascodes MP44 and MN44 were then moved beside their switches, which cut ps from 23 to 11 fF and
 ns from 30 to 10 fF, while pm and nm, which stay nearly still, took the longer routes. DRC (Magic and KLayout) stays
 clean and LVS matched, with the area at 17980 um2 (75.0 x 239.7 um) on the merge 08d270b.
@@ -57,3 +57,7 @@ and code 3 at 0.5 vdd, code 1 at 0.2 vdd and code 3 at 0.8 vdd) in ps.
 | 253d97c, cascodes beside the switches       | tt     |  -2.20 |  -4.90 |  2.29 | -13.39 |
 | 253d97c, cascodes beside the switches       | ss     |   0.71 |  -3.62 |  7.22 | -15.87 |
 | 253d97c, cascodes beside the switches       | ff     |  -7.27 |  -8.57 | -3.05 | -12.03 |
+| 08d270b, merge with the pump's own branch   | tt     |  -1.73 |  -3.39 |  1.45 | -11.44 |
+| 08d270b, merge with the pump's own branch   | ss     |   0.61 |  -2.10 |  4.65 |    -   |
+
+The ss high point of 08d270b was still running when this note was written, and ff was not run on it.
