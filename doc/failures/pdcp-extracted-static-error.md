@@ -58,6 +58,6 @@ and code 3 at 0.5 vdd, code 1 at 0.2 vdd and code 3 at 0.8 vdd) in ps.
 | 253d97c, cascodes beside the switches       | ss     |   0.71 |  -3.62 |  7.22 | -15.87 |
 | 253d97c, cascodes beside the switches       | ff     |  -7.27 |  -8.57 | -3.05 | -12.03 |
 | 08d270b, merge with the pump's own branch   | tt     |  -1.73 |  -3.39 |  1.45 | -11.44 |
-| 08d270b, merge with the pump's own branch   | ss     |   0.61 |  -2.10 |  4.65 |    -   |
+| 08d270b, merge with the pump's own branch   | ss     |   0.61 |  -2.10 |  4.65 | -14.24 |
 
-The ss high point of 08d270b was still running when this note was written, and ff was not run on it.
+The ff corner was not run on 08d270b. Mismatch samples were not run on any of these layouts.
