@@ -164,10 +164,17 @@ It runs the benches of `signoff/dll.toml` at the typical, slow and fast corners,
 asks for it, and holds each figure to the specification's limits in `signoff/dll.limits.toml`, a copy of the locked
 file. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`, with its reason, and the part is not released while a row stands there.
-`signoff/pdcp.limits.toml` is the locked row for the drawn comparator, which has no configuration of its own until the
-comparator is drawn.
+The comparator pdcp is drawn (section 9). `signoff/pdcp.toml` signs off the drawn block alone: it includes the locked
+`signoff/pdcp.limits.toml` (kind analog), runs Magic and KLayout DRC, Netgen LVS and a capacitance-only extraction,
+and runs the comparator bench on the extracted netlist at its two mid-window points, for the nominal corners and 30
+fixed-seed mismatch samples at each. In `signoff/dll.toml` pdcp carries its layout key, so every bench that uses it,
+the loop and the model included, simulates the extraction. The levels above carry no estimated wire load inside pdcp
+(their cw_* capacitors are wires between blocks), so none was removed. `make test` builds the layout and runs both
+configurations side by side.
 
-The planted faults are patches under tests/faults/ that signoff applies to a copy. The logic fault (a lock declared
+The planted faults are patches under tests/faults/ that signoff applies to a copy. Because the layout script reads
+every size and net from the schematic's netlist, a patch to the schematic rebuilds the drawn comparator with it
+(`make netlist layout`), so that the extraction that the benches simulate carries the fault too. The logic fault (a lock declared
 after 31 clean cycles) must fail logic_bench in every run. The circuit fault (every unit of the pump mirror thinned
 so that it copies the reference leg one to one, and K falls to about a quarter in every band) must fail
 loop_gain_min, and it runs in every CI run. It repeats the model bench at every corner, the only bench that prints
@@ -177,6 +184,14 @@ its pump tables, because the thinned mirror at code 2 and 0.2 vdd delivers more 
 The model now takes such a table as measured, so that a broken pump shows as a low or negative K instead of a bench
 that stops, and a table whose charge rises from end to end is still refused. On that model the patched copy gave
 k_min = 0.0160 at ff (band 3 at 1.30 V; commit c4b7d89, 20.8 CPU-minutes).
+
+The comparator fault leaves the delay-matching transmission gate (MP21a, MN21a) out of the UP path, in the schematic
+and in the drawn front end, so that the UP overlap latch gets its true input a gate delay before its complement. It
+must fail pdcp_static_error_corners. On a patched copy at tt the mid-window zero-charge points lie at −42.3 ps (code
+0) and −43.2 ps (code 3) on the schematic, outside the ±40 ps held offsets, so the bench prints no figure and the row
+fails; the 0.2 vdd point reads −37.3 ps (schematic, commit dcc4850). On the extraction of the layout of commit beda4e5 it read −37.2 ps at 0.2 vdd and
+again no mid-window figure. The layout fault leaves out the poly stub that joins the gate of the UP switch
+XMP30 to its upml wire, and LVS of `signoff/pdcp.toml` must fail.
 
 ## 5. Use
 
