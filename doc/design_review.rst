@@ -353,3 +353,76 @@ facts. Each fix is named with the run that covers it; the runs are schematic run
      - degrades the budget
      - The budget table lists those items as estimates, and each later change measures the whole run again.
      - timed clean-clone CI run at every release.
+
+5. The comparator before and after drawing
+==========================================
+
+The comparator was repaired where the review of the second release (M5, M6, P4) and the third issue's plan found it
+short, then drawn in Magic and extracted. The cases below name the run that covers each fix. Schematic runs are
+``signoff sim`` runs of 22 December 2026; extracted runs simulate the capacitance-only extraction of the drawn pdcp
+with every other cell from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R36
+     - At the ends of the tracking range one steering-switch pair runs in saturation (MN30 to MN33 at 0.8 vdd,
+       MP30 to MP33 at 0.2 vdd), so its threshold mismatch moves the mirror drain behind it and the pump
+       current. 30 samples at tt read −30.2 to +30.7 ps at code 1, 0.2 vdd, and −42.2 to +29.8 ps at code 3,
+       0.8 vdd (mean ± 3σ), while only mid-window had a mismatch row.
+     - blocks static error at the window ends
+     - Cascodes MP44 and MN44 between the pump mirrors and their switches, MP45 and MN45 on the replica,
+       biased by two weak-diode legs from pb and nb. Own rows pdcp_mismatch_low and pdcp_mismatch_high hold
+       both ends to ±30 ps at mean ± 3σ over 30 samples (failure note "pdcp: mismatch spread at the ends of the
+       tracking range").
+     - Comparator bench, commit 55515d1, tt, 30 samples, schematic: −21.6 to +15.4 ps at mid-window,
+       −26.3 to +22.7 at 0.2 vdd, −27.5 to +19.7 at 0.8 vdd. MP41 leaves saturation at 0.8 vdd in codes 0 and 1
+       (pending pdcp_mirror_headroom).
+   * - R37
+     - A cheaper sample must not drop its worst case (P4): the tap buffers weigh twice as much at 75 MHz
+       slopes, the lowest pump code has the least current, and the window ends spread more than mid-window.
+     - degrades pdcp_static_error
+     - Every corner run and every sample runs four points in separate transients: code 0 at 0.5 vdd with
+       150 MHz slopes, code 3 at 0.5 vdd with 75 MHz slopes, code 1 at 0.2 vdd and code 3 at 0.8 vdd, both with
+       75 MHz slopes. A sweep of ten lock points under the same 30 samples (make pdcp-sweep, outside CI) shows
+       that these hold the worst spread (doc/pdcp_sweep.rst).
+     - make pdcp-sweep, schematic, commit @SWEEPCOMMIT@, tt, 30 samples.
+   * - R38
+     - The loop's taps balanced at −4.9, −7.3 and −11.8 ps (tt, ss, ff) where the comparator bench read a few
+       ps (M5). The loop deck ran at ngspice's default relative tolerance of 1e-3, the comparator bench at 1e-4,
+       and at ss the hold window was not settled after 55 cycles.
+     - degrades static_error margin, spur at ff
+     - The loop settles for 100 cycles, and the last 35, the hold window and the step run at 1e-4 (the paused
+       transient takes the new tolerance); the floating band plates start at their periodic level (failure
+       notes "Loop bench: the ff static error was mostly the solver's" and "Loop bench: the ss hold window was
+       read before the loop had settled"). The remaining 1 to 2 ps between loop and bench come from t8's slower edge in the line
+       (pending loop_tap_edge_skew).
+     - Loop bench, commit 370cd1b, schematic comparator: 3.56, 5.56 and 5.36 ps, spur −55.9, −56.2 and
+       −51.3 dBc at tt, ss and ff. With the extracted comparator: section 2 of the README.
+   * - R39
+     - The README said the UP and DN paths have the same gates and loads, but the UP overlap latch is a NOR and
+       the DN one a NAND, with a PMOS switch on UP and an NMOS one on DN (M6).
+     - minor (claims)
+     - The README states what is matched (flip-flops, reset, phase splitters, tap buffers, the drawn mirror
+       image of the front end) and what is complementary (latches, switches, mirrors, cascodes), and the
+       comparator bench prints the UP and DN pulse widths at zero pin error.
+     - Comparator bench, commit 55515d1, schematic, UP/DN widths at code 0: 233.7/235.1 ps at tt,
+       301.2/302.4 at ss, 186.2/188.0 at ff (code 3 within 0.2 ps of these).
+   * - R40
+     - On the first drawn pdcp the extracted error sat 15 to 19 ps above the schematic's at mid-window: the
+       four switch inputs rose about 100 µm side by side over the pump, about 30 fF each, and the UP and DN
+       latches, being complementary, slow down by different amounts under equal wiring.
+     - blocks pdcp_static_error on the extraction
+     - Switch rows at the top of the pump under the front end, cascodes MP44 and MN44 beside their switches,
+       vctrl kept clear of other risers (failure notes "pdcp layout: wiring on the switch inputs shifted the
+       extracted static error" and "pdcp pump layout: long switch-gate lines and a vctrl riser beside pbig
+       moved the static error").
+     - Comparator bench on the extraction, tt, no mismatch: 15.9 and 16.6 ps at mid-window on the layout of
+       beda4e5, −1.73 and −3.39 ps on 08d270b; 0.8 vdd still −11.4 ps against −2.7 on the schematic.
+       30 samples: README section 2.
