@@ -38,7 +38,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1100)
+    parser.add_argument("--width", type=int, default=500)
     arguments = parser.parse_args()
 
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
