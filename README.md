@@ -367,3 +367,66 @@ The jitter of a noiseless transient is never given as random jitter.
 ![Noise transfer at tt](doc/plots/noise_transfer.png)
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
+
+## 9. Comparator and its layout
+
+### 9.1 Circuit
+
+pdcp compares the rising edges of the tap buffers on t0 (ref) and t8 (fb) in two flip-flop paths that a shared
+reset gate clears, splits each flip-flop output into true and complement, and drives the pump's switches through an
+overlap latch on each side. The pump mirrors drive their switch pairs through cascodes (MP44 and MN44, with MP45 and
+MN45 on the replica), whose gates come from two weak-diode legs fed from pb and nb, so that the switches at the ends
+of the tracking range no longer set the pump current through the mirror's output resistance. The table below states
+which parts of the UP and DN paths are matched and which are complementary.
+
+| Part | UP and DN |
+|---|---|
+| Flip-flops (MP1 to MN10, a and b) | matched, same devices and sizes |
+| Reset gate (MP11, MP12, MN11 to MN14) | shared, with symmetric stacks |
+| Phase splitters (MP20, MN20, MP21, MN21, a and b) | matched |
+| Overlap latches | complementary: a NOR on UP, a NAND on DN |
+| Switches | complementary: MP30 and MP31 (W 6) on UP, MN30 and MN31 (W 3) on DN, each latch output loaded by the other type's dummy pair (MN32, MN33 and MP32, MP33) |
+| Mirrors and cascodes (MP41, MP44 against MN41, MN44) | complementary, balanced by the replica amplifier |
+| Idle buffer | shared by both switch pairs |
+| Tap buffers | matched: the same cell with the same load on p0 and p8 |
+
+The comparator bench prints the width of the UP and DN switch pulses at zero pin error. On the schematic (commit
+55515d1) they read 233.7 and 235.1 ps at tt, 301.2 and 302.4 ps at ss and 186.2 and 188.0 ps at ff in code 0, and code
+3 lies within 0.2 ps of these.
+
+### 9.2 Bench points
+
+Every corner run and every mismatch sample of the comparator bench runs four points, each in its own transient: code
+0 at 0.5 vdd with 150 MHz slopes and code 3 at 0.5 vdd with 75 MHz slopes (static_error_ps is the worse of the two),
+code 1 at 0.2 vdd and code 3 at 0.8 vdd, both with 75 MHz slopes (static_error_low_ps and static_error_high_ps). The
+window-edge points are the lowest pump codes whose line can lock there. A sweep of ten points under the same 30 samples
+(`make pdcp-sweep`, outside CI) is recorded in doc/pdcp_sweep.rst. `signoff/pdcp.toml` sets the variable
+pdcp_mid_window, which keeps the two mid-window points that its locked row reads.
+
+### 9.3 Layout
+
+pdcp is drawn in Magic by layout/pdcp.tcl, which builds the front end and the top cell and sources layout/pdcp_pump.tcl
+for the pump. Every device is the kit's own parametric cell, and every size and net is read from the schematic's
+netlist, so LVS sees what xschem wrote. `make layout` writes build/layout/pdcp.gds and the Magic cells in about 2 s;
+nothing of it is committed. The two scripts hold about 1700 lines between them, more than the short script that the
+plan asked for.
+
+The front end (the first 58 devices) is one PMOS row over one NMOS row, with the UP half to the left of the axis and
+the DN half its mirror image, so that every UP net has a DN twin of the same length, layer and track. The pump sits
+below it, with its switch rows on top, right under the front end, so that the four switch inputs stay about 20 µm
+long, and the cascodes MP44 and MN44 beside their switches. The large matched devices are placed in groups with
+dummies at both ends: the mirror family MP40 to MP42 interdigitated over three rows, the idle buffer's input pairs as
+ABBA over BAAB (PMOS) and ABBA (NMOS), its loads MP63 to MP65 in common centroid, MN41 and MN42 interdigitated, and the
+band units MN80, MN40, MN81 and MN72 in one finger row. The MIM capacitors C3, C1 and C2 form the bottom row.
+
+| Figure | Value |
+|---|---|
+| Size | 75.0 × 239.7 µm |
+| Area (signoff figure pdcp.area_um2) | @AREA@ µm² |
+| DRC (KLayout deck and Magic full rules) | 0 errors |
+| LVS (Netgen, after the merge of parallel devices and shorted dummies) | matched |
+| Extraction | capacitance only |
+
+![pdcp layout](doc/plots/pdcp_layout.png)
+
+The plot is generated from the GDS by layout/pdcp_plot.py (`make layout-plot`).
