@@ -202,10 +202,12 @@ from its xschem schematic and calls `make test`.
 | Command | What it does |
 |---|---|
 | `make run` | The delay line, the model and the closed loop on transistors at typical, their figures, and the plots in doc/plots/; it exits non-zero while a row misses at typical |
-| `make test` | pytest on the measurement code and the model, then `signoff run` whole on every configuration in signoff/, then the pending list |
+| `make test` | pytest on the measurement code and the model, the layout, then `signoff run` whole on every configuration in signoff/ (side by side), then the pending list |
 | `make sim BENCH=vcdl CORNER=ss` | One bench at one corner |
 | `make logic`, `make logic-synth` | The logic bench (cocotb on Icarus around the loop model), and a Yosys synthesis check of dll_ctrl |
 | `make crossings` | Each block's shortest bench at the corner crossings (outside CI), recorded in doc/crossings.rst |
+| `make layout`, `make layout-plot` | The drawn comparator in build/layout (GDS and Magic cells), and its plot in doc/plots/ |
+| `make pdcp-sweep` | The comparator bench under 30 mismatch samples at ten points of band code and vctrl (outside CI), recorded in doc/pdcp_sweep.rst |
 | `make loop75` | The loop bench at tt with a 75 MHz reference, its 100 ps step on transistors beside the model's (outside CI) |
 | `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
 | `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
@@ -276,10 +278,11 @@ Verilog, Yosys, the sky130A kit and `signoff` come with the machine.
 | xschem/ | One schematic a leaf cell, with the reason for each size beside the device |
 | spice/vcdl.sp, spice/dll_core.sp | Hand-written levels above the leaf cells, with estimated wire loads (cw_*) |
 | rtl/ | dll_ctrl in SystemVerilog, with its ports and registers |
+| layout/ | The Magic layout script of pdcp (front end and top in pdcp.tcl, pump in pdcp_pump.tcl) and its plot script |
 | benches/ | ngspice decks of the block benches, the model, loop and logic bench scripts, the crossings configuration, and the development deck under dev/ |
 | dllx4/ | Measurement code (edges, static error, spur, duty, power), the z-domain loop model, the jitter estimate and plots |
 | tests/ | pytest tests of the measurement code and the model, the cocotb bench and reset test of dll_ctrl under logic/, planted faults under faults/; self-made inputs in tests/cases/ |
-| signoff/ | Sign-off configuration, locked limits, pending list |
+| signoff/ | Sign-off configurations (dll.toml for the whole design, pdcp.toml for the drawn comparator), locked limits, pending list |
 | doc/ | Design review, results at the corner crossings, design failures met on the way, plots |
 
 ## 7. Loop bench
