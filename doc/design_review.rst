@@ -390,9 +390,10 @@ with every other cell from its schematic.
      - degrades pdcp_static_error
      - Every corner run and every sample runs four points in separate transients: code 0 at 0.5 vdd with
        150 MHz slopes, code 3 at 0.5 vdd with 75 MHz slopes, code 1 at 0.2 vdd and code 3 at 0.8 vdd, both with
-       75 MHz slopes. A sweep of ten lock points under the same 30 samples (make pdcp-sweep, outside CI) shows
-       that these hold the worst spread (doc/pdcp_sweep.rst).
-     - make pdcp-sweep, schematic, commit @SWEEPCOMMIT@, tt, 30 samples.
+       75 MHz slopes. A sweep of ten points under the same 30 samples (make pdcp-sweep, outside CI, doc/pdcp_sweep.rst)
+       shows the window ends spreading most; of its points only code 2 at 0.2 vdd, a lock point only at ff,
+       reads wider than the four that CI runs (pending pdcp_sweep_code2_low).
+     - make pdcp-sweep, schematic, commit a8b6360, tt, 30 samples: −20.3 to 14.3 and −21.0 to 14.9 ps at mid-window, −26.3 to 22.7 at code 1 and 0.2 vdd, −27.5 to 19.7 at code 3 and 0.8 vdd, −31.8 to 26.5 at code 2 and 0.2 vdd.
    * - R38
      - The loop's taps balanced at −4.9, −7.3 and −11.8 ps (tt, ss, ff) where the comparator bench read a few
        ps (M5). The loop deck ran at ngspice's default relative tolerance of 1e-3, the comparator bench at 1e-4,
