@@ -401,9 +401,10 @@ The comparator bench prints the width of the UP and DN switch pulses at zero pin
 
 Every corner run and every mismatch sample of the comparator bench runs four points, each in its own transient: code
 0 at 0.5 vdd with 150 MHz slopes and code 3 at 0.5 vdd with 75 MHz slopes (static_error_ps is the worse of the two),
-code 1 at 0.2 vdd and code 3 at 0.8 vdd, both with 75 MHz slopes (static_error_low_ps and static_error_high_ps). The
-window-edge points are the lowest pump codes whose line can lock there. A sweep of ten points under the same 30 samples
-(`make pdcp-sweep`, outside CI) is recorded in doc/pdcp_sweep.rst. `signoff/pdcp.toml` sets the variable
+code 1 at 0.2 vdd and code 3 at 0.8 vdd, both with 75 MHz slopes (static_error_low_ps and static_error_high_ps). A sweep
+of ten points under the same 30 samples (`make pdcp-sweep`, outside CI) is recorded in doc/pdcp_sweep.rst. It found
+one point wider than these four, code 2 at 0.2 vdd (−31.8 to 26.5 ps at mean ± 3σ on the schematic), which is a lock
+point only at ff near 75 MHz and stands in the pending list. `signoff/pdcp.toml` sets the variable
 pdcp_mid_window, which keeps the two mid-window points that its locked row reads.
 
 ### 9.3 Layout
