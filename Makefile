@@ -105,14 +105,15 @@ signoff: netlist venv
 # ----------------------------------------------------------------------------- tests
 # Every configuration runs whole; a FAIL of any fails the target, after the
 # pending list is printed.
-# The configurations run side by side, the drawn block's on two cores, and
-# their logs are printed whole after both have ended.
+# The configurations run side by side, the whole design's on six cores and the
+# drawn block's 93 comparator runs on four, and their logs are printed whole
+# after both have ended.
 test: netlist venv layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/test
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); cores=6; [ $$name = dll ] || cores=2; \
+	    name=$$(basename $$config .toml); cores=6; [ $$name = dll ] || cores=4; \
 	    ( signoff run -j $$cores $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status ) & pids="$$pids $$!"; \
 	done; \
 	wait $$pids; \
