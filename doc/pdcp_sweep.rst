@@ -13,8 +13,9 @@ pdcp mismatch sweep
 benches/pdcp_sweep.toml) on the schematic at tt with the 30 fixed-seed mismatch samples of the comparator rows. Each
 sample runs ten points in separate transients: the four points that every CI sample runs, and six more of the band
 code and vctrl grid. The figures below come from the run of 22 December 2026 on the schematic of commit 4601409 and
-the bench with the sweep points of commit a8b6360. It took about 210
-CPU-minutes.
+the bench with the sweep points of commit a8b6360. Its 30 samples took about 1 h 45 min on three cores of a shared
+machine. Its CPU time was not recorded, and the nominal run at the end of it was stopped unfinished, so the table
+holds the samples only.
 
 2. Results
 ==========
