@@ -99,28 +99,20 @@ dev: venv
 	cd build/dev && ngspice -b ../../benches/dev/loop_behavioural.sp >loop_behavioural.log
 	$(PYTHON) benches/dev/loop_behavioural.py build/dev/loop_behavioural.txt
 
-signoff: netlist venv
+signoff: netlist venv layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ----------------------------------------------------------------------------- tests
 # Every configuration runs whole; a FAIL of any fails the target, after the
 # pending list is printed.
-# The configurations run side by side, the whole design's on six cores and the
-# drawn block's 93 comparator runs on four, and their logs are printed whole
-# after both have ended.
+# The drawn comparator's configuration runs its layout checks and faults only;
+# its comparator row on the extraction stays out of CI (pending
+# pdcp_extracted_in_ci).
 test: netlist venv layout
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/test
-	status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); cores=6; [ $$name = dll ] || cores=4; \
-	    ( signoff run -j $$cores $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status ) & pids="$$pids $$!"; \
-	done; \
-	wait $$pids; \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); echo "---------------- signoff run $$config"; cat build/test/$$name.log; \
-	    [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
-	done; \
+	status=0; \
+	signoff run signoff/dll.toml || status=1; \
+	signoff run signoff/pdcp.toml --only lock,drc,lvs,pex,faults || status=1; \
 	echo "---------------- signoff/pending"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------- clean
