@@ -167,14 +167,16 @@ is listed in `signoff/pending`, with its reason, and the part is not released wh
 The comparator pdcp is drawn (section 9). `signoff/pdcp.toml` signs off the drawn block alone: it includes the locked
 `signoff/pdcp.limits.toml` (kind analog), runs Magic and KLayout DRC, Netgen LVS and a capacitance-only extraction,
 and runs the comparator bench on the extracted netlist at its two mid-window points, for the nominal corners and 30
-fixed-seed mismatch samples at each. In `signoff/dll.toml` pdcp carries its layout key, so every bench that uses it,
-the loop and the model included, simulates the extraction. The levels above carry no estimated wire load inside pdcp
-(their cw_* capacitors are wires between blocks), so none was removed. `make test` builds the layout and runs both
-configurations side by side.
+fixed-seed mismatch samples at each. CI runs only its lock, drc, lvs, pex and faults groups (`--only`, so that run
+ends SIGNOFF PARTIAL), because on the extraction a comparator run costs several times the schematic's and the 93 runs
+of its row would take a whole CI run past its 120 minutes. For the same reason pdcp has no layout key in
+`signoff/dll.toml` yet, and every bench there still simulates its schematic. Both stand in the pending list
+(pdcp_extracted_in_ci) with the extracted figures that were run. The levels above carry no estimated wire load inside
+pdcp (their cw_* capacitors are wires between blocks), so none needs to be removed once the key is set.
 
 The planted faults are patches under tests/faults/ that signoff applies to a copy. Because the layout script reads
 every size and net from the schematic's netlist, a patch to the schematic rebuilds the drawn comparator with it
-(`make netlist layout`), so that the extraction that the benches simulate carries the fault too. The logic fault (a lock declared
+(`make netlist layout`), so that an extraction would carry the fault too. The logic fault (a lock declared
 after 31 clean cycles) must fail logic_bench in every run. The circuit fault (every unit of the pump mirror thinned
 so that it copies the reference leg one to one, and K falls to about a quarter in every band) must fail
 loop_gain_min, and it runs in every CI run. It repeats the model bench at every corner, the only bench that prints
