@@ -427,5 +427,5 @@ with every other cell from its schematic.
        moved the static error").
      - Comparator bench on the extraction, tt, no mismatch: 15.9 and 16.6 ps at mid-window on the layout of
        beda4e5, −1.73 and −3.39 ps on 08d270b; 0.8 vdd still −11.4 ps against −2.7 on the schematic.
-       The first 8 of the 30 samples at tt spread with σ 11.9 ps against 5.8 on the schematic, so the row is
+       The first 8 of the 30 samples at tt spread with σ 11.9 ps against about 6 on the schematic, so the row is
        expected to miss on the extraction (pending pdcp_extracted_in_ci).
