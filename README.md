@@ -37,25 +37,27 @@ lock, and holds a small APB register block.
 
 ## 2. Results
 
-Every figure below is from ngspice on the schematic netlists (no layout is drawn yet) through `signoff`, in the
-clean-clone CI run of commit 322417c on 22 December 2026 (section 5), on the circuits of this release: the pump
-mirror stepped by the band code and the band-3 capacitor in every stage. Model figures are the model's, from block
-measurements on the schematic. A row that is missed stands in `signoff/pending` with its reason.
+Every figure below is from ngspice on the schematic netlists through `signoff`, in the clean-clone CI run of
+commit 9d71210 on 22 December 2026 (section 5), on the circuits of this release: the cascoded pump of the comparator
+and the loop bench that runs its last cycles at the comparator bench's tolerance. Model figures are the model's, from
+block measurements on the schematic. The comparator is drawn, but no figure of this table comes from its extraction;
+the extracted figures that were run are in section 9.4. A row that is missed stands in `signoff/pending` with its
+reason.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met |
-| static_error | loop.static_error_ps | ≤ 20 ps | 4.9 | 7.3 | 11.8 | met |
-| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | 4.9 | | | met |
-| spur | loop.spur_dbc | ≤ −35 dBc | −51.8 | −53.0 | −41.7 | met |
-| duty | loop.duty_pct | 45 to 55 % | 52.3 | 53.7 | 51.6 | met |
+| static_error | loop.static_error_ps | ≤ 20 ps | 4.0 | 2.6 | 6.2 | met |
+| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | 4.0 | | | met |
+| spur | loop.spur_dbc | ≤ −35 dBc | −56.2 | −50.7 | −49.1 | met |
+| duty | loop.duty_pct | 45 to 55 % | 52.3 | 53.8 | 51.7 | met |
 | power | loop.power_mw | ≤ 6 mW at tt | 4.46 | (4.19) | (5.33) | met |
 | power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.46 | | | missed |
-| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 12.2 | 11.3 | 4.6 | met |
-| loop_gain_min | model.k_min | ≥ 0.03 | 0.066 | 0.058 | 0.058 | met |
-| loop_gain_max | model.k_max | ≤ 0.2 | 0.113 | 0.107 | 0.178 | met |
+| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 10.6 | 8.3 | 5.1 | met |
+| loop_gain_min | model.k_min | ≥ 0.03 | 0.064 | 0.055 | 0.055 | met |
+| loop_gain_max | model.k_max | ≤ 0.2 | 0.118 | 0.106 | 0.163 | met |
 | jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 1.91 | 1.70 | 1.79 | met |
-| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 2.23 | 1.65 | 2.99 | met |
+| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 2.23 | 1.68 | 2.95 | met |
 | fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 203.1 | 159.7 | 266.9 | met |
 | fout_low_ff_hot | vcdl.fout_low_mhz at ff, 105 °C, 1.71 V | ≤ 300 MHz | | | 290.6 | met |
 | fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 811.5 | 622.0 | 1062.4 | met |
@@ -63,9 +65,11 @@ measurements on the schematic. A row that is missed stands in `signoff/pending` 
 | band_overlap_ff_hot | vcdl.overlap_min_pct at ff, 105 °C, 1.71 V | ≥ 10 % | | | 13.2 | met |
 | line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −46.5 | −48.3 | −46.5 | met |
 | line_points_settled | vcdl.unsettled_points | 0 | 0 | 0 | 0 | met |
-| pdcp_static_error_corners | pdcp.static_error_ps, worse of code 0 at 150 MHz and code 3 at 75 MHz | ±30 ps | −2.0 | −2.7 | −4.5 | met |
-| pdcp_error_low, _high | pdcp.static_error_low_ps (0.2 vdd, 75 MHz), _high_ps (0.8 vdd, 150 MHz), code 0 | ±30 ps | −0.5, −4.6 | 0.5, −7.9 | −1.3, −4.0 | met |
-| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −28.5 to 25.4 (mean −1.6, σ 9.0) | | | met |
+| pdcp_static_error_corners | pdcp.static_error_ps, worse of code 0 at 150 MHz and code 3 at 75 MHz | ±30 ps | −2.5 | −1.8 | −5.1 | met |
+| pdcp_error_low, _high | pdcp.static_error_low_ps (code 1, 0.2 vdd), _high_ps (code 3, 0.8 vdd), 75 MHz | ±30 ps | −2.2, −2.7 | −1.9, −4.9 | −2.7, @FFHIGH@ | met |
+| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −21.6 to 15.4 (mean −3.1, σ 6.2) | | | met |
+| pdcp_mismatch_low | pdcp.static_error_low_ps, 30 samples, mean ± 3σ | ±30 ps | −26.3 to 22.7 (mean −1.8, σ 8.2) | | | met |
+| pdcp_mismatch_high | pdcp.static_error_high_ps, 30 samples, mean ± 3σ | ±30 ps | −27.5 to 19.7 (mean −3.9, σ 7.9) | | | met |
 | output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | 4, 4 | 4, 4 | 4, 4 | met |
 | spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −35.80 (seed 10, 75 MHz; none of 30 above) | | | met |
 | divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
@@ -78,21 +82,20 @@ measurements on the schematic. A row that is missed stands in `signoff/pending` 
 | bias_settle | biasstep.settle_ns, band codes 0 and 3 | ≤ 20 ns | 66.3 | 93.7 | 51.3 | missed |
 
 The power at ss and ff is printed but only held at tt. Without mismatch the combiner bench's tap pattern gives a spur
-of −45.7 dBc at tt, −47.1 at ss and −48.2 at ff at 150 MHz (duty 25 %). The comparator's 30 samples are worse than on
-the earlier line (σ 7.0 ps), because band 3's added capacitor slows code 3's tap edges, so the row holds by 1.5 ps.
+of −45.7 dBc at tt, −47.1 at ss and −48.2 at ff at 150 MHz (duty 25 %). With the cascoded pump the comparator's 30 samples
+hold mid-window by 8.4 ps and the window ends by 2.5 ps (0.8 vdd) and 3.7 ps (0.2 vdd).
 
 At 150 MHz the loop locks in band 0 at tt and ss and in band 1 at ff, where band 0's slow end now lies just short of
 the period (5.95 ns at the bottom of the window), so the closed transistor loop runs a stepped pump code at one corner
-of every CI run. It starts 93, 94 and 143 ps from lock (line too fast) and settles as a first-order loop. The 100 ps
-step settles from 90 % to 10 % in 25.3, 35.2 and 24.7 cycles on transistors and in 22.2, 39.1 and 25.8 in the model
-that the loop bench builds from its own runs at the lock point. The comparator pins balance 2.4, 5.7 and 9.6 ps apart
-while the taps sit 4.9, 7.3 and 11.8 ps apart.
+of every CI run. It starts 124, 121 and 153 ps from lock (line too fast) and settles as a first-order loop. The 100 ps
+step settles from 90 % to 10 % in 24.6, 35.9 and 27.5 cycles on transistors and in 22.0, 38.9 and 26.1 in the model
+that the loop bench builds from its own runs at the lock point. The comparator pins balance −1.4, −0.9 and −3.8 ps
+apart while the taps sit 4.0, 2.6 and 6.2 ps apart (pending loop_tap_edge_skew).
 
-The model bench measures the pump of every band code at 0.2, 0.5 and 0.8 vdd. At mid-window and tt it reads 67.1,
-56.2, 41.9 and 27.6 µA for codes 0 to 3 (the charge-based figures, which include the pump's memory, so their ratios
-differ from the 1, 0.8, 0.6 and 0.4 of the mirror's DC currents). K then lies between 0.066 and 0.113 at tt, 0.058 and
-0.107 at ss, and 0.058 and 0.178 at ff (band 1 at 0.38 V). At the 150 MHz lock point the model puts K at 0.081, 0.057
-and 0.081 and the in-lock error from the pump's measured offset at 1.2, 6.2 and 8.0 ps. The bias path's lag (a pole
+The model bench measures the pump of every band code at 0.2, 0.5 and 0.8 vdd. At mid-window and tt it reads 68.0,
+55.0, 41.2 and 27.0 µA for codes 0 to 3 (the charge-based figures, which include the pump's memory, so their ratios
+differ from the 1, 0.8, 0.6 and 0.4 of the mirror's DC currents). K then lies between 0.064 and 0.118 at tt, 0.055 and
+0.106 at ss, and 0.055 and 0.163 at ff. At the 150 MHz lock point the model puts K at 0.091, 0.051 and 0.079. The bias path's lag (a pole
 of 11 to 17 MHz) and dD/dT (−0.016 to −0.024) come from the line-step run and are applied in the model. The jitter
 estimate is dominated by the stages.
 
@@ -436,3 +439,28 @@ band units MN80, MN40, MN81 and MN72 in one finger row. The MIM capacitors C3, C
 ![pdcp layout](doc/plots/pdcp_layout.png)
 
 The plot is generated from the GDS by layout/pdcp_plot.py (`make layout-plot`).
+
+### 9.4 Extracted comparator
+
+The comparator bench was run on the capacitance-only extraction of the drawn pdcp, with every other cell from its
+schematic, while the layout was being built (`signoff sim signoff/pdcp.toml pdcp --samples 0`). The table below gives
+the first layout and the one of this release (commit 08d270b) beside the schematic, in ps.
+
+| Netlist | Corner | Code 0, 0.5 vdd | Code 3, 0.5 vdd | Code 1, 0.2 vdd | Code 3, 0.8 vdd |
+|---|---|---|---|---|---|
+| schematic | tt | −2.21 | −2.51 | −2.24 | −2.70 |
+| schematic | ss | −1.24 | −1.83 | −1.94 | −4.85 |
+| schematic | ff | −4.42 | −5.05 | −2.65 | −1.83 |
+| extracted, first layout (13194a7) | tt | 12.81 | 16.31 | 25.35 | −4.36 |
+| extracted, this release (08d270b) | tt | −1.73 | −3.39 | 1.45 | −11.44 |
+| extracted, this release (08d270b) | ss | 0.61 | −2.10 | 4.65 | −14.24 |
+
+On the first layout the four switch inputs rose about 100 µm side by side over the pump. With the switch rows moved
+under the front end and the cascodes beside their switches the mid-window points came within 1 ps of the schematic at
+tt, but the 0.8 vdd point stays about 9 ps off, and part of the mid-window match is a cancellation between the switch
+inputs' wiring and the front end's (failure note "pdcp layout: wiring on the switch inputs shifted the extracted
+static error"). Under mismatch the first 8 of the 30 samples of `signoff/pdcp.toml` at tt read −9.19, −2.81, 6.12,
+−23.67, −11.39, −7.27, 14.97 and 3.50 ps (σ 11.9 ps against about 6 on the schematic), so the drawn block is expected
+to miss the specification's ±30 ps at mean ± 3σ. That run was stopped, and neither the row nor the closed loop has
+been run whole on the extraction: a mid-window run on the extraction took more than 3.6 CPU-minutes, and with its 93
+runs CI would pass its 120 minutes (pending pdcp_extracted_in_ci). ff was not run on the layout of this release.
