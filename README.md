@@ -66,7 +66,7 @@ reason.
 | line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −46.5 | −48.3 | −46.5 | met |
 | line_points_settled | vcdl.unsettled_points | 0 | 0 | 0 | 0 | met |
 | pdcp_static_error_corners | pdcp.static_error_ps, worse of code 0 at 150 MHz and code 3 at 75 MHz | ±30 ps | −2.5 | −1.8 | −5.1 | met |
-| pdcp_error_low, _high | pdcp.static_error_low_ps (code 1, 0.2 vdd), _high_ps (code 3, 0.8 vdd), 75 MHz | ±30 ps | −2.2, −2.7 | −1.9, −4.9 | −2.7, @FFHIGH@ | met |
+| pdcp_error_low, _high | pdcp.static_error_low_ps (code 1, 0.2 vdd), _high_ps (code 3, 0.8 vdd), 75 MHz | ±30 ps | −2.2, −2.7 | −1.9, −4.9 | −2.7, −1.8 | met |
 | pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −21.6 to 15.4 (mean −3.1, σ 6.2) | | | met |
 | pdcp_mismatch_low | pdcp.static_error_low_ps, 30 samples, mean ± 3σ | ±30 ps | −26.3 to 22.7 (mean −1.8, σ 8.2) | | | met |
 | pdcp_mismatch_high | pdcp.static_error_high_ps, 30 samples, mean ± 3σ | ±30 ps | −27.5 to 19.7 (mean −3.9, σ 7.9) | | | met |
@@ -220,30 +220,29 @@ from its xschem schematic and calls `make test`.
 A whole CI run must stay within 200 CPU-minutes (user plus system time of everything that `.ci/run` starts), so
 that it also fits CI's two hours on a two-core machine, and is aimed at 30 minutes on eight cores. It does not today.
 
-A whole `.ci/run` on a clean clone of commit 322417c with an empty HOME (CI=true) ran here from 02:33 to 03:10 UTC on
-22 December 2026, with nothing else running: 37.4 minutes and 265.1 CPU-minutes (15 829 s of user and 75 s of system
-time from `/usr/bin/time` around the whole script), exit 0, pytest 131 passed, SIGNOFF OPEN with 34 of 38 spec items
-passed (bias_settle and the three flow rows failed, all on the pending list), and both faults caught (the logic fault
-and the pump-mirror fault, 620 s for the faults check). It printed every figure of the results table. The run of the
-earlier release (commit d6ac489, 21 December 2026) took 53.1 minutes and 410.7 CPU-minutes without the pump-mirror
-fault. The wall time is now within the 40 minutes; the CPU time is not within 200. `make run` from a fresh clone of
-aaef346 (the CI commit with later changes to documents and the pending list only) with an empty HOME built its own
-environment and printed the same delay-line, model and loop figures at tt as the CI run: exit 0, 17.2 minutes and
-28.3 CPU-minutes.
+A whole `.ci/run` on a clean clone of commit 9d71210 with an empty HOME (CI=true, ../shared beside it) ran here from
+16:13 to 17:21 UTC on 22 December 2026, with nothing else running: 67.4 minutes and 412.0 CPU-minutes (24 561 s of
+user and 159 s of system time from `/usr/bin/time` around the whole script), exit 0, pytest 135 passed. `signoff run
+signoff/dll.toml` ended SIGNOFF OPEN with 36 of 40 spec items passed (bias_settle and the three flow rows failed, all
+on the pending list) and its three faults caught (1476 s for the faults check); `signoff run signoff/pdcp.toml --only
+lock,drc,lvs,pex,faults` ended SIGNOFF PARTIAL with DRC, LVS, extraction and the layout fault passed. It printed every
+figure of the results table. Neither the 40 minutes nor the 200 CPU-minutes is met (pending ci_budget); the run of
+commit 322417c had taken 37.4 minutes and 265.1 CPU-minutes. `make run` was not repeated from a fresh clone in this
+release.
 
 The table below gives each bench's CPU-minutes (user plus system, one ngspice thread a run) from `/usr/bin/time`
 around `signoff sim` on the cells and benches of this release, schematic, 22 December 2026, except where a cell names
 an earlier run. The machine was shared with other runs, and a bench's CPU time moves by up to about half with the load
-(the loop bench took 9.9 CPU-minutes at tt at a load of 4 to 5 and 15.4 at 7), so the sum of the table is higher than
-the whole run above. Each row is charged with every run that a whole CI run makes of its bench.
+(the loop bench took 9.9 CPU-minutes at tt at a load of 4 to 5 and 15.4 at 7), and the model and pump-mirror rows
+are from the earlier release, so the sum of the table and the whole run above differ. Each row is charged with every run that a whole CI run makes of its bench.
 
 | Bench | tt | ss | ff | Other runs | Runs a CI run | CPU-minutes |
 |---|---|---|---|---|---|---|
-| loop | 9.9 | (23.3 on the earlier bench) | 12.0 | | 3 | about 33 |
+| loop | 17.7 | 15.9 | 22.7 | last cycles at reltol 1e-4 (commit 370cd1b, schematic comparator of e6523bc) | 3 | 56.3 |
 | model | 20.8 | 23.9 | 21.9 | | 3 | 66.6 |
 | pump-mirror fault | 19.3 | 17.8 | 20.8 | the model bench on the patched copy | 3 | 57.9 |
 | vcdl | 2.4 | 2.7 | 3.2 | 3.8 at ff, 105 °C, 1.71 V (21 December) | 4 | 12.1 |
-| pdcp | 3.6 | 3.6 | 3.6 | 1.93 a mismatch sample, 30 at tt (21 December) | 33 | 68.8 |
+| pdcp | 2.7 | 2.7 | 2.7 | four points a run; tt and 30 samples 88.5 CPU-minutes on two cores (commit 55515d1) | 33 | about 97 |
 | combiner | 2.8 | 2.8 | 2.8 | both duties at each corner; 1.13 a mismatch sample, 30 at tt | 36 | 42.2 |
 | rbias | 2.4 | 2.4 | 2.4 | | 3 | 7.2 |
 | biasstep | 1.3 | 1.3 | 1.3 | band codes 0 and 3 in each run (21 December) | 3 | 4.0 |
@@ -251,15 +250,16 @@ the whole run above. Each row is charged with every run that a whole CI run make
 | div2 | 0.6 | 0.6 | 0.6 | (21 December) | 3 | 1.8 |
 | vwin | 0.1 | 0.1 | 0.1 | (21 December) | 3 | 0.2 |
 | logic | 1.0 | | | the logic fault runs it once more | 2 | 2.0 |
-| set-up and pytest | | | | Python environment, netlists, 131 tests | 1 | 0.6 |
-| **sum of the single runs** | | | | | | **about 299** |
-| **measured, the whole CI run of 322417c** | | | | | | **265.1** |
-| drawn comparator, pdcp.toml (estimate) | | | | 3 corners and 30 samples on the extracted netlist, about 1.3 times the schematic's cost | 33 | 89 |
-| extracted comparator in dll.toml (estimate) | | | | about 30 % more for the comparator bench and 5 % more for the loop | | 24 |
-| comparator and layout faults (estimate) | | | | a comparator row at 3 corners, and DRC and LVS of the drawn block | 4 | 15 |
+| set-up and pytest | | | | Python environment, netlists, layout, 135 tests | 1 | 0.6 |
+| comparator fault | | | | the comparator bench at every corner on the patched copy | 3 | about 8 |
+| drawn block: DRC, LVS, extraction, layout fault | | | | signoff/pdcp.toml --only lock,drc,lvs,pex,faults | 1 | under 1 |
+| **sum of the single runs** | | | | | | **about 359** |
+| **measured, the whole CI run of 9d71210** | | | | | | **412.0** |
+| drawn comparator's row, pdcp.toml (estimate, not in CI) | | | | 3 corners and 30 samples at each on the extraction, more than 3.6 CPU-minutes a mid-window run | 93 | 350 to 450 |
+| extracted comparator in dll.toml (estimate, not in CI) | | | | the comparator bench about twice its cost, the loop and model benches not measured | | over 100 |
 | stock flow for dll_ctrl (estimate) | | | | slow and fast corners, a small block on sky130hd | 1 | 8 |
 | RTL in the loop (estimate) | | | | d_cosim with Icarus, about 10 % more for the loop | 3 | 4 |
-| **estimated, a whole run with the later work** | | | | | | **about 405** |
+| **estimated, a whole run with the later work** | | | | | | **about 920** |
 
 Both totals are over the 200 CPU-minutes (pending ci_budget, with its attempts). This release cut the model bench from
 37 to 47 CPU-minutes a corner to 21 to 24, by starting the band plates of every line deck at their periodic level
@@ -431,7 +431,7 @@ band units MN80, MN40, MN81 and MN72 in one finger row. The MIM capacitors C3, C
 | Figure | Value |
 |---|---|
 | Size | 75.0 × 239.7 µm |
-| Area (signoff figure pdcp.area_um2) | @AREA@ µm² |
+| Area (signoff figure pdcp.area_um2) | 17 980 µm² |
 | DRC (KLayout deck and Magic full rules) | 0 errors |
 | LVS (Netgen, after the merge of parallel devices and shorted dummies) | matched |
 | Extraction | capacitance only |
