@@ -171,9 +171,10 @@ The comparator pdcp is drawn (section 9). `signoff/pdcp.toml` signs off the draw
 `signoff/pdcp.limits.toml` (kind analog), runs Magic and KLayout DRC, Netgen LVS and a capacitance-only extraction,
 and runs the comparator bench on the extracted netlist at its two mid-window points, for the nominal corners and 30
 fixed-seed mismatch samples at each. CI runs only its lock, drc, lvs, pex and faults groups (`--only`, so that run
-ends SIGNOFF PARTIAL), because on the extraction a comparator run costs several times the schematic's and the 93 runs
-of its row would take a whole CI run past its 120 minutes. For the same reason pdcp has no layout key in
-`signoff/dll.toml` yet, and every bench there still simulates its schematic. Both stand in the pending list
+ends SIGNOFF PARTIAL), because on the extraction a comparator run costs more than on the schematic (a four-point
+run used over 3.6 CPU-minutes against about 2.8), and the 93 runs of its row would add some 170 to 250 CPU-minutes to
+a run that already takes 412. For the same reason pdcp has no layout key in `signoff/dll.toml` yet, and every bench
+there still simulates its schematic. Both stand in the pending list
 (pdcp_extracted_in_ci) with the extracted figures that were run. The levels above carry no estimated wire load inside
 pdcp (their cw_* capacitors are wires between blocks), so none needs to be removed once the key is set.
 
@@ -255,11 +256,11 @@ are from the earlier release, so the sum of the table and the whole run above di
 | drawn block: DRC, LVS, extraction, layout fault | | | | signoff/pdcp.toml --only lock,drc,lvs,pex,faults | 1 | under 1 |
 | **sum of the single runs** | | | | | | **about 359** |
 | **measured, the whole CI run of 9d71210** | | | | | | **412.0** |
-| drawn comparator's row, pdcp.toml (estimate, not in CI) | | | | 3 corners and 30 samples at each on the extraction, more than 3.6 CPU-minutes a mid-window run | 93 | 350 to 450 |
-| extracted comparator in dll.toml (estimate, not in CI) | | | | the comparator bench about twice its cost, the loop and model benches not measured | | over 100 |
+| drawn comparator's row, pdcp.toml (estimate, not in CI) | | | | 3 corners and 30 samples at each on the extraction, mid-window points only, about half of the more than 3.6 CPU-minutes that a four-point run used | 93 | 170 to 250 |
+| extracted comparator in dll.toml (estimate, not in CI) | | | | the comparator bench at over 3.6 CPU-minutes a run, the loop and model benches not measured | | over 100 |
 | stock flow for dll_ctrl (estimate) | | | | slow and fast corners, a small block on sky130hd | 1 | 8 |
 | RTL in the loop (estimate) | | | | d_cosim with Icarus, about 10 % more for the loop | 3 | 4 |
-| **estimated, a whole run with the later work** | | | | | | **about 920** |
+| **estimated, a whole run with the later work** | | | | | | **about 750** |
 
 Both totals are over the 200 CPU-minutes (pending ci_budget, with its attempts). This release cut the model bench from
 37 to 47 CPU-minutes a corner to 21 to 24, by starting the band plates of every line deck at their periodic level
@@ -462,5 +463,6 @@ inputs' wiring and the front end's (failure note "pdcp layout: wiring on the swi
 static error"). Under mismatch the first 8 of the 30 samples of `signoff/pdcp.toml` at tt read −9.19, −2.81, 6.12,
 −23.67, −11.39, −7.27, 14.97 and 3.50 ps (σ 11.9 ps against about 6 on the schematic), so the drawn block is expected
 to miss the specification's ±30 ps at mean ± 3σ. That run was stopped, and neither the row nor the closed loop has
-been run whole on the extraction: a mid-window run on the extraction took more than 3.6 CPU-minutes, and with its 93
-runs CI would pass its 120 minutes (pending pdcp_extracted_in_ci). ff was not run on the layout of this release.
+been run whole on the extraction: a four-point run on the extraction (that run's configuration did not yet set
+pdcp_mid_window) had used more than 3.6 CPU-minutes when it was stopped, and the 93 mid-window runs of the row, with
+dll.toml's comparator runs on the extraction, would add some 300 CPU-minutes to a run that already takes 412 (pending pdcp_extracted_in_ci). ff was not run on the layout of this release.
