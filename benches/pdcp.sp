@@ -132,16 +132,16 @@ save v(t0) v(t8) v(p0) v(p8) v(half) v(vctrl) v(xpd.up) v(xpd.dn)
 let supply = @vdd[dc]
 
 * point plan
-* Points 0 and 1 are the mid-window points of the static error. Points 2
-* and 3 sit at the ends of the tracking range, on the lock points whose
-* error spread was the largest over a sweep of every band and vctrl (code 1
-* at 0.2 vdd and code 3 at 0.8 vdd, both at 75 MHz). Code 0 at 0.2 and
-* 0.8 vdd is no lock point of any band. Every corner and every mismatch
-* sample runs all four, unless pdcp_mid_window is set. The sweep that
-* chose them (make pdcp-sweep, outside CI) adds six more lock points.
+* Point 0 is code 0 at mid-window with 150 MHz slopes. Point 1 is the loop's
+* own lock point at 75 MHz and tt (band 2 at 0.39 vdd), which replaced code 3
+* at mid-window, a lock point at ff alone. Points 2 and 3 sit at the ends of
+* the tracking range, on the lock points whose error spread was the largest
+* over a sweep of every band and vctrl (code 1 at 0.2 vdd and code 3 at
+* 0.8 vdd, both at 75 MHz). Every corner and every mismatch sample runs all
+* four. The sweep (make pdcp-sweep, outside CI) adds seven more points.
 let points   = 4
 if $?pdcp_sweep
-  let points = 10
+  let points = 11
 end
 let fraction = 0 * vector(points)
 let code     = 0 * vector(points)
@@ -151,8 +151,8 @@ let valid    = 0 * vector(points)
 let fraction[0] = 0.5
 let code[0]     = 0
 let period[0]   = 6.6667n
-let fraction[1] = 0.5
-let code[1]     = 3
+let fraction[1] = 0.39
+let code[1]     = 2
 let period[1]   = 13.3333n
 let fraction[2] = 0.2
 let code[2]     = 1
@@ -179,10 +179,9 @@ if $?pdcp_sweep
   let fraction[9] = 0.8
   let code[9]     = 2
   let period[9]   = 13.3333n
-end
-
-if $?pdcp_mid_window
-  let points = 2
+  let fraction[10] = 0.5
+  let code[10]     = 3
+  let period[10]   = 13.3333n
 end
 
 let edge   = 100p
@@ -379,8 +378,8 @@ while p < points
       print static_error_code0_ps
     end
     if p eq 1
-      let static_error_code3_ps = value
-      print static_error_code3_ps
+      let static_error_code2_ps = value
+      print static_error_code2_ps
       if valid[0] eq 1
         let first = result[0]
         let static_error_ps = first * (abs(first) ge abs(value)) + value * (abs(first) lt abs(value))
@@ -396,10 +395,10 @@ while p < points
         print up_width_code0_ps
         print dn_width_code0_ps
       else
-        let up_width_code3_ps = width_up
-        let dn_width_code3_ps = width_dn
-        print up_width_code3_ps
-        print dn_width_code3_ps
+        let up_width_code2_ps = width_up
+        let dn_width_code2_ps = width_dn
+        print up_width_code2_ps
+        print dn_width_code2_ps
       end
     end
     if p eq 2
