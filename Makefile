@@ -103,16 +103,22 @@ signoff: netlist venv layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ----------------------------------------------------------------------------- tests
-# Every configuration runs whole; a FAIL of any fails the target, after the
-# pending list is printed.
-# The drawn comparator's configuration runs its layout checks and faults only;
-# its comparator row on the extraction stays out of CI (pending
-# pdcp_extracted_in_ci).
+# Both configurations run whole and side by side. signoff's -j counts one core
+# a bench run, so the model and loop benches run their ngspice decks one at a
+# time (DLLX4_WORKERS), and the two -j add up to the machine's cores.
+CORES     := $(shell nproc)
+PDCP_JOBS := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
+DLL_JOBS  := $(shell echo $$(( $(CORES) - $(PDCP_JOBS) > 0 ? $(CORES) - $(PDCP_JOBS) : 1 )))
+
 test: netlist venv layout
 	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/logs
 	status=0; \
-	signoff run signoff/dll.toml || status=1; \
-	signoff run signoff/pdcp.toml --only lock,drc,lvs,pex,faults || status=1; \
+	DLLX4_WORKERS=1 signoff run signoff/dll.toml -j $(DLL_JOBS) >build/logs/dll.log 2>&1 & dll=$$!; \
+	signoff run signoff/pdcp.toml -j $(PDCP_JOBS) >build/logs/pdcp.log 2>&1 & pdcp=$$!; \
+	wait $$dll || status=1; wait $$pdcp || status=1; \
+	echo "---------------- signoff/dll.toml"; cat build/logs/dll.log; \
+	echo "---------------- signoff/pdcp.toml"; cat build/logs/pdcp.log; \
 	echo "---------------- signoff/pending"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------- clean

@@ -91,7 +91,12 @@ def simulated(raw):
 
 
 def parallel(jobs, workers):
-    """Results of the calls in jobs (function, arguments...), in their order, at most workers at a time."""
+    """Results of the calls in jobs (function, arguments...), in their order, at most workers at a time.
+
+    DLLX4_WORKERS lowers workers, so that a sign-off run whose -j counts one core a bench
+    starts no more ngspice processes than it has cores.
+    """
+    workers = max(1, min(workers, int(os.environ.get("DLLX4_WORKERS", workers))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(job[0], *job[1:]): index for index, job in enumerate(jobs)}
         results = [None] * len(jobs)
