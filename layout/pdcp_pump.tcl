@@ -92,12 +92,13 @@ proc pump::pad_half {name} {
 
 # ----------------------------------------------------------------------------- rows and placement
 
-# Row of one well type, tallest finger w, tap strip up, dn or none
-proc pump::row {name kind wmax tap {start 0}} {
+# Row of one well type with its tap strip up, dn or none.  Its height follows
+# the widest finger placed in it.
+proc pump::row {name kind tap {start 0}} {
     variable rows
     variable cursor
     variable row_now
-    lappend rows [list $name $kind $wmax $tap]
+    lappend rows [list $name $kind 0 $tap]
     set cursor $start
     set row_now $name
 }
@@ -117,6 +118,266 @@ proc pump::at {x} {
     set cursor $x
 }
 
+# ----------------------------------------------------------------------------- netlist
+# Sizes and nets come from the schematic's netlist, read by pdcp::read_netlist.
+# A net is written either as its name or as DEVICE.TERM, a terminal (d, g, s or
+# b) of a netlist device.  Every device of the pump must be drawn with all its
+# fingers; pump::check stops the build otherwise.
+
+namespace eval pump {
+    variable drawn_fingers [dict create]
+}
+
+proc pump::param {name key} {
+    if {![info exists pdcp::devices($name)]} { error "pump: no device $name in the netlist" }
+    return [dict get [dict get $pdcp::devices($name) params] [string tolower $key]]
+}
+
+proc pump::kind_of {name} {
+    if {![info exists pdcp::devices($name)]} { error "pump: no device $name in the netlist" }
+    set model [dict get $pdcp::devices($name) model]
+    if {[string match *pfet* $model]} { return p }
+    if {[string match *nfet* $model]} { return n }
+    error "pump: $name is no transistor ($model)"
+}
+
+# Net on terminal d, g, s or b of a netlist device
+proc pump::pin {name term} {
+    set index [lsearch {d g s b} $term]
+    if {$index < 0} { error "pump: no terminal $term" }
+    if {![info exists pdcp::devices($name)]} { error "pump: no device $name in the netlist" }
+    return [lindex [dict get $pdcp::devices($name) pins] $index]
+}
+
+proc pump::resolve {net} {
+    if {[regexp {^(\w+)\.([dgsb])$} $net -> name term]} { return [pin $name $term] }
+    return $net
+}
+
+# Finger width, as the front end's cells name it, and length of a device
+proc pump::finger_w {name} {
+    set w [expr {[param $name w] / double([param $name nf])}]
+    return [string trimright [string trimright [format %.3f $w] 0] .]
+}
+
+# Kind, finger width and length that every device of a list shares
+proc pump::common {names} {
+    set first [lindex $names 0]
+    set result [list [kind_of $first] [finger_w $first] [param $first l]]
+    foreach name $names {
+        set mine [list [kind_of $name] [finger_w $name] [param $name l]]
+        if {$mine ne $result} {
+            error "pump: $name ([join $mine /]) cannot share a diffusion with $first ([join $result /])"
+        }
+    }
+    return $result
+}
+
+proc pump::count {name fingers} {
+    variable drawn_fingers
+    dict incr drawn_fingers $name $fingers
+}
+
+# Devices drawn as they are, one after the other in one cell, all their fingers
+proc pump::fet {cell names {gap 1.2}} {
+    lassign [common $names] kind w l
+    set nf 0
+    foreach name $names {
+        incr nf [param $name nf]
+        count $name [param $name nf]
+    }
+    place $cell $kind $w $l $nf $gap
+}
+
+# A dummy the size of one finger of a netlist device
+proc pump::dummy {cell name {gap 1.2}} {
+    lassign [common [list $name]] kind w l
+    place $cell $kind $w $l 1 $gap
+}
+
+# Every transistor of the netlist outside the front end is drawn once, whole
+proc pump::check {} {
+    variable drawn_fingers
+    set front [concat {*}$pdcp::half_a {*}$pdcp::half_b]
+    foreach name [lsort [array names pdcp::devices]] {
+        if {$name in $front} continue
+        if {![string match *fet* [dict get $pdcp::devices($name) model]]} continue
+        set want [param $name nf]
+        set have [expr {[dict exists $drawn_fingers $name] ? [dict get $drawn_fingers $name] : 0}]
+        if {$have != $want} { error "pump: $name has $want fingers in the netlist and $have in the drawing" }
+    }
+}
+
+# ----------------------------------------------------------------------------- matched rows
+# A finger row of netlist devices that share their source: one kit cell whose
+# stripes carry the source and the drains in turn, with a dummy finger at each
+# end on the net of its outer stripe.
+#
+#   order      grouped: each device whole, in the order given, devices on one
+#              drain net together.  Fingers of one drain net that add up to an
+#              odd number go to an end of the row (the first such net to the
+#              start, a second to the end), where the row ends on that drain and
+#              its dummy takes the net.
+#              Or a motif of device names, each a drain pair (NAME/1 is one
+#              finger), repeated while fingers are left.
+#   -once      the motif is taken once, as an explicit sequence
+#   -share     {NAME fingers ...}: fingers of each device in this row, for a
+#              device spread over rows (default all)
+#   -sd dir    side of the stripes' channel; -gate dir, side of the gate pads
+#   -tie dir   side of the dummies' gate ties (default the gate side)
+#   -bar       pair: a gate bar and stub for each motif entry; device: for each
+#              run of one device; row: one bar over the row (one gate net)
+#   -stub      first (the run's first pad, moved half a pitch along its bar when
+#              the run has two fingers or more), mid (the middle pad of the run,
+#              moved -jog pitches), tie (the pad tied to the stripe beside it on
+#              its own net, for a diode) or none (the bar is joined elsewhere)
+#   -start     s or d: the net of the first stripe (default: the source if the
+#              fingers allow it)
+#   -dummies 0 leaves the end dummies out
+#   -gap um    space before the cell
+# Returns the indices of the first and last real gate pad.
+proc pump::matched {cell names order args} {
+    set opt [dict create -once 0 -share {} -sd dn -gate up -tie {} -bar device -stub first -jog 0 -gap 0 \
+        -dummies 1 -start auto]
+    foreach {key value} $args {
+        if {![dict exists $opt $key]} { error "pump::matched: unknown option $key" }
+        dict set opt $key $value
+    }
+    if {[dict get $opt -tie] eq {}} { dict set opt -tie [dict get $opt -gate] }
+    lassign [common $names] kind w l
+
+    # Fingers of each device in this row
+    set left [dict create]
+    foreach name $names {
+        set n [param $name nf]
+        if {[dict exists [dict get $opt -share] $name]} { set n [dict get [dict get $opt -share] $name] }
+        dict set left $name $n
+    }
+
+    # The finger sequence, with the motif entry of each finger
+    set seq {}
+    set entry {}
+    if {$order eq "grouped"} {
+        set groups [dict create]
+        foreach name $names { dict lappend groups [pin $name d] $name }
+        set even {}
+        set odd {}
+        dict for {drain members} $groups {
+            set total 0
+            foreach name $members { incr total [dict get $left $name] }
+            if {$total % 2} { lappend odd $members } else { lappend even $members }
+        }
+        if {[llength $odd] > 2} { error "pump: $cell has [llength $odd] drain nets with odd finger counts" }
+        set ordered [concat [lrange $odd 0 0] $even [lrange $odd 1 1]]
+        set e 0
+        foreach members $ordered {
+            foreach name $members {
+                for {set k 0} {$k < [dict get $left $name]} {incr k} { lappend seq $name; lappend entry $e }
+                incr e
+            }
+        }
+    } else {
+        set e 0
+        while {1} {
+            set taken 0
+            foreach item $order {
+                lassign [split $item /] name size
+                if {$size eq {}} { set size 2 }
+                set n [expr {min($size, [dict get $left $name])}]
+                for {set k 0} {$k < $n} {incr k} { lappend seq $name; lappend entry $e }
+                dict incr left $name [expr {-$n}]
+                incr taken $n
+                if {$n > 0} { incr e }
+            }
+            if {[dict get $opt -once] || $taken == 0} break
+        }
+        if {![dict get $opt -once]} {
+            dict for {name n} $left {
+                if {$n != 0} { error "pump: $cell leaves $n fingers of $name out of its motif" }
+            }
+        }
+    }
+    foreach name $seq { count $name 1 }
+
+    # Stripe nets: each finger turns its source stripe into its drain and back
+    set starts [dict get $opt -start]
+    if {$starts eq "auto"} { set starts {s d} }
+    foreach start $starts {
+        set current [pin [lindex $seq 0] $start]
+        set nets [list $current]
+        set ok 1
+        foreach name $seq {
+            if {$current eq [pin $name s]} {
+                set current [pin $name d]
+            } elseif {$current eq [pin $name d]} {
+                set current [pin $name s]
+            } else {
+                set ok 0
+                break
+            }
+            lappend nets $current
+        }
+        if {$ok} break
+    }
+    if {!$ok} { error "pump: the fingers of $cell do not share their stripes ($seq)" }
+
+    set dummies [dict get $opt -dummies]
+    set n [llength $seq]
+    if {$dummies} {
+        set nets [concat [lindex $nets 0] $nets [lindex $nets end]]
+        set k0 1
+    } else {
+        set k0 0
+    }
+    set k1 [expr {$k0 + $n - 1}]
+    place $cell $kind $w $l [expr {$n + 2 * $dummies}] [dict get $opt -gap]
+    stripes $cell [dict get $opt -sd] $nets
+
+    # Gates: bars over runs of fingers, a stub for each run
+    set gside [dict get $opt -gate]
+    set half [expr {[pitch $cell] / 2.0}]
+    set runs {}
+    set mode [dict get $opt -bar]
+    for {set i 0} {$i < $n} {incr i} {
+        set name [lindex $seq $i]
+        set key [expr {$mode eq "pair" ? [lindex $entry $i] : ($mode eq "device" ? $name : "row")}]
+        if {[llength $runs] && [lindex $runs end 0] eq $key && [lindex $runs end 2] == $k0 + $i - 1} {
+            lset runs end 2 [expr {$k0 + $i}]
+        } else {
+            lappend runs [list $key [expr {$k0 + $i}] [expr {$k0 + $i}] [pin $name g]]
+        }
+        if {[pin $name g] ne [lindex $runs end 3]} {
+            error "pump: $cell joins the gates of [lindex $runs end 3] and [pin $name g] in one bar"
+        }
+    }
+    set tied {}
+    if {$dummies} { set tied [list 0 0 [expr {$n + 1}] [expr {$n + 2}]] }
+    if {$mode eq "row" && $dummies} {
+        # End dummies already on the row's gate net join its bar
+        set gate [lindex $runs 0 3]
+        set tied {}
+        if {[lindex $nets 0] eq $gate} { lset runs 0 1 0 } else { lappend tied 0 0 }
+        if {[lindex $nets end] eq $gate} { lset runs 0 2 [expr {$n + 1}] } else { lappend tied [expr {$n + 1}] [expr {$n + 2}] }
+    }
+    foreach run $runs {
+        lassign $run key a b net
+        if {$b > $a} { bar $cell $a $b $gside }
+        switch -- [dict get $opt -stub] {
+            first { t $cell g$a $net $gside [expr {$b > $a ? $half : 0}] }
+            mid   { t $cell g[expr {($a + $b) / 2}] $net $gside [expr {[dict get $opt -jog] * 2 * $half}] }
+            tie   {
+                set i [lsearch -exact [lrange $nets $a [expr {$a + 1}]] $net]
+                if {$i < 0} { error "pump: $cell has no stripe beside pad $a on its gate net $net" }
+                tie $cell $a [expr {$a + $i}] $gside
+            }
+            none  {}
+            default { error "pump::matched: -stub first, mid, tie or none" }
+        }
+    }
+    foreach {k i} $tied { tie $cell $k $i [dict get $opt -tie] }
+    return [list $k0 $k1]
+}
+
 # ----------------------------------------------------------------------------- connections
 # Heights are kept about the row centre and drawn once the channels are sized.
 
@@ -125,6 +386,7 @@ proc pump::at {x} {
 proc pump::t {name term net dir {dx 0}} {
     variable dev
     variable stubs
+    set net [resolve $net]
     set d $dev($name)
     set w [dict get $d w]
     set sign [expr {$dir eq "up" ? 1 : -1}]
@@ -242,6 +504,17 @@ proc pump::build {cellname caps} {
     variable pitch
     variable dev
     variable cache
+
+    # Each row is as tall as its widest finger
+    set sized {}
+    foreach r $rows {
+        lassign $r name kind wmax tap
+        foreach d [array names dev] {
+            if {[dict get $dev($d) row] eq $name} { set wmax [expr {max($wmax, [dict get $dev($d) w])}] }
+        }
+        lappend sized [list $name $kind $wmax $tap]
+    }
+    set rows $sized
 
     # Device and capacitor cells, drawn in Magic's default units and snap
     set old_units [lindex [units] 0]
@@ -598,13 +871,6 @@ proc pump::build {cellname caps} {
 
 # ----------------------------------------------------------------------------- floorplan
 
-# Stripe nets: outer dummy stripe, source and drains in turn, then the tail
-proc pump::fingers {source drains tail} {
-    set nets [list $source $source]
-    foreach d $drains {lappend nets $d $source}
-    return [concat [lrange $nets 0 end-1] $tail]
-}
-
 proc pump::stripes {name dir nets} {
     set i 0
     foreach net $nets {
@@ -613,305 +879,227 @@ proc pump::stripes {name dir nets} {
     }
 }
 
+# A single device whose stripes all go to side sd and its gate pads to side gate;
+# further options as for pump::matched
+proc pump::single {cell name sd gate {gap 1.2} args} {
+    matched $cell [list $name] grouped -dummies 0 -sd $sd -gate $gate -bar row -stub mid -gap $gap {*}$args
+}
+
+# Nets that a hand-wired cell joins must be one net in the netlist
+proc pump::same {args} {
+    set net [resolve [lindex $args 0]]
+    foreach ref $args {
+        if {[resolve $ref] ne $net} { error "pump: [lindex $args 0] ($net) and $ref ([resolve $ref]) are joined in the drawing" }
+    }
+}
+
+# Two-finger devices merged with one stripe each on one diode's gate: the diode
+# (gate on its drain) on the left, with that drain reached through its gate tie
+proc pump::diode_pair {cell diode other {gap 1.2}} {
+    same $diode.g $diode.d $other.g
+    same $diode.s $other.s
+    fet $cell [list $diode $other] $gap
+}
+
+# Capacitor of the netlist: {name side top bottom}
+proc pump::cap {name} {
+    set device $pdcp::devices($name)
+    set w [param $name w]
+    if {$w != [param $name l]} { error "pump: $name is not square" }
+    lassign [dict get $device pins] top bottom
+    return [list X$name [expr {$w == int($w) ? int($w) : $w}] $top $bottom]
+}
+
 proc pump::draw {{cellname pdcp_pump}} {
     variable margin
+    variable drawn_fingers
     reset
+    set drawn_fingers [dict create]
 
     # Small pfets: bias, switch quad with dummies in the middle, replica amplifier
-    row sp p 8 up
-    place P70 p 2 16 1 0
-    stripes P70 up {vdd bcp}
-    tie P70 0 1 dn
-    place P46 p 0.7 4 1
-    stripes P46 up {vdd pcas}
-    tie P46 0 1 dn
-    place P47 p 2 1 1
-    t P47 s0 vdd up
-    t P47 s1 ncas dn
-    t P47 g0 pb dn
-    place P60 p 4 1 1
-    stripes P60 up {vdd btp}
-    t P60 g0 pb dn
-    place P5271 p 2 1 2
-    stripes P5271 up {tpr vdd bcn}
-    bar P5271 0 1 dn
-    t P5271 g0 pb dn
+    row sp p up
+    single P70 MP70 up dn 0 -stub tie
+    single P46 MP46 up dn 1.2 -stub tie
+    fet P47 {MP47}
+    t P47 s0 MP47.s up
+    t P47 s1 MP47.d dn
+    t P47 g0 MP47.g dn
+    single P60 MP60 up dn
+    matched P5271 {MP52r MP71} grouped -dummies 0 -sd up -gate dn -bar row -stub mid -gap 1.2
     at 36
-    place DP1 p 6 0.15 1
+    dummy DP1 MP30
     short DP1 up
-    t DP1 s0 vdd up
-    place P32 p 6 0.15 1
+    t DP1 s0 MP30.b up
+    fet P32 {MP32}
+    same MP32.d MP32.s
     join_sd P32 0 1
-    t P32 s0 idle up
-    t P32 g0 dnmh dn
-    place P33 p 6 0.15 1
+    t P32 s0 MP32.d up
+    t P32 g0 MP32.g dn
+    fet P33 {MP33}
+    same MP33.d MP33.s
     join_sd P33 0 1
-    t P33 s0 idle up
-    t P33 g0 dnih dn
-    place P31 p 6 0.15 1
-    stripes P31 up {idle ps}
-    t P31 g0 upil dn
-    place P30 p 6 0.15 1
-    stripes P30 up {ps vctrl}
-    t P30 g0 upml dn
-    place DP2 p 6 0.15 1
+    t P33 s0 MP33.d up
+    t P33 g0 MP33.g dn
+    single P31 MP31 up dn 1.2 -start d
+    single P30 MP30 up dn
+    dummy DP2 MP30
     short DP2 up
-    t DP2 s0 vdd up
+    t DP2 s0 MP30.b up
     # The cascode sits beside its switches, so that ps stays short
-    place P44 p 8 0.5 2 1.2
-    stripes P44 up {ps pm ps}
-    bar P44 0 1 dn
-    t P44 g0 pcas dn
-    place P43 p 6 0.15 1 2.0
-    stripes P43 up {rps rep}
-    t P43 g0 vss dn
-    place P86 p 1 0.15 1 2.0
-    stripes P86 up {vdd b0n}
-    t P86 g0 b0 dn
-    place P87 p 1 0.15 1
-    stripes P87 up {vdd b1n}
-    t P87 g0 b1 dn
-    place P5051 p 4 1 2
-    t P5051 s0 ear dn
-    t P5051 s1 tpr up
-    t P5051 s2 ebr dn
-    t P5051 g0 rep dn
-    t P5051 g1 vctrl dn
-    place P5355 p 2 1 2
-    stripes P5355 up {- vdd ndrv}
+    single P44 MP44 up dn 1.2 -start d
+    single P43 MP43 up dn 2.0
+    single P86 MP86 up dn 2.0
+    single P87 MP87 up dn
+    fet P5051 {MP50r MP51r}
+    same MP50r.s MP51r.s
+    t P5051 s0 MP50r.d dn
+    t P5051 s1 MP50r.s up
+    t P5051 s2 MP51r.d dn
+    t P5051 g0 MP50r.g dn
+    t P5051 g1 MP51r.g dn
+    diode_pair P5355 MP53r MP55r
+    stripes P5355 up {- MP53r.s MP55r.d}
     bar P5355 0 1 dn
     tie P5355 0 0 dn
-    t P5355 g0 dar dn
-    place P5458 p 2 1 2
-    stripes P5458 up {- vdd}
-    t P5458 s2 fbr dn
+    t P5355 g0 MP53r.g dn
+    diode_pair P5458 MP54r MP58r
+    stripes P5458 up {- MP54r.s}
+    t P5458 s2 MP58r.d dn
     bar P5458 0 1 dn
     tie P5458 0 0 dn
-    t P5458 g0 dbr dn
-    place P5657 p 2 1 2
-    stripes P5657 up {- vdd ndrv}
+    t P5458 g0 MP54r.g dn
+    diode_pair P5657 MP56r MP57r
+    stripes P5657 up {- MP56r.s MP57r.d}
     bar P5657 0 1 dn
     tie P5657 0 0 dn
-    t P5657 g0 far dn
+    t P5657 g0 MP56r.g dn
 
     # Small nfets, switch quad under the pfet quad so that each gate pair meets on one track
-    row sn n 4 dn
-    place N71 n 0.7 8 1 0
-    stripes N71 dn {vss bcn}
-    tie N71 0 1 up
-    place N47 n 0.5 6 1
-    stripes N47 dn {vss ncas}
-    tie N47 0 1 up
-    place N60 n 2 1 1
-    stripes N60 dn {vss btn}
-    t N60 g0 nb up
-    place N46 n 1 1 1
-    stripes N46 dn {vss pcas}
-    t N46 g0 nb up
-    place N65 n 1 1 3
-    stripes N65 dn {bpt vss bpt vss}
-    bar N65 0 2 up
-    t N65 g1 nb up
-    place N7052 n 1 1 2
-    stripes N7052 dn {bcp vss tnr}
-    bar N7052 0 1 up
-    t N7052 g0 nb up
+    row sn n dn
+    single N71 MN71 dn up 0 -stub tie
+    single N47 MN47 dn up 1.2 -stub tie
+    single N60 MN60 dn up
+    single N46 MN46 dn up
+    single N65 MN65 dn up 1.2 -start d
+    matched N7052 {MN70 MN52r} grouped -dummies 0 -sd dn -gate up -bar row -stub mid -gap 1.2
     at 36
-    place DN1 n 3 0.15 1
+    dummy DN1 MN30
     short DN1 dn
-    t DN1 s0 vss dn
-    place N30 n 3 0.15 1
-    stripes N30 dn {ns vctrl}
-    t N30 g0 dnmh up
-    place N31 n 3 0.15 1
-    stripes N31 dn {ns idle}
-    t N31 g0 dnih up
-    place N33 n 3 0.15 1
+    t DN1 s0 MN30.b dn
+    single N30 MN30 dn up
+    single N31 MN31 dn up
+    fet N33 {MN33}
+    same MN33.d MN33.s
     join_sd N33 0 1
-    t N33 s0 idle dn
-    t N33 g0 upil up
-    place N32 n 3 0.15 1
+    t N33 s0 MN33.d dn
+    t N33 g0 MN33.g up
+    fet N32 {MN32}
+    same MN32.d MN32.s
     join_sd N32 0 1
-    t N32 s0 idle dn
-    t N32 g0 upml up
-    place DN2 n 3 0.15 1
+    t N32 s0 MN32.d dn
+    t N32 g0 MN32.g up
+    dummy DN2 MN30
     short DN2 dn
-    t DN2 s0 vss dn
+    t DN2 s0 MN30.b dn
     # The cascode sits beside its switches, so that ns stays short
-    place N44 n 4 0.5 2 1.2
-    stripes N44 dn {ns nm ns}
-    bar N44 0 1 up
-    t N44 g0 ncas up
-    place N43 n 3 0.15 1 3.0
-    stripes N43 dn {rns rep}
-    t N43 g0 vdd up
-    place N5051 n 2 1 2
-    t N5051 s0 dar up
-    t N5051 s1 tnr dn
-    t N5051 s2 dbr up
-    t N5051 g0 rep up
-    t N5051 g1 vctrl up
-    place N5355 n 1 1 2
-    stripes N5355 dn {- vss ndrv}
+    single N44 MN44 dn up 1.2 -start d
+    single N43 MN43 dn up 3.0
+    fet N5051 {MN50r MN51r}
+    same MN50r.s MN51r.s
+    t N5051 s0 MN50r.d up
+    t N5051 s1 MN50r.s dn
+    t N5051 s2 MN51r.d up
+    t N5051 g0 MN50r.g up
+    t N5051 g1 MN51r.g up
+    diode_pair N5355 MN53r MN55r
+    stripes N5355 dn {- MN53r.s MN55r.d}
     bar N5355 0 1 up
     tie N5355 0 0 up
-    t N5355 g0 ear up
-    place N5456 n 1 1 2
-    stripes N5456 dn {- vss}
-    t N5456 s2 far up
+    t N5355 g0 MN53r.g up
+    diode_pair N5456 MN54r MN56r
+    stripes N5456 dn {- MN54r.s}
+    t N5456 s2 MN56r.d up
     bar N5456 0 1 up
     tie N5456 0 0 up
-    t N5456 g0 ebr up
-    place N5857 n 1 1 2
-    stripes N5857 dn {- vss ndrv}
+    t N5456 g0 MN54r.g up
+    diode_pair N5857 MN58r MN57r
+    stripes N5857 dn {- MN58r.s MN57r.d}
     bar N5857 0 1 up
     tie N5857 0 0 up
-    t N5857 g0 fbr up
+    t N5857 g0 MN58r.g up
 
-    # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm
-    row m1 p 8 up
-    place MA p 8 4 16 0
-    stripes MA up [fingers vdd {pbig pm rpm pbig rpm pm pbig} {vdd vdd}]
-    bar MA 1 14 dn
-    tie MA 0 0 up
-    tie MA 15 16 up
+    # Mirror family over three rows: MP40 on pbig, MP41 on pm, MP42 on rpm.  The
+    # rows' sequences are drawn as given; pump::check stops the build when they
+    # no longer hold each device's fingers.
+    row m1 p up
+    lassign [matched MA {MP40 MP41 MP42} {MP40 MP41 MP42 MP40 MP42 MP41 MP40} -once 1 \
+        -sd up -gate dn -tie up -bar row -stub none] a0 a1
 
     # Second row, half a finger to the right, shares the gate slab
-    row m2 p 8 dn 2.145
-    place MB p 8 4 16 0
-    stripes MB dn [fingers vdd {pm rpm pbig pm pbig rpm pm} {vdd vdd}]
-    bar MB 1 14 up
-    tie MB 0 0 dn
-    tie MB 15 16 dn
+    row m2 p dn 2.145
+    lassign [matched MB {MP40 MP41 MP42} {MP41 MP42 MP40 MP41 MP40 MP42 MP41} -once 1 \
+        -sd dn -gate up -tie dn -bar row -stub none] b0 b1
     set h [pad_half MA]
-    op m1 [expr {[gate_x MB 1] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA 14] + $h}] [pad_bottom MB] m1 m2
-    point pbig [expr {[gate_x MB 1] - $h}] [expr {[gate_x MA 14] + $h}] [expr {-4.15 - $margin}] m1
+    op m1 [expr {[gate_x MB $b0] - $h}] [expr {-[pad_bottom MA]}] [expr {[gate_x MA $a1] + $h}] [pad_bottom MB] m1 m2
+    point [pin MP40 g] [expr {[gate_x MB $b0] - $h}] [expr {[gate_x MA $a1] + $h}] [expr {-4.15 - $margin}] m1
 
     # Third row ends in MP40's odd finger, whose outer dummy sits on pbig
-    row m3 p 8 up 1.0
-    place MC p 8 4 13 0
-    stripes MC dn [fingers vdd {rpm pbig pm rpm pbig} {vdd pbig pbig}]
-    bar MC 1 12 up
-    tie MC 0 0 up
-    t MC g6 pbig up
+    row m3 p up 1.0
+    matched MC {MP40 MP41 MP42} {MP42 MP40 MP41 MP42 MP40 MP40/1} -once 1 \
+        -sd dn -gate up -tie up -bar row -stub mid
 
     # Idle buffer input pair MP61/MP62 over two rows (ABBA, BAAB), pump cascodes, MP72
-    row g1 p 8 up
-    place GA p 8 4 10 0
-    stripes GA dn [fingers btp {bga bgb bgb bga} {btp btp}]
-    foreach {k d} {1 idle 3 vctrl 5 vctrl 7 idle} {
-        bar GA $k [expr {$k + 1}] up
-        t GA g$k $d up [expr {[pitch GA] / 2.0}]
-    }
-    tie GA 0 0 up
-    tie GA 9 10 up
-    place P45 p 8 0.5 2 1.5
-    stripes P45 up {rps rpm rps}
-    bar P45 0 1 dn
-    t P45 g0 pcas dn
-    place P72 p 8 0.5 4 1.5
-    stripes P72 dn {vdd idle vdd idle vdd}
-    bar P72 0 3 up
-    t P72 g1 bo1 up [expr {[pitch P72] / 2.0}]
+    set split [dict create]
+    foreach name {MP61 MP62 MP63 MP64 MP65} { dict set split $name [expr {[param $name nf] / 2}] }
+    set rest [dict create]
+    dict for {name n} $split { dict set rest $name [expr {[param $name nf] - $n}] }
+    row g1 p up
+    matched GA {MP61 MP62} {MP61 MP62 MP62 MP61} -share $split -sd dn -gate up -tie up -bar pair -stub first
+    single P45 MP45 up dn 1.5 -start d
+    single P72 MP72 dn up 1.5 -jog 0.5
 
     # Second half of the pair, half a finger over, and the buffer's MP66/MP67
-    row g2 p 8 up 2.145
-    place GB p 8 4 10 0
-    stripes GB dn [fingers btp {bgb bga bga bgb} {btp btp}]
-    foreach {k d} {1 vctrl 3 idle 5 idle 7 vctrl} {
-        bar GB $k [expr {$k + 1}] up
-        t GB g$k $d up [expr {[pitch GB] / 2.0}]
-    }
-    tie GB 0 0 up
-    tie GB 9 10 up
-    place P66 p 8 0.5 1 1.5
-    stripes P66 dn {boa bfa}
-    t P66 g0 bcp up
-    place P67 p 8 0.5 1 1.2
-    stripes P67 dn {bo1 bfb}
-    t P67 g0 bcp up
+    row g2 p up 2.145
+    matched GB {MP61 MP62} {MP62 MP61 MP61 MP62} -share $rest -sd dn -gate up -tie up -bar pair -stub first
+    single P66 MP66 dn up 1.5 -start d
+    single P67 MP67 dn up 1.2 -start d
 
     # Idle buffer loads MP63/MP64 and diode MP65, common centroid over two rows
-    row la p 8 up
-    place LA p 8 8 8 0
-    stripes LA up {vdd vdd bfa vdd bfb vdd bpt vdd vdd}
-    bar LA 1 6 dn
-    tie LA 0 0 up
-    tie LA 7 8 up
-    row lb p 8 dn
-    place LB p 8 8 8 0
-    stripes LB dn {vdd vdd bpt vdd bfb vdd bfa vdd vdd}
-    bar LB 1 6 up
-    tie LB 0 0 dn
-    tie LB 7 8 dn
+    row la p up
+    lassign [matched LA {MP63 MP64 MP65} {MP63 MP64 MP65} -share $split \
+        -sd up -gate dn -tie up -bar row -stub none] a0 a1
+    row lb p dn
+    lassign [matched LB {MP63 MP64 MP65} {MP65 MP64 MP63} -share $rest \
+        -sd dn -gate up -tie dn -bar row -stub none] b0 b1
     set h [pad_half LA]
-    op m1 [expr {[gate_x LA 1] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA 6] + $h}] [pad_bottom LB] la lb
-    point bpt [expr {[gate_x LA 1] - $h}] [expr {[gate_x LA 6] + $h}] [expr {-4.15 - $margin}] la
+    op m1 [expr {[gate_x LA $a0] - $h}] [expr {-[pad_bottom LA]}] [expr {[gate_x LA $a1] + $h}] [pad_bottom LB] la lb
+    point [pin MP65 g] [expr {[gate_x LA $a0] - $h}] [expr {[gate_x LA $a1] + $h}] [expr {-4.15 - $margin}] la
 
     # Pump nfet mirrors MN41/MN42 and their cascodes MN44/MN45
-    row bn n 8 dn
-    place NA n 8 4 14 0
-    stripes NA dn [fingers vss {nm rnm rnm nm nm rnm} {vss vss}]
-    bar NA 1 12 up
-    tie NA 0 0 dn
-    tie NA 13 14 dn
-    t NA g6 ndrv up
-    place N45 n 4 0.5 2 1.5
-    stripes N45 dn {rns rnm rns}
-    bar N45 0 1 up
-    t N45 g0 ncas up
+    row bn n dn
+    matched NA {MN41 MN42} {MN41 MN42 MN42 MN41} -sd dn -gate up -tie dn -bar row -stub mid
+    single N45 MN45 dn up 1.5 -start d
 
     # Idle buffer input pair MN61/MN62 (ABBA) and the code switches
-    row nb n 8 dn
-    place NB n 8 4 10 0
-    stripes NB dn [fingers btn {bfa bfb bfb bfa} {btn btn}]
-    foreach {k d} {1 idle 3 vctrl 5 vctrl 7 idle} {
-        bar NB $k [expr {$k + 1}] up
-        t NB g$k $d up [expr {[pitch NB] / 2.0}]
-    }
-    tie NB 0 0 up
-    tie NB 9 10 up
-    place N82 n 1 0.15 1 1.5
-    stripes N82 dn {nb0 nb}
-    t N82 g0 b0n up
-    place N83 n 1 0.15 1
-    stripes N83 dn {nb1 nb}
-    t N83 g0 b1n up
-    place N84 n 0.42 0.15 1
-    stripes N84 dn {vss nb0}
-    t N84 g0 b0 up
-    place N85 n 0.42 0.15 1
-    stripes N85 dn {vss nb1}
-    t N85 g0 b1 up
-    place N86 n 0.42 0.15 1
-    stripes N86 dn {vss b0n}
-    t N86 g0 b0 up
-    place N87 n 0.42 0.15 1
-    stripes N87 dn {vss b1n}
-    t N87 g0 b1 up
+    row nb n dn
+    matched NB {MN61 MN62} {MN61 MN62 MN62 MN61} -sd dn -gate up -tie up -bar pair -stub first
+    single N82 MN82 dn up 1.5
+    single N83 MN83 dn up
+    single N84 MN84 dn up
+    single N85 MN85 dn up
+    single N86 MN86 dn up
+    single N87 MN87 dn up
 
-    # Bias mirror MN80/MN40/MN81/MN72 in one finger row, buffer stage MN66..MN69
-    row mn n 8 dn
-    place MM n 1 1 34 0
-    stripes MM dn [fingers vss {pbig pbig pbig pbig pbig pbig pbig pbig pbig pbig idle idle idle idle idle idle} {vss vss}]
-    foreach {k0 k1 net} {1 4 nb0 5 12 nb 13 20 nb1 21 32 nb} {
-        bar MM $k0 $k1 up
-        t MM g$k0 $net up [expr {[pitch MM] / 2.0}]
-    }
-    tie MM 0 0 up
-    tie MM 33 34 up
-    place N6667 n 8 8 2 1.5
-    stripes N6667 dn {bga vss bgb}
-    bar N6667 0 1 up
-    t N6667 g0 boa up
-    place N68 n 4 0.5 1 1.5
-    stripes N68 dn {bga boa}
-    t N68 g0 bcn up
-    place N69 n 4 0.5 1 1.2
-    stripes N69 dn {bgb bo1}
-    t N69 g0 bcn up
+    # Bias mirror MN80/MN40/MN81/MN72 in one finger row, each device's fingers
+    # together, and the buffer stage MN66..MN69
+    row mn n dn
+    matched MM {MN80 MN40 MN81 MN72} grouped -sd dn -gate up -tie up -bar device -stub first
+    matched N6667 {MN66 MN67} grouped -dummies 0 -sd dn -gate up -bar row -stub mid -gap 1.5
+    single N68 MN68 dn up 1.5
+    single N69 MN69 dn up 1.2
 
-    return [build $cellname {{XC3 24 idle bo1} {XC1 10 ndrv rep} {XC2 10 idle vss}}]
+    check
+    return [build $cellname [list [cap C3] [cap C1] [cap C2]]]
 }
 
 # Entry point for pdcp.tcl
