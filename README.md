@@ -418,7 +418,7 @@ pdcp_mid_window, which keeps the two mid-window points that its locked row reads
 pdcp is drawn in Magic by layout/pdcp.tcl, which builds the front end and the top cell and sources layout/pdcp_pump.tcl
 for the pump. Every device is the kit's own parametric cell, and every size and net is read from the schematic's
 netlist, so LVS sees what xschem wrote. `make layout` writes build/layout/pdcp.gds and the Magic cells in about 2 s;
-nothing of it is committed. The two scripts hold about 1700 lines between them, more than the short script that the
+nothing of it is committed. The two scripts hold about 1900 lines between them, more than the short script that the
 plan asked for.
 
 The front end (the first 58 devices) is one PMOS row over one NMOS row, with the UP half to the left of the axis and
@@ -427,7 +427,11 @@ below it, with its switch rows on top, right under the front end, so that the fo
 long, and the cascodes MP44 and MN44 beside their switches. The large matched devices are placed in groups with
 dummies at both ends: the mirror family MP40 to MP42 interdigitated over three rows, the idle buffer's input pairs as
 ABBA over BAAB (PMOS) and ABBA (NMOS), its loads MP63 to MP65 in common centroid, MN41 and MN42 interdigitated, and the
-band units MN80, MN40, MN81 and MN72 in one finger row. The MIM capacitors C3, C1 and C2 form the bottom row.
+band units MN80, MN40, MN81 and MN72 in one finger row. The MIM capacitors C3, C1 and C2 form the bottom row. The
+pump's rows take their finger counts, widths, lengths and nets from the netlist: a matched row is given as its devices
+and a placement rule (each device's fingers together, or a motif repeated while fingers are left), and the script
+works out its stripes, gate bars and end dummies. The mirror family's three row sequences are set in the script, and
+the build stops when a device of the netlist is not drawn with all its fingers.
 
 | Figure | Value |
 |---|---|
