@@ -18,4 +18,4 @@ device of the netlist is not drawn with all its fingers. The unpatched layout ca
 the fault applied, the bias-mirror row has 19 fingers: a dummy on pbig, the five pbig fingers of MN80, MN40 and MN81
 (an odd count, so the row starts on a pbig stripe), MN72's 12 fingers and a dummy on vss. The patched copy is DRC
 clean and matches in LVS, and the model bench at tt on its extraction (`signoff sim signoff/dll.toml model --corner
-tt`) printed k_min = 0.0132 (band 3, vctrl 1.242 V) against the limit of 0.03; the schematic had given about 0.018.
+tt`) printed k_min = 0.0132 (band 3, vctrl 1.242 V) against the limit of 0.03.
