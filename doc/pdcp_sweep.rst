@@ -1,5 +1,5 @@
 .. ============================================================================
-.. pdcp_sweep.rst          comparator error under mismatch at ten points
+.. pdcp_sweep.rst          comparator error under mismatch at every point
 .. ============================================================================
 
 ==================================
@@ -11,9 +11,11 @@ pdcp mismatch sweep
 
 `make pdcp-sweep` runs the comparator bench (benches/pdcp.sp with the variable pdcp_sweep set, configuration
 benches/pdcp_sweep.toml) on the schematic at tt with the 30 fixed-seed mismatch samples of the comparator rows. Each
-sample runs ten points in separate transients: the four points that every CI sample runs, and six more of the band
-code and vctrl grid. The figures below come from the run of 22 December 2026 on the schematic of commit 4601409 and
-the bench with the sweep points of commit a8b6360. Its 30 samples took about 1 h 45 min on three cores of a shared
+sample now runs eleven points in separate transients: the four points that every CI sample runs, and seven more of
+the band code and vctrl grid. The figures below come from the run of 22 December 2026 on the schematic of commit 4601409
+and the bench with the sweep points of commit a8b6360, which had ten points. The loop's own lock point at 75 MHz and tt
+(code 2 at 0.39 vdd) has since taken the place of code 3 at 0.5 vdd among the four CI points, and code 3 at 0.5 vdd
+moved to the sweep as its eleventh point. The sweep has not been run with that plan. Its 30 samples took about 1 h 45 min on three cores of a shared
 machine. Its CPU time was not recorded, and the nominal run at the end of it was stopped unfinished, so the table
 holds the samples only.
 
