@@ -45,7 +45,7 @@ e6523bc), reaches the point's vctrl inside 75 to 150 MHz.
      - −3.0
      - 5.8
      - −20.3 to 14.3
-   * - mid, code 3 (CI)
+   * - mid, code 3 (CI when run, now point 10)
      - 3
      - 0.5 vdd
      - 75 MHz

@@ -167,37 +167,34 @@ It runs the benches of `signoff/dll.toml` at the typical, slow and fast corners,
 asks for it, and holds each figure to the specification's limits in `signoff/dll.limits.toml`, a copy of the locked
 file. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`, with its reason, and the part is not released while a row stands there.
-The comparator pdcp is drawn (section 9). `signoff/pdcp.toml` signs off the drawn block alone: it includes the locked
-`signoff/pdcp.limits.toml` (kind analog), runs Magic and KLayout DRC, Netgen LVS and a capacitance-only extraction,
-and runs the comparator bench on the extracted netlist at its two mid-window points, for the nominal corners and 30
-fixed-seed mismatch samples at each. CI runs only its lock, drc, lvs, pex and faults groups (`--only`, so that run
-ends SIGNOFF PARTIAL), because on the extraction a comparator run costs more than on the schematic (a four-point
-run used over 3.6 CPU-minutes against about 2.8), and the 93 runs of its row would add some 170 to 250 CPU-minutes to
-a run that already takes 412. For the same reason pdcp has no layout key in `signoff/dll.toml` yet, and every bench
-there still simulates its schematic. Both stand in the pending list
-(pdcp_extracted_in_ci) with the extracted figures that were run. The levels above carry no estimated wire load inside
-pdcp (their cw_* capacitors are wires between blocks), so none needs to be removed once the key is set.
+The comparator pdcp is drawn (section 9), and pdcp has its layout key in `signoff/dll.toml`, so every comparator,
+model and loop run there simulates the capacitance-only extraction of the drawn block, with every other cell from its
+schematic. The levels above carry no estimated wire load inside pdcp (their cw_* capacitors are wires between blocks),
+so none was removed with the key. `signoff/pdcp.toml` signs off the drawn block alone. It includes the locked
+`signoff/pdcp.limits.toml` (kind analog), runs Magic and KLayout DRC, Netgen LVS and the extraction, and runs the
+comparator bench on the extraction at tt, ss and ff and under 30 fixed-seed mismatch samples at tt. Its rows are the
+specification's 30-sample row pdcp_static_error and the project's window-end rows pdcp_mismatch_low and
+pdcp_mismatch_high, so each sample runs once and every point that its rows read. Both configurations run whole in CI,
+side by side.
 
-The planted faults are patches under tests/faults/ that signoff applies to a copy. Because the layout script reads
-every size and net from the schematic's netlist, a patch to the schematic rebuilds the drawn comparator with it
-(`make netlist layout`), so that an extraction would carry the fault too. The logic fault (a lock declared
-after 31 clean cycles) must fail logic_bench in every run. The circuit fault (every unit of the pump mirror thinned
-so that it copies the reference leg one to one, and K falls to about a quarter in every band) must fail
-loop_gain_min, and it runs in every CI run. It repeats the model bench at every corner, the only bench that prints
-k_min. On patched copies of this release the model bench gave k_min = 0.0184 at tt and 0.0159 at ss against the 0.03
-limit (`signoff sim`, schematic, commit 5771a78, 22 December 2026). At ff that run stopped in the model's check of
-its pump tables, because the thinned mirror at code 2 and 0.2 vdd delivers more charge at +34 ps than at zero error.
-The model now takes such a table as measured, so that a broken pump shows as a low or negative K instead of a bench
-that stops, and a table whose charge rises from end to end is still refused. On that model the patched copy gave
-k_min = 0.0160 at ff (band 3 at 1.30 V; commit c4b7d89, 20.8 CPU-minutes).
+The planted faults are patches under tests/faults/ that signoff applies to a copy. Both layout scripts read every
+size, finger count and net from the schematic's netlist, so a patch to the schematic rebuilds the drawn comparator
+with it (`make netlist layout`), and the extraction that the benches simulate carries the fault too. Each circuit
+fault aims at a project row that repeats its locked row at tt alone (loop_gain_min_tt, pdcp_static_error_tt), so that
+it reruns one corner of its bench. The logic fault (a lock declared after 31 clean cycles) must fail logic_bench.
+
+The pump-mirror fault thins every unit of the pump mirror (MN40, MN80, MN81) so that it copies the reference leg one
+to one, and K falls to about a quarter in every band. It must fail loop_gain_min_tt, which the model bench prints. On
+a patched copy the drawn mirror row follows the netlist (19 fingers in place of 34), LVS matches, and the model bench
+on its extraction gave k_min = 0.0132 at tt (band 3 at 1.242 V) against the 0.03 limit (`signoff sim`, commit
+6937825 with the patch applied, 33.4 CPU-minutes on a loaded machine).
 
 The comparator fault leaves the delay-matching transmission gate (MP21a, MN21a) out of the UP path, in the schematic
 and in the drawn front end, so that the UP overlap latch gets its true input a gate delay before its complement. It
-must fail pdcp_static_error_corners. On a patched copy at tt the mid-window zero-charge points lie at −42.3 ps (code
-0) and −43.2 ps (code 3) on the schematic, outside the ±40 ps held offsets, so the bench prints no figure and the row
-fails; the 0.2 vdd point reads −37.3 ps (schematic, commit dcc4850). On the extraction of the layout of commit beda4e5 it read −37.2 ps at 0.2 vdd and
-again no mid-window figure. The layout fault leaves out the poly stub that joins the gate of the UP switch
-XMP30 to its upml wire, and LVS of `signoff/pdcp.toml` must fail.
+must fail pdcp_static_error_tt. On the extraction of a patched copy at tt the zero-charge points of all four bench
+points lie outside the ±40 ps held offsets, so the bench prints no figure and the row fails (`signoff sim`, commit
+48728cb with the patch applied, 4.8 CPU-minutes). The layout fault leaves out the poly stub that joins the gate of
+the UP switch XMP30 to its upml wire, and LVS of `signoff/pdcp.toml` must fail.
 
 ## 5. Use
 
