@@ -429,3 +429,80 @@ with every other cell from its schematic.
        beda4e5, −1.73 and −3.39 ps on 08d270b; 0.8 vdd still −11.4 ps against −2.7 on the schematic.
        The first 8 of the 30 samples at tt spread with σ 11.9 ps against about 6 on the schematic, so the row is
        expected to miss on the extraction (pending pdcp_extracted_in_ci).
+
+6. Review of the third release
+==============================
+
+The third release was run whole from a clean clone and its netlists, benches and layout scripts were read apart from
+the project's own code. The findings below are those of that review that this release fixes. They are numbered as
+the review numbered them, T for findings from its runs and Q for those of the reviewer of the changed plan. Findings
+T4, T5, T6, T8, Q4 and Q5 concern the comparator on its extraction, the model at the slow end and the logic bench's
+parameters, and stay open for the next release (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - No figure of the sign-off came from the drawing. CI ran signoff/pdcp.toml with only its layout checks and
+       faults, and signoff/dll.toml gave pdcp no layout key, so the comparator, model and loop runs all
+       simulated the schematic, and the loop had never run with the drawn comparator.
+     - blocks the lock row on the extracted comparator
+     - pdcp's layout key in signoff/dll.toml, so that every comparator, model and loop run simulates the
+       extraction; both configurations run whole in CI.
+     - Loop bench on the extraction at ff (``signoff sim``, commit 5fd3053): locked, 6.76 ps, −48.2 dBc, 5.52 mW,
+       model agreement 3.5 %. The whole CI run of this release (README section 5).
+   * - T2
+     - The comparator's samples would have run twice: the locked files of both configurations held the same
+       30-sample row, so with the layout key both would simulate 30 extracted samples.
+     - degrades the budget
+     - The 30-sample row is held in signoff/pdcp.limits.toml alone. The project's sampled window-end rows
+       pdcp_mismatch_low and pdcp_mismatch_high moved to signoff/pdcp.toml, so signoff/dll.toml runs the comparator
+       bench at the three corners alone.
+     - The whole CI run of this release: 30 samples once, in signoff/pdcp.toml.
+   * - T3
+     - The drawn block's row was charged 93 runs (30 samples at each corner). A row with samples runs them at tt
+       alone, so the row is 3 corner runs and 30 samples, 33 runs.
+     - degrades planning
+     - The budget table charges 33 runs.
+     - README section 5, budget table.
+   * - T7
+     - The run would not fit once the drawing is in: 74 minutes and 472 CPU-minutes on the schematic, the faults
+       24 minutes of it, up to 14 ngspice processes on 8 cores, and every pdcp run slower on the extraction.
+     - blocks landing
+     - Each sample runs once (T2). Each circuit fault aims at a copy of its locked row held at tt alone
+       (loop_gain_min_tt, pdcp_static_error_tt), so that it reruns one corner of its bench. The two
+       configurations run side by side, their -j adding up to the machine's cores, and the model and loop benches
+       run their decks one at a time under CI (DLLX4_WORKERS), so that no more ngspice processes run than cores.
+     - The whole CI run of this release, timed (README section 5).
+   * - Q1
+     - The pump's layout script drew the bias-mirror row as a fixed 34-finger row with its gates wired by finger
+       number, so the pump-mirror fault changed the schematic but not the drawing. With the layout key its copy
+       failed the LVS match (MN40 W=2 in the schematic and W=8 in the layout).
+     - blocks a fault of the specification
+     - The pump's rows take their finger counts, sizes and nets from the netlist, as the front end's do (failure
+       note "pdcp pump layout: the bias-mirror row kept its fingers when the schematic thinned the mirror").
+     - Patched copy of commit 6937825: DRC clean, LVS matched, model bench on its extraction k_min = 0.0132 at tt
+       against 0.03. The faults group of the whole CI run.
+   * - Q2
+     - With the samples run once the review estimated about 555 CPU-minutes and 85 to 90 minutes here, against
+       CI's 120 minutes.
+     - blocks landing
+     - The levers of T7, and the model bench's pump runs cut (README section 8). A corner's loop over 30 minutes
+       is listed in signoff/pending with its time.
+     - The whole CI run of this release, timed (README section 5).
+   * - Q3
+     - The extracted row judged mid-window alone (pdcp_mid_window), while the extraction departs most at 0.8 vdd
+       (−11.4 ps at tt, −14.2 at ss), and the sampled window-end rows stayed on the schematic.
+     - blocks the comparator rows on the extraction
+     - pdcp_mid_window is gone. Every corner run and sample runs four points: code 0 at 0.5 vdd with 150 MHz slopes,
+       the loop's own 75 MHz lock point at tt (code 2 at 0.39 vdd), which replaced code 3 at 0.5 vdd (a lock
+       point at ff alone), and the window ends (code 1 at 0.2 vdd, code 3 at 0.8 vdd). The window-end rows run
+       under the same 30 samples on the extraction.
+     - Comparator bench on the extraction at tt (``signoff sim``, commit 5fd3053): −1.84 and −2.44 ps at code 0
+       and code 2, 1.80 ps at 0.2 vdd, −11.59 ps at 0.8 vdd. The 30 samples in signoff/pdcp.toml.
