@@ -24,7 +24,8 @@ STEP = 100e-12                 # growth of the reference period at the step
 START_ERROR = 120e-12          # line made this much too fast at the start
 SETTLE_CYCLES = 100
 HOLD_CYCLES = 32
-AFTER_CYCLES = 50
+# On the extracted comparator the ss loop (K about 0.045) takes about 50 cycles to bring the step to 10 %.
+AFTER_CYCLES = 64
 POINTS_PER_OUTPUT_CYCLE = 80
 CLOAD_OUT = "0.5p"
 CLOAD_DIV = "0.1p"
