@@ -295,14 +295,16 @@ The loop bench (`benches/loop.py`, bench `loop`) runs the whole transistor deck 
 line at the corner through the same cell netlist: band 0 at the top of the usable window, then each band at both
 ends until one brackets D = T, then two false-position steps towards the lock voltage. It starts the loop with vctrl
 offset so that the line is at least 100 ps too fast, lets en rise just after a t0 edge once the line runs steadily,
-settles for 100 cycles, holds 32, grows the reference period by 100 ps and runs 50 more cycles. The last 35 settling
+settles for 100 cycles, holds 32, grows the reference period by 100 ps and runs 64 more cycles (the ss loop on the
+extracted comparator takes about 50 cycles to bring the step to 10 %). The last 35 settling
 cycles, the hold window and the step run at a relative tolerance of 1e-4, as the comparator bench does, and the band
 plates that float start at their periodic level.
 
 Beside the closed loop, which needs only the band and the start point, it measures the blocks again at the lock
 point for the loop model. An open-line run steps vctrl from 5 mV above the lock voltage down past the loop's move
 after a 100 ps step, then grows the period by 100 ps. The pump run is made at the lock vctrl and the lock band's
-code. These block runs go one after the other, beside the closed loop. The model built from these runs takes the same
+code. These block runs go one after the other, beside the closed loop, or ahead of it where DLLX4_WORKERS is 1, as
+in CI. The model built from these runs takes the same
 100 ps step at 150 MHz, and both settling times follow the same 90 % to 10 % rule.
 
 | Figure | Definition |
@@ -403,12 +405,13 @@ The comparator bench prints the width of the UP and DN switch pulses at zero pin
 ### 9.2 Bench points
 
 Every corner run and every mismatch sample of the comparator bench runs four points, each in its own transient: code
-0 at 0.5 vdd with 150 MHz slopes and code 3 at 0.5 vdd with 75 MHz slopes (static_error_ps is the worse of the two),
-code 1 at 0.2 vdd and code 3 at 0.8 vdd, both with 75 MHz slopes (static_error_low_ps and static_error_high_ps). A sweep
-of ten points under the same 30 samples (`make pdcp-sweep`, outside CI) is recorded in doc/pdcp_sweep.rst. It found
-one point wider than these four, code 2 at 0.2 vdd (−31.8 to 26.5 ps at mean ± 3σ on the schematic), which is a lock
-point only at ff near 75 MHz and stands in the pending list. `signoff/pdcp.toml` sets the variable
-pdcp_mid_window, which keeps the two mid-window points that its locked row reads.
+0 at 0.5 vdd with 150 MHz slopes and the loop's own lock point at 75 MHz and tt, code 2 at 0.39 vdd (static_error_ps
+is the worse of the two), and the ends of the tracking range, code 1 at 0.2 vdd and code 3 at 0.8 vdd, both with
+75 MHz slopes (static_error_low_ps and static_error_high_ps). The 75 MHz lock point took the place of code 3 at
+0.5 vdd, which is a lock point at ff alone. A sweep under the same 30 samples (`make pdcp-sweep`, outside CI, now
+eleven points with code 3 at 0.5 vdd among them) is recorded in doc/pdcp_sweep.rst. On the schematic, with the
+earlier ten points, it found one point wider than the four of that plan, code 2 at 0.2 vdd (−31.8 to 26.5 ps at mean
+± 3σ), which is a lock point only at ff near 75 MHz and stands in the pending list.
 
 ### 9.3 Layout
 
