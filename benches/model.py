@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dllx4 import jitter, measure, model  # noqa: E402
-from dllx4.bench import (PERIOD, RBIAS, REF_START, BenchError, band_bits, environment, floating_plates,  # noqa: E402
-                         includes, line_step, measure_pumps, parallel, print_figures, pwl_pulses, run_ngspice, say, wrdata)
+from dllx4.bench import (PERIOD, RBIAS, REF_START, SOLVER, BenchError, band_bits, environment,  # noqa: E402
+                         floating_plates, includes, line_step, measure_pumps, parallel, print_figures, pwl_pulses,
+                         run_ngspice, say, wrdata)
 
 # ----------------------------------------------------------------------------- run plan
 FREF = 150e6
@@ -87,7 +88,7 @@ def line_deck(env, vdd, band, volts, period, cycles, name, kicks=(), output=Fals
     step = period / (LINE_STEPS_PER_DELAY if not output else 4 * 200)
     stop = stop or REF_START + cycles * period
     edges = [REF_START + cycle * period for cycle in range(cycles)]
-    lines = ["* dll_x4 line at a fixed vctrl", *includes(env),
+    lines = ["* dll_x4 line at a fixed vctrl", *includes(env), SOLVER,
              f"vip vdd_ip 0 {vdd}",
              f"vtb vdd_tb 0 {vdd}",
              pwl_pulses("vref", "refsrc", edges, period / 2, vdd),

@@ -22,7 +22,8 @@ REF_START = 1e-9
 REF_EDGE = 100e-12
 PROGRESS_SECONDS = 120
 
-# KLU reads the same edges as the default solver on the line and closed-loop decks, in less time.
+# KLU reads the same edges and charges as the default solver on the line, pump and closed-loop decks,
+# in less time.
 SOLVER = ".option klu"
 
 # The one rbias instance of every deck
@@ -152,7 +153,7 @@ def pump_deck(env, vdd, volts, name, band=0):
     rises = [REF_START + cycle * PERIOD + offset for cycle, offset in enumerate(offsets)]
     kick_at = REF_START + (cycles - 1 + 0.2) * PERIOD
     kick = 2 * PUMP_KICK / 200e-12
-    lines = ["* dll_x4 pump charge against phase error", *includes(env),
+    lines = ["* dll_x4 pump charge against phase error", *includes(env), SOLVER,
              f"vip vdd_ip 0 {vdd}", f"ven en 0 {vdd}", "vpre preset 0 0", *band_bits(band, vdd),
              f"vref ckr 0 pulse(0 {vdd} {REF_START} {REF_EDGE} {REF_EDGE} {PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e})",
              pwl_pulses("vfb", "ckf", rises, PERIOD / 2, vdd),
