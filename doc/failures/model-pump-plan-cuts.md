@@ -30,6 +30,8 @@ tables give Icp 2 to 16 % lower (8 % for code 0 at 0.5 vdd), and leaving out any
 pair after it.
 
 ## Fix
-The pump deck now uses the KLU solver, as the line and closed-loop decks do. Run side by side with the default solver
-on the same session, it read every table, fit and capacitance to the printed digits (Icp, C and the memory pair of
-all twelve transients) for 0.80 of the CPU time. The model bench's own line decks take KLU as well.
+The pump deck now uses the KLU solver, as the line and closed-loop decks do. New runs of all twelve transients read
+every table, fit and capacitance as before to the printed digits, and a session of code 0 run beside one with the
+default solver took 0.80 of its CPU time at tt and 0.88 at ss, with the same tables. The model bench's own line decks
+take KLU as well, for 0.70 to 0.74 of the CPU time of a line deck and of the kicked run. Every figure that the bench
+printed at tt agreed with the bench before within 0.02 %, most of them to six digits.
