@@ -271,10 +271,10 @@ loop figures within 0.04 ps, 0.01 dB and 0.01 cycles). What remains is set by wh
 pump transients (about 19 CPU-minutes a corner) are held to a 20 ps step by ngspice's error control, and a 30 ps or
 40 ps limit moved Icp by +5 % and −9 %. With the comparator drawn, the model bench took 31.5 CPU-minutes at tt (21.6
 of them in the pump transients). Its pump and line decks now use KLU, with every printed figure at tt within 0.02 % of
-the bench before and the pump tables of code 0 at ss unchanged. Run side by side with the default solver, a pump
-session took 0.80 of the CPU time at tt and 0.88 at ss, and a line deck 0.70 to 0.74. Shorter pump transients (fewer
-warm-up or tail events) moved Icp by 3 to 10 % and were dropped (failure note "Model bench: the pump runs could not be
-shortened"). The comparator and combiner samples (1.9 and 1.1 CPU-minutes each, 30 of each)
+the bench before and the pump tables of code 0 at ss and ff unchanged. Run side by side with the default solver, a
+pump session took 0.80 of the CPU time at tt, 0.88 at ss and 0.83 at ff, and a line deck 0.70 to 0.74. Shorter pump
+transients (fewer warm-up or tail events) moved Icp by 3 to 10 % and were dropped (failure note "Model bench: the pump
+runs could not be shortened"). The comparator and combiner samples (1.9 and 1.1 CPU-minutes each, 30 of each)
 are error-controlled near 15 ps, and a coarser combiner step moved a sample's spur by 0.84 dB. The closed loop's
 fixed 20.8 ps step moved the static error from 4.86 to 9.29 ps when doubled. The pump-mirror fault, which CI now runs,
 costs the model bench at every corner again.

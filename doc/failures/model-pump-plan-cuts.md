@@ -32,6 +32,6 @@ pair after it.
 ## Fix
 The pump deck now uses the KLU solver, as the line and closed-loop decks do. New runs of all twelve transients read
 every table, fit and capacitance as before to the printed digits, and a session of code 0 run beside one with the
-default solver took 0.80 of its CPU time at tt and 0.88 at ss, with the same tables. The model bench's own line decks
-take KLU as well, for 0.70 to 0.74 of the CPU time of a line deck and of the kicked run. Every figure that the bench
-printed at tt agreed with the bench before within 0.02 %, most of them to six digits.
+default solver took 0.80 of its CPU time at tt, 0.88 at ss and 0.83 at ff, with the same tables. The model bench's
+own line decks take KLU as well, for 0.70 to 0.74 of the CPU time of a line deck and of the kicked run. Every figure
+that the bench printed at tt agreed with the bench before within 0.02 %, most of them to six digits.
