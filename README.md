@@ -452,26 +452,29 @@ The plot is generated from the GDS by layout/pdcp_plot.py (`make layout-plot`).
 
 ### 9.4 Extracted comparator
 
-The comparator bench was run on the capacitance-only extraction of the drawn pdcp, with every other cell from its
-schematic, while the layout was being built (`signoff sim signoff/pdcp.toml pdcp --samples 0`). The table below gives
-the first layout and the one of this release (commit 08d270b) beside the schematic, in ps.
+Every comparator run in CI simulates the capacitance-only extraction of the drawn pdcp, with every other cell of the
+bench from its schematic. The table below gives the four points without mismatch on the extraction (`signoff sim
+signoff/dll.toml pdcp`, commit 5fd3053, 22 December 2026) beside the schematic's, in ps. The schematic's second point
+was code 3 at 0.5 vdd when it was last run (commit 55515d1), so that column compares different points.
 
-| Netlist | Corner | Code 0, 0.5 vdd | Code 3, 0.5 vdd | Code 1, 0.2 vdd | Code 3, 0.8 vdd |
-|---|---|---|---|---|---|
-| schematic | tt | −2.21 | −2.51 | −2.24 | −2.70 |
-| schematic | ss | −1.24 | −1.83 | −1.94 | −4.85 |
-| schematic | ff | −4.42 | −5.05 | −2.65 | −1.83 |
-| extracted, first layout (13194a7) | tt | 12.81 | 16.31 | 25.35 | −4.36 |
-| extracted, this release (08d270b) | tt | −1.73 | −3.39 | 1.45 | −11.44 |
-| extracted, this release (08d270b) | ss | 0.61 | −2.10 | 4.65 | −14.24 |
+| Netlist | Corner | Code 0, 0.5 vdd | Second point | Code 1, 0.2 vdd | Code 3, 0.8 vdd | UP / DN width, code 0 |
+|---|---|---|---|---|---|---|
+| schematic | tt | −2.21 | −2.51 (code 3, 0.5 vdd) | −2.24 | −2.70 | 233.7 / 235.1 |
+| schematic | ss | −1.24 | −1.83 (code 3, 0.5 vdd) | −1.94 | −4.85 | 301.2 / 302.4 |
+| schematic | ff | −4.42 | −5.05 (code 3, 0.5 vdd) | −2.65 | −1.83 | 186.2 / 188.0 |
+| extracted | tt | −1.84 | −2.44 (code 2, 0.39 vdd) | 1.80 | −11.59 | 432.1 / 435.0 |
+| extracted | ss | 1.18 | 1.28 (code 2, 0.39 vdd) | 4.39 | −14.11 | 557.1 / 560.1 |
+| extracted | ff | −5.84 | −8.47 (code 2, 0.39 vdd) | −3.71 | −9.43 | 344.9 / 347.8 |
 
-On the first layout the four switch inputs rose about 100 µm side by side over the pump. With the switch rows moved
-under the front end and the cascodes beside their switches the mid-window points came within 1 ps of the schematic at
-tt, but the 0.8 vdd point stays about 9 ps off, and part of the mid-window match is a cancellation between the switch
-inputs' wiring and the front end's (failure note "pdcp layout: wiring on the switch inputs shifted the extracted
-static error"). Under mismatch the first 8 of the 30 samples of `signoff/pdcp.toml` at tt read −9.19, −2.81, 6.12,
-−23.67, −11.39, −7.27, 14.97 and 3.50 ps (σ 11.9 ps against about 6 on the schematic), so the drawn block is expected
-to miss the specification's ±30 ps at mean ± 3σ. That run was stopped, and neither the row nor the closed loop has
-been run whole on the extraction: a four-point run on the extraction (that run's configuration did not yet set
-pdcp_mid_window) had used more than 3.6 CPU-minutes when it was stopped, and the 93 mid-window runs of the row, with
-dll.toml's comparator runs on the extraction, would add some 300 CPU-minutes to a run that already takes 412 (pending pdcp_extracted_in_ci). ff was not run on the layout of this release.
+Every point holds the specification's ±30 ps without mismatch. The UP and DN pulses at zero error are 1.84 to 1.85
+times as wide as on the schematic, because the wiring of the reset path loads the flip-flops, the reset gate and the
+latches, and the UP latch (a NOR driving PMOS switches) and the DN latch (a NAND driving NMOS switches) slow by
+different amounts under it, which leaves the 0.8 vdd point 9 to 12 ps below the schematic's. Under the 30 fixed-seed
+samples of `signoff/pdcp.toml` the extraction spreads about twice as wide as the schematic and misses all three sampled
+rows (section 2, failure note "pdcp: the extracted comparator spreads about twice as wide as its schematic under
+mismatch"), so they stand in the pending list.
+
+On the first layout the four switch inputs rose about 100 µm side by side over the pump, and the mid-window error sat
+15 to 19 ps above the schematic's. With the switch rows moved under the front end and the cascodes beside their
+switches, the mid-window points came within 1 ps of the schematic at tt (failure note "pdcp layout: wiring on the
+switch inputs shifted the extracted static error").
