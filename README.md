@@ -37,67 +37,78 @@ lock, and holds a small APB register block.
 
 ## 2. Results
 
-Every figure below is from ngspice on the schematic netlists through `signoff`, in the clean-clone CI run of
-commit 9d71210 on 22 December 2026 (section 5), on the circuits of this release: the cascoded pump of the comparator
-and the loop bench that runs its last cycles at the comparator bench's tolerance. Model figures are the model's, from
-block measurements on the schematic. The comparator is drawn, but no figure of this table comes from its extraction;
-the extracted figures that were run are in section 9.4. A row that is missed stands in `signoff/pending` with its
-reason.
+Every figure below is from ngspice through `signoff`, in the clean-clone CI run of commit 39619cc on 22 and 23
+December 2026 (section 5). The comparator pdcp is simulated from the capacitance-only extraction of its drawn layout
+in every comparator, model and loop run, with every other cell from its schematic. The rows whose benches hold pdcp
+give the extracted figure (ext.) and, beside it, the schematic comparator's from the CI run of commit 9d71210 (sch.),
+the last release before the layout key. The other benches hold no pdcp, and their figures come from the schematic
+alone. Model figures are the model's, from block measurements on the same netlists. A row that is missed stands in
+`signoff/pending` with its reason.
 
-| Row | Figure | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|---|
-| lock_typical, lock | loop.locked | 1 | 1 | 1 | 1 | met |
-| static_error | loop.static_error_ps | ≤ 20 ps | 4.0 | 2.6 | 6.2 | met |
-| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | 4.0 | | | met |
-| spur | loop.spur_dbc | ≤ −35 dBc | −56.2 | −50.7 | −49.1 | met |
-| duty | loop.duty_pct | 45 to 55 % | 52.3 | 53.8 | 51.7 | met |
-| power | loop.power_mw | ≤ 6 mW at tt | 4.46 | (4.19) | (5.33) | met |
-| power_stretch | loop.power_mw | ≤ 4 mW at tt | 4.46 | | | missed |
-| model_agreement | loop.step_mismatch_pct | ≤ 20 % | 10.6 | 8.3 | 5.1 | met |
-| loop_gain_min | model.k_min | ≥ 0.03 | 0.064 | 0.055 | 0.055 | met |
-| loop_gain_max | model.k_max | ≤ 0.2 | 0.118 | 0.106 | 0.163 | met |
-| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | 1.91 | 1.70 | 1.79 | met |
-| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | 2.23 | 1.68 | 2.95 | met |
-| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | 203.1 | 159.7 | 266.9 | met |
-| fout_low_ff_hot | vcdl.fout_low_mhz at ff, 105 °C, 1.71 V | ≤ 300 MHz | | | 290.6 | met |
-| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | 811.5 | 622.0 | 1062.4 | met |
-| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | 29.9 | 18.3 | 35.3 | met |
-| band_overlap_ff_hot | vcdl.overlap_min_pct at ff, 105 °C, 1.71 V | ≥ 10 % | | | 13.2 | met |
-| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | −46.5 | −48.3 | −46.5 | met |
-| line_points_settled | vcdl.unsettled_points | 0 | 0 | 0 | 0 | met |
-| pdcp_static_error_corners | pdcp.static_error_ps, worse of code 0 at 150 MHz and code 3 at 75 MHz | ±30 ps | −2.5 | −1.8 | −5.1 | met |
-| pdcp_error_low, _high | pdcp.static_error_low_ps (code 1, 0.2 vdd), _high_ps (code 3, 0.8 vdd), 75 MHz | ±30 ps | −2.2, −2.7 | −1.9, −4.9 | −2.7, −1.8 | met |
-| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ | ±30 ps | −21.6 to 15.4 (mean −3.1, σ 6.2) | | | met |
-| pdcp_mismatch_low | pdcp.static_error_low_ps, 30 samples, mean ± 3σ | ±30 ps | −26.3 to 22.7 (mean −1.8, σ 8.2) | | | met |
-| pdcp_mismatch_high | pdcp.static_error_high_ps, 30 samples, mean ± 3σ | ±30 ps | −27.5 to 19.7 (mean −3.9, σ 7.9) | | | met |
-| output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | 4, 4 | 4, 4 | 4, 4 | met |
-| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | worst −35.80 (seed 10, 75 MHz; none of 30 above) | | | met |
-| divider_fmax | div2.fmax_mhz | ≥ 720 MHz | 4000 | 3500 | 4000 | met (top of the sweep) |
-| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus, 23 cases) | 0, 0 | 0, 0 | | | met, met |
-| sampler_errors | phsamp.phsamp_errors | 0 | 0 | 0 | 0 | met |
-| sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | 74, 74 | 110, 110 | 62, 62 | met |
-| window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
-| bias_start | rbias.start_ns | ≤ 1000 ns | 615 | 701 | 534 | met |
-| bias_wrong_points | rbias.wrong_points | 0 | 0 | 0 | 0 | met |
-| bias_settle | biasstep.settle_ns, band codes 0 and 3 | ≤ 20 ns | 66.3 | 93.7 | 51.3 | missed |
+| Row | Figure | Limit | Netlist | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|---|
+| lock_typical, lock | loop.locked | 1 | ext. / sch. | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| static_error | loop.static_error_ps | ≤ 20 ps | ext. / sch. | 2.40 / 4.0 | 0.73 / 2.6 | 6.76 / 6.2 | met |
+| static_error_stretch | loop.static_error_ps | ≤ 8 ps at tt | ext. / sch. | 2.40 / 4.0 | | | met |
+| spur | loop.spur_dbc | ≤ −35 dBc | ext. / sch. | −54.5 / −56.2 | −48.4 / −50.7 | −48.2 / −49.1 | met |
+| duty | loop.duty_pct | 45 to 55 % | ext. / sch. | 52.3 / 52.3 | 53.8 / 53.8 | 51.7 / 51.7 | met |
+| power | loop.power_mw | ≤ 6 mW at tt | ext. / sch. | 4.61 / 4.46 | (4.31 / 4.19) | (5.52 / 5.33) | met |
+| power_stretch | loop.power_mw | ≤ 4 mW at tt | ext. / sch. | 4.61 / 4.46 | | | missed |
+| model_agreement | loop.step_mismatch_pct | ≤ 20 % | ext. / sch. | 8.9 / 10.6 | 0.0 / 8.3 | 3.5 / 5.1 | met |
+| loop_gain_min | model.k_min | ≥ 0.03 | ext. / sch. | 0.058 / 0.064 | 0.049 / 0.055 | 0.051 / 0.055 | met |
+| loop_gain_max | model.k_max | ≤ 0.2 | ext. / sch. | 0.105 / 0.118 | 0.098 / 0.106 | 0.152 / 0.163 | met |
+| jitter | model.jitter_ps, estimate | ≤ 12 ps rms | ext. / sch. | 1.90 / 1.91 | 1.69 / 1.70 | 1.79 / 1.79 | met |
+| lock_time | model.lock_time_us, 75 MHz | ≤ 20 µs | ext. / sch. | 2.31 / 2.23 | 1.71 / 1.68 | 3.04 / 2.95 | met |
+| pdcp_static_error_corners | pdcp.static_error_ps, worse of code 0 at 0.5 vdd (150 MHz) and the second point (75 MHz) | ±30 ps | ext. / sch. | −2.44 / −2.5 | 1.28 / −1.8 | −8.47 / −5.1 | met |
+| pdcp_error_low, _high | pdcp.static_error_low_ps (code 1, 0.2 vdd), _high_ps (code 3, 0.8 vdd), 75 MHz | ±30 ps | ext. | 1.80, −11.59 | 4.39, −14.11 | −3.71, −9.43 | met |
+| | | | sch. | −2.2, −2.7 | −1.9, −4.9 | −2.7, −1.8 | met |
+| pdcp_static_error | pdcp.static_error_ps, 30 samples, mean ± 3σ (signoff/pdcp.toml) | ±30 ps | ext. | −47.1 to 44.0 (mean −1.5, σ 15.2) | | | missed |
+| | | | sch. | −21.6 to 15.4 (mean −3.1, σ 6.2) | | | met |
+| pdcp_mismatch_low | pdcp.static_error_low_ps, 30 samples, mean ± 3σ (signoff/pdcp.toml) | ±30 ps | ext. | −43.4 to 52.3 (mean 4.4, σ 15.9) | | | missed |
+| | | | sch. | −26.3 to 22.7 (mean −1.8, σ 8.2) | | | met |
+| pdcp_mismatch_high | pdcp.static_error_high_ps, 30 samples, mean ± 3σ (signoff/pdcp.toml) | ±30 ps | ext. | −53.4 to 27.5 (mean −13.0, σ 13.5) | | | missed |
+| | | | sch. | −27.5 to 19.7 (mean −3.9, σ 7.9) | | | met |
+| fout_low | vcdl.fout_low_mhz | ≤ 300 MHz | sch. | 203.1 | 159.7 | 266.9 | met |
+| fout_low_ff_hot | vcdl.fout_low_mhz at ff, 105 °C, 1.71 V | ≤ 300 MHz | sch. | | | 290.6 | met |
+| fout_high | vcdl.fout_high_mhz | ≥ 600 MHz | sch. | 811.5 | 622.0 | 1062.4 | met |
+| band_overlap | vcdl.overlap_min_pct | ≥ 10 % | sch. | 29.9 | 18.3 | 35.3 | met |
+| band_overlap_ff_hot | vcdl.overlap_min_pct at ff, 105 °C, 1.71 V | ≥ 10 % | sch. | | | 13.2 | met |
+| line_pattern_spur | vcdl.pattern_spur_dbc | ≤ −35 dBc | sch. | −46.5 | −48.3 | −46.5 | met |
+| line_points_settled | vcdl.unsettled_points | 0 | sch. | 0 | 0 | 0 | met |
+| output_cycles | combiner.cycles_per_ref, duty 25 and 75 %, 75 and 150 MHz | 4 | sch. | 4, 4 | 4, 4 | 4, 4 | met |
+| spur_mismatch | combiner.spur_dbc, 30 samples | ≤ −35 dBc each | sch. | worst −35.80 (seed 10, 75 MHz; none of 30 above) | | | met |
+| divider_fmax | div2.fmax_mhz | ≥ 720 MHz | sch. | 4000 | 3500 | 4000 | met (top of the sweep) |
+| logic_bench, logic_reset | logic.failed_cases, logic.unknown_outputs (RTL in Icarus, 23 cases) | 0, 0 | RTL | 0, 0 | | | met, met |
+| sampler_errors | phsamp.phsamp_errors | 0 | sch. | 0 | 0 | 0 | met |
+| sampler_threshold_early, _late | phsamp.delta_early_ps, delta_late_ps | 40 to 150 ps | sch. | 74, 74 | 110, 110 | 62, 62 | met |
+| window_low_error, _high_error | vwin.low_error_mv, high_error_mv | ≤ 50 mV | sch. | 20.1, 19.0 | 19.2, 18.0 | 21.0, 19.9 | met |
+| bias_start | rbias.start_ns | ≤ 1000 ns | sch. | 615 | 701 | 534 | met |
+| bias_wrong_points | rbias.wrong_points | 0 | sch. | 0 | 0 | 0 | met |
+| bias_settle | biasstep.settle_ns, band codes 0 and 3 | ≤ 20 ns | sch. | 66.3 | 93.7 | 51.3 | missed |
+
+The second point of the comparator bench is the loop's 75 MHz lock point at tt (code 2 at 0.39 vdd) on the extraction
+and was code 3 at 0.5 vdd in the schematic run of 9d71210 (section 9.2). The drawn block's sampled rows run in
+`signoff/pdcp.toml`, which signoff judges as a partly schematic bench, because the cells that drive and load pdcp in
+it have no layout. On the extraction the three sampled rows miss by 14 to 23 ps, because the wiring of the reset path
+nearly doubles the UP and DN overlap (section 9.4).
 
 The power at ss and ff is printed but only held at tt. Without mismatch the combiner bench's tap pattern gives a spur
-of −45.7 dBc at tt, −47.1 at ss and −48.2 at ff at 150 MHz (duty 25 %). With the cascoded pump the comparator's 30 samples
-hold mid-window by 8.4 ps and the window ends by 2.5 ps (0.8 vdd) and 3.7 ps (0.2 vdd).
+of −45.7 dBc at tt, −47.1 at ss and −48.2 at ff at 150 MHz (duty 25 %).
 
-At 150 MHz the loop locks in band 0 at tt and ss and in band 1 at ff, where band 0's slow end now lies just short of
-the period (5.95 ns at the bottom of the window), so the closed transistor loop runs a stepped pump code at one corner
-of every CI run. It starts 124, 121 and 153 ps from lock (line too fast) and settles as a first-order loop. The 100 ps
-step settles from 90 % to 10 % in 24.6, 35.9 and 27.5 cycles on transistors and in 22.0, 38.9 and 26.1 in the model
-that the loop bench builds from its own runs at the lock point. The comparator pins balance −1.4, −0.9 and −3.8 ps
-apart while the taps sit 4.0, 2.6 and 6.2 ps apart (pending loop_tap_edge_skew).
+At 150 MHz the loop locks in band 0 at tt and ss and in band 1 at ff, where band 0's slow end lies just short of the
+period (5.95 ns at the bottom of the window), so the closed transistor loop runs a stepped pump code at one corner of
+every CI run. It starts with the line about 120 ps too fast and settles as a first-order loop. On the extraction the
+100 ps step settles from 90 % to 10 % in 24.9, 44.1 and 27.2 cycles on transistors and in 22.6, 44.1 and 26.2 in the
+model that the loop bench builds from its own runs at the lock point, where it puts K at 0.092, 0.045 and 0.079. The
+comparator pins balance 0.16, 1.04 and −4.42 ps apart while the taps sit −2.40, −0.73 and −6.76 ps apart (pending
+loop_tap_edge_skew).
 
-The model bench measures the pump of every band code at 0.2, 0.5 and 0.8 vdd. At mid-window and tt it reads 68.0,
-55.0, 41.2 and 27.0 µA for codes 0 to 3 (the charge-based figures, which include the pump's memory, so their ratios
-differ from the 1, 0.8, 0.6 and 0.4 of the mirror's DC currents). K then lies between 0.064 and 0.118 at tt, 0.055 and
-0.106 at ss, and 0.055 and 0.163 at ff. At the 150 MHz lock point the model puts K at 0.091, 0.051 and 0.079. The bias path's lag (a pole
-of 11 to 17 MHz) and dD/dT (−0.016 to −0.024) come from the line-step run and are applied in the model. The jitter
-estimate is dominated by the stages.
+The model bench measures the pump of every band code at 0.2, 0.5 and 0.8 vdd. At mid-window and tt, on the extraction,
+it reads 66.7, 54.7, 40.3 and 27.4 µA for codes 0 to 3 (the charge-based figures, which include the pump's memory, so
+their ratios differ from the 1, 0.8, 0.6 and 0.4 of the mirror's DC currents). K then lies between 0.058 and 0.105 at
+tt, 0.049 and 0.098 at ss, and 0.051 and 0.152 at ff. The bias path's lag (a pole of 10.8 to 16.5 MHz) and dD/dT
+(−0.007 to −0.024) come from the loop bench's line-step run and are applied in its model. The jitter estimate is
+dominated by the stages.
 
 ### 2.1 The loop at 75 MHz
 
