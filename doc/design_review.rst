@@ -455,8 +455,8 @@ parameters, and stay open for the next release (signoff/pending).
      - blocks the lock row on the extracted comparator
      - pdcp's layout key in signoff/dll.toml, so that every comparator, model and loop run simulates the
        extraction; both configurations run whole in CI.
-     - Loop bench on the extraction at ff (``signoff sim``, commit 5fd3053): locked, 6.76 ps, −48.2 dBc, 5.52 mW,
-       model agreement 3.5 %. The whole CI run of this release (README section 5).
+     - Clean-clone CI run of commit 39619cc on the extraction: locked at tt, ss and ff with 2.40, 0.73 and 6.76 ps,
+       −54.5, −48.4 and −48.2 dBc, model agreement 8.9, 0.0 and 3.5 %.
    * - T2
      - The comparator's samples would have run twice: the locked files of both configurations held the same
        30-sample row, so with the layout key both would simulate 30 extracted samples.
@@ -464,7 +464,8 @@ parameters, and stay open for the next release (signoff/pending).
      - The 30-sample row is held in signoff/pdcp.limits.toml alone. The project's sampled window-end rows
        pdcp_mismatch_low and pdcp_mismatch_high moved to signoff/pdcp.toml, so signoff/dll.toml runs the comparator
        bench at the three corners alone.
-     - The whole CI run of this release: 30 samples once, in signoff/pdcp.toml.
+     - Clean-clone CI run of commit 39619cc: 30 samples once, in signoff/pdcp.toml, and three comparator runs in
+       signoff/dll.toml.
    * - T3
      - The drawn block's row was charged 93 runs (30 samples at each corner). A row with samples runs them at tt
        alone, so the row is 3 corner runs and 30 samples, 33 runs.
@@ -479,7 +480,9 @@ parameters, and stay open for the next release (signoff/pending).
        (loop_gain_min_tt, pdcp_static_error_tt), so that it reruns one corner of its bench. The two
        configurations run side by side, their -j adding up to the machine's cores, and the model and loop benches
        run their decks one at a time under CI (DLLX4_WORKERS), so that no more ngspice processes run than cores.
-     - The whole CI run of this release, timed (README section 5).
+     - Clean-clone CI run of commit 39619cc: 77.9 minutes and 427.0 CPU-minutes on 8 cores, both
+       configurations SIGNOFF OPEN, four faults caught. The 60-minute aim and 200 CPU-minutes stay open (pending
+       ci_budget).
    * - Q1
      - The pump's layout script drew the bias-mirror row as a fixed 34-finger row with its gates wired by finger
        number, so the pump-mirror fault changed the schematic but not the drawing. With the layout key its copy
@@ -488,14 +491,16 @@ parameters, and stay open for the next release (signoff/pending).
      - The pump's rows take their finger counts, sizes and nets from the netlist, as the front end's do (failure
        note "pdcp pump layout: the bias-mirror row kept its fingers when the schematic thinned the mirror").
      - Patched copy of commit 6937825: DRC clean, LVS matched, model bench on its extraction k_min = 0.0132 at tt
-       against 0.03. The faults group of the whole CI run.
+       against 0.03. The faults group of the CI run of commit 39619cc read the same k_min and caught the fault.
    * - Q2
      - With the samples run once the review estimated about 555 CPU-minutes and 85 to 90 minutes here, against
        CI's 120 minutes.
      - blocks landing
-     - The levers of T7, and the model bench's pump runs cut (README section 8). A corner's loop over 30 minutes
-       is listed in signoff/pending with its time.
-     - The whole CI run of this release, timed (README section 5).
+     - The levers of T7, and KLU on the model bench's pump and line decks (0.80 to 0.88 of a pump session's CPU
+       time, figures within 0.02 %). Shorter pump transients moved Icp by 3 to 10 % and were dropped (failure note
+       "Model bench: the pump runs could not be shortened"). The ff loop's 35.0 minutes are listed in
+       signoff/pending (loop_corner_time).
+     - Clean-clone CI run of commit 39619cc: 77.9 minutes against the 80-minute bound.
    * - Q3
      - The extracted row judged mid-window alone (pdcp_mid_window), while the extraction departs most at 0.8 vdd
        (−11.4 ps at tt, −14.2 at ss), and the sampled window-end rows stayed on the schematic.
@@ -505,4 +510,7 @@ parameters, and stay open for the next release (signoff/pending).
        point at ff alone), and the window ends (code 1 at 0.2 vdd, code 3 at 0.8 vdd). The window-end rows run
        under the same 30 samples on the extraction.
      - Comparator bench on the extraction at tt (``signoff sim``, commit 5fd3053): −1.84 and −2.44 ps at code 0
-       and code 2, 1.80 ps at 0.2 vdd, −11.59 ps at 0.8 vdd. The 30 samples in signoff/pdcp.toml.
+       and code 2, 1.80 ps at 0.2 vdd, −11.59 ps at 0.8 vdd. The 30 samples in signoff/pdcp.toml read −47.1 to
+       44.0, −43.4 to 52.3 and −53.4 to 27.5 ps (mean ± 3σ), so the three sampled rows miss on the extraction and
+       stand in signoff/pending (failure note "pdcp: the extracted comparator spreads about twice as wide as its
+       schematic under mismatch").
