@@ -405,8 +405,8 @@ with every other cell from its schematic.
        read before the loop had settled"). The remaining 1 to 2 ps between loop and bench come from t8's slower edge in the line
        (pending loop_tap_edge_skew).
      - Loop bench, commit 370cd1b, schematic comparator: 3.56, 5.56 and 5.36 ps, spur −55.9, −56.2 and
-       −51.3 dBc at tt, ss and ff. The loop has not been run with the extracted comparator (pending
-       pdcp_extracted_in_ci).
+       −51.3 dBc at tt, ss and ff. The loop has since run with the extracted comparator in CI (T1 in
+       section 6).
    * - R39
      - The README said the UP and DN paths have the same gates and loads, but the UP overlap latch is a NOR and
        the DN one a NAND, with a PMOS switch on UP and an NMOS one on DN (M6).
@@ -427,8 +427,8 @@ with every other cell from its schematic.
        moved the static error").
      - Comparator bench on the extraction, tt, no mismatch: 15.9 and 16.6 ps at mid-window on the layout of
        beda4e5, −1.73 and −3.39 ps on 08d270b; 0.8 vdd still −11.4 ps against −2.7 on the schematic.
-       The first 8 of the 30 samples at tt spread with σ 11.9 ps against about 6 on the schematic, so the row is
-       expected to miss on the extraction (pending pdcp_extracted_in_ci).
+       The first 8 of the 30 samples at tt spread with σ 11.9 ps against about 6 on the schematic, so the row was
+       expected to miss on the extraction, as it did (Q3 in section 6).
 
 6. Review of the third release
 ==============================

@@ -222,7 +222,7 @@ from its xschem schematic and calls `make test`.
 | `make logic`, `make logic-synth` | The logic bench (cocotb on Icarus around the loop model), and a Yosys synthesis check of dll_ctrl |
 | `make crossings` | Each block's shortest bench at the corner crossings (outside CI), recorded in doc/crossings.rst |
 | `make layout`, `make layout-plot` | The drawn comparator in build/layout (GDS and Magic cells), and its plot in doc/plots/ |
-| `make pdcp-sweep` | The comparator bench under 30 mismatch samples at ten points of band code and vctrl (outside CI), recorded in doc/pdcp_sweep.rst |
+| `make pdcp-sweep` | The comparator bench under 30 mismatch samples at eleven points of band code and vctrl (outside CI), recorded in doc/pdcp_sweep.rst |
 | `make loop75` | The loop bench at tt with a 75 MHz reference, its 100 ps step on transistors beside the model's (outside CI) |
 | `make dev` | The development loop on behavioural stand-ins (outside sign-off) |
 | `bash .ci/run` | Installs, builds and runs `make test`, as CI does |
