@@ -470,8 +470,10 @@ parameters, and stay open for the next release (signoff/pending).
      - The drawn block's row was charged 93 runs (30 samples at each corner). A row with samples runs them at tt
        alone, so the row is 3 corner runs and 30 samples, 33 runs.
      - degrades planning
-     - The budget table charges 33 runs.
-     - README section 5, budget table.
+     - The budget table charges the runs that were made. In the CI run of commit 39619cc, where every row of
+       signoff/pdcp.toml has samples, signoff ran the 30 samples at tt and no run at the nominal corners, so the
+       row cost 30 runs.
+     - README section 5, budget table (30 runs, 133.2 minutes).
    * - T7
      - The run would not fit once the drawing is in: 74 minutes and 472 CPU-minutes on the schematic, the faults
        24 minutes of it, up to 14 ngspice processes on 8 cores, and every pdcp run slower on the extraction.
