@@ -184,7 +184,9 @@ model and loop run there simulates the capacitance-only extraction of the drawn 
 schematic. The levels above carry no estimated wire load inside pdcp (their cw_* capacitors are wires between blocks),
 so none was removed with the key. `signoff/pdcp.toml` signs off the drawn block alone. It includes the locked
 `signoff/pdcp.limits.toml` (kind analog), runs Magic and KLayout DRC, Netgen LVS and the extraction, and runs the
-comparator bench on the extraction at tt, ss and ff and under 30 fixed-seed mismatch samples at tt. Its rows are the
+comparator bench on the extraction under 30 fixed-seed mismatch samples at tt. Every row there has samples, and in the
+CI run signoff made no run at the nominal corners for them, so the corners of the extracted comparator come from
+`signoff/dll.toml`. Its rows are the
 specification's 30-sample row pdcp_static_error and the project's window-end rows pdcp_mismatch_low and
 pdcp_mismatch_high, so each sample runs once and every point that its rows read. Both configurations run whole in CI,
 side by side.
