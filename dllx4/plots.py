@@ -68,7 +68,7 @@ def lock_transient(run, output, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     top.plot(table["cycle"], table["error_ps"], ".-", markersize=2)
     top.set_ylabel("t8(n-1) - t0(n) (ps)")
-    top.set_title(f"Closed loop on transistors, schematic, {label}")
+    top.set_title(f"Closed loop on transistors, pdcp extracted, {label}")
     top.grid(alpha=0.3)
     bottom.plot(table["cycle"], table["vctrl_v"], "-")
     bottom.set_ylabel("vctrl (V)")

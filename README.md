@@ -145,7 +145,8 @@ combiner bench's lock-voltage search failed at ss_cold (a trial delay of more th
 missed at ss_cold (1357 ns) and the bias settling missed at every crossing; each stands in signoff/pending.
 
 The plots below are made by `python -m dllx4.plots` from the delay-line runs at tt, ss and ff, the loop run at tt and
-the model run at tt of the clean-clone CI run of commit 322417c, all on the schematic of this release.
+the model run at tt of the clean-clone CI run of commit 39619cc. The loop and model runs simulate the extracted
+pdcp, and the delay-line runs hold no pdcp and come from the schematic.
 
 ![Tuning curves](doc/plots/tuning.png)
 
