@@ -374,7 +374,11 @@ the third, so the last three give it by summing their shrinking moves (moves und
 5 % of D = T and moved onto D = T by the measured dD/dT; a point faster than any lock is taken at the shortest lock
 period. A vctrl staircase in one deck was tried and dropped, because after each step D kept moving for longer than a
 fresh run takes to settle. The four pump sessions (one a code, one transient a vctrl) start first, two runs at a
-time, then the band sweeps and the window run, then the line step, the kicked run and the .noise runs.
+time (one at a time under DLLX4_WORKERS=1, as in CI), then the band sweeps and the window run, then the line step, the
+kicked run and the .noise runs. The pump and line decks use the KLU solver. Each pump transient runs 40 reference
+cycles (three warm-up events, two at each of seven table offsets, a rest, twelve held events at −100 ps, a tail and a
+calibration kick), because the pump keeps a slow state that shorter runs read differently (failure note "Model bench:
+the pump runs could not be shortened").
 
 | Figure | Definition |
 |---|---|
