@@ -185,12 +185,12 @@ model and loop run there simulates the capacitance-only extraction of the drawn 
 schematic. The levels above carry no estimated wire load inside pdcp (their cw_* capacitors are wires between blocks),
 so none was removed with the key. `signoff/pdcp.toml` signs off the drawn block alone. It includes the locked
 `signoff/pdcp.limits.toml` (kind analog), runs Magic and KLayout DRC, Netgen LVS and the extraction, and runs the
-comparator bench on the extraction under 30 fixed-seed mismatch samples at tt. Every row there has samples, and in the
-CI run signoff made no run at the nominal corners for them, so the corners of the extracted comparator come from
-`signoff/dll.toml`. Its rows are the
-specification's 30-sample row pdcp_static_error and the project's window-end rows pdcp_mismatch_low and
-pdcp_mismatch_high, so each sample runs once and every point that its rows read. Both configurations run whole in CI,
-side by side.
+comparator bench on the extraction under 30 fixed-seed mismatch samples at tt. Its rows are the specification's
+30-sample row pdcp_static_error and the project's window-end rows pdcp_mismatch_low and pdcp_mismatch_high, so each
+sample runs once and every point that its rows read. Every row there has samples, and in the CI run signoff made no
+run at the nominal corners for them, so the corners of the extracted comparator come from `signoff/dll.toml`. Both
+configurations run whole in CI, side by side. In the CI run of commit 39619cc both ended SIGNOFF OPEN, and the four
+faults below were caught.
 
 The planted faults are patches under tests/faults/ that signoff applies to a copy. Both layout scripts read every
 size, finger count and net from the schematic's netlist, so a patch to the schematic rebuilds the drawn comparator
@@ -202,7 +202,8 @@ The pump-mirror fault thins every unit of the pump mirror (MN40, MN80, MN81) so 
 to one, and K falls to about a quarter in every band. It must fail loop_gain_min_tt, which the model bench prints. On
 a patched copy the drawn mirror row follows the netlist (19 fingers in place of 34), LVS matches, and the model bench
 on its extraction gave k_min = 0.0132 at tt (band 3 at 1.242 V) against the 0.03 limit (`signoff sim`, commit
-6937825 with the patch applied, 33.4 CPU-minutes on a loaded machine).
+6937825 with the patch applied, 33.4 CPU-minutes on a loaded machine, and the same figure in the faults group of the
+CI run of 39619cc).
 
 The comparator fault leaves the delay-matching transmission gate (MP21a, MN21a) out of the UP path, in the schematic
 and in the drawn front end, so that the UP overlap latch gets its true input a gate delay before its complement. It
