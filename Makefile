@@ -56,13 +56,13 @@ layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/pdcp_plot.py build/layout/pdcp.gds doc/plots/pdcp_layout.png
 
 # ----------------------------------------------------------------------------- benches
-sim: netlist venv
+sim: netlist venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The model and the closed loop at typical, their figures and plots
 # signoff sim exits non-zero on a missed row as on a failed run, so every bench runs and
 # the plots are made before the exit status reports either.
-run: netlist venv
+run: netlist venv layout
 	status=0; for bench in vcdl model loop; do signoff sim $(CONFIG) $$bench --corner tt || status=1; done; \
 	$(PYTHON) -m dllx4.plots --vcdl build/signoff/dll.sim.vcdl/spec/vcdl/tt \
 	    --model build/signoff/dll.sim.model/spec/model/tt --loop build/signoff/dll.sim.loop/spec/loop/tt || status=1; \
@@ -71,19 +71,19 @@ run: netlist venv
 
 # The closed loop and its model at the slow end of the reference range, at
 # typical, outside CI
-loop75: netlist venv
+loop75: netlist venv layout
 	DLL_FREF_MHZ=75 signoff sim $(CONFIG) loop --corner tt -j 2 --out build/loop75
 
 # Each block's shortest bench at the corner crossings, outside CI; the table
 # lands in build/crossings/spec/table.md and is recorded in the README.
 CROSSINGS        := ss_cold,ff_hot,tt_rc_high,tt_rc_low
 CROSSING_BENCHES := vcdl pdcp combiner div2 phsamp vwin rbias biasstep
-crossings: netlist venv
+crossings: netlist venv layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 # The comparator under mismatch at eleven lock points, on the schematic, outside
 # CI; the table is recorded in doc/pdcp_sweep.rst.
-pdcp-sweep: netlist venv
+pdcp-sweep: netlist venv layout
 	signoff sim benches/pdcp_sweep.toml pdcp --corner tt --schematic -j 3 --out build/pdcp_sweep
 
 # ----------------------------------------------------------------------------- logic
