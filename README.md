@@ -246,7 +246,10 @@ failed, all on the pending list) in 3216 s, and its three faults were caught in 
 signoff/pdcp.toml` ended SIGNOFF OPEN beside it, in about 45 minutes: DRC, LVS, extraction and the layout fault passed,
 and its three sampled rows missed on the extraction and stand on the pending list. The 80 minutes are met, the 60
 minutes and the 200 CPU-minutes are not (pending ci_budget). The run of commit 9d71210, before the layout key, had
-taken 67.4 minutes and 412.0 CPU-minutes. `make run` was not repeated from a fresh clone in this release.
+taken 67.4 minutes and 412.0 CPU-minutes. `make run` from a fresh clone with an empty HOME first stopped, because its bench targets did not build the layout
+that pdcp's layout key needs; the Makefile now builds it for `make run`, `sim`, `loop75`, `crossings` and
+`pdcp-sweep`. Repeated from a fresh clone of commit ec49524 it passed (exit 0, 45.8 minutes, 66.1 CPU-minutes), with
+the same figures at tt as the CI run.
 
 The table below gives each bench's minutes in that run. Every run there was one ngspice process on one core, so a
 run's wall time, taken from the times of the files in its run folder, stands for its CPU time. The machine carried 8
