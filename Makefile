@@ -81,7 +81,7 @@ CROSSING_BENCHES := vcdl pdcp combiner div2 phsamp vwin rbias biasstep
 crossings: netlist venv layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
-# The comparator under mismatch at eleven lock points, on the schematic, outside
+# The comparator under mismatch at eleven points, on the schematic, outside
 # CI; the table is recorded in doc/pdcp_sweep.rst.
 pdcp-sweep: netlist venv layout
 	signoff sim benches/pdcp_sweep.toml pdcp --corner tt --schematic -j 3 --out build/pdcp_sweep
