@@ -104,6 +104,19 @@ proc pdcp::stack {x y from to} {
     }
 }
 
+# A via whose metals are given as {width height}, for stubs at the finger pitch
+# where the square pads of pdcp::via would close the metal1 spacing
+proc pdcp::via_pads {level x y lower upper} {
+    variable metal
+    variable cut
+    variable csize
+    lassign $lower wl hl
+    lassign $upper wu hu
+    rect [lindex $metal $level] [expr {$x - $wl / 2.0}] [expr {$y - $hl / 2.0}] [expr {$x + $wl / 2.0}] [expr {$y + $hl / 2.0}]
+    square [lindex $cut $level] $x $y [lindex $csize $level]
+    rect [lindex $metal [expr {$level + 1}]] [expr {$x - $wu / 2.0}] [expr {$y - $hu / 2.0}] [expr {$x + $wu / 2.0}] [expr {$y + $hu / 2.0}]
+}
+
 # Metal level number of a Magic layer name
 proc pdcp::level {layer} {
     variable metal

@@ -34,29 +34,6 @@ proc pump::reset {} {
     set points {}
 }
 
-# ----------------------------------------------------------------------------- paint
-# The common procs of pdcp.tcl paint in um on Magic's internal grid.
-
-proc pump::rect {layer x0 y0 x1 y1} {
-    pdcp::rect $layer $x0 $y0 $x1 $y1
-}
-
-proc pump::square {layer x y size} {
-    pdcp::square $layer $x $y $size
-}
-
-proc pump::via1_at {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.26
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc pump::via2_at {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    square via2 $x $y 0.28
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
-}
-
 # ----------------------------------------------------------------------------- device geometry
 # Finger stripes and gate pads of the kit's MOS cell without a guard ring, about
 # its centre.
@@ -723,8 +700,8 @@ proc pump::build {cellname caps} {
         set yc $row_y([dict get $d row])
         for {set k 0} {$k < [dict get $d nf]} {incr k} {
             set x [expr {$x0 + [gate_x $name $k]}]
-            rect m1 [expr {$x - $h}] [expr {$yc + $yb}] [expr {$x + $h}] [expr {$yc + $yb + 0.3}]
-            rect m1 [expr {$x - $h}] [expr {$yc - $yb}] [expr {$x + $h}] [expr {$yc - $yb - 0.3}]
+            pdcp::rect m1 [expr {$x - $h}] [expr {$yc + $yb}] [expr {$x + $h}] [expr {$yc + $yb + 0.3}]
+            pdcp::rect m1 [expr {$x - $h}] [expr {$yc - $yb}] [expr {$x + $h}] [expr {$yc - $yb - 0.3}]
         }
     }
 
@@ -739,7 +716,7 @@ proc pump::build {cellname caps} {
     }
     foreach well $wells {
         lassign $well top bottom
-        rect nwell [expr {$x0 - 0.2}] [expr {$bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$top + 0.1}]
+        pdcp::rect nwell [expr {$x0 - 0.2}] [expr {$bottom - 0.1}] [expr {$x_end + 0.5}] [expr {$top + 0.1}]
     }
     set joins {}
     foreach r $rows {
@@ -752,18 +729,18 @@ proc pump::build {cellname caps} {
         set diff [expr {$kind eq "p" ? "nsd" : "psd"}]
         set cont [expr {$kind eq "p" ? "nsc" : "psc"}]
         set net [expr {$kind eq "p" ? "vdd" : "vss"}]
-        rect $diff $xa [expr {$yt - 0.205}] $xb [expr {$yt + 0.205}]
-        rect li [expr {$xa + 0.04}] [expr {$yt - 0.165}] [expr {$xb - 0.04}] [expr {$yt + 0.165}]
-        rect $cont [expr {$xa + 0.12}] [expr {$yt - 0.085}] [expr {$xb - 0.12}] [expr {$yt + 0.085}]
-        rect mcon [expr {$xa + 0.2}] [expr {$yt - 0.085}] [expr {$xb - 0.2}] [expr {$yt + 0.085}]
-        rect m1 [expr {$xa + 0.14}] [expr {$yt - 0.145}] [expr {$xb - 0.14}] [expr {$yt + 0.145}]
+        pdcp::rect $diff $xa [expr {$yt - 0.205}] $xb [expr {$yt + 0.205}]
+        pdcp::rect li [expr {$xa + 0.04}] [expr {$yt - 0.165}] [expr {$xb - 0.04}] [expr {$yt + 0.165}]
+        pdcp::rect $cont [expr {$xa + 0.12}] [expr {$yt - 0.085}] [expr {$xb - 0.12}] [expr {$yt + 0.085}]
+        pdcp::rect mcon [expr {$xa + 0.2}] [expr {$yt - 0.085}] [expr {$xb - 0.2}] [expr {$yt + 0.085}]
+        pdcp::rect m1 [expr {$xa + 0.14}] [expr {$yt - 0.145}] [expr {$xb - 0.14}] [expr {$yt + 0.145}]
         lappend joins [list $net [expr {$xa + 0.14}] [expr {$xb - 0.14}] $yt]
     }
 
     # Recorded metal
     foreach o $ops {
         lassign $o layer xa ya ra xb yb rb
-        rect $layer [expr {$x0 + $xa}] [expr {$row_y($ra) + $ya}] [expr {$x0 + $xb}] [expr {$row_y($rb) + $yb}]
+        pdcp::rect $layer [expr {$x0 + $xa}] [expr {$row_y($ra) + $ya}] [expr {$x0 + $xb}] [expr {$row_y($rb) + $yb}]
     }
     foreach p $points {
         lassign $p net lo hi yy r
@@ -778,9 +755,9 @@ proc pump::build {cellname caps} {
         set x [expr {$x0 + $x}]
         set yv [expr {$row_y($row) + $yy}]
         set yt $track_y($c,$net)
-        via1_at $x $yv
-        rect m2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] $yt
-        via2_at $x $yt
+        pdcp::via_pads 1 $x $yv {0.26 0.32} {0.26 0.32}
+        pdcp::rect m2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] $yt
+        pdcp::via_pads 2 $x $yt {0.28 0.38} {0.34 0.4}
         lappend drawn [list $net $x [expr {min($yv, $yt)}] [expr {max($yv, $yt)}]]
     }
 
@@ -797,10 +774,10 @@ proc pump::build {cellname caps} {
             }
             if {$free} break
         }
-        via1_at $xs $yy
-        via2_at $xs $yy
-        rect m3 [expr {min($xs, $xr) - 0.25}] [expr {$yy - 0.25}] [expr {max($xs, $xr) + 0.25}] [expr {$yy + 0.25}]
-        square via3 $xr $yy 0.32
+        pdcp::via_pads 1 $xs $yy {0.26 0.32} {0.26 0.32}
+        pdcp::via_pads 2 $xs $yy {0.28 0.38} {0.34 0.4}
+        pdcp::rect m3 [expr {min($xs, $xr) - 0.25}] [expr {$yy - 0.25}] [expr {max($xs, $xr) + 0.25}] [expr {$yy + 0.25}]
+        pdcp::square via3 $xr $yy 0.32
         lappend riser_y($net) $yy
         lappend drawn [list $net $xs [expr {$yy - 0.2}] [expr {$yy + 0.2}]]
     }
@@ -821,8 +798,8 @@ proc pump::build {cellname caps} {
         identify $name
         foreach {net xx yfrom} [list $top $tx $ty $bottom $bx $by] {
             set yt $track_y($last,$net)
-            rect m4 [expr {$xx - 0.2}] [expr {$yfrom - 0.4}] [expr {$xx + 0.2}] [expr {$yt + 0.2}]
-            square via3 $xx $yt 0.32
+            pdcp::rect m4 [expr {$xx - 0.2}] [expr {$yfrom - 0.4}] [expr {$xx + 0.2}] [expr {$yt + 0.2}]
+            pdcp::square via3 $xx $yt 0.32
         }
     }
 
@@ -831,20 +808,20 @@ proc pump::build {cellname caps} {
         foreach {net lohi} $spans_of($c) {
             lassign $lohi lo hi
             set yt $track_y($c,$net)
-            rect m3 $lo [expr {$yt - 0.2}] $hi [expr {$yt + 0.2}]
+            pdcp::rect m3 $lo [expr {$yt - 0.2}] $hi [expr {$yt + 0.2}]
             if {$net ni $ports} {
                 set xs [lsort -real $span($c,$net)]
                 set xm [expr {[llength $xs] > 1 ? ([lindex $xs 0] + [lindex $xs 1]) / 2.0 : $hi - 0.2}]
                 pdcp::tag $net metal3 $xm $yt
             }
             if {[info exists riser_x($net)]} {
-                square via3 $riser_x($net) $yt 0.32
+                pdcp::square via3 $riser_x($net) $yt 0.32
                 lappend riser_y($net) $yt
             }
             if {$net in $lifted} {
                 set xl [dict get $lift_x $net]
-                rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xl + 0.2}] $y_top
-                square via3 $xl $yt 0.32
+                pdcp::rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xl + 0.2}] $y_top
+                pdcp::square via3 $xl $yt 0.32
                 pdcp::pin $net metal4 [expr {$xl - 0.2}] [expr {$y_top - 0.4}] [expr {$xl + 0.2}] $y_top
             }
         }
@@ -853,7 +830,7 @@ proc pump::build {cellname caps} {
         set ys $riser_y($net)
         if {$net in $ports} {lappend ys $y_top}
         set xr $riser_x($net)
-        rect m4 [expr {$xr - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        pdcp::rect m4 [expr {$xr - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [expr {$xr + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         if {$net in $ports} {
             pdcp::pin $net metal4 [expr {$xr - 0.2}] [expr {$y_top - 0.4}] [expr {$xr + 0.2}] $y_top
