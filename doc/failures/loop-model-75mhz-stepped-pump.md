@@ -38,3 +38,8 @@ at least 40 events after the held step, is needed to show whether the loop's bal
 measured at block level. An open-loop run of the core with the pump on a separate node was tried once, but vctrl and
 the pump's output drifted 5 to 9 mV apart during it, so its balance could not be read. The static error at 75 MHz
 is 18.6 ps against the 20 ps limit of static_error.
+
+On the extraction of the drawn comparator (commit dc00924, tt, 23 December 2026) the loop at 75 MHz holds 1.72 ps
+and settles the step in 19.89 cycles against 23.05 in the model (15.9 %). The model's pump then rested 9.4 ps away
+from the loop, because its rest was read while the pump's charge still rang after the table's 200 ps pair (failure
+note "Loop model: the pump's rest was read while its memory still rang, at code 2 and 75 MHz").

@@ -20,6 +20,28 @@ extraction draws each finger's mismatch apart, scaled by its own area, which giv
 the schematic's multi-finger draw, so the extra spread is the drawn circuit's.
 
 ## Fix
-None yet. The rows stand in signoff/pending with these figures. The reset loop and the latch drivers must be sized
-for their extracted load and the reset wiring shortened, to bring the overlap back to the schematic's, and the switch
-inputs made insensitive to their wiring, which also addresses the −11.6 ps at 0.8 vdd at tt without mismatch.
+The reset loop and the overlap latches' turn-on devices are now sized for their extracted load
+(pdcp-extracted-overlap.md), which brings the pulses at zero error to 235.4 and 222.3 ps at tt on the extraction of
+commit ec26777. The samples of that design (`signoff sim signoff/pdcp.toml pdcp -j 3`, tt, extraction) spread less but
+still miss the rows. The following table gives mean ± 3σ in ps over the first 27 of the 30 fixed seeds, which had
+finished when this note was written.
+
+| Point | Mean | σ | Mean ± 3σ |
+|---|---:|---:|---|
+| code 0, 0.5 vdd, 150 MHz | −0.7 | 6.4 | −20.0 to 18.5 |
+| code 2, 0.39 vdd, 75 MHz | 6.0 | 8.8 | −20.2 to 32.3 |
+| static_error_ps | 4.1 | 10.4 | −27.1 to 35.3 |
+| code 1, 0.2 vdd, 75 MHz | 8.7 | 9.3 | −19.2 to 36.6 |
+| code 3, 0.8 vdd, 75 MHz | −11.7 | 8.2 | −36.3 to 12.9 |
+| UP width, code 0 | 236.3 | 2.7 | 228.3 to 244.3 |
+| DN width, code 0 | 222.0 | 1.6 | 217.2 to 226.8 |
+
+Each σ fell by 31 to 41 %, less than the overlap, and the window ends keep the offsets of pdcp-switch-input-wiring.md, so
+pdcp_mismatch_low and pdcp_mismatch_high still miss at their upper and lower ends.
+
+## Status
+Not in the product. This fix was held by commit f999204 (branch extracted-comparator, with the resized front end, the
+wider up cascode and the model change together), and its clean-clone CI run was stopped after 48 minutes: the
+extracted comparator ran about 1.6 times slower and the model bench took 43 minutes a corner, so the whole run would
+have passed CI's 120 minutes (failure note "pdcp: the resized comparator ran too slow for CI and raised the pump's
+charge gain"). The schematic, layout and benches of the product are those of the previous release.
