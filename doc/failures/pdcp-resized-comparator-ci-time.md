@@ -14,8 +14,8 @@ runs about 10 % slower than this machine.
 
 The same runs showed a second change. The model bench's charge-based pump gain at code 0 and mid-window rose from 66.7
 to 110.2 µA at tt (100.4 at ss), k_min from 0.058 to 0.095 at tt (0.049 to 0.081 at ss) and k_max at ss from 0.098 to 0.160, while the mirrors' DC currents
-moved by less than 4 %. The shorter overlap and the faster switch drivers let the switches pass more of each pulse's
-current, so the loop gain rises with them, and loop_gain_max (0.2, met with 0.152 at ff before) was not reached at ff in that run.
+moved by less than 4 %. The faster switch drivers probably let the switches pass more of each pulse's current, which was not
+measured apart, and loop_gain_max (0.2, met with 0.152 at ff before) was not reached at ff in that run.
 
 ## Fix
 Not fixed. The product keeps the previous release's comparator. The next step is to find which change costs the
