@@ -112,26 +112,25 @@ dominated by the stages.
 
 ### 2.1 The loop at 75 MHz
 
-`make loop75` runs the loop bench at tt with a 75 MHz reference (outside CI). It was last run on commit 10bdb45
-(schematic comparator, before the loop's last cycles ran at reltol 1e-4, 22 December 2026, 31.7 CPU-minutes) and not
-yet on the extraction. There it locks in band 2 at 0.7066 V with a static error of 18.6 ps
-(16.1 ps at the comparator pins), a spur of −45.9 dBc, a duty of 51.1 % and 3.07 mW. The table below puts its 100 ps
-step beside the model's, with the earlier runs for comparison.
+`make loop75` runs the loop bench at tt with a 75 MHz reference (outside CI). On commit dc00924, with the extracted
+comparator (23 December 2026, 50.2 minutes), it locks in band 2 at 0.7038 V with a static error of 1.72 ps at the taps
+(2.27 ps at the comparator pins), a spur of −59.8 dBc, a duty of 51.3 % and 3.15 mW. The comparator bench reads
+−2.44 ps at the same point (code 2, 0.39 vdd), so the loop adds 0.7 ps at the taps, and at 150 MHz it adds −0.6 ps
+(−2.40 ps in the loop against −1.84 ps at code 0, CI run of 39619cc). The table below puts the 100 ps step on
+transistors beside the model's, with the earlier runs on the schematic comparator for comparison.
 
 | Run | Transistors, cycles | Model, cycles | Difference | Static error | Model K |
 |---|---|---|---|---|---|
-| Stepped pump, band-3 capacitor (10bdb45), code 2 | 14.6 | 22.3 | 52.6 % | 18.6 ps | 0.072 |
-| Stepped pump (d43557f), code 2 | 14.7 | 21.6 | 46.7 % | 18.4 ps | 0.073 |
-| Unstepped pump (d915f32) | 9.3 | 11.1 | 19.0 % | 10.8 ps | 0.129 |
+| Extracted comparator (dc00924), code 2 | 19.89 | 23.05 | 15.9 % | 1.72 ps | 0.079 |
+| Stepped pump, band-3 capacitor (10bdb45), schematic, code 2 | 14.6 | 22.3 | 52.6 % | 18.6 ps | 0.072 |
+| Unstepped pump (d915f32), schematic | 9.3 | 11.1 | 19.0 % | 10.8 ps | 0.129 |
 
-The model misses the 20 % that model_agreement allows at 150 MHz. Its line, capacitor and pump strength agree with
-the loop's own cycles within 5 %: driven by the transistor error sequence, the model's pump delivers 14.84 fC over the
-first six events against 14.88 fC on the loop capacitor. The difference lies in where the pump balances. In the loop
-it balances at −18.6 ps at rest and near −8 ps for tens of cycles after a step of either sign, while the pump run
-balances near −2 ps, so the transistor count, taken against the error before the step, ends early (17.5 cycles
-against its final level). No block run measures this balance, so the model does not carry it (failure note "Loop
-model: the 100 ps step at 75 MHz settled 53 % slower than on transistors with the stepped pump"). Both items and the
-18.6 ps error stand in signoff/pending (model_75mhz, static_error_75mhz).
+The model settles a sixth slower than the transistors, within the 20 % that model_agreement allows at 150 MHz. The
+model bench reads the pump table's charge at zero error just after the table's 200 ps pair, while the pump's charge
+still rings for about ten events, so the model rests at a line error of 7.73 ps against −1.72 ps in the loop, on the
+weak side of a table that is not linear about zero. Replayed on the stored block runs with that charge taken from
+the warm-up events, the model gave 8.7 % at 75 MHz and 9.1 % at 150 MHz, but the change is not in this release
+(failure note "Loop model: the pump's rest was read while its memory still rang, at code 2 and 75 MHz").
 
 ### 2.2 Crossings
 
@@ -446,8 +445,8 @@ earlier ten points, it found one point wider than the four of that plan, code 2 
 pdcp is drawn in Magic by layout/pdcp.tcl, which builds the front end and the top cell and sources layout/pdcp_pump.tcl
 for the pump. Every device is the kit's own parametric cell, and every size and net is read from the schematic's
 netlist, so LVS sees what xschem wrote. `make layout` writes build/layout/pdcp.gds and the Magic cells in about 2 s;
-nothing of it is committed. The two scripts hold about 1900 lines between them, more than the short script that the
-plan asked for.
+nothing of it is committed. The two scripts share one set of paint and via procedures, defined in layout/pdcp.tcl,
+and hold about 1920 lines between them, more than the short script that the plan asked for.
 
 The front end (the first 58 devices) is one PMOS row over one NMOS row, with the UP half to the left of the axis and
 the DN half its mirror image, so that every UP net has a DN twin of the same length, layer and track. The pump sits
@@ -496,6 +495,16 @@ different amounts under it, which leaves the 0.8 vdd point 9 to 12 ps below the 
 samples of `signoff/pdcp.toml` the extraction spreads about twice as wide as the schematic and misses all three sampled
 rows (section 2, failure note "pdcp: the extracted comparator spreads about twice as wide as its schematic under
 mismatch"), so they stand in the pending list.
+
+A repair was built and measured on 23 December 2026 but is not in this release. With the reset loop and the latches'
+turn-on devices sized for their drawn wiring and the phase splitters balanced on the extraction, the extracted UP and
+DN pulses came to 235.4 and 222.3 ps at tt with no dead zone, and the 30 samples to σ 8.5 to 8.7 ps (−18.9 to 33.0 ps
+for static_error_ps), still short of the rows. Up cascodes of W 64 kept MP41 saturated at every lock point (least
+margin 30.3 mV at ss) but moved the 0.8 vdd point by −6 to −8 ps. That comparator ran about 1.6 times slower in every
+run and raised the pump's charge gain by about 65 %, so its CI run would not have fitted CI's two hours and was
+stopped (failure notes "pdcp: the reset loop sized alone left the switch drivers behind the shorter overlap", "pdcp:
+the up mirror left saturation at the top of the tracking range" and "pdcp: the resized comparator ran too slow for CI
+and raised the pump's charge gain").
 
 On the first layout the four switch inputs rose about 100 µm side by side over the pump, and the mid-window error sat
 15 to 19 ps above the schematic's. With the switch rows moved under the front end and the cascodes beside their
