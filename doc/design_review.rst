@@ -437,7 +437,7 @@ The third release was run whole from a clean clone and its netlists, benches and
 the project's own code. The findings below are those of that review that this release fixes. They are numbered as
 the review numbered them, T for findings from its runs and Q for those of the reviewer of the changed plan. Findings
 T4, T5, T6, T8, Q4 and Q5 concern the comparator on its extraction, the model at the slow end and the logic bench's
-parameters, and stay open for the next release (signoff/pending).
+parameters. What was measured on the first five since is in section 7; Q5 stays open (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -516,3 +516,75 @@ parameters, and stay open for the next release (signoff/pending).
        44.0, −43.4 to 52.3 and −53.4 to 27.5 ps (mean ± 3σ), so the three sampled rows miss on the extraction and
        stand in signoff/pending (failure note "pdcp: the extracted comparator spreads about twice as wide as its
        schematic under mismatch").
+
+7. The comparator on its extraction, continued
+==============================================
+
+Findings T4, T5, T6, T8 and Q4 of the review of the third release were worked on after it. Their repairs were built
+and measured on the extraction (commit f999204), but that comparator ran about 1.6 times slower in every run, so its
+CI run would not have fitted CI's two hours and was stopped, and the repairs are not in this release. The table
+gives what was measured. Every run simulates the capacitance-only extraction of pdcp at tt unless it names a corner
+or the schematic. The comparator bench's four points are code 0 at 0.5 vdd (150 MHz), code 2 at 0.39 vdd, code 1 at
+0.2 vdd and code 3 at 0.8 vdd (75 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T4
+     - The wiring of the reset loop nearly doubles the UP and DN overlap on the extraction (432.1 and 435.0 ps at
+       zero error against 233.7 and 235.1 ps on the schematic), and the 30 extracted samples spread with σ 13.5 to
+       15.9 ps.
+     - blocks pdcp_static_error and the window-end rows on the extraction
+     - Open. Tried: the reset loop (MN3, MP4, MN10, the reset gate MP11 to MN14, MP15) two to three times wider,
+       the overlap latches' turn-on devices twice as wide and the phase splitters balanced on the extraction (UP
+       5.5/2.75 µm, DN 8/4 µm). Wider track pitches, folded fingers, twin turn-off stacks and seven switch widths
+       did not close the window-end spread (failure notes "pdcp: the reset loop sized alone left the switch drivers
+       behind the shorter overlap" and "pdcp: the window ends still move apart under the switch-input wiring").
+     - Comparator bench on the repaired extraction: UP and DN pulses of 235.4 and 222.3 ps, the four points 3.11,
+       9.39, 10.31 and −12.51 ps, no dead zone from −20 to +20 ps (benches/dev/pdcp_overlap.sp). 30 samples: −18.9
+       to 33.0 ps (σ 8.7), −16.4 to 34.6 ps at 0.2 vdd and −36.6 to 9.9 ps at 0.8 vdd, so the rows would still
+       miss. Not in this release (failure note "pdcp: the resized comparator ran too slow for CI and raised the
+       pump's charge gain").
+   * - T5
+     - MP41 leaves saturation at 0.8 vdd at code 1, a lock point, and no row holds the margin.
+     - degrades static error and mismatch at the window top
+     - Open. Tried: up cascodes MP44 and MP45 at W 64 (from 16), a bench figure of the least Vds − Vdsat of MP41,
+       MP42, MN41 and MN42 read through probes of each mirror's size, and an own row (failure note "pdcp: the up
+       mirror left saturation at the top of the tracking range"). The idle node's lag after preset was tried three
+       ways and not fixed (pending pdcp_idle_slew).
+     - Least margin 58.6, 30.3 and 79.6 mV on the extraction at tt, ss and ff, 54.8, 21.1 and 84.8 mV on the
+       schematic; the 0.8 vdd point moved by −6 to −8 ps. Not in this release.
+   * - T6
+     - The README's 75 MHz figures came from commit 10bdb45, and the model settled the 100 ps step at 75 MHz a third
+       slower than the transistors.
+     - degrades model agreement at the slow end
+     - The README's figures now come from make loop75 on the extraction. The model bench reads the pump table's
+       zero-error charge while the pump's charge still rings after the table's 200 ps pair; taken from the warm-up
+       events, with Icp and K unchanged, it closes most of the gap, but that change is not in this release (failure
+       note "Loop model: the pump's rest was read while its memory still rang, at code 2 and 75 MHz").
+     - make loop75 on commit dc00924 (50.2 minutes): 1.72 ps at the taps, 2.27 ps at the pins, −59.8 dBc, 19.89
+       cycles against the model's 23.05 (15.9 %). Replayed with the warm-up charge, 21.61 cycles (8.7 %) and 9.1 %
+       at 150 MHz.
+   * - T8
+     - The symmetry claim must follow the drawing: the complementary latches slow by different amounts under equal
+       wiring.
+     - minor (claims)
+     - Open with T4. The README's comparator section gives the extracted pulse widths of this release beside the
+       schematic's.
+     - README section 9.4: 432.1/435.0, 557.1/560.1 and 344.9/347.8 ps extracted at tt, ss and ff against
+       233.7/235.1, 301.2/302.4 and 186.2/188.0 ps on the schematic.
+   * - Q4
+     - Had the loop added a slow-end term at 75 MHz, the comparator bench, once it saw it, would have put mean − 3σ
+       past −30 ps, and the plan's budgets had no slow-end line.
+     - degrades pdcp_static_error at the slow end
+     - The loop at 75 MHz was run on the extraction and compared with the comparator bench at the same point. The
+       σ ≤ 7 ps budget on the extraction is not met (T4).
+     - make loop75 on commit dc00924: the loop adds 0.72 ps at the taps (4.71 ps at the pins) to the comparator
+       bench's −2.44 ps at code 2 and 75 MHz, and −0.56 ps (2.00 ps at the pins) to code 0's −1.84 ps at 150 MHz
+       (CI run of 39619cc). Both ends hold the 5 ps budget at the taps.
