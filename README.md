@@ -250,6 +250,12 @@ that pdcp's layout key needs; the Makefile now builds it for `make run`, `sim`, 
 `pdcp-sweep`. Repeated from a fresh clone of commit ec49524 it passed (exit 0, 45.8 minutes, 66.1 CPU-minutes), with
 the same figures at tt as the CI run.
 
+A clean-clone CI run of commit f999204 (23 December 2026), which held the repaired comparator of section 9.4, was
+stopped 48 minutes into its sign-off: its model bench took 42.9 and 44.3 minutes at tt and ss and each comparator
+sample 4.2 to 8.5 minutes, so that run would have taken about two hours. This release keeps the comparator of commit
+39619cc, whose figures and costs are those below; its later commits change documents, the development decks and the
+pump's layout procedures, which draw the same GDS.
+
 The table below gives each bench's minutes in that run. Every run there was one ngspice process on one core, so a
 run's wall time, taken from the times of the files in its run folder, stands for its CPU time. The machine carried 8
 processes for most of the run, under which a bench takes up to a third more CPU time than alone. Each row is charged
