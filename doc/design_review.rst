@@ -521,8 +521,8 @@ parameters. What was measured on the first five since is in section 7; Q5 stays 
 ==============================================
 
 Findings T4, T5, T6, T8 and Q4 of the review of the third release were worked on after it. Their repairs were built
-and measured on the extraction (commit f999204), but that comparator ran about 1.6 times slower in every run, so its
-CI run would not have fitted CI's two hours and was stopped, and the repairs are not in this release. The table
+and measured on the extraction (commit f999204). Its CI run was stopped before it ended, and the repaired comparator
+raised the pump's charge gain by about 65 % at tt, so the repairs are not in this release. The table
 gives what was measured. Every run simulates the capacitance-only extraction of pdcp at tt unless it names a corner
 or the schematic. The comparator bench's four points are code 0 at 0.5 vdd (150 MHz), code 2 at 0.39 vdd, code 1 at
 0.2 vdd and code 3 at 0.8 vdd (75 MHz).
@@ -549,8 +549,8 @@ or the schematic. The comparator bench's four points are code 0 at 0.5 vdd (150 
      - Comparator bench on the repaired extraction: UP and DN pulses of 235.4 and 222.3 ps, the four points 3.11,
        9.39, 10.31 and −12.51 ps, no dead zone from −20 to +20 ps (benches/dev/pdcp_overlap.sp). 30 samples: −18.9
        to 33.0 ps (σ 8.7), −16.4 to 34.6 ps at 0.2 vdd and −36.6 to 9.9 ps at 0.8 vdd, so the rows would still
-       miss. Not in this release (failure note "pdcp: the resized comparator ran too slow for CI and raised the
-       pump's charge gain").
+       miss. Not in this release (failure note "pdcp: the repaired comparator's CI run was stopped, and its pump gain
+       rose").
    * - T5
      - MP41 leaves saturation at 0.8 vdd at code 1, a lock point, and no row holds the margin.
      - degrades static error and mismatch at the window top

@@ -251,10 +251,10 @@ that pdcp's layout key needs; the Makefile now builds it for `make run`, `sim`, 
 the same figures at tt as the CI run.
 
 A clean-clone CI run of commit f999204 (23 December 2026), which held the repaired comparator of section 9.4, was
-stopped 48 minutes into its sign-off: its model bench took 42.9 and 44.3 minutes at tt and ss and each comparator
-sample 4.2 to 8.5 minutes, so that run would have taken about two hours. This release keeps the comparator of commit
-39619cc, whose figures and costs are those below; its later commits change documents, the development decks and the
-pump's layout procedures, which draw the same GDS.
+stopped 48 minutes into its sign-off. Every process ran about twice as slow as in the run of 39619cc (the model
+bench's line runs, which hold no pdcp, 2.2 minutes each against 1.2 alone), so the run could not end within the
+session. This release keeps the comparator of commit 39619cc, whose figures and costs are those below. Its later
+commits change documents, the development decks and the pump's layout procedures, which draw the same GDS.
 
 The table below gives each bench's minutes in that run. Every run there was one ngspice process on one core, so a
 run's wall time, taken from the times of the files in its run folder, stands for its CPU time. The machine carried 8
@@ -506,11 +506,11 @@ A repair was built and measured on 23 December 2026 but is not in this release. 
 turn-on devices sized for their drawn wiring and the phase splitters balanced on the extraction, the extracted UP and
 DN pulses came to 235.4 and 222.3 ps at tt with no dead zone, and the 30 samples to σ 8.5 to 8.7 ps (−18.9 to 33.0 ps
 for static_error_ps), still short of the rows. Up cascodes of W 64 kept MP41 saturated at every lock point (least
-margin 30.3 mV at ss) but moved the 0.8 vdd point by −6 to −8 ps. That comparator ran about 1.6 times slower in every
-run and raised the pump's charge gain by about 65 %, so its CI run would not have fitted CI's two hours and was
-stopped (failure notes "pdcp: the reset loop sized alone left the switch drivers behind the shorter overlap", "pdcp:
-the up mirror left saturation at the top of the tracking range" and "pdcp: the resized comparator ran too slow for CI
-and raised the pump's charge gain").
+margin 30.3 mV at ss) but moved the 0.8 vdd point by −6 to −8 ps. The repaired comparator also raised the pump's
+charge gain by about 65 % at tt, which puts loop_gain_max at ff at risk, and its CI run was stopped before it reached
+ff (failure notes "pdcp: the reset loop sized alone left the switch drivers behind the shorter overlap", "pdcp: the up
+mirror left saturation at the top of the tracking range" and "pdcp: the repaired comparator's CI run was stopped, and
+its pump gain rose").
 
 On the first layout the four switch inputs rose about 100 µm side by side over the pump, and the mid-window error sat
 15 to 19 ps above the schematic's. With the switch rows moved under the front end and the cascodes beside their

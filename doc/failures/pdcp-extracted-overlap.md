@@ -64,7 +64,8 @@ The following table gives the extraction of ec26777 at the three corners (`signo
 
 ## Status
 Not in the product. This fix was held by commit f999204 (branch extracted-comparator, with the resized front end, the
-wider up cascode and the model change together), and its clean-clone CI run was stopped after 48 minutes: the
-extracted comparator ran about 1.6 times slower and the model bench took 43 minutes a corner, so the whole run would
-have passed CI's 120 minutes (failure note "pdcp: the resized comparator ran too slow for CI and raised the pump's
-charge gain"). The schematic, layout and benches of the product are those of the previous release.
+wider up cascode and the model change together). Its clean-clone CI run was stopped 48 minutes into its sign-off,
+because at the pace of that run it could not end within the session, and its model bench had raised the pump's
+charge gain by about 65 % at tt, which put loop_gain_max at ff at risk before the run reached it (failure note "pdcp:
+the repaired comparator's CI run was stopped, and its pump gain rose"). The schematic, layout and benches of the
+product are those of the previous release.
