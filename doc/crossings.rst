@@ -676,7 +676,9 @@ The table gives the rows of the delay-line bench on these cells, with the figure
      - 811.5 (811.3)
      - 622.0 (621.8)
      - 1062.4 (1062.1)
-   * - band_overlap (vcdl.overlap_min_pct)
+   * - band_overlap (vcdl.overlap_min_pct: the least output range shared by two adjacent bands, as a share of the
+       narrower band's range, with each band's range taken over vctrl from 0.3·vdd + 50 mV to 0.7·vdd − 50 mV at the
+       run's supply)
      - ≥ 10 %
      - 36.5 (31.7)
      - 13.2 (7.6)

@@ -86,6 +86,11 @@ alone. Model figures are the model's, from block measurements on the same netlis
 | bias_wrong_points | rbias.wrong_points | 0 | sch. | 0 | 0 | 0 | met |
 | bias_settle | biasstep.settle_ns, band codes 0 and 3 | ≤ 20 ns | sch. | 66.3 | 93.7 | 51.3 | missed |
 
+vcdl.overlap_min_pct, the figure of band_overlap and band_overlap_ff_hot, is the least output range shared by two
+adjacent bands, as a share of the narrower band's range, with each band's range taken over vctrl from 0.3·vdd + 50 mV
+to 0.7·vdd − 50 mV, where vdd is the run's supply (1.71 V in band_overlap_ff_hot). The delay-line bench reads each
+band at five evenly spaced points of that span, ends included, and a gap between two bands reads as a negative share.
+
 The second point of the comparator bench is the loop's 75 MHz lock point at tt (code 2 at 0.39 vdd) on the extraction
 and was code 3 at 0.5 vdd in the schematic run of 9d71210 (section 9.2). The drawn block's sampled rows run in
 `signoff/pdcp.toml`, which signoff judges as a partly schematic bench, because the cells that drive and load pdcp in
