@@ -261,10 +261,20 @@ bench's line runs, which hold no pdcp, 2.2 minutes each against 1.2 alone), so t
 session. This release keeps the comparator of commit 39619cc, whose figures and costs are those below. Its later
 commits change documents, the development decks and the pump's layout procedures, which draw the same GDS.
 
-The table below gives each bench's minutes in that run. Every run there was one ngspice process on one core, so a
-run's wall time, taken from the times of the files in its run folder, stands for its CPU time. The machine carried 8
-processes for most of the run, under which a bench takes up to a third more CPU time than alone. Each row is charged
-with every run that the whole CI run made of its bench.
+The last whole `.ci/run`, on a clean clone of commit 1d94751 with an empty HOME (CI=true, ../shared beside it), ran
+here from 18:06 to 19:29 UTC on 23 December 2026, with nothing else running: 83.1 minutes and 466.1 CPU-minutes
+(27 802 s of user and 161 s of system time from bash's `time` around the whole script), exit 0, pytest 135 passed.
+`signoff run signoff/dll.toml` ended SIGNOFF OPEN with 35 of 39 spec items passed in 3567 s and its three faults
+caught in 1400 s; `signoff run signoff/pdcp.toml` ended SIGNOFF OPEN with DRC, LVS, extraction and the layout fault
+passed and 1 of 7 spec items passed in 2948 s. Against 39619cc, commit 1d94751 changes documents, the development
+decks, the Makefile's targets outside `make test` and the pump's layout procedures, which draw the same GDS. That run
+misses the 80 minutes by 3.1 minutes (pending ci_budget); the cause of its 5.2 minutes over the run of 39619cc was not
+measured. Its run folder was removed before its bench times were read, so the table below gives the run of 39619cc.
+
+The table below gives each bench's minutes in the run of 39619cc. Every run there was one ngspice process on one core,
+so a run's wall time, taken from the times of the files in its run folder, stands for its CPU time. The machine
+carried 8 processes for most of the run, under which a bench takes up to a third more CPU time than alone. Each row is
+charged with every run that the whole CI run made of its bench.
 
 | Bench | tt | ss | ff | Other runs | Runs a CI run | Minutes |
 |---|---|---|---|---|---|---|
